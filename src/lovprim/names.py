@@ -1,0 +1,6 @@
+def number_name(value):
+    """A size as it appears in a cell name: 2 gives 2, 0.5 gives 0p5."""
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    if text.startswith("-"):
+        raise ValueError(f"a size in a cell name cannot be negative: {value}")
+    return text.replace(".", "p")

@@ -1,0 +1,108 @@
+from dataclasses import dataclass
+
+from lovprim.geometry import Box, Canvas, to_nm
+from lovprim.names import number_name
+from lovprim import tech as technologies
+
+
+@dataclass(frozen=True)
+class RingGeometry:
+    inner: Box
+    outer: Box
+    sides: tuple
+    net: str
+
+
+def min_ring_width(tech):
+    """The ring carries tap contacts, mcon to met1 and via1 from the rails."""
+    rules = tech.RULES
+    return max(rules["licon.1"], rules["ct.1"] + 2 * rules["m1.4"],
+               rules["via.1a"] + 2 * rules["via.4a"])
+
+
+def draw_tap_ring(canvas, inner, ring_width, net, implant="psdm"):
+    """Draw a closed tap ring on tap, li1 and met1 around the inner box."""
+    n = canvas.nm
+    outer = inner.grown(ring_width)
+    sides = (
+        Box(outer.x0, outer.y0, outer.x1, inner.y0),
+        Box(outer.x0, inner.y1, outer.x1, outer.y1),
+        Box(outer.x0, inner.y0, inner.x0, inner.y1),
+        Box(inner.x1, inner.y0, outer.x1, inner.y1),
+    )
+    for side in sides:
+        for layer in ("tap", "li1", "met1"):
+            canvas.box(layer, side)
+
+    # contacts along each side, the vertical sides clear of the corners
+    cut = n("licon.1")
+    corner_clearance = cut + cut // 2
+    for index, side in enumerate(sides):
+        if index < 2:
+            area = Box(side.x0 + n("licon.7"), side.y0, side.x1 - n("licon.7"), side.y1)
+        else:
+            area = Box(side.x0, side.y0 + corner_clearance,
+                       side.x1, side.y1 - corner_clearance)
+        canvas.cuts("licon", area, cut, n("licon.2"))
+        along = (n("m1.5"), 0) if index < 2 else (0, n("m1.5"))
+        canvas.cuts("mcon", area, n("ct.1"), n("ct.2"), *along)
+
+    margin = n(f"{implant}.enclosure")
+    for side in sides:
+        canvas.box(implant, side.grown(margin))
+    return RingGeometry(inner, outer, sides, net)
+
+
+@dataclass(frozen=True)
+class TapRing:
+    """A closed p+ tap ring on the substrate, the substrate tie of an nfet region."""
+
+    inner_width: float
+    inner_height: float
+    ring_width: float = 0.34
+    kit: str = "sky130"
+
+    PORTS = ("vss",)
+
+    @property
+    def name(self):
+        return (f"tapring_w{number_name(self.inner_width)}_h{number_name(self.inner_height)}"
+                f"_r{number_name(self.ring_width)}")
+
+    def check(self):
+        tech = technologies.load(self.kit)
+        for value in (self.inner_width, self.inner_height, self.ring_width):
+            to_nm(tech, value)
+        least = min_ring_width(tech)
+        if self.ring_width < least - 1e-9:
+            raise ValueError(f"{self.name}: ring width {self.ring_width} um is under "
+                             f"{least:.3f} um, the least that holds a via1 on met1")
+        if min(self.inner_width, self.inner_height) < tech.RULES["hvi.1"]:
+            raise ValueError(f"{self.name}: the inner box is smaller than "
+                             f"{tech.RULES['hvi.1']} um")
+        return tech
+
+    def draw(self):
+        tech = self.check()
+        canvas = Canvas(tech, self.name)
+        inner = Box(0, 0, to_nm(tech, self.inner_width), to_nm(tech, self.inner_height))
+        ring = draw_tap_ring(canvas, inner, to_nm(tech, self.ring_width), "vss")
+        canvas.box("hvi", ring.outer.grown(canvas.nm("hvi.enclosure")))
+        for index, side in enumerate(ring.sides):
+            canvas.port("vss", "met1", side, label=index == 0)
+        canvas.move_to_origin()
+        return canvas
+
+    def spice(self):
+        return [f".subckt {self.name} vss", f".ends {self.name}"]
+
+    def intent(self):
+        return {
+            "cell": self.name,
+            "primitive": "TapRing",
+            "ports": list(self.PORTS),
+            "groups": [],
+            "dummies": [],
+            "rings": [{"name": "ring", "kind": "tap", "net": "vss",
+                       "layers": ["tap", "li1", "met1"], "guards": []}],
+        }

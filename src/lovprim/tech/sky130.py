@@ -1,0 +1,119 @@
+"""SKY130 layer numbers, device names and the design rules that the generators use.
+
+Rules are in micrometres and keyed by their name in the kit's rule decks. The
+keys that no deck checks (the thick-oxide marker and implant enclosures) are
+drawn as the kit's own generators draw them and carry a descriptive name.
+"""
+
+NAME = "sky130"
+DBU_UM = 0.001
+GRID_UM = 0.005
+
+DEVICES = {
+    "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
+    "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
+}
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "capm": (89, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "hvi": (75, 20),
+    "hvntm": (125, 20),
+}
+
+LABELS = {
+    "li1": (67, 5),
+    "met1": (68, 5),
+    "met2": (69, 5),
+    "met3": (70, 5),
+    "met4": (71, 5),
+    "met5": (72, 5),
+}
+
+PINS = {
+    "li1": (67, 16),
+    "met1": (68, 16),
+    "met2": (69, 16),
+    "met3": (70, 16),
+    "met4": (71, 16),
+    "met5": (72, 16),
+}
+
+ROUTING = ["li1", "met1", "met2", "met3", "met4", "met5"]
+
+RULES = {
+    "difftap.3": 0.27,
+    "diff/tap.2": 0.42,
+    "diff/tap.14": 0.29,
+    "diff/tap.15a": 0.30,
+    "diff/tap.15b": 0.37,
+    "poly.1a": 0.15,
+    "poly.2": 0.21,
+    "poly.4": 0.075,
+    "poly.5": 0.055,
+    "poly.7": 0.25,
+    "poly.8": 0.13,
+    "poly.13": 0.5,
+    "npc.1": 0.27,
+    "npc.2": 0.27,
+    "licon.1": 0.17,
+    "licon.2": 0.17,
+    "licon.4": 0.09,
+    "licon.5a": 0.04,
+    "licon.5c": 0.06,
+    "licon.7": 0.12,
+    "licon.8": 0.05,
+    "licon.8a": 0.08,
+    "licon.11": 0.055,
+    "licon.14": 0.19,
+    "li.1": 0.17,
+    "li.3": 0.17,
+    "li.5": 0.08,
+    "li.6": 0.0561,
+    "ct.1": 0.17,
+    "ct.2": 0.19,
+    "m1.1": 0.14,
+    "m1.2": 0.14,
+    "m1.4": 0.03,
+    "m1.5": 0.06,
+    "m1.6": 0.083,
+    "via.1a": 0.15,
+    "via.2": 0.17,
+    "via.4a": 0.055,
+    "via.5a": 0.085,
+    "m2.1": 0.14,
+    "m2.2": 0.14,
+    "m2.4": 0.055,
+    "m2.5": 0.085,
+    "m2.6": 0.0676,
+    "hvi.1": 0.6,
+    "hvi.2a": 0.7,
+    "hvntm.1": 0.7,
+    "hvntm.2": 0.7,
+    "hvntm.3": 0.185,
+    "nsdm.2": 0.38,
+    "psdm.2": 0.38,
+    # no deck checks these four; drawn as the kit's generators draw them
+    "npc.enclosure": 0.1,
+    "hvi.enclosure": 0.185,
+    "nsdm.enclosure": 0.125,
+    "psdm.enclosure": 0.125,
+}

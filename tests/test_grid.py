@@ -1,0 +1,81 @@
+import pytest
+
+from lovprim import grid, tech
+from lovprim.__main__ import main
+
+from conftest import GRID
+
+ENTRY = """kit = "sky130"
+
+[[diffpair]]
+device = "nfet"
+w = 2
+l = 1
+fingers = 2
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "grid.toml"
+    path.write_text(text)
+    return path
+
+
+def test_grid_lists_the_four_cells():
+    assert [cell.name for cell in grid.load(GRID)] == [
+        "diffpair_nfet_w2_l1_f2",
+        "diffpair_nfet_w2_l1_f4",
+        "tapring_w5_h5_r0p34",
+        "tapring_w24_h12_r0p5",
+    ]
+
+
+def test_signoff_lists_exactly_the_grid():
+    text = (GRID.parent.parent.parent / "signoff" / "primitives.toml").read_text()
+    listed = text.split("cells = [", 1)[1].split("]", 1)[0]
+    names = [name.strip().strip('",') for name in listed.split() if name.strip()]
+    assert names == [cell.name for cell in grid.load(GRID)]
+
+
+def test_missing_field_fails(tmp_path):
+    path = write(tmp_path, ENTRY.replace("w = 2\n", ""))
+    with pytest.raises(grid.GridError, match=r"\[\[diffpair\]\] entry 1 lacks field w"):
+        grid.load(path)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = write(tmp_path, ENTRY.replace("fingers = 2", "fingers = "))
+    with pytest.raises(grid.GridError, match="cannot read the grid file"):
+        grid.load(path)
+
+
+def test_wrong_type_fails(tmp_path):
+    path = write(tmp_path, ENTRY.replace("fingers = 2", 'fingers = "two"'))
+    with pytest.raises(grid.GridError, match="fingers must be an integer"):
+        grid.load(path)
+
+
+def test_unknown_field_fails(tmp_path):
+    path = write(tmp_path, ENTRY + "colour = 1\n")
+    with pytest.raises(grid.GridError, match="unknown field colour"):
+        grid.load(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(grid.GridError, match="no such grid file"):
+        grid.load(tmp_path / "absent.toml")
+
+
+def test_unknown_kit_fails(tmp_path):
+    path = write(tmp_path, ENTRY.replace('"sky130"', '"nokit"'))
+    with pytest.raises(grid.GridError, match="no technology named 'nokit'"):
+        grid.load(path)
+    with pytest.raises(tech.UnknownTechnology, match="nokit"):
+        tech.load("nokit")
+
+
+def test_command_reports_a_bad_grid(tmp_path, capsys):
+    path = write(tmp_path, ENTRY.replace('"sky130"', '"nokit"'))
+    assert main(["build", str(path), "--out", str(tmp_path / "out")]) == 2
+    assert "no technology named 'nokit'" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()

@@ -1,0 +1,50 @@
+import re
+
+import klayout.db as kdb
+import pytest
+
+from lovprim.primitives import DiffPair, TapRing
+from lovprim.views import lef_text
+
+
+def pins(text):
+    return re.findall(r"^  PIN (\S+)$", text, re.M)
+
+
+def size(text):
+    match = re.search(r"^  SIZE (\S+) BY (\S+) ;$", text, re.M)
+    return float(match[1]), float(match[2])
+
+
+@pytest.mark.parametrize("cell", ["diffpair_nfet_w2_l1_f4", "diffpair_nfet_w2_l1_f2"])
+def test_pair_lef_has_one_pin_per_port_and_obstructions(built, cell):
+    text = (built / "lef" / f"{cell}.lef").read_text()
+    assert pins(text) == list(DiffPair.PORTS)
+    assert "  CLASS BLOCK ;" in text
+    obs = text.split("  OBS\n", 1)[1].split("\n  END\n", 1)[0]
+    assert "LAYER met1 ;" in obs and "LAYER li1 ;" in obs
+    assert "RECT" in obs
+    for name in DiffPair.PORTS:
+        block = text.split(f"  PIN {name}\n", 1)[1].split(f"  END {name}\n", 1)[0]
+        assert "RECT" in block
+
+
+def test_lef_size_is_the_gds_bounding_box(built):
+    text = (built / "lef" / "diffpair_nfet_w2_l1_f4.lef").read_text()
+    layout = kdb.Layout()
+    layout.read(str(built / "gds" / "diffpair_nfet_w2_l1_f4.gds"))
+    box = layout.top_cell().dbbox()
+    assert (box.left, box.bottom) == (0, 0)
+    assert size(text) == pytest.approx((box.width(), box.height()), abs=1e-6)
+
+
+def test_ring_lef_pin_is_ground(built):
+    text = (built / "lef" / "tapring_w5_h5_r0p34.lef").read_text()
+    assert pins(text) == ["vss"]
+    assert "    USE GROUND ;" in text
+
+
+def test_lef_without_a_labelled_port_fails():
+    canvas = TapRing(5, 5).draw()
+    with pytest.raises(ValueError, match="no labelled metal for port vdd"):
+        lef_text(canvas, ("vss", "vdd"))

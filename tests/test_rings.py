@@ -1,0 +1,69 @@
+import klayout.db as kdb
+import pytest
+
+from lovprim.primitives import TapRing
+from lovprim.tech import sky130
+
+RINGS = ["tapring_w5_h5_r0p34", "tapring_w24_h12_r0p5"]
+
+
+def ring_nets(layout):
+    """Nets of a ring read from its layout, each with the labels that name it."""
+    cell = layout.top_cell()
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: l2n.make_layer(layout.layer(*sky130.LAYERS[name]), name)
+              for name in ("tap", "licon", "li1", "mcon", "met1")}
+    label = l2n.make_text_layer(layout.layer(*sky130.LABELS["met1"]), "met1_label")
+    chain = ["tap", "licon", "li1", "mcon", "met1"]
+    for name in chain:
+        l2n.connect(layers[name])
+    for lower, upper in zip(chain, chain[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    l2n.connect(layers["met1"], label)
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(cell.name)
+    return [net.name or "" for net in circuit.each_net()]
+
+
+def holes(layout, name):
+    region = kdb.Region(layout.top_cell().begin_shapes_rec(
+        layout.layer(*sky130.LAYERS[name]))).merged()
+    return [polygon.holes() for polygon in region.each()]
+
+
+def read(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout
+
+
+@pytest.mark.parametrize("cell", RINGS)
+def test_ring_is_one_net_named_vss(built, cell):
+    layout = read(built / "gds" / f"{cell}.gds")
+    assert ring_nets(layout) == ["vss"]
+
+
+@pytest.mark.parametrize("cell", RINGS)
+def test_ring_is_closed_on_every_layer(built, cell):
+    layout = read(built / "gds" / f"{cell}.gds")
+    for name in ("tap", "li1", "met1"):
+        assert holes(layout, name) == [1], name
+
+
+def test_ring_with_a_side_cut_shows(built):
+    layout = read(built / "gds" / "tapring_w5_h5_r0p34.gds")
+    cell = layout.top_cell()
+    top = cell.bbox().top - round(sky130.RULES["hvi.enclosure"] / sky130.DBU_UM)
+    for name in ("tap", "li1", "met1"):
+        shapes = cell.shapes(layout.layer(*sky130.LAYERS[name]))
+        for shape in list(shapes.each()):
+            if shape.bbox().top == top:
+                shapes.erase(shape)
+    for name in ("tap", "li1", "met1"):
+        assert holes(layout, name) == [0], name
+
+
+def test_ring_without_contacts_splits_into_nets():
+    canvas = TapRing(5, 5).draw()
+    canvas.cell.clear(canvas.layer("licon"))
+    assert len(ring_nets(canvas.layout)) > 1

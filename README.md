@@ -1,0 +1,36 @@
+# lovprim
+
+lovprim is a Python library of typed layout primitives for SKY130 analog design at 3.3 V, and the blocks built from them. Each primitive is a frozen dataclass whose fields are its electrical description. From that one description it writes a SPICE subcircuit, a GDS cell drawn with `klayout.db`, a LEF abstract and an intent file for the project's own checks. Every device is a thick-oxide `sky130_fd_pr__nfet_g5v0d10v5` or `sky130_fd_pr__pfet_g5v0d10v5`, drawn by the library itself.
+
+The primitives built so far are `DiffPair`, a common-centroid matched pair with dummy fingers, and `TapRing`, a substrate tap guard ring. The reference manual is `doc/primitives.rst`.
+
+## Use
+
+```python
+from lovprim.primitives import DiffPair
+
+pair = DiffPair("nfet", w=2, l=1, fingers=4)
+canvas = pair.draw()
+print("\n".join(pair.spice()))
+```
+
+## Building and testing
+
+On a fresh machine with the tools below, run from the repository root:
+
+| Command | Result |
+|---|---|
+| `make` | builds the GDS, SPICE, LEF and intent file of every cell in `tests/cases/primitives.toml` into `build/` |
+| `make test` | builds, runs the unit tests, runs `signoff run signoff/primitives.toml` and prints `signoff/pending` |
+
+`.ci/run` makes a virtual environment with the Python packages and calls `make test`.
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| Python 3.11 with `klayout` | drawing and the unit tests |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF and the specification rows |
+| Magic, Netgen, KLayout and the SKY130 PDK under `PDK_ROOT` | run by `signoff` |
+
+Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that every failure stands on the pending list `signoff/pending`, which holds every item that is not met or not built yet.
