@@ -15,8 +15,10 @@ Only the foundation of the library is built so far. It comprises the package,
 the thick-oxide finger rows (``MosRow``), the ``DiffPair`` with ABBA rows and
 end dummies, the ``TapRing``, the SPICE, GDS, LEF and intent writers, and their
 unit tests. ``signoff run signoff/primitives.toml`` runs DRC, LVS, extraction,
-the LEF check and the original and rebuilt checks on four cells, which are
-``diffpair_nfet_w2_l1_f2``, ``diffpair_nfet_w2_l1_f4`` and two tap rings.
+the LEF check and the rebuilt check on four cells, which are
+``diffpair_nfet_w2_l1_f2``, ``diffpair_nfet_w2_l1_f4`` and two tap rings. The
+LVS of the tap rings stays open, because the sign-off command refuses a cell
+whose schematic holds no device.
 
 The geometric check, the planted faults, the comparator, its sizing code and
 its testbenches are not built yet. Every part that is not built stands as a row

@@ -48,7 +48,7 @@ MACRO diffpair_nfet_w2_l1_f2
   END s
   PIN body
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.185 0.185 9.565 0.525 ;

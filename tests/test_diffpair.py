@@ -69,9 +69,10 @@ def test_cell_names_follow_the_description():
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (dict(fingers=3), "do not fill rows"),
-    (dict(l=0.45), "poly.13"),
-    (dict(w=0.4), "diff/tap.2"),
+    (dict(fingers=3), "do not fill"),
+    (dict(fingers=6), "do not fill"),
+    (dict(l=0.495), "poly.13"),
+    (dict(w=0.415), "diff/tap.2"),
     (dict(dummies=0), "needs a dummy"),
     (dict(device="pfet"), "n-well ring"),
     (dict(pattern="ABAB"), "pattern"),
@@ -81,6 +82,8 @@ def test_descriptions_that_cannot_be_drawn_fail(arguments, message):
     description = {"device": "nfet", "w": 2, "l": 1, "fingers": 2, **arguments}
     pair = DiffPair(**description)
     with pytest.raises(ValueError, match=message):
+        pair.check()
+    with pytest.raises(ValueError, match=message):
         pair.draw()
 
 
@@ -89,8 +92,10 @@ def test_sizes_off_the_grid_fail():
         DiffPair("nfet", 2.002, 1, 2).draw()
 
 
-def test_least_ring_width_draws():
+def test_least_sizes_draw():
     DiffPair("nfet", 2, 1, 2, ring=0.26).draw()
+    DiffPair("nfet", 0.42, 0.5, 2).draw()
+    DiffPair("nfet", 2, 1, 8).draw()
 
 
 def test_intent_names_group_dummies_and_ring(built):

@@ -61,6 +61,15 @@ def test_unknown_field_fails(tmp_path):
         grid.load(path)
 
 
+def test_size_that_cannot_be_drawn_fails(tmp_path):
+    path = write(tmp_path, ENTRY.replace("l = 1", "l = 0.495"))
+    with pytest.raises(grid.GridError, match="poly.13"):
+        grid.load(path)
+    path = write(tmp_path, ENTRY.replace("w = 2", "w = 2.002"))
+    with pytest.raises(grid.GridError, match="not on the 0.005 um grid"):
+        grid.load(path)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(grid.GridError, match="no such grid file"):
         grid.load(tmp_path / "absent.toml")

@@ -38,10 +38,14 @@ def test_lef_size_is_the_gds_bounding_box(built):
     assert size(text) == pytest.approx((box.width(), box.height()), abs=1e-6)
 
 
-def test_ring_lef_pin_is_ground(built):
+def test_ground_pins(built):
     text = (built / "lef" / "tapring_w5_h5_r0p34.lef").read_text()
     assert pins(text) == ["vss"]
     assert "    USE GROUND ;" in text
+    text = (built / "lef" / "diffpair_nfet_w2_l1_f2.lef").read_text()
+    body = text.split("  PIN body\n", 1)[1].split("  END body\n", 1)[0]
+    assert "    USE GROUND ;" in body
+    assert text.count("USE GROUND") == 1
 
 
 def test_lef_without_a_labelled_port_fails():

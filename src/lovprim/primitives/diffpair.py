@@ -37,6 +37,7 @@ class DiffPair:
     kit: str = "sky130"
 
     PORTS = ("da", "db", "ga", "gb", "s", "body")
+    USES = {"body": "GROUND"}
 
     @property
     def name(self):
@@ -58,15 +59,17 @@ class DiffPair:
         if self.pattern not in PATTERNS:
             raise ValueError(f"{self.name}: pattern must be one of {sorted(PATTERNS)}")
         per_row = self.pattern.count("A")
-        if self.fingers < per_row or self.fingers % per_row:
+        # rows come in pairs, pattern over mirror, so that each drain meets as many dummies
+        if self.fingers != per_row and self.fingers % (2 * per_row):
             raise ValueError(f"{self.name}: {self.fingers} fingers per side do not fill "
-                             f"rows of {self.pattern}")
+                             f"one row or pairs of rows of {self.pattern}")
         if self.dummies < 1:
             raise ValueError(f"{self.name}: every row end needs a dummy finger")
         to_nm(tech, self.ring)
         if self.ring < min_ring_width(tech) - 1e-9:
             raise ValueError(f"{self.name}: ring width {self.ring} um is under "
                              f"{min_ring_width(tech):.3f} um")
+        self.rows()[0].check(tech)
         return tech
 
     def rows(self):
@@ -147,7 +150,7 @@ class DiffPair:
         for geometry in geometries[1:]:
             diffusion = diffusion.union(geometry.diffusion)
         if len(rows) > 1:
-            pitch = router.column_width + router.rail_gap + 100
+            pitch = router.column_width + router.rail_gap
             start = router.column_width // 2 + 2 * router.rail_gap
             for side, nets in ((-1, STRAPS_LEFT), (+1, STRAPS_RIGHT)):
                 for index, net in enumerate(nets):

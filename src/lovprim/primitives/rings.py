@@ -20,6 +20,13 @@ def min_ring_width(tech):
                rules["via.1a"] + 2 * rules["via.4a"])
 
 
+def min_ring_inner(tech):
+    """The hole must keep the ring's tap, li1, met1 and implant apart across it."""
+    rules = tech.RULES
+    return max(rules["difftap.3"], rules["li.3"], rules["m1.2"],
+               rules["psdm.1"] + 2 * rules["psdm.enclosure"])
+
+
 def draw_tap_ring(canvas, inner, ring_width, net, implant="psdm"):
     """Draw a closed tap ring on tap, li1 and met1 around the inner box."""
     n = canvas.nm
@@ -63,6 +70,7 @@ class TapRing:
     kit: str = "sky130"
 
     PORTS = ("vss",)
+    USES = {"vss": "GROUND"}
 
     @property
     def name(self):
@@ -77,9 +85,9 @@ class TapRing:
         if self.ring_width < least - 1e-9:
             raise ValueError(f"{self.name}: ring width {self.ring_width} um is under "
                              f"{least:.3f} um, the least that holds a via1 on met1")
-        if min(self.inner_width, self.inner_height) < tech.RULES["hvi.1"]:
-            raise ValueError(f"{self.name}: the inner box is smaller than "
-                             f"{tech.RULES['hvi.1']} um")
+        if min(self.inner_width, self.inner_height) < min_ring_inner(tech) - 1e-9:
+            raise ValueError(f"{self.name}: the inner box is narrower than "
+                             f"{min_ring_inner(tech):.3f} um")
         return tech
 
     def draw(self):

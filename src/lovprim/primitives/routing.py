@@ -28,6 +28,7 @@ class RailRouter:
         self.m1_side = n("via.4a")
         self.m2_end = n("m2.5")
         self.rail_height = self.via + 2 * self.m2_end
+        # stubs from both sides end at the rail edges, so keep 40 nm over the spacing
         self.rail_gap = max(n("m2.2"), n("m1.2")) + 40
         self.column_width = self.via + 2 * self.m1_side
         self.rails = []

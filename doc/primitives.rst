@@ -1,0 +1,521 @@
+==========
+Primitives
+==========
+
+This manual describes the row of thick-oxide fingers ``MosRow`` and the two
+primitives built so far, ``DiffPair`` and ``TapRing``. It describes them as the
+code draws and writes them. The plan of the library is the lovprim
+architecture, and the measured rules of the kit are in the SKY130 kit notes.
+
+Design
+======
+
+A primitive is a frozen dataclass. Its fields are the electrical description of
+the cell, such as the device, the width and length of a finger, the number of
+fingers and the ring width. Nothing else is stored, and no coordinate is given
+by the user. From that one description the primitive writes four views.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 50
+
+   * - View
+     - Method
+     - Contents
+   * - SPICE
+     - ``spice()``
+     - a subcircuit with one ``X`` line for every finger
+   * - GDS
+     - ``draw()``
+     - one top cell drawn with ``klayout.db``, its bounding box at the origin
+   * - LEF
+     - ``draw()``
+     - the abstract written from the drawn cell and its ports
+   * - intent
+     - ``intent()``
+     - a JSON file naming the devices, matched groups, rows, dummies and rings
+
+Every primitive has a ``name`` that follows from its fields, a ``PORTS`` tuple
+that fixes the port order of the subcircuit and the LEF, and a ``check()``
+method that refuses a description the generator cannot draw. The ``kit`` field
+selects the technology module, which holds every layer number and rule value.
+All coordinates are integers in a database unit of 1 nm, and every edge lies on
+the 5 nm grid. A width or length off that grid is refused.
+
+Each primitive cell carries its own substrate tie and its own thick-oxide
+marker (``hvi``), so that it can be checked alone.
+
+MosRow
+======
+
+A ``MosRow`` is one row of gate fingers over one diffusion strip. It is not a
+cell of its own. A primitive draws its rows into its cell and routes them by
+net, since the row knows the net of every diffusion strip and every gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 52
+
+   * - Field
+     - Type
+     - Meaning
+   * - ``device``
+     - ``str``
+     - ``nfet`` (``sky130_fd_pr__nfet_g5v0d10v5``) or ``pfet``
+       (``sky130_fd_pr__pfet_g5v0d10v5``)
+   * - ``w``
+     - ``float``
+     - width of every finger in micrometres, at least 0.42 (``diff/tap.2``)
+   * - ``l``
+     - ``float``
+     - gate length in micrometres, at least 0.5 (``poly.13``)
+   * - ``strips``
+     - tuple of nets
+     - the net of every diffusion strip from left to right, one more than
+       there are gates
+   * - ``gates``
+     - tuple of nets
+     - the net of every gate from left to right
+   * - ``devices``
+     - tuple of names
+     - the device that each finger belongs to, one for every gate
+
+``fingers()`` returns each finger with its device name and the nets of its left
+strip, its gate and its right strip.
+
+Drawing a row
+-------------
+
+``draw(canvas, x0, y0, flip)`` places the lower-left corner of the diffusion at
+(``x0``, ``y0``). The diffusion is one rectangle of height ``w``. Source and
+drain strips alternate with the gates, and each strip is 0.28 um wide, the
+larger of a contact with its gate spacing on both sides and ``poly.7``. The
+finger pitch is therefore 0.28 um plus ``l``.
+
+Every strip gets a contact column up to ``met1``. A column of ``licon`` cuts
+runs the height of the diffusion, ``li1`` covers the column, ``mcon`` cuts sit
+on the ``li1``, and a ``met1`` column 0.26 um wide covers the ``mcon``. That
+width is the ``via1`` cut with its ``met1`` enclosure, so a rail can later be
+reached from any strip.
+
+Each gate's poly ends 0.13 um (``poly.8``) past the diffusion on one side and
+carries a row of poly contacts on the other. The contacts sit at least 0.19 um
+(``licon.14``) from the diffusion and far enough out that their ``li1`` pad
+clears the strips' ``li1``. The pad is lengthened when it would otherwise fall
+under the ``li1`` area rule. A ``met1`` pad at least 0.26 um wide covers the
+``mcon`` over the gate contacts. One ``npc`` rectangle covers all gate contacts
+of the row with a margin of 0.1 um, because LVS reports the poly contacts open
+without it.
+
+The gate contacts lie above the diffusion. When ``flip`` is set, the row is
+mirrored about the horizontal centre line of its diffusion and the gate
+contacts lie below it. A primitive uses the flip to face two rows with their
+gate sides or their strip sides toward each other.
+
+The row draws its implant 0.125 um around the diffusion, ``nsdm`` for an nfet
+and ``psdm`` for a pfet. An nfet row also gets ``hvntm`` 0.185 um around the
+diffusion. The row does not draw ``hvi``. The primitive draws the thick-oxide
+marker once for the whole cell, around all diffusion and tap, because a marker
+edge that crosses a device fails DRC. The row draws no n-well either.
+
+The row returns its geometry, which holds the diffusion, the box of every
+strip, the ``met1`` of every strip and every gate pad, and the extent of the
+row including the poly. The primitive routes from these boxes.
+
+Dummy fingers
+-------------
+
+A dummy finger keeps the diffusion continuous at a row end. The primitive
+gives it the device name ``dummy``, puts its gate and its outer strip on the
+off rail of its well, and leaves its inner strip on the net of the neighbouring
+device's strip. The SPICE writes each dummy with exactly these nets. Such a
+dummy is not a shorted device, so netgen keeps it and LVS compares it like any
+other finger.
+
+DiffPair
+========
+
+A ``DiffPair`` is a common-centroid pair of matched thick-oxide transistors,
+side A and side B, with a shared source, end dummies and an embedded tap ring.
+
+Fields
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 12 46
+
+   * - Field
+     - Type
+     - Default
+     - Meaning
+   * - ``device``
+     - ``str``
+     -
+     - ``nfet``, the only device accepted so far
+   * - ``w``
+     - ``float``
+     -
+     - width of each finger in micrometres
+   * - ``l``
+     - ``float``
+     -
+     - gate length in micrometres
+   * - ``fingers``
+     - ``int``
+     - 2
+     - fingers of each side, 2 or a multiple of 4
+   * - ``pattern``
+     - ``str``
+     - ``ABBA``
+     - finger order of a row, ``ABBA`` being the only pattern
+   * - ``dummies``
+     - ``int``
+     - 1
+     - dummy fingers at each row end, at least 1
+   * - ``ring``
+     - ``float``
+     - 0.34
+     - width of the embedded tap ring in micrometres, at least 0.26
+   * - ``kit``
+     - ``str``
+     - ``sky130``
+     - technology module
+
+A pfet pair is refused for now. It needs the n-well ring, which the library
+does not draw yet, and ``check()`` raises an error that says so.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 12 48
+
+   * - Port
+     - Direction
+     - Layer
+     - Description
+   * - ``da``
+     - output
+     - ``met2``
+     - drain of side A
+   * - ``db``
+     - output
+     - ``met2``
+     - drain of side B
+   * - ``ga``
+     - input
+     - ``met2``
+     - gate of side A
+   * - ``gb``
+     - input
+     - ``met2``
+     - gate of side B
+   * - ``s``
+     - inout
+     - ``met2``
+     - shared source, the tail node
+   * - ``body``
+     - ground
+     - ``met1``, ``met2``
+     - bulk, tap ring and off rail of the dummies
+
+Each port's pins are its ``met2`` rails. The ``body`` port also has the whole
+``met1`` of the tap ring as its pin. The first rail of each net carries its
+label, and ``body`` is labelled once more on the bottom side of the ring. The
+LEF marks every pin ``DIRECTION INOUT``, ``body`` with ``USE GROUND`` and the
+others with ``USE SIGNAL``.
+
+Rows
+----
+
+Each row holds the pattern once, so ``fingers`` of 2 give one row and 4 give
+two rows. Rows alternate between ``ABBA`` and its mirror ``BAAB``, and every
+row has its dummies at both ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 36
+
+   * - Fingers per side
+     - Row
+     - Fingers from left to right
+   * - 2
+     - 0
+     - dummy A B B A dummy
+   * - 4
+     - 0
+     - dummy A B B A dummy
+   * - 4
+     - 1, flipped
+     - dummy B A A B dummy
+
+In an ``ABBA`` row the strips between the dummies carry ``da s db s da``, so
+both sides share the source strips and the two B fingers share one drain strip.
+A ``BAAB`` row carries ``db s da s db``. The inner strip of each end dummy is
+therefore the drain of the outer side, ``da`` in an ``ABBA`` row and ``db`` in
+a ``BAAB`` row. With two rows each drain meets the same number of dummies.
+
+More fingers add further pairs of rows, and ``check()`` refuses a count that
+would leave a row without its mirror, so that each drain always meets the same
+number of dummies.
+
+Rails and straps
+----------------
+
+Every row has its own horizontal ``met2`` rails. Each rail is 0.32 um high and
+spaced 0.18 um from the next, and it runs from its first to its last ``via1``.
+The strip rails lie on the strip side of the row, in the order ``s``, ``da``,
+``db``, ``body`` going away from the row. The gate rails lie on the gate side,
+in the order ``body``, ``ga``, ``gb``. Only the nets that occur in the row get
+a rail. Each strip's ``met1`` column is extended to a ``via1`` on the rail of
+its net, and each gate pad is joined by a ``met1`` column to the rail of its
+gate.
+
+The second row is flipped, so the gate sides of the two rows face each other
+and their gate rails lie between them. Where there is more than one row,
+vertical ``met1`` straps join the rails of one net in all rows with a ``via1``
+on each. The straps of ``da``, ``ga`` and ``s`` run left of the diffusion and
+those of ``db`` and ``gb`` right of it. The ``body`` rails are not strapped.
+They extend to the tap ring and drop onto its left and right sides with a
+``via1`` each.
+
+Tap ring and thick-oxide marker
+-------------------------------
+
+The pair embeds the same tap ring as ``TapRing``, on the net ``body``, with the
+width given by ``ring``. Its opening clears the diffusion by at least 0.37 um
+(``diff/tap.15b``) and everything else drawn so far, rails included, by at
+least 0.17 um (``li.3``). The ``hvi`` marker is one rectangle 0.185 um outside the ring, and
+the cell is then moved so that its bounding box starts at the origin.
+
+Cell name
+---------
+
+The name is ``diffpair_{device}_w{w}_l{l}_f{fingers}``. A size is written with
+up to three decimals and ``p`` for the decimal point, so 0.5 becomes ``0p5``.
+A suffix ``_{pattern}`` in lower case, ``_d{dummies}`` or ``_r{ring}`` is added
+only when that field differs from its default. The kit is not part of the name.
+The pair with 4 fingers per side of w 2 and l 1 is ``diffpair_nfet_w2_l1_f4``.
+
+SPICE subcircuit
+----------------
+
+The subcircuit has the ports in the order of the table above and one ``X``
+line for every finger, dummies included, in row order from left to right. The
+terminal order is drain, gate, source, body, and ``w`` and ``l`` are given in
+micrometres for one finger. Instances are named ``XA``, ``XB`` and ``XD`` for
+side A, side B and the dummies, numbered in the order they are written. No
+line uses ``m=``. The drain of a finger is its strip that is on neither ``s``
+nor ``body``. The cell with 2 fingers per side is written so.
+
+.. code-block:: text
+
+   .subckt diffpair_nfet_w2_l1_f2 da db ga gb s body
+   XD1 da body body body sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+   XA1 da ga s body sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+   XB1 db gb s body sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+   XB2 db gb s body sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+   XA2 da ga s body sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+   XD2 da body body body sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+   .ends diffpair_nfet_w2_l1_f2
+
+TapRing
+=======
+
+A ``TapRing`` is a closed p+ tap ring on the substrate, the substrate tie of
+an nfet region. The inner box is the opening of the ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 44
+
+   * - Field
+     - Type
+     - Default
+     - Meaning
+   * - ``inner_width``
+     - ``float``
+     -
+     - width of the opening in micrometres, at least 0.63
+   * - ``inner_height``
+     - ``float``
+     -
+     - height of the opening in micrometres, at least 0.63
+   * - ``ring_width``
+     - ``float``
+     - 0.34
+     - width of the ring in micrometres, at least 0.26
+   * - ``kit``
+     - ``str``
+     - ``sky130``
+     - technology module
+
+The cell name is ``tapring_w{inner_width}_h{inner_height}_r{ring_width}``,
+with the ring width always written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 12 48
+
+   * - Port
+     - Direction
+     - Layer
+     - Description
+   * - ``vss``
+     - ground
+     - ``met1``
+     - the ring, with its pin on all four sides and its label on the bottom
+       side
+
+Drawing
+-------
+
+The ring is four rectangles around the inner box. The bottom and top sides run
+the full outer width and the left and right sides fill the height between
+them, so the ring is closed on every layer. Each side is drawn on ``tap``,
+``li1`` and ``met1``. A row of ``licon`` cuts runs along each side, kept
+0.12 um from the ends of the bottom and top sides and one and a half cut widths
+clear of the corners on the left and right sides. A row of ``mcon`` cuts runs
+along each side as well. ``psdm`` is drawn 0.125 um around each side, and one
+``hvi`` rectangle covers the whole cell 0.185 um outside the ring. The cell's
+bounding box is the ``hvi`` rectangle, so a ring is ``inner_width`` plus twice
+``ring_width`` plus 0.37 um wide, and likewise high.
+
+The subcircuit holds no device. It is the port ``vss`` alone.
+
+Least ring width
+----------------
+
+A ring must be at least 0.26 um wide. The width has to hold a ``licon`` cut
+(0.17 um), an ``mcon`` cut with its ``met1`` enclosure (0.23 um) and a
+``via1`` cut with its ``met1`` enclosure (0.15 um plus 0.055 um on each side).
+The ``via1`` governs, and it is needed because a primitive drops its ``met2``
+rails onto the ring, as ``DiffPair`` does with its ``body`` rails.
+
+The opening must be at least 0.63 um across. The ``psdm`` drawn 0.125 um
+inside the ring then leaves the 0.38 um ``psdm`` spacing (``psdm.1``) across
+the hole, which is wider than the spacings of ``tap``, ``li1`` and ``met1``.
+
+Views
+=====
+
+The GDS holds one top cell and no context information. The SPICE file begins
+with a comment line saying that it is generated and must not be edited.
+
+LEF
+---
+
+The LEF abstract is written from the drawn cell.
+
+* The macro is ``CLASS BLOCK`` with ``FOREIGN`` and ``ORIGIN`` at 0 0. The
+  writer refuses a cell whose bounding box does not start at the origin.
+* ``SIZE`` is the width and height of the cell's bounding box.
+* There is a ``PIN`` for every port, in the order of the subcircuit's ports.
+  Its rectangles are the port's pin shapes on each layer, merged. ``USE``
+  comes from the primitive's ``USES`` table, ``GROUND`` for the pair's ``body``
+  and the ring's ``vss`` and ``SIGNAL`` otherwise, and every pin is
+  ``DIRECTION INOUT``. A port without pin metal is refused.
+* ``OBS`` holds all other metal on ``li1``, ``met1``, ``met2``, ``met3``,
+  ``met4`` and ``met5``, that is every shape of the layer less the pin shapes
+  on it.
+
+Every metal shape of the cell is thus under a pin or an obstruction.
+Coordinates are in micrometres with three decimals.
+
+Intent file
+-----------
+
+The intent file describes what the layout is meant to hold. It is written
+beside the SPICE from the same description and is read by the geometric check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 18
+
+   * - Key
+     - Contents
+     - Written by
+   * - ``cell``
+     - cell name
+     - both
+   * - ``primitive``
+     - ``DiffPair`` or ``TapRing``
+     - both
+   * - ``ports``
+     - port names in subcircuit order
+     - both
+   * - ``off_rail``
+     - net of the dummy gates, ``body``
+     - ``DiffPair``
+   * - ``devices``
+     - for A and B, the drain, gate, source and body nets, the fingers per
+       side, ``w`` and ``l``
+     - ``DiffPair``
+   * - ``groups``
+     - matched groups, each with a name and its devices. The pair writes one
+       group ``pair`` of A and B, the ring writes none.
+     - both
+   * - ``rows``
+     - for each row its index and its fingers from left to right
+       (``dummy``, ``A``, ``B``)
+     - ``DiffPair``
+   * - ``dummies``
+     - for each dummy finger its row, its end (``left`` or ``right``) and its
+       drain, gate and source nets. The ring writes none.
+     - both
+   * - ``rings``
+     - for each ring its name, kind ``tap``, net, layers ``tap``, ``li1`` and
+       ``met1``, and the devices it guards
+     - both
+
+Grid of cases
+=============
+
+``tests/cases/primitives.toml`` names the kit and lists the cells to build, as
+``[[diffpair]]`` and ``[[tapring]]`` tables whose keys are the fields of the
+primitive. The loader refuses an unknown primitive, an unknown or missing
+field, a value of the wrong type, a description that fails ``check()`` and a
+cell name listed twice. It prints the reason after ``error:`` and exits with
+status 2. ``python -m lovprim cells tests/cases/primitives.toml`` prints the
+cell names.
+
+The grid holds four cells. Their sizes are read from the LEF that ``make``
+writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 16
+
+   * - Cell
+     - Description
+     - Size (um)
+   * - ``diffpair_nfet_w2_l1_f2``
+     - nfet, w 2, l 1, 2 fingers per side in one row
+     - 9.750 by 7.460
+   * - ``diffpair_nfet_w2_l1_f4``
+     - nfet, w 2, l 1, 4 fingers per side in two rows
+     - 12.270 by 13.710
+   * - ``tapring_w5_h5_r0p34``
+     - opening 5 by 5, ring 0.34
+     - 6.050 by 6.050
+   * - ``tapring_w24_h12_r0p5``
+     - opening 24 by 12, ring 0.5
+     - 25.370 by 13.370
+
+``make`` runs ``python -m lovprim build tests/cases/primitives.toml --out
+build`` with ``src`` on the Python path. For every cell it writes
+``build/gds``, ``build/spice``, ``build/lef`` and ``build/intent``, each file
+named after the cell. ``make lef`` copies the built LEF into ``lef``, where the
+LEF views are committed.
+
+Sign-off
+========
+
+``signoff run signoff/primitives.toml`` judges these four cells, taking the
+layout and schematic from ``build`` and comparing the committed LEF with the
+rebuilt one. The LVS of the tap rings is an open item in ``signoff/pending``
+with a ``tool:`` reason, because the LVS of the sign-off command refuses a cell
+whose schematic holds no device, and a tap ring holds none. In its place a test
+reads each ring's connectivity from its GDS (``tests/test_rings.py``).

@@ -7,11 +7,14 @@ The primitives built so far are `DiffPair`, a common-centroid matched pair with 
 ## Use
 
 ```python
+from lovprim import views
 from lovprim.primitives import DiffPair
 
 pair = DiffPair("nfet", w=2, l=1, fingers=4)
 canvas = pair.draw()
-print("\n".join(pair.spice()))
+views.write_gds(canvas, f"{pair.name}.gds")
+views.write_spice(pair.spice(), f"{pair.name}.spice")
+views.write_lef(canvas, pair.PORTS, f"{pair.name}.lef", pair.USES)
 ```
 
 ## Building and testing
