@@ -52,3 +52,9 @@ def test_lef_without_a_labelled_port_fails():
     canvas = TapRing(5, 5).draw()
     with pytest.raises(ValueError, match="no labelled metal for port vdd"):
         lef_text(canvas, ("vss", "vdd"))
+
+
+def test_ring_size_against_hand_value(built):
+    text = (built / "lef" / "tapring_w5_h5_r0p34.lef").read_text()
+    side = 5 + 2 * 0.34 + 2 * 0.185
+    assert size(text) == pytest.approx((side, side), abs=1e-6)
