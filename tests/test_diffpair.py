@@ -69,6 +69,7 @@ def test_cell_names_follow_the_description():
 
 
 @pytest.mark.parametrize("arguments, message", [
+    (dict(fingers=0), "do not fill"),
     (dict(fingers=3), "do not fill"),
     (dict(fingers=6), "do not fill"),
     (dict(l=0.495), "poly.13"),

@@ -60,7 +60,8 @@ class DiffPair:
             raise ValueError(f"{self.name}: pattern must be one of {sorted(PATTERNS)}")
         per_row = self.pattern.count("A")
         # rows come in pairs, pattern over mirror, so that each drain meets as many dummies
-        if self.fingers != per_row and self.fingers % (2 * per_row):
+        if self.fingers < per_row or (self.fingers != per_row
+                                      and self.fingers % (2 * per_row)):
             raise ValueError(f"{self.name}: {self.fingers} fingers per side do not fill "
                              f"one row or pairs of rows of {self.pattern}")
         if self.dummies < 1:
