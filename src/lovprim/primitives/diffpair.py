@@ -4,7 +4,7 @@ from lovprim import tech as technologies
 from lovprim.devices import MosRow
 from lovprim.geometry import Canvas, to_nm
 from lovprim.names import number_name
-from lovprim.primitives.rings import draw_tap_ring, min_ring_width
+from lovprim.primitives.rings import RING_WIDTH, check_ring_width, draw_tap_ring
 from lovprim.primitives.routing import RailRouter
 
 PATTERNS = {"ABBA": ("ABBA", "BAAB")}
@@ -33,7 +33,7 @@ class DiffPair:
     fingers: int = 2
     pattern: str = "ABBA"
     dummies: int = 1
-    ring: float = 0.34
+    ring: float = RING_WIDTH
     kit: str = "sky130"
 
     PORTS = ("da", "db", "ga", "gb", "s", "body")
@@ -47,7 +47,7 @@ class DiffPair:
             name += f"_{self.pattern.lower()}"
         if self.dummies != 1:
             name += f"_d{self.dummies}"
-        if abs(self.ring - 0.34) > 1e-9:
+        if abs(self.ring - RING_WIDTH) > 1e-9:
             name += f"_r{number_name(self.ring)}"
         return name
 
@@ -66,10 +66,7 @@ class DiffPair:
                              f"one row or pairs of rows of {self.pattern}")
         if self.dummies < 1:
             raise ValueError(f"{self.name}: every row end needs a dummy finger")
-        to_nm(tech, self.ring)
-        if self.ring < min_ring_width(tech) - 1e-9:
-            raise ValueError(f"{self.name}: ring width {self.ring} um is under "
-                             f"{min_ring_width(tech):.3f} um")
+        check_ring_width(tech, self.name, self.ring)
         self.rows()[0].check(tech)
         return tech
 

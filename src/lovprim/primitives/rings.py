@@ -13,11 +13,22 @@ class RingGeometry:
     net: str
 
 
+RING_WIDTH = 0.34
+
+
 def min_ring_width(tech):
     """The ring carries tap contacts, mcon to met1 and via1 from the rails."""
     rules = tech.RULES
     return max(rules["licon.1"], rules["ct.1"] + 2 * rules["m1.4"],
                rules["via.1a"] + 2 * rules["via.4a"])
+
+
+def check_ring_width(tech, cell, width):
+    to_nm(tech, width)
+    least = min_ring_width(tech)
+    if width < least - 1e-9:
+        raise ValueError(f"{cell}: ring width {width} um is under "
+                         f"{least:.3f} um, the least that holds a via1 on met1")
 
 
 def min_ring_inner(tech):
@@ -66,7 +77,7 @@ class TapRing:
 
     inner_width: float
     inner_height: float
-    ring_width: float = 0.34
+    ring_width: float = RING_WIDTH
     kit: str = "sky130"
 
     PORTS = ("vss",)
@@ -79,12 +90,9 @@ class TapRing:
 
     def check(self):
         tech = technologies.load(self.kit)
-        for value in (self.inner_width, self.inner_height, self.ring_width):
+        for value in (self.inner_width, self.inner_height):
             to_nm(tech, value)
-        least = min_ring_width(tech)
-        if self.ring_width < least - 1e-9:
-            raise ValueError(f"{self.name}: ring width {self.ring_width} um is under "
-                             f"{least:.3f} um, the least that holds a via1 on met1")
+        check_ring_width(tech, self.name, self.ring_width)
         if min(self.inner_width, self.inner_height) < min_ring_inner(tech) - 1e-9:
             raise ValueError(f"{self.name}: the inner box is narrower than "
                              f"{min_ring_inner(tech):.3f} um")
