@@ -1,10 +1,12 @@
 import json
 import re
 
+import klayout.db as kdb
 import pytest
 
 from lovprim.geometry import OffGrid
 from lovprim.primitives import DiffPair, TapRing
+from lovprim.tech import sky130
 
 MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
 
@@ -75,7 +77,7 @@ def test_cell_names_follow_the_description():
     (dict(l=0.495), "poly.13"),
     (dict(w=0.415), "diff/tap.2"),
     (dict(dummies=0), "needs a dummy"),
-    (dict(device="pfet"), "n-well ring"),
+    (dict(device="nokit"), "device must be one of"),
     (dict(pattern="ABAB"), "pattern"),
     (dict(ring=0.255), "ring width"),
 ])
@@ -97,6 +99,29 @@ def test_least_sizes_draw():
     DiffPair("nfet", 2, 1, 2, ring=0.26).draw()
     DiffPair("nfet", 0.42, 0.5, 2).draw()
     DiffPair("nfet", 2, 1, 8).draw()
+
+
+def test_pfet_pair_sits_in_an_nwell_ring(built):
+    pair = DiffPair("pfet", 4, 0.5, 2)
+    assert pair.name == "diffpair_pfet_w4_l0p5_f2"
+    assert pair.uses == {"body": "POWER"}
+    lines = instance_lines(pair)
+    assert {line[5] for line in lines} == {"sky130_fd_pr__pfet_g5v0d10v5"}
+    layout = kdb.Layout()
+    layout.read(str(built / "gds" / f"{pair.name}.gds"))
+    cell = layout.top_cell()
+
+    def region(name):
+        return kdb.Region(cell.begin_shapes_rec(layout.layer(*sky130.LAYERS[name]))).merged()
+
+    well = region("nwell")
+    assert well.count() == 1
+    assert region("diff").inside(well).count() == region("diff").count()
+    assert region("tap").inside(well).count() == region("tap").count()
+    assert (region("hvi") ^ well).is_empty()
+    assert region("hvntm").is_empty()
+    intent = json.loads((built / "intent" / f"{pair.name}.json").read_text())
+    assert intent["rings"][0]["kind"] == "nwell"
 
 
 def test_intent_names_group_dummies_and_ring(built):

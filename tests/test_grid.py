@@ -21,12 +21,18 @@ def write(tmp_path, text):
     return path
 
 
-def test_grid_lists_the_four_cells():
+def test_grid_lists_its_cells():
     assert [cell.name for cell in grid.load(GRID)] == [
         "diffpair_nfet_w2_l1_f2",
         "diffpair_nfet_w2_l1_f4",
+        "diffpair_pfet_w4_l0p5_f2",
+        "mirror_nfet_w2_l1_1to1_u2",
+        "mirror_nfet_w2_l1_1to4_u2",
+        "mirror_pfet_w2_l1_1to2_u2",
         "tapring_w5_h5_r0p34",
         "tapring_w24_h12_r0p5",
+        "nwellring_w5_h5_r0p34",
+        "nwellring_w24_h12_r0p5",
     ]
 
 
@@ -88,3 +94,13 @@ def test_command_reports_a_bad_grid(tmp_path, capsys):
     assert main(["build", str(path), "--out", str(tmp_path / "out")]) == 2
     assert "no technology named 'nokit'" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+def test_ratio_must_be_text(tmp_path):
+    entry = 'kit = "sky130"\n\n[[mirror]]\ndevice = "nfet"\nw = 2\nl = 1\nratio = 4\n'
+    path = write(tmp_path, entry)
+    with pytest.raises(grid.GridError, match="ratio must be a string"):
+        grid.load(path)
+    path = write(tmp_path, entry.replace("ratio = 4", 'ratio = "1:x"'))
+    with pytest.raises(grid.GridError, match="whole numbers"):
+        grid.load(path)

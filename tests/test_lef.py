@@ -19,12 +19,12 @@ def size(text):
 @pytest.mark.parametrize("cell", ["diffpair_nfet_w2_l1_f4", "diffpair_nfet_w2_l1_f2"])
 def test_pair_lef_has_one_pin_per_port_and_obstructions(built, cell):
     text = (built / "lef" / f"{cell}.lef").read_text()
-    assert pins(text) == list(DiffPair.PORTS)
+    assert pins(text) == list(DiffPair.ports)
     assert "  CLASS BLOCK ;" in text
     obs = text.split("  OBS\n", 1)[1].split("\n  END\n", 1)[0]
     assert "LAYER met1 ;" in obs and "LAYER li1 ;" in obs
     assert "RECT" in obs
-    for name in DiffPair.PORTS:
+    for name in DiffPair.ports:
         block = text.split(f"  PIN {name}\n", 1)[1].split(f"  END {name}\n", 1)[0]
         assert "RECT" in block
 
@@ -48,6 +48,18 @@ def test_ground_pins(built):
     assert text.count("USE GROUND") == 1
 
 
+def test_power_pins(built):
+    for cell in ("nwellring_w5_h5_r0p34", "diffpair_pfet_w4_l0p5_f2",
+                 "mirror_pfet_w2_l1_1to2_u2"):
+        text = (built / "lef" / f"{cell}.lef").read_text()
+        assert text.count("USE POWER") == 1, cell
+        assert "USE GROUND" not in text, cell
+    text = (built / "lef" / "mirror_nfet_w2_l1_1to4_u2.lef").read_text()
+    assert pins(text) == ["dref", "dout", "s", "body"]
+    body = text.split("  PIN body\n", 1)[1].split("  END body\n", 1)[0]
+    assert "    USE GROUND ;" in body
+
+
 def test_lef_without_a_labelled_port_fails():
     canvas = TapRing(5, 5).draw()
     with pytest.raises(ValueError, match="no labelled metal for port vdd"):
@@ -57,4 +69,7 @@ def test_lef_without_a_labelled_port_fails():
 def test_ring_size_against_hand_value(built):
     text = (built / "lef" / "tapring_w5_h5_r0p34.lef").read_text()
     side = 5 + 2 * 0.34 + 2 * 0.185
+    assert size(text) == pytest.approx((side, side), abs=1e-6)
+    text = (built / "lef" / "nwellring_w5_h5_r0p34.lef").read_text()
+    side = 5 + 2 * 0.34 + 2 * 0.33
     assert size(text) == pytest.approx((side, side), abs=1e-6)

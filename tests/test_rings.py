@@ -1,10 +1,15 @@
 import klayout.db as kdb
 import pytest
 
-from lovprim.primitives import TapRing
+from lovprim.primitives import NwellRing, TapRing
 from lovprim.tech import sky130
 
-RINGS = ["tapring_w5_h5_r0p34", "tapring_w24_h12_r0p5"]
+RINGS = {
+    "tapring_w5_h5_r0p34": "vss",
+    "tapring_w24_h12_r0p5": "vss",
+    "nwellring_w5_h5_r0p34": "vdd",
+    "nwellring_w24_h12_r0p5": "vdd",
+}
 
 
 def ring_nets(layout):
@@ -31,6 +36,11 @@ def holes(layout, name):
     return [polygon.holes() for polygon in region.each()]
 
 
+def merged(layout, name):
+    return kdb.Region(layout.top_cell().begin_shapes_rec(
+        layout.layer(*sky130.LAYERS[name]))).merged()
+
+
 def read(path):
     layout = kdb.Layout()
     layout.read(str(path))
@@ -38,9 +48,9 @@ def read(path):
 
 
 @pytest.mark.parametrize("cell", RINGS)
-def test_ring_is_one_net_named_vss(built, cell):
+def test_ring_is_one_net_named_by_its_port(built, cell):
     layout = read(built / "gds" / f"{cell}.gds")
-    assert ring_nets(layout) == ["vss"]
+    assert ring_nets(layout) == [RINGS[cell]]
 
 
 @pytest.mark.parametrize("cell", RINGS)
@@ -61,6 +71,25 @@ def test_ring_with_a_side_cut_shows(built):
                 shapes.erase(shape)
     for name in ("tap", "li1", "met1"):
         assert holes(layout, name) == [0], name
+
+
+@pytest.mark.parametrize("cell", [name for name in RINGS if name.startswith("nwell")])
+def test_nwell_ring_well_and_marker(built, cell):
+    layout = read(built / "gds" / f"{cell}.gds")
+    well = merged(layout, "nwell")
+    tap = merged(layout, "tap")
+    assert well.count() == 1
+    margin = round(sky130.RULES["diff/tap.19"] / sky130.DBU_UM)
+    assert well.bbox() == tap.bbox().enlarged(margin, margin)
+    assert (merged(layout, "hvi") ^ well).is_empty()
+    assert merged(layout, "psdm").is_empty()
+    assert (tap - merged(layout, "nsdm")).is_empty()
+
+
+def test_nwell_ring_with_a_narrow_hole_fails():
+    with pytest.raises(ValueError, match="inner box is narrower"):
+        NwellRing(0.625, 5).check()
+    NwellRing(0.63, 5).check()
 
 
 def test_ring_without_contacts_splits_into_nets():

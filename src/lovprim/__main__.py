@@ -11,7 +11,7 @@ def build(grid_path, out):
         canvas = cell.draw()
         views.write_gds(canvas, out / "gds" / f"{cell.name}.gds")
         views.write_spice(cell.spice(), out / "spice" / f"{cell.name}.spice")
-        views.write_lef(canvas, cell.PORTS, out / "lef" / f"{cell.name}.lef", cell.USES)
+        views.write_lef(canvas, cell.ports, out / "lef" / f"{cell.name}.lef", cell.uses)
         views.write_intent(cell.intent(), out / "intent" / f"{cell.name}.json")
         print(f"built {cell.name}")
 

@@ -105,7 +105,10 @@ class MosRow:
         gate_metal = []
         li_top = width - n("licon.5c") + n("li.5")
         li_pad_margin = self._li_pad_margin(canvas, length)
-        contact_y0 = snap_up(tech, max(width + n("licon.14"),
+        clearance = n("licon.14")
+        if self.device == "pfet":
+            clearance = max(clearance, n("licon.9") + n("psdm.5a"))
+        contact_y0 = snap_up(tech, max(width + clearance,
                                        li_top + n("li.3") + li_pad_margin))
         contact_y1 = contact_y0 + cut
         poly_top = contact_y1 + n("licon.8a")

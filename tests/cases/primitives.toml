@@ -12,12 +12,49 @@ w = 2
 l = 1
 fingers = 4
 
+[[diffpair]]
+device = "pfet"
+w = 4
+l = 0.5
+fingers = 2
+
+[[mirror]]
+device = "nfet"
+w = 2
+l = 1
+ratio = "1:1"
+unit_fingers = 2
+
+[[mirror]]
+device = "nfet"
+w = 2
+l = 1
+ratio = "1:4"
+unit_fingers = 2
+
+[[mirror]]
+device = "pfet"
+w = 2
+l = 1
+ratio = "1:2"
+unit_fingers = 2
+
 [[tapring]]
 inner_width = 5
 inner_height = 5
 ring_width = 0.34
 
 [[tapring]]
+inner_width = 24
+inner_height = 12
+ring_width = 0.5
+
+[[nwellring]]
+inner_width = 5
+inner_height = 5
+ring_width = 0.34
+
+[[nwellring]]
 inner_width = 24
 inner_height = 12
 ring_width = 0.5

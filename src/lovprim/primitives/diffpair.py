@@ -2,10 +2,10 @@ from dataclasses import dataclass
 
 from lovprim import tech as technologies
 from lovprim.devices import MosRow
-from lovprim.geometry import Canvas, to_nm
+from lovprim.geometry import Canvas
 from lovprim.names import number_name
-from lovprim.primitives.rings import RING_WIDTH, check_ring_width, draw_tap_ring
-from lovprim.primitives.routing import RailRouter
+from lovprim.primitives.placement import draw_rows, terminals
+from lovprim.primitives.rings import RING_WIDTH, check_ring_width
 
 PATTERNS = {"ABBA": ("ABBA", "BAAB")}
 DRAIN = {"A": "da", "B": "db"}
@@ -14,13 +14,6 @@ STRIP_RAILS = ("s", "da", "db", "body")
 GATE_RAILS = ("body", "ga", "gb")
 STRAPS_LEFT = ("da", "ga", "s")
 STRAPS_RIGHT = ("db", "gb")
-
-
-def terminals(finger):
-    """Drain and source of a finger: the source is the shared or off-rail strip."""
-    if finger.left in ("s", "body") and finger.right not in ("s", "body"):
-        return finger.right, finger.left
-    return finger.left, finger.right
 
 
 @dataclass(frozen=True)
@@ -36,8 +29,11 @@ class DiffPair:
     ring: float = RING_WIDTH
     kit: str = "sky130"
 
-    PORTS = ("da", "db", "ga", "gb", "s", "body")
-    USES = {"body": "GROUND"}
+    ports = ("da", "db", "ga", "gb", "s", "body")
+
+    @property
+    def uses(self):
+        return {"body": "GROUND" if self.device == "nfet" else "POWER"}
 
     @property
     def name(self):
@@ -53,9 +49,8 @@ class DiffPair:
 
     def check(self):
         tech = technologies.load(self.kit)
-        if self.device != "nfet":
-            raise ValueError(f"{self.name}: only the nfet pair is drawn; a pfet pair "
-                             "needs the n-well ring, which lovprim does not draw yet")
+        if self.device not in tech.DEVICES:
+            raise ValueError(f"{self.name}: device must be one of {sorted(tech.DEVICES)}")
         if self.pattern not in PATTERNS:
             raise ValueError(f"{self.name}: pattern must be one of {sorted(PATTERNS)}")
         per_row = self.pattern.count("A")
@@ -95,7 +90,7 @@ class DiffPair:
     def spice(self):
         tech = self.check()
         model = tech.DEVICES[self.device]
-        lines = [f".subckt {self.name} {' '.join(self.PORTS)}"]
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         counts = {}
         for row in self.rows():
             for finger in row.fingers():
@@ -110,68 +105,8 @@ class DiffPair:
     def draw(self):
         tech = self.check()
         canvas = Canvas(tech, self.name)
-        n = canvas.nm
-        router = RailRouter(canvas)
-        rows = self.rows()
-
-        # rows with gate rails on the side of their contacts and strip rails opposite
-        geometries = []
-        rails = []
-        top = 0
-        for index, row in enumerate(rows):
-            flip = index % 2 == 1
-            strip_nets = [net for net in STRIP_RAILS if net in row.strips]
-            gate_nets = [net for net in GATE_RAILS if net in row.gates]
-            if index == 0:
-                geometry = row.draw(canvas, 0, 0)
-                strip_rails, _ = router.stack(strip_nets, geometry.extent.y0, -1)
-                gate_rails, top = router.stack(gate_nets, geometry.extent.y1, +1)
-                gate_reach = geometry.extent.y1 - geometry.diffusion.y1
-                end_reach = geometry.diffusion.y0 - geometry.extent.y0
-            elif flip:
-                gate_rails, edge = router.stack(list(reversed(gate_nets)), top, +1)
-                geometry = row.draw(canvas, 0, edge + router.rail_gap + gate_reach, flip=True)
-                strip_rails, top = router.stack(strip_nets, geometry.extent.y1, +1)
-            else:
-                strip_rails, edge = router.stack(list(reversed(strip_nets)), top, +1)
-                geometry = row.draw(canvas, 0, edge + router.rail_gap + end_reach)
-                gate_rails, top = router.stack(gate_nets, geometry.extent.y1, +1)
-            for column, net in zip(geometry.strip_metal, row.strips):
-                router.drop(column, strip_rails[net])
-            for pad, net in zip(geometry.gate_metal, row.gates):
-                router.drop(pad, gate_rails[net])
-            geometries.append(geometry)
-            rails.append({**strip_rails, **gate_rails})
-
-        # straps joining the rows' rails of each net
-        diffusion = geometries[0].diffusion
-        for geometry in geometries[1:]:
-            diffusion = diffusion.union(geometry.diffusion)
-        if len(rows) > 1:
-            pitch = router.column_width + router.rail_gap
-            start = router.column_width // 2 + 2 * router.rail_gap
-            for side, nets in ((-1, STRAPS_LEFT), (+1, STRAPS_RIGHT)):
-                for index, net in enumerate(nets):
-                    if side < 0:
-                        x = diffusion.x0 - start - index * pitch
-                    else:
-                        x = diffusion.x1 + start + index * pitch
-                    router.strap(x, [row_rails[net] for row_rails in rails])
-
-        # guard ring, with the body rails dropped onto its sides
-        content = canvas.bbox().union(router.extent())
-        inner = diffusion.grown(n("diff/tap.15b")).union(content.grown(n("li.3")))
-        ring = draw_tap_ring(canvas, inner, to_nm(tech, self.ring), "body")
-        for index, side in enumerate(ring.sides):
-            canvas.port("body", "met1", side, label=index == 0)
-        for rail in router.rails:
-            if rail.net == "body":
-                for side in ring.sides[2:]:
-                    router.via_at(side.cx, rail)
-        router.draw(self.PORTS)
-        canvas.box("hvi", ring.outer.grown(n("hvi.enclosure")))
-        canvas.move_to_origin()
-        return canvas
+        return draw_rows(canvas, self.rows(), STRIP_RAILS, GATE_RAILS, STRAPS_LEFT,
+                         STRAPS_RIGHT, self.ring, self.ports)
 
     def intent(self):
         rows = []
@@ -187,7 +122,7 @@ class DiffPair:
         return {
             "cell": self.name,
             "primitive": "DiffPair",
-            "ports": list(self.PORTS),
+            "ports": list(self.ports),
             "off_rail": "body",
             "devices": {
                 "A": {"drain": "da", "gate": "ga", "source": "s", "body": "body",
@@ -198,6 +133,7 @@ class DiffPair:
             "groups": [{"name": "pair", "devices": ["A", "B"]}],
             "rows": rows,
             "dummies": dummies,
-            "rings": [{"name": "ring", "kind": "tap", "net": "body",
+            "rings": [{"name": "ring", "kind": "nwell" if self.device == "pfet" else "tap",
+                       "net": "body",
                        "layers": ["tap", "li1", "met1"], "guards": ["A", "B", "dummy"]}],
         }

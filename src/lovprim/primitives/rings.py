@@ -11,6 +11,7 @@ class RingGeometry:
     outer: Box
     sides: tuple
     net: str
+    marker: Box
 
 
 RING_WIDTH = 0.34
@@ -31,11 +32,11 @@ def check_ring_width(tech, cell, width):
                          f"{least:.3f} um, the least that holds a via1 on met1")
 
 
-def min_ring_inner(tech):
+def min_ring_inner(tech, implant="psdm"):
     """The hole must keep the ring's tap, li1, met1 and implant apart across it."""
     rules = tech.RULES
     return max(rules["difftap.3"], rules["li.3"], rules["m1.2"],
-               rules["psdm.1"] + 2 * rules["psdm.enclosure"])
+               rules[f"{implant}.1"] + 2 * rules[f"{implant}.enclosure"])
 
 
 def draw_tap_ring(canvas, inner, ring_width, net, implant="psdm"):
@@ -68,7 +69,18 @@ def draw_tap_ring(canvas, inner, ring_width, net, implant="psdm"):
     margin = n(f"{implant}.enclosure")
     for side in sides:
         canvas.box(implant, side.grown(margin))
-    return RingGeometry(inner, outer, sides, net)
+    return RingGeometry(inner, outer, sides, net, outer.grown(n("hvi.enclosure")))
+
+
+def draw_nwell_ring(canvas, inner, ring_width, net):
+    """Draw a closed n+ tap ring in an n-well that fills the ring and its hole.
+
+    The thick-oxide marker covers exactly the n-well, since an n-well edge
+    outside hvi would be taken for a low-voltage well.
+    """
+    ring = draw_tap_ring(canvas, inner, ring_width, net, implant="nsdm")
+    well = canvas.box("nwell", ring.outer.grown(canvas.nm("diff/tap.19")))
+    return RingGeometry(ring.inner, ring.outer, ring.sides, net, well)
 
 
 @dataclass(frozen=True)
@@ -80,8 +92,8 @@ class TapRing:
     ring_width: float = RING_WIDTH
     kit: str = "sky130"
 
-    PORTS = ("vss",)
-    USES = {"vss": "GROUND"}
+    ports = ("vss",)
+    uses = {"vss": "GROUND"}
 
     @property
     def name(self):
@@ -103,7 +115,7 @@ class TapRing:
         canvas = Canvas(tech, self.name)
         inner = Box(0, 0, to_nm(tech, self.inner_width), to_nm(tech, self.inner_height))
         ring = draw_tap_ring(canvas, inner, to_nm(tech, self.ring_width), "vss")
-        canvas.box("hvi", ring.outer.grown(canvas.nm("hvi.enclosure")))
+        canvas.box("hvi", ring.marker)
         for index, side in enumerate(ring.sides):
             canvas.port("vss", "met1", side, label=index == 0)
         canvas.move_to_origin()
@@ -116,9 +128,62 @@ class TapRing:
         return {
             "cell": self.name,
             "primitive": "TapRing",
-            "ports": list(self.PORTS),
+            "ports": list(self.ports),
             "groups": [],
             "dummies": [],
             "rings": [{"name": "ring", "kind": "tap", "net": "vss",
+                       "layers": ["tap", "li1", "met1"], "guards": []}],
+        }
+
+
+@dataclass(frozen=True)
+class NwellRing:
+    """A closed n+ tap ring in an n-well, the well tie of a pfet region."""
+
+    inner_width: float
+    inner_height: float
+    ring_width: float = RING_WIDTH
+    kit: str = "sky130"
+
+    ports = ("vdd",)
+    uses = {"vdd": "POWER"}
+
+    @property
+    def name(self):
+        return (f"nwellring_w{number_name(self.inner_width)}"
+                f"_h{number_name(self.inner_height)}_r{number_name(self.ring_width)}")
+
+    def check(self):
+        tech = technologies.load(self.kit)
+        for value in (self.inner_width, self.inner_height):
+            to_nm(tech, value)
+        check_ring_width(tech, self.name, self.ring_width)
+        least = min_ring_inner(tech, "nsdm")
+        if min(self.inner_width, self.inner_height) < least - 1e-9:
+            raise ValueError(f"{self.name}: the inner box is narrower than {least:.3f} um")
+        return tech
+
+    def draw(self):
+        tech = self.check()
+        canvas = Canvas(tech, self.name)
+        inner = Box(0, 0, to_nm(tech, self.inner_width), to_nm(tech, self.inner_height))
+        ring = draw_nwell_ring(canvas, inner, to_nm(tech, self.ring_width), "vdd")
+        canvas.box("hvi", ring.marker)
+        for index, side in enumerate(ring.sides):
+            canvas.port("vdd", "met1", side, label=index == 0)
+        canvas.move_to_origin()
+        return canvas
+
+    def spice(self):
+        return [f".subckt {self.name} vdd", f".ends {self.name}"]
+
+    def intent(self):
+        return {
+            "cell": self.name,
+            "primitive": "NwellRing",
+            "ports": list(self.ports),
+            "groups": [],
+            "dummies": [],
+            "rings": [{"name": "ring", "kind": "nwell", "net": "vdd",
                        "layers": ["tap", "li1", "met1"], "guards": []}],
         }

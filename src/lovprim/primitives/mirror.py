@@ -1,0 +1,192 @@
+from dataclasses import dataclass
+
+from lovprim import tech as technologies
+from lovprim.devices import MosRow
+from lovprim.geometry import Canvas
+from lovprim.names import number_name
+from lovprim.primitives.placement import draw_rows, terminals
+from lovprim.primitives.rings import RING_WIDTH, check_ring_width
+
+
+def spread(counts):
+    """Names repeated by their counts, each name's entries spread evenly along the list."""
+    marks = []
+    for order, (name, count) in enumerate(counts.items()):
+        marks += [((index + 0.5) / count, order, name) for index in range(count)]
+    return [name for _, _, name in sorted(marks)]
+
+
+def palindrome(slots):
+    """Slots mirrored about the centre, or None when two devices have an odd count."""
+    odd = [name for name, count in slots.items() if count % 2]
+    if len(odd) > 1:
+        return None
+    half = spread({name: count // 2 for name, count in slots.items() if count >= 2})
+    return list(reversed(half)) + odd + half
+
+
+@dataclass(frozen=True)
+class Mirror:
+    """A ratioed current mirror of thick-oxide fingers about a common centroid.
+
+    ratio gives the reference first, then each output, in unit devices of
+    unit_fingers fingers each. Fingers pair up on shared drains.
+    """
+
+    device: str
+    w: float
+    l: float
+    ratio: str
+    unit_fingers: int = 2
+    dummies: int = 1
+    ring: float = RING_WIDTH
+    kit: str = "sky130"
+
+    def terms(self):
+        parts = self.ratio.split(":")
+        if len(parts) < 2 or not all(part.isdigit() and int(part) > 0 for part in parts):
+            raise ValueError(f"ratio {self.ratio!r} must be whole numbers joined by ':', "
+                             "the reference first and at least one output")
+        return [int(part) for part in parts]
+
+    def outputs(self):
+        count = len(self.terms()) - 1
+        if count == 1:
+            return ["out"]
+        return [f"out{index}" for index in range(1, count + 1)]
+
+    def drain(self, device):
+        return "d" + device
+
+    @property
+    def ports(self):
+        return ("dref", *[self.drain(name) for name in self.outputs()], "s", "body")
+
+    @property
+    def uses(self):
+        return {"body": "GROUND" if self.device == "nfet" else "POWER"}
+
+    @property
+    def name(self):
+        ratio = "to".join(str(term) for term in self.terms())
+        name = (f"mirror_{self.device}_w{number_name(self.w)}_l{number_name(self.l)}"
+                f"_{ratio}_u{self.unit_fingers}")
+        if self.dummies != 1:
+            name += f"_d{self.dummies}"
+        if abs(self.ring - RING_WIDTH) > 1e-9:
+            name += f"_r{number_name(self.ring)}"
+        return name
+
+    def counts(self):
+        names = ["ref", *self.outputs()]
+        return {name: term * self.unit_fingers for name, term in zip(names, self.terms())}
+
+    def arrangement(self):
+        """The device at each end, or None, and the slots of two fingers between.
+
+        With every device's slot count even but one, the slots alone form a
+        palindrome. Otherwise one device gives a single finger to each end, its
+        drain shared with the dummy, and the rest must form the palindrome.
+        """
+        counts = self.counts()
+        odd = [name for name, count in counts.items() if count % 2]
+        if odd:
+            raise ValueError(f"{self.name}: {', '.join(odd)} has an odd number of fingers; "
+                             "fingers pair up on shared drains")
+        slots = palindrome({name: count // 2 for name, count in counts.items()})
+        if slots is not None:
+            return None, slots
+        for end in counts:
+            rest = {name: (count - 2 if name == end else count) // 2
+                    for name, count in counts.items()}
+            slots = palindrome({name: count for name, count in rest.items() if count})
+            if slots is not None:
+                return end, slots
+        raise ValueError(f"{self.name}: no row of drain-sharing pairs places "
+                         f"{self.ratio} about a common centroid")
+
+    def check(self):
+        tech = technologies.load(self.kit)
+        if self.device not in tech.DEVICES:
+            raise ValueError(f"{self.name}: device must be one of {sorted(tech.DEVICES)}")
+        if self.unit_fingers < 1:
+            raise ValueError(f"{self.name}: a unit device needs at least one finger")
+        if self.dummies < 1:
+            raise ValueError(f"{self.name}: every row end needs a dummy finger")
+        check_ring_width(tech, self.name, self.ring)
+        self.rows()[0].check(tech)
+        return tech
+
+    def rows(self):
+        end, slots = self.arrangement()
+        strips = ["body"] * self.dummies
+        devices = ["dummy"] * self.dummies
+        if end:
+            strips += [self.drain(end), "s"]
+            devices.append(end)
+        else:
+            strips.append("s")
+        for name in slots:
+            strips += [self.drain(name), "s"]
+            devices += [name, name]
+        if end:
+            strips.append(self.drain(end))
+            devices.append(end)
+        strips += ["body"] * self.dummies
+        devices += ["dummy"] * self.dummies
+        gates = ["body" if name == "dummy" else "dref" for name in devices]
+        return [MosRow(self.device, self.w, self.l, tuple(strips), tuple(gates),
+                       tuple(devices))]
+
+    def fingers(self):
+        """Each finger with its drain and source, dummies drained to their neighbour."""
+        for row_index, row in enumerate(self.rows()):
+            for index, finger in enumerate(row.fingers()):
+                off = ("body",) if finger.device == "dummy" else ("s",)
+                drain, source = terminals(finger, off)
+                yield row_index, index, finger, drain, source
+
+    def spice(self):
+        tech = self.check()
+        model = tech.DEVICES[self.device]
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        counts = {}
+        for _, _, finger, drain, source in self.fingers():
+            counts[finger.device] = counts.get(finger.device, 0) + 1
+            lines.append(f"X{finger.device}_{counts[finger.device]} {drain} {finger.gate} "
+                         f"{source} body {model} w={self.w:g} l={self.l:g}")
+        lines.append(f".ends {self.name}")
+        return lines
+
+    def draw(self):
+        tech = self.check()
+        canvas = Canvas(tech, self.name)
+        strips = ("s", "dref", *[self.drain(name) for name in self.outputs()], "body")
+        return draw_rows(canvas, self.rows(), strips, ("body", "dref"), ("dref",), (),
+                         self.ring, self.ports)
+
+    def intent(self):
+        rows = [{"index": index, "fingers": list(row.devices)}
+                for index, row in enumerate(self.rows())]
+        dummies = []
+        for row_index, index, finger, drain, source in self.fingers():
+            if finger.device == "dummy":
+                end = "left" if index < len(self.rows()[row_index].gates) // 2 else "right"
+                dummies.append({"row": row_index, "end": end, "drain": drain,
+                                "gate": finger.gate, "source": source})
+        devices = {name: {"drain": self.drain(name), "gate": "dref", "source": "s",
+                          "body": "body", "fingers": count, "w": self.w, "l": self.l}
+                   for name, count in self.counts().items()}
+        return {
+            "cell": self.name,
+            "primitive": "Mirror",
+            "ports": list(self.ports),
+            "off_rail": "body",
+            "devices": devices,
+            "groups": [{"name": "mirror", "devices": list(devices)}],
+            "rows": rows,
+            "dummies": dummies,
+            "rings": [{"name": "ring", "kind": "nwell" if self.device == "pfet" else "tap",
+                       "net": "body", "layers": ["tap", "li1", "met1"],
+                       "guards": [*devices, "dummy"]}],
+        }
