@@ -1,0 +1,121 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+STANDINS = ROOT / "tests" / "benches"
+PAIR = "diffpair_nfet_w2_l1_f4"
+BENCH_OFFSET = "voffset ga ina 0"
+STANDIN_OFFSET = "voffset ga ina 5m"
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)\s*$", re.IGNORECASE)
+TROUBLE = re.compile(r"^\s*error\b|\bfailed\b", re.IGNORECASE | re.MULTILINE)
+
+# Include the thick-oxide nfet alone rather than the tt section of sky130.lib.spice,
+# which loads every device of the kit and takes about 17 s. Its files need the kit's
+# scale option and LOD parameters, and the mismatch slopes with mismatch switched off.
+KIT_FILES = (
+    "libs.tech/ngspice/parameters/lod.spice",
+    "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_g5v0d10v5__mismatch.corner.spice",
+    "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_g5v0d10v5__tt.corner.spice",
+)
+
+
+def simulate(deck, folder, search_path=None):
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if search_path is not None:
+        environment["PATH"] = search_path
+    program = shutil.which("ngspice", path=environment.get("PATH"))
+    if program is None:
+        pytest.fail("ngspice is not on PATH")
+    if not Path(deck).is_file():
+        pytest.fail(f"no deck {deck}")
+    run = subprocess.run(
+        [program, "-b", str(deck)],
+        cwd=folder,
+        env=environment,
+        capture_output=True,
+        text=True,
+    )
+    log = run.stdout + run.stderr
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures.setdefault(match[1], []).append(float(match[2]))
+    return run.returncode, log, figures
+
+
+def figure(deck, folder, name):
+    code, log, figures = simulate(deck, folder)
+    assert code == 0, log
+    assert not TROUBLE.search(log), log
+    assert len(figures.get(name, [])) == 1, log
+    return figures[name][0]
+
+
+def body(deck):
+    return deck.read_text().splitlines()[1:]
+
+
+@pytest.fixture
+def pair_folder(tmp_path, built):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    kit = Path(root) / "sky130A"
+    missing = [name for name in KIT_FILES if not (kit / name).is_file()]
+    if missing:
+        pytest.fail(f"no {', '.join(missing)} under {kit}")
+    lines = [".option scale=1.0u", ".param mc_mm_switch=0"]
+    lines += [f'.include "{kit / name}"' for name in KIT_FILES]
+    (tmp_path / "models.spice").write_text("\n".join(lines) + "\n")
+    shutil.copy(built / "spice" / f"{PAIR}.spice", tmp_path)
+    return tmp_path
+
+
+def test_mirror_standin_ends_with_the_bench():
+    bench = body(BENCHES / "mirror.sp")
+    assert body(STANDINS / "mirror_ratio.sp")[-len(bench):] == bench
+
+
+def test_pair_standin_ends_with_the_bench():
+    bench = body(BENCHES / "pair.sp")
+    assert bench.count(BENCH_OFFSET) == 1
+    expected = [STANDIN_OFFSET if line == BENCH_OFFSET else line for line in bench]
+    assert body(STANDINS / "pair_offset.sp")[-len(expected):] == expected
+
+
+def test_mirror_standin_prints_its_ratio_error(tmp_path):
+    error = figure(STANDINS / "mirror_ratio.sp", tmp_path, "ratio_error_pct")
+    assert error == pytest.approx(3.0, abs=0.1)
+
+
+def test_pair_standin_prints_its_offset(pair_folder):
+    offset = figure(STANDINS / "pair_offset.sp", pair_folder, "offset_mv")
+    assert offset == pytest.approx(5.0, rel=0.02)
+
+
+@pytest.mark.parametrize("offset", ["40m", "-40m"])
+def test_pair_offset_outside_the_window_prints_no_figure(pair_folder, offset):
+    text = (STANDINS / "pair_offset.sp").read_text()
+    assert text.count(STANDIN_OFFSET) == 1
+    deck = pair_folder / "outside.sp"
+    deck.write_text(text.replace(STANDIN_OFFSET, f"voffset ga ina {offset}"))
+    code, log, figures = simulate(deck, pair_folder)
+    assert "offset_mv" not in figures, log
+    assert code != 0 or TROUBLE.search(log), log
+
+
+def test_missing_ngspice_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="ngspice is not on PATH"):
+        simulate(STANDINS / "mirror_ratio.sp", tmp_path, search_path=str(tmp_path))
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="no deck"):
+        simulate(tmp_path / "absent.sp", tmp_path)
