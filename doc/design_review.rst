@@ -11,19 +11,20 @@ the plan.
 State of the project
 ====================
 
-Only the foundation of the library is built so far. It comprises the package,
-the thick-oxide finger rows (``MosRow``), the ``DiffPair`` with ABBA rows and
-end dummies, the ``TapRing``, the SPICE, GDS, LEF and intent writers, and their
-unit tests. ``signoff run signoff/primitives.toml`` runs DRC, LVS, extraction,
-the LEF check and the rebuilt check on four cells, which are
-``diffpair_nfet_w2_l1_f2``, ``diffpair_nfet_w2_l1_f4`` and two tap rings. The
-LVS of the tap rings stays open, because the sign-off command refuses a cell
-whose schematic holds no device.
+The foundation of the library and the second step of the primitives are built.
+They comprise the package, the thick-oxide finger rows (``MosRow``), the
+``DiffPair`` with ABBA rows and end dummies, the ratioed ``Mirror``, the
+``TapRing`` and the ``NwellRing``, the SPICE, GDS, LEF and intent writers, the
+mirror and pair testbenches, and their unit tests.
+``signoff run signoff/primitives.toml`` runs DRC, LVS, extraction, the LEF
+check, the rebuilt check and the specification rows on the ten cells of the
+grid. The LVS of the tap and n-well rings stays open, because the sign-off
+command refuses a cell whose schematic holds no device.
 
-The geometric check, the planted faults, the comparator, its sizing code and
-its testbenches are not built yet. Every part that is not built stands as a row
-in the project's list of open items (``signoff/pending``), and the tables below
-name that row.
+The capacitor array, the switch, the geometric check, the planted faults, the
+comparator, its sizing code and its testbenches are not built yet. Every part
+that is not built stands as a row in the project's list of open items
+(``signoff/pending``), and the tables below name that row.
 
 Findings of the design review of the plan
 =========================================
@@ -130,11 +131,11 @@ The column "State" says whether the covering test or run exists now.
        rows gives each drain the same number of dummies.
      - LVS of the ``DiffPair`` grid cells, and the dummy tests of the
        geometric check.
-     - Built for LVS. ``signoff run signoff/primitives.toml`` runs LVS on
-       ``diffpair_nfet_w2_l1_f2`` and ``diffpair_nfet_w2_l1_f4``. The pfet
-       point of the grid is not built yet. The dummy tests of the geometric
-       check are not built yet, and their open item is
-       ``release1:check:geometry``.
+     - Built for LVS. ``signoff run signoff/primitives.toml`` runs LVS on the
+       three pairs of the grid, the pfet pair ``diffpair_pfet_w4_l0p5_f2``
+       among them, and on the three mirrors, whose dummies follow the same
+       rule. The dummy tests of the geometric check are not built yet, and
+       their open item is ``release1:check:geometry``.
    * - 7
      - The planted finger shift is caught for the wrong reason.
      - Moving an A finger by one pitch lands its poly on its neighbour and

@@ -2,8 +2,9 @@
 Primitives
 ==========
 
-This manual describes the row of thick-oxide fingers ``MosRow`` and the two
-primitives built so far, ``DiffPair`` and ``TapRing``. It describes them as the
+This manual describes the row of thick-oxide fingers ``MosRow`` and the
+primitives built so far, ``DiffPair``, ``Mirror``, ``TapRing`` and
+``NwellRing``, with the benches that measure them. It describes them as the
 code draws and writes them. The plan of the library is the lovprim
 architecture, and the measured rules of the kit are in the SKY130 kit notes.
 
@@ -35,15 +36,16 @@ by the user. From that one description the primitive writes four views.
      - ``intent()``
      - a JSON file naming the devices, matched groups, rows, dummies and rings
 
-Every primitive has a ``name`` that follows from its fields, a ``PORTS`` tuple
-that fixes the port order of the subcircuit and the LEF, and a ``check()``
+Every primitive has a ``name`` that follows from its fields, a ``ports`` tuple
+that fixes the port order of the subcircuit and the LEF, a ``uses`` table that
+gives the LEF ``USE`` of its supply pins, and a ``check()``
 method that refuses a description the generator cannot draw. The ``kit`` field
 selects the technology module, which holds every layer number and rule value.
 All coordinates are integers in a database unit of 1 nm, and every edge lies on
 the 5 nm grid. A width or length off that grid is refused.
 
-Each primitive cell carries its own substrate tie and its own thick-oxide
-marker (``hvi``), so that it can be checked alone.
+Each primitive cell carries its own substrate or well tie and its own
+thick-oxide marker (``hvi``), so that it can be checked alone.
 
 MosRow
 ======
@@ -100,8 +102,9 @@ reached from any strip.
 
 Each gate's poly ends 0.13 um (``poly.8``) past the diffusion on one side and
 carries a row of poly contacts on the other. The contacts sit at least 0.19 um
-(``licon.14``) from the diffusion and far enough out that their ``li1`` pad
-clears the strips' ``li1``. The pad is lengthened when it would otherwise fall
+(``licon.14``) from the diffusion, 0.235 um in a pfet row (``licon.9`` plus
+``psdm.5a``), and far enough out that their ``li1`` pad clears the strips'
+``li1``. The pad is lengthened when it would otherwise fall
 under the ``li1`` area rule. A ``met1`` pad at least 0.26 um wide covers the
 ``mcon`` over the gate contacts. One ``npc`` rectangle covers all gate contacts
 of the row with a margin of 0.1 um, because LVS reports the poly contacts open
@@ -116,7 +119,8 @@ The row draws its implant 0.125 um around the diffusion, ``nsdm`` for an nfet
 and ``psdm`` for a pfet. An nfet row also gets ``hvntm`` 0.185 um around the
 diffusion. The row does not draw ``hvi``. The primitive draws the thick-oxide
 marker once for the whole cell, around all diffusion and tap, because a marker
-edge that crosses a device fails DRC. The row draws no n-well either.
+edge that crosses a device fails DRC. The row draws no n-well either. A pfet
+row gets its n-well from the n-well ring that the primitive embeds.
 
 The row returns its geometry, which holds the diffusion, the box of every
 strip, the ``met1`` of every strip and every gate pad, and the extent of the
@@ -152,7 +156,7 @@ Fields
    * - ``device``
      - ``str``
      -
-     - ``nfet``, the only device accepted so far
+     - ``nfet`` or ``pfet``
    * - ``w``
      - ``float``
      -
@@ -181,9 +185,6 @@ Fields
      - ``str``
      - ``sky130``
      - technology module
-
-A pfet pair is refused for now. It needs the n-well ring, which the library
-does not draw yet, and ``check()`` raises an error that says so.
 
 Ports
 -----
@@ -217,15 +218,15 @@ Ports
      - ``met2``
      - shared source, the tail node
    * - ``body``
-     - ground
+     - ground or power
      - ``met1``, ``met2``
-     - bulk, tap ring and off rail of the dummies
+     - bulk, guard ring and off rail of the dummies
 
 Each port's pins are its ``met2`` rails. The ``body`` port also has the whole
-``met1`` of the tap ring as its pin. The first rail of each net carries its
+``met1`` of the guard ring as its pin. The first rail of each net carries its
 label, and ``body`` is labelled once more on the bottom side of the ring. The
-LEF marks every pin ``DIRECTION INOUT``, ``body`` with ``USE GROUND`` and the
-others with ``USE SIGNAL``.
+LEF marks every pin ``DIRECTION INOUT``, ``body`` with ``USE GROUND`` in an
+nfet pair and ``USE POWER`` in a pfet pair, and the others with ``USE SIGNAL``.
 
 Rows
 ----
@@ -281,14 +282,20 @@ those of ``db`` and ``gb`` right of it. The ``body`` rails are not strapped.
 They extend to the tap ring and drop onto its left and right sides with a
 ``via1`` each.
 
-Tap ring and thick-oxide marker
--------------------------------
+Guard ring and thick-oxide marker
+---------------------------------
 
-The pair embeds the same tap ring as ``TapRing``, on the net ``body``, with the
-width given by ``ring``. Its opening clears the diffusion by at least 0.37 um
-(``diff/tap.15b``) and everything else drawn so far, rails included, by at
-least 0.17 um (``li.3``). The ``hvi`` marker is one rectangle 0.185 um outside the ring, and
-the cell is then moved so that its bounding box starts at the origin.
+An nfet pair embeds the same tap ring as ``TapRing`` and a pfet pair the same
+n-well ring as ``NwellRing``, on the net ``body``, with the width given by
+``ring``. The opening of a tap ring clears the n+ diffusion by at least
+0.37 um (``diff/tap.15b``). The opening of an n-well ring clears the p+
+diffusion by at least 0.27 um (``difftap.3``). Either opening clears
+everything else drawn so far, rails included, by at least 0.17 um (``li.3``).
+The ``hvi`` marker is one rectangle 0.185 um outside a tap ring, or the n-well
+rectangle itself for an n-well ring, and the cell is then moved so that its
+bounding box starts at the origin. The rows, rails, straps and ring of the
+pair and the mirror are drawn by the same code
+(``lovprim.primitives.placement``).
 
 Cell name
 ---------
@@ -320,6 +327,141 @@ nor ``body``. The cell with 2 fingers per side is written so.
    XA2 da ga s body sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
    XD2 da body body body sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
    .ends diffpair_nfet_w2_l1_f2
+
+Mirror
+======
+
+A ``Mirror`` is a ratioed current mirror of thick-oxide fingers. The reference
+is diode-connected, every gate is on ``dref``, and the reference and output
+fingers lie in one row about a common centroid, with end dummies and an
+embedded guard ring.
+
+Fields
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 46
+
+   * - Field
+     - Type
+     - Default
+     - Meaning
+   * - ``device``
+     - ``str``
+     -
+     - ``nfet`` or ``pfet``
+   * - ``w``
+     - ``float``
+     -
+     - width of each finger in micrometres
+   * - ``l``
+     - ``float``
+     -
+     - gate length in micrometres
+   * - ``ratio``
+     - ``str``
+     -
+     - whole numbers joined by ``:``, the reference first and then each
+       output, in unit devices, for example ``1:4`` or ``1:2:4``
+   * - ``unit_fingers``
+     - ``int``
+     - 2
+     - fingers of one unit device
+   * - ``dummies``
+     - ``int``
+     - 1
+     - dummy fingers at each row end, at least 1
+   * - ``ring``
+     - ``float``
+     - 0.34
+     - width of the embedded guard ring in micrometres, at least 0.26
+   * - ``kit``
+     - ``str``
+     - ``sky130``
+     - technology module
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 44
+
+   * - Port
+     - Direction
+     - Layer
+     - Description
+   * - ``dref``
+     - input
+     - ``met2``
+     - drain of the reference and the gate of every finger
+   * - ``dout``
+     - output
+     - ``met2``
+     - drain of the output, written ``dout1``, ``dout2`` and so on where the
+       ratio has more than one output
+   * - ``s``
+     - inout
+     - ``met2``
+     - shared source
+   * - ``body``
+     - ground or power
+     - ``met1``, ``met2``
+     - bulk, guard ring and off rail of the dummies
+
+The pins, labels and ``USE`` of the ports follow the pair.
+
+Row
+---
+
+Each device has its term of the ratio times ``unit_fingers`` fingers. The
+fingers pair up on shared drain strips, so every device needs an even count,
+and each pair of fingers is a slot ``s d s`` that shares its source strips with
+its neighbours. Where at most one device has an odd number of slots, the slots
+form a palindrome with that device in the middle and each other device's slots
+spread evenly over the two halves. Otherwise one device gives one finger to
+each end of the row, with its drain on the strip it shares with the dummy, and
+the remaining slots form the palindrome. ``check()`` refuses a ratio that fits
+neither, such as ``1:1:1`` with two fingers a unit, and an odd finger count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 64
+
+   * - Grid point
+     - Fingers from left to right
+   * - ``1:1``, 2 a unit
+     - dummy ref out out ref dummy
+   * - ``1:4``, 2 a unit
+     - dummy out out out out ref ref out out out out dummy
+   * - ``1:2``, 2 a unit
+     - dummy out out ref ref out out dummy
+
+Every device's fingers thus have their centroid at the centre of the row. A
+dummy next to a slot has its inner strip on ``s``, and a dummy next to an end
+finger has it on that device's drain.
+
+The strip rails lie below the row in the order ``s``, ``dref``, the outputs
+and ``body``, and the gate rails above it in the order ``body`` and ``dref``.
+A ``met1`` strap left of the row joins the two ``dref`` rails. The ``body``
+rails drop onto the guard ring as in the pair. An nfet mirror embeds a tap
+ring and a pfet mirror an n-well ring, with the clearances of the pair.
+
+Cell name and SPICE
+-------------------
+
+The name is ``mirror_{device}_w{w}_l{l}_{ratio}_u{unit_fingers}``, the terms
+of the ratio joined by ``to``, so the grid's 1:4 mirror is
+``mirror_nfet_w2_l1_1to4_u2``. The suffixes ``_d{dummies}`` and ``_r{ring}``
+follow the pair's rule. The subcircuit writes one ``X`` line for every finger
+from left to right, named ``Xref_1``, ``Xout_1``, ``Xdummy_1`` and so on, with
+the terminals drain, gate, source and body. A dummy's drain is its inner
+strip.
+
+The intent file writes the devices ``ref`` and each output with their nets and
+finger counts, one matched group ``mirror`` of all of them, the row, the
+dummies and the ring.
 
 TapRing
 =======
@@ -398,6 +540,35 @@ The opening must be at least 0.63 um across. The ``psdm`` drawn 0.125 um
 inside the ring then leaves the 0.38 um ``psdm`` spacing (``psdm.1``) across
 the hole, which is wider than the spacings of ``tap``, ``li1`` and ``met1``.
 
+NwellRing
+=========
+
+An ``NwellRing`` is a closed n+ tap ring in an n-well, the well tie of a pfet
+region. Its fields and drawing are those of ``TapRing``, and the cell name is
+``nwellring_w{inner_width}_h{inner_height}_r{ring_width}``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 12 48
+
+   * - Port
+     - Direction
+     - Layer
+     - Description
+   * - ``vdd``
+     - power
+     - ``met1``
+     - the ring, with its pin on all four sides and its label on the bottom
+       side
+
+The ring carries ``nsdm`` 0.125 um around each side in place of ``psdm``. One
+``nwell`` rectangle covers the ring and its opening and reaches 0.33 um past
+the tap (``diff/tap.19``). The ``hvi`` marker is the same rectangle, because
+an n-well edge outside ``hvi`` would be taken for a low-voltage well. The cell
+is therefore ``inner_width`` plus twice ``ring_width`` plus 0.66 um wide, and
+likewise high. The least ring width is 0.26 um and the least opening 0.63 um,
+set by ``nsdm.1`` as ``psdm.1`` sets it for the tap ring.
+
 Views
 =====
 
@@ -414,9 +585,9 @@ The LEF abstract is written from the drawn cell.
 * ``SIZE`` is the width and height of the cell's bounding box.
 * There is a ``PIN`` for every port, in the order of the subcircuit's ports.
   Its rectangles are the port's pin shapes on each layer, merged. ``USE``
-  comes from the primitive's ``USES`` table, ``GROUND`` for the pair's ``body``
-  and the ring's ``vss`` and ``SIGNAL`` otherwise, and every pin is
-  ``DIRECTION INOUT``. A port without pin metal is refused.
+  comes from the primitive's ``uses`` table. It is ``GROUND`` for ``vss`` and
+  for the ``body`` of an nfet cell, ``POWER`` for ``vdd`` and for the ``body``
+  of a pfet cell, and ``SIGNAL`` otherwise. Every pin is ``DIRECTION INOUT``. A port without pin metal is refused.
 * ``OBS`` holds all other metal on ``li1``, ``met1``, ``met2``, ``met3``,
   ``met4`` and ``met5``, that is every shape of the layer less the pin shapes
   on it.
@@ -441,47 +612,48 @@ beside the SPICE from the same description and is read by the geometric check.
      - cell name
      - both
    * - ``primitive``
-     - ``DiffPair`` or ``TapRing``
-     - both
+     - ``DiffPair``, ``Mirror``, ``TapRing`` or ``NwellRing``
+     - all
    * - ``ports``
      - port names in subcircuit order
-     - both
+     - all
    * - ``off_rail``
      - net of the dummy gates, ``body``
-     - ``DiffPair``
+     - pair, mirror
    * - ``devices``
-     - for A and B, the drain, gate, source and body nets, the fingers per
-       side, ``w`` and ``l``
-     - ``DiffPair``
+     - for each device (A and B, or ``ref`` and the outputs) the drain, gate,
+       source and body nets, the fingers, ``w`` and ``l``
+     - pair, mirror
    * - ``groups``
      - matched groups, each with a name and its devices. The pair writes one
-       group ``pair`` of A and B, the ring writes none.
-     - both
+       group ``pair`` of A and B, the mirror one group ``mirror`` of all its
+       devices, and a ring none.
+     - all
    * - ``rows``
      - for each row its index and its fingers from left to right
-       (``dummy``, ``A``, ``B``)
-     - ``DiffPair``
+       (``dummy`` and the device names)
+     - pair, mirror
    * - ``dummies``
      - for each dummy finger its row, its end (``left`` or ``right``) and its
-       drain, gate and source nets. The ring writes none.
-     - both
+       drain, gate and source nets. A ring writes none.
+     - all
    * - ``rings``
-     - for each ring its name, kind ``tap``, net, layers ``tap``, ``li1`` and
-       ``met1``, and the devices it guards
-     - both
+     - for each ring its name, kind ``tap`` or ``nwell``, net, layers
+       ``tap``, ``li1`` and ``met1``, and the devices it guards
+     - all
 
 Grid of cases
 =============
 
 ``tests/cases/primitives.toml`` names the kit and lists the cells to build, as
-``[[diffpair]]`` and ``[[tapring]]`` tables whose keys are the fields of the
-primitive. The loader refuses an unknown primitive, an unknown or missing
+``[[diffpair]]``, ``[[mirror]]``, ``[[tapring]]`` and ``[[nwellring]]``
+tables whose keys are the fields of the primitive. The loader refuses an unknown primitive, an unknown or missing
 field, a value of the wrong type, a description that fails ``check()`` and a
 cell name listed twice. It prints the reason after ``error:`` and exits with
 status 2. ``python -m lovprim cells tests/cases/primitives.toml`` prints the
 cell names.
 
-The grid holds four cells. Their sizes are read from the LEF that ``make``
+The grid holds ten cells. Their sizes are read from the LEF that ``make``
 writes.
 
 .. list-table::
@@ -496,13 +668,31 @@ writes.
      - 9.750 by 7.460
    * - ``diffpair_nfet_w2_l1_f4``
      - nfet, w 2, l 1, 4 fingers per side in two rows
-     - 12.270 by 13.710
+     - 11.970 by 13.710
+   * - ``diffpair_pfet_w4_l0p5_f2``
+     - pfet, w 4, l 0.5, 2 fingers per side in one row
+     - 6.890 by 9.795
+   * - ``mirror_nfet_w2_l1_1to1_u2``
+     - nfet, w 2, l 1, 1:1, 2 fingers a unit
+     - 10.200 by 6.960
+   * - ``mirror_nfet_w2_l1_1to4_u2``
+     - nfet, w 2, l 1, 1:4, 2 fingers a unit
+     - 17.880 by 6.960
+   * - ``mirror_pfet_w2_l1_1to2_u2``
+     - pfet, w 2, l 1, 1:2, 2 fingers a unit
+     - 12.975 by 7.295
    * - ``tapring_w5_h5_r0p34``
      - opening 5 by 5, ring 0.34
      - 6.050 by 6.050
    * - ``tapring_w24_h12_r0p5``
      - opening 24 by 12, ring 0.5
      - 25.370 by 13.370
+   * - ``nwellring_w5_h5_r0p34``
+     - opening 5 by 5, ring 0.34
+     - 6.340 by 6.340
+   * - ``nwellring_w24_h12_r0p5``
+     - opening 24 by 12, ring 0.5
+     - 25.660 by 13.660
 
 ``make`` runs ``python -m lovprim build tests/cases/primitives.toml --out
 build`` with ``src`` on the Python path. For every cell it writes
@@ -513,9 +703,124 @@ LEF views are committed.
 Sign-off
 ========
 
-``signoff run signoff/primitives.toml`` judges these four cells, taking the
-layout and schematic from ``build`` and comparing the committed LEF with the
-rebuilt one. The LVS of the tap rings is an open item in ``signoff/pending``
-with a ``tool:`` reason, because the LVS of the sign-off command refuses a cell
-whose schematic holds no device, and a tap ring holds none. In its place a test
-reads each ring's connectivity from its GDS (``tests/test_rings.py``).
+``signoff run signoff/primitives.toml`` judges the ten cells of the grid,
+taking the layout and schematic from ``build`` and comparing the committed LEF
+with the rebuilt one. The cells are extracted with wire resistance and
+capacitance (``parasitics = "rc"``), and the specification rows are simulated
+on those extracted netlists. The LVS of the tap and n-well rings is an open
+item in ``signoff/pending`` with a ``tool:`` reason, because the LVS of the
+sign-off command refuses a cell whose schematic holds no device, and a ring
+holds none. In its place a test reads each ring's connectivity from its GDS
+(``tests/test_rings.py``).
+
+Benches
+=======
+
+The benches are plain ngspice decks under ``benches``. Each instantiates one
+cell of the grid by name and prints its figure as ``name = value``. The
+sign-off command supplies the models, corner, seed and cell netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 40
+
+   * - Bench
+     - Cell
+     - Method
+   * - ``benches/mirror.sp``
+     - ``mirror_nfet_w2_l1_1to4_u2``
+     - An ideal 10 uA source feeds ``dref``. A voltage-controlled source
+       holds ``dout`` at the voltage of ``dref``, and 0 V sources measure
+       both currents in an operating point. The deck prints
+       ``ratio_error_pct``, the output's error against four times the
+       reference current.
+   * - ``benches/pair.sp``
+     - ``diffpair_nfet_w2_l1_f4``
+     - A 20 uA ideal tail and both drains at the supply. The differential
+       input is swept from -30 mV to 30 mV about a 1.5 V common mode, and
+       the deck prints ``offset_mv``, the input at which the drain currents
+       are equal. A source ``voffset`` in series with ``ga`` is 0 V. A
+       balance outside the sweep fails the measure, which voids the run.
+
+``offset_mv`` is positive when gate A needs the higher voltage, so an offset
+source in series with ``ga`` prints its own value with its sign.
+
+Checks of the benches
+---------------------
+
+Each bench has a stand-in deck under ``tests/benches`` that ends with the
+bench's own lines, and ``tests/test_benches.py`` runs it with ngspice in
+``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20
+
+   * - Stand-in
+     - Device under test
+     - Expected figure
+   * - ``mirror_ratio.sp``
+     - an ideal mirror of the cell's name and ports, its output a
+       current-controlled current source of gain 4.12
+     - 3.0 within 0.1
+   * - ``pair_offset.sp``
+     - the schematic of ``diffpair_nfet_w2_l1_f4`` at tt without mismatch,
+       with ``voffset`` at 5 mV
+     - 5.0 within 2%
+
+The test also runs the pair stand-in with ``voffset`` at 40 mV and at -40 mV,
+outside the sweep, and expects no figure and an error.
+
+Results
+-------
+
+The mirror figures come from ``signoff run signoff/primitives.toml`` on the
+extracted netlist. The row ``mirror_ratio_error`` allows 1% at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30
+
+   * - Corner
+     - ``ratio_error_pct`` (%)
+   * - ``tt``
+     - 0.044
+   * - ``ss_hot``
+     - 0.034
+   * - ``ff_cold``
+     - 0.055
+
+The pair's offset sigma is a stretch row and gates nothing. The models that
+the sign-off command loads (the kit's combined continuous models) give the
+thick-oxide nfet a threshold shift ``delvto`` with a mismatch term
+``sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 * AGAUSS(0, 1, 1) / sqrt(l w mult)``,
+where ``sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5`` is 8.2e-3 V um. That term
+is the only mismatch of the device in those models, because the oxide
+thickness term of the same model is commented out. Every finger draws its own
+value, so Avt is 8.2 mV um, and for 8 um2 a side the Pelgrom estimate
+``sqrt(2) Avt / sqrt(W L)`` is 4.10 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 16
+
+   * - Run
+     - Samples
+     - Sigma (mV)
+   * - Pelgrom estimate from ``sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5``
+     -
+     - 4.10
+   * - ``signoff run signoff/primitives.toml``, row ``pair_offset_sigma``,
+       extracted netlist at tt
+     - 40
+     - 5.07
+   * - ``signoff sim signoff/primitives.toml pair --samples 300``,
+       extracted netlist at tt
+     - 300
+     - 4.53
+
+The 300-sample sigma lies 10% above the estimate, about 2.5 times the
+standard error of a sigma from 300 samples, and the cause of that excess has
+not been traced. A sigma from 40 samples has a standard error of about 11%,
+so the row's figure lies 24% above the estimate and 12% above the 300-sample
+figure.
