@@ -4,7 +4,7 @@ from lovprim import tech as technologies
 from lovprim.devices import MosRow
 from lovprim.geometry import Canvas
 from lovprim.names import number_name
-from lovprim.primitives.placement import draw_rows, terminals
+from lovprim.primitives.placement import draw_rows, subcircuit, terminals
 from lovprim.primitives.rings import RING_WIDTH, check_ring_width
 
 PATTERNS = {"ABBA": ("ABBA", "BAAB")}
@@ -89,18 +89,14 @@ class DiffPair:
 
     def spice(self):
         tech = self.check()
-        model = tech.DEVICES[self.device]
-        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
-        counts = {}
+        fingers = []
         for row in self.rows():
             for finger in row.fingers():
                 drain, source = terminals(finger)
                 prefix = "D" if finger.device == "dummy" else finger.device
-                counts[prefix] = counts.get(prefix, 0) + 1
-                lines.append(f"X{prefix}{counts[prefix]} {drain} {finger.gate} {source} "
-                             f"body {model} w={self.w:g} l={self.l:g}")
-        lines.append(f".ends {self.name}")
-        return lines
+                fingers.append((prefix, drain, finger.gate, source))
+        return subcircuit(self.name, self.ports, tech.DEVICES[self.device], self.w, self.l,
+                          fingers)
 
     def draw(self):
         tech = self.check()

@@ -4,7 +4,7 @@ from lovprim import tech as technologies
 from lovprim.devices import MosRow
 from lovprim.geometry import Canvas
 from lovprim.names import number_name
-from lovprim.primitives.placement import draw_rows, terminals
+from lovprim.primitives.placement import draw_rows, subcircuit, terminals
 from lovprim.primitives.rings import RING_WIDTH, check_ring_width
 
 
@@ -148,15 +148,10 @@ class Mirror:
 
     def spice(self):
         tech = self.check()
-        model = tech.DEVICES[self.device]
-        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
-        counts = {}
-        for _, _, finger, drain, source in self.fingers():
-            counts[finger.device] = counts.get(finger.device, 0) + 1
-            lines.append(f"X{finger.device}_{counts[finger.device]} {drain} {finger.gate} "
-                         f"{source} body {model} w={self.w:g} l={self.l:g}")
-        lines.append(f".ends {self.name}")
-        return lines
+        fingers = [(f"{finger.device}_", drain, finger.gate, source)
+                   for _, _, finger, drain, source in self.fingers()]
+        return subcircuit(self.name, self.ports, tech.DEVICES[self.device], self.w, self.l,
+                          fingers)
 
     def draw(self):
         tech = self.check()

@@ -10,6 +10,18 @@ def terminals(finger, sources=("s", "body")):
     return finger.left, finger.right
 
 
+def subcircuit(name, ports, model, w, l, fingers):
+    """A subcircuit with one line per finger; fingers gives prefix, drain, gate, source."""
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    counts = {}
+    for prefix, drain, gate, source in fingers:
+        counts[prefix] = counts.get(prefix, 0) + 1
+        lines.append(f"X{prefix}{counts[prefix]} {drain} {gate} {source} body {model} "
+                     f"w={w:g} l={l:g}")
+    lines.append(f".ends {name}")
+    return lines
+
+
 def inner_clearance(canvas, device):
     """Space from the fingers' diffusion to the inside of the embedded ring."""
     if device == "pfet":

@@ -94,63 +94,12 @@ class TapRing:
 
     ports = ("vss",)
     uses = {"vss": "GROUND"}
+    kind = "tap"
+    implant = "psdm"
 
     @property
     def name(self):
-        return (f"tapring_w{number_name(self.inner_width)}_h{number_name(self.inner_height)}"
-                f"_r{number_name(self.ring_width)}")
-
-    def check(self):
-        tech = technologies.load(self.kit)
-        for value in (self.inner_width, self.inner_height):
-            to_nm(tech, value)
-        check_ring_width(tech, self.name, self.ring_width)
-        if min(self.inner_width, self.inner_height) < min_ring_inner(tech) - 1e-9:
-            raise ValueError(f"{self.name}: the inner box is narrower than "
-                             f"{min_ring_inner(tech):.3f} um")
-        return tech
-
-    def draw(self):
-        tech = self.check()
-        canvas = Canvas(tech, self.name)
-        inner = Box(0, 0, to_nm(tech, self.inner_width), to_nm(tech, self.inner_height))
-        ring = draw_tap_ring(canvas, inner, to_nm(tech, self.ring_width), "vss")
-        canvas.box("hvi", ring.marker)
-        for index, side in enumerate(ring.sides):
-            canvas.port("vss", "met1", side, label=index == 0)
-        canvas.move_to_origin()
-        return canvas
-
-    def spice(self):
-        return [f".subckt {self.name} vss", f".ends {self.name}"]
-
-    def intent(self):
-        return {
-            "cell": self.name,
-            "primitive": "TapRing",
-            "ports": list(self.ports),
-            "groups": [],
-            "dummies": [],
-            "rings": [{"name": "ring", "kind": "tap", "net": "vss",
-                       "layers": ["tap", "li1", "met1"], "guards": []}],
-        }
-
-
-@dataclass(frozen=True)
-class NwellRing:
-    """A closed n+ tap ring in an n-well, the well tie of a pfet region."""
-
-    inner_width: float
-    inner_height: float
-    ring_width: float = RING_WIDTH
-    kit: str = "sky130"
-
-    ports = ("vdd",)
-    uses = {"vdd": "POWER"}
-
-    @property
-    def name(self):
-        return (f"nwellring_w{number_name(self.inner_width)}"
+        return (f"{self.kind}ring_w{number_name(self.inner_width)}"
                 f"_h{number_name(self.inner_height)}_r{number_name(self.ring_width)}")
 
     def check(self):
@@ -158,32 +107,48 @@ class NwellRing:
         for value in (self.inner_width, self.inner_height):
             to_nm(tech, value)
         check_ring_width(tech, self.name, self.ring_width)
-        least = min_ring_inner(tech, "nsdm")
+        least = min_ring_inner(tech, self.implant)
         if min(self.inner_width, self.inner_height) < least - 1e-9:
             raise ValueError(f"{self.name}: the inner box is narrower than {least:.3f} um")
         return tech
+
+    def draw_ring(self, canvas, inner, width):
+        return draw_tap_ring(canvas, inner, width, self.ports[0])
 
     def draw(self):
         tech = self.check()
         canvas = Canvas(tech, self.name)
         inner = Box(0, 0, to_nm(tech, self.inner_width), to_nm(tech, self.inner_height))
-        ring = draw_nwell_ring(canvas, inner, to_nm(tech, self.ring_width), "vdd")
+        ring = self.draw_ring(canvas, inner, to_nm(tech, self.ring_width))
         canvas.box("hvi", ring.marker)
         for index, side in enumerate(ring.sides):
-            canvas.port("vdd", "met1", side, label=index == 0)
+            canvas.port(self.ports[0], "met1", side, label=index == 0)
         canvas.move_to_origin()
         return canvas
 
     def spice(self):
-        return [f".subckt {self.name} vdd", f".ends {self.name}"]
+        return [f".subckt {self.name} {self.ports[0]}", f".ends {self.name}"]
 
     def intent(self):
         return {
             "cell": self.name,
-            "primitive": "NwellRing",
+            "primitive": type(self).__name__,
             "ports": list(self.ports),
             "groups": [],
             "dummies": [],
-            "rings": [{"name": "ring", "kind": "nwell", "net": "vdd",
+            "rings": [{"name": "ring", "kind": self.kind, "net": self.ports[0],
                        "layers": ["tap", "li1", "met1"], "guards": []}],
         }
+
+
+@dataclass(frozen=True)
+class NwellRing(TapRing):
+    """A closed n+ tap ring in an n-well, the well tie of a pfet region."""
+
+    ports = ("vdd",)
+    uses = {"vdd": "POWER"}
+    kind = "nwell"
+    implant = "nsdm"
+
+    def draw_ring(self, canvas, inner, width):
+        return draw_nwell_ring(canvas, inner, width, self.ports[0])
