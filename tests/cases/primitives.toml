@@ -39,6 +39,21 @@ l = 1
 ratio = "1:2"
 unit_fingers = 2
 
+[[switch]]
+device = "nfet"
+w = 1
+l = 0.5
+
+[[switch]]
+device = "nfet"
+w = 4
+l = 0.5
+
+[[switch]]
+device = "pfet"
+w = 2
+l = 0.5
+
 [[tapring]]
 inner_width = 5
 inner_height = 5

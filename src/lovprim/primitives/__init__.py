@@ -1,6 +1,7 @@
 from lovprim.primitives.diffpair import DiffPair
 from lovprim.primitives.mirror import Mirror
 from lovprim.primitives.rings import NwellRing, TapRing
+from lovprim.primitives.switch import Switch
 
-PRIMITIVES = {"diffpair": DiffPair, "mirror": Mirror, "tapring": TapRing,
-              "nwellring": NwellRing}
+PRIMITIVES = {"diffpair": DiffPair, "mirror": Mirror, "switch": Switch,
+              "tapring": TapRing, "nwellring": NwellRing}

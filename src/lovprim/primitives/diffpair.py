@@ -94,9 +94,8 @@ class DiffPair:
             for finger in row.fingers():
                 drain, source = terminals(finger)
                 prefix = "D" if finger.device == "dummy" else finger.device
-                fingers.append((prefix, drain, finger.gate, source))
-        return subcircuit(self.name, self.ports, tech.DEVICES[self.device], self.w, self.l,
-                          fingers)
+                fingers.append((prefix, drain, finger.gate, source, self.w))
+        return subcircuit(self.name, self.ports, tech.DEVICES[self.device], self.l, fingers)
 
     def draw(self):
         tech = self.check()

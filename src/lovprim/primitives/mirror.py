@@ -148,10 +148,9 @@ class Mirror:
 
     def spice(self):
         tech = self.check()
-        fingers = [(f"{finger.device}_", drain, finger.gate, source)
+        fingers = [(f"{finger.device}_", drain, finger.gate, source, self.w)
                    for _, _, finger, drain, source in self.fingers()]
-        return subcircuit(self.name, self.ports, tech.DEVICES[self.device], self.w, self.l,
-                          fingers)
+        return subcircuit(self.name, self.ports, tech.DEVICES[self.device], self.l, fingers)
 
     def draw(self):
         tech = self.check()

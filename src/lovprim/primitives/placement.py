@@ -10,11 +10,11 @@ def terminals(finger, sources=("s", "body")):
     return finger.left, finger.right
 
 
-def subcircuit(name, ports, model, w, l, fingers):
-    """A subcircuit with one line per finger; fingers gives prefix, drain, gate, source."""
+def subcircuit(name, ports, model, l, fingers):
+    """A subcircuit with one line per finger, each given as prefix, drain, gate, source, w."""
     lines = [f".subckt {name} {' '.join(ports)}"]
     counts = {}
-    for prefix, drain, gate, source in fingers:
+    for prefix, drain, gate, source, w in fingers:
         counts[prefix] = counts.get(prefix, 0) + 1
         lines.append(f"X{prefix}{counts[prefix]} {drain} {gate} {source} body {model} "
                      f"w={w:g} l={l:g}")
@@ -37,8 +37,6 @@ def draw_rows(canvas, rows, strip_nets, gate_nets, straps_left, straps_right,
     rails on the side of them. A net with rails in more than one place is
     joined by a met1 strap on the left or right of the rows.
     """
-    tech = canvas.tech
-    n = canvas.nm
     router = RailRouter(canvas)
 
     # rows with gate rails on the side of their contacts and strip rails opposite
@@ -87,9 +85,16 @@ def draw_rows(canvas, rows, strip_nets, gate_nets, straps_left, straps_right,
                 x = diffusion.x1 + start + index * pitch
             router.strap(x, joined)
 
+    return embed_ring(canvas, router, diffusion, rows[0].device, ring_width, ports)
+
+
+def embed_ring(canvas, router, diffusion, device, ring_width, ports):
+    """Ring the drawn cell, drop its body rails onto the ring and draw every rail."""
+    tech = canvas.tech
+    n = canvas.nm
+
     # guard ring, with the body rails dropped onto its sides
     content = canvas.bbox().union(router.extent())
-    device = rows[0].device
     inner = diffusion.grown(inner_clearance(canvas, device)).union(
         content.grown(n("li.3")))
     if device == "pfet":

@@ -62,6 +62,7 @@ ROUTING = ["li1", "met1", "met2", "met3", "met4", "met5"]
 RULES = {
     "difftap.3": 0.27,
     "diff/tap.2": 0.42,
+    "diff/tap.15a": 0.3,
     "diff/tap.15b": 0.37,
     "diff/tap.17": 0.33,
     "diff/tap.19": 0.33,
