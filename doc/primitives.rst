@@ -3,8 +3,8 @@ Primitives
 ==========
 
 This manual describes the row of thick-oxide fingers ``MosRow`` and the
-primitives built so far, ``DiffPair``, ``Mirror``, ``TapRing`` and
-``NwellRing``, with the benches that measure them. It describes them as the
+primitives built so far, ``DiffPair``, ``Mirror``, ``Switch``, ``TapRing``
+and ``NwellRing``, with the benches that measure them. It describes them as the
 code draws and writes them. The plan of the library is the lovprim
 architecture, and the measured rules of the kit are in the SKY130 kit notes.
 
@@ -463,6 +463,95 @@ The intent file writes the devices ``ref`` and each output with their nets and
 finger counts, one matched group ``mirror`` of all of them, the row, the
 dummies and the ring.
 
+Switch
+======
+
+A ``Switch`` is a MOS switch between ``a`` and ``b`` with a half-width dummy
+on each side for charge-injection cancellation. Each dummy has its source and
+drain on the terminal it faces and its gate on ``gd``. When ``gd`` is driven by
+the inverted phase, the dummy on the hold side forms its channel as the main
+device loses its own, and takes back about the charge that the main device
+leaves on that side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 48
+
+   * - Field
+     - Type
+     - Default
+     - Meaning
+   * - ``device``
+     - ``str``
+     -
+     - ``nfet`` or ``pfet``
+   * - ``w``
+     - ``float``
+     -
+     - width of the main device in micrometres, at least 0.84 so that a
+       dummy meets ``diff/tap.2``, with ``w / 2`` on the grid
+   * - ``l``
+     - ``float``
+     -
+     - gate length of all three devices in micrometres
+   * - ``dummies``
+     - ``int``
+     - 1
+     - 1 for a half-width dummy on each side, 0 for none
+   * - ``ring``
+     - ``float``
+     - 0.34
+     - width of the embedded guard ring in micrometres, at least 0.26
+   * - ``kit``
+     - ``str``
+     - ``sky130``
+     - technology module
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 12 44
+
+   * - Port
+     - Direction
+     - Layer
+     - Description
+   * - ``a``
+     - inout
+     - ``met2``
+     - one terminal, and both terminals of the dummy on this side
+   * - ``b``
+     - inout
+     - ``met2``
+     - the other terminal, and both terminals of the dummy on this side
+   * - ``g``
+     - input
+     - ``met2``
+     - gate of the main device
+   * - ``gd``
+     - input
+     - ``met2``
+     - gates of both dummies, absent without dummies
+   * - ``body``
+     - ground or power
+     - ``met1``, ``met2``
+     - bulk and guard ring
+
+The three devices are single-finger rows on their own diffusions, from left to
+right the dummy on ``a``, the main device and the dummy on ``b``. The
+diffusions are 0.3 um apart (``diff/tap.15a``) with their top edges aligned,
+so that the gate contacts of all three lie above them and one implant
+rectangle, and for an nfet one ``hvntm`` rectangle, covers the three
+diffusions and the gaps between them. The strip rails ``a`` and ``b`` lie
+below the devices and the gate rails ``g`` and ``gd`` above them. An nfet
+switch embeds a tap ring and a pfet switch an n-well ring, with the clearances
+of the pair.
+
+The name is ``switch_{device}_w{w}_l{l}``, with ``_d0`` for a switch without
+dummies and ``_r{ring}`` for a ring of other than the default width. The
+subcircuit writes ``Xdummy1``, ``Xswitch1`` and ``Xdummy2`` in that order, the
+dummies with ``w`` halved. The intent file names the main device, the two
+dummies with their side and width, and the ring.
+
 TapRing
 =======
 
@@ -612,7 +701,7 @@ beside the SPICE from the same description and is read by the geometric check.
      - cell name
      - both
    * - ``primitive``
-     - ``DiffPair``, ``Mirror``, ``TapRing`` or ``NwellRing``
+     - ``DiffPair``, ``Mirror``, ``Switch``, ``TapRing`` or ``NwellRing``
      - all
    * - ``ports``
      - port names in subcircuit order
@@ -646,8 +735,8 @@ Grid of cases
 =============
 
 ``tests/cases/primitives.toml`` names the kit and lists the cells to build, as
-``[[diffpair]]``, ``[[mirror]]``, ``[[tapring]]`` and ``[[nwellring]]``
-tables whose keys are the fields of the primitive. The loader refuses an unknown primitive, an unknown or missing
+``[[diffpair]]``, ``[[mirror]]``, ``[[switch]]``, ``[[tapring]]`` and
+``[[nwellring]]`` tables whose keys are the fields of the primitive. The loader refuses an unknown primitive, an unknown or missing
 field, a value of the wrong type, a description that fails ``check()`` and a
 cell name listed twice. It prints the reason after ``error:`` and exits with
 status 2. ``python -m lovprim cells tests/cases/primitives.toml`` prints the
@@ -681,6 +770,15 @@ writes.
    * - ``mirror_pfet_w2_l1_1to2_u2``
      - pfet, w 2, l 1, 1:2, 2 fingers a unit
      - 12.975 by 7.295
+   * - ``switch_nfet_w1_l0p5``
+     - nfet, w 1, l 0.5, dummies w 0.5
+     - 5.570 by 4.960
+   * - ``switch_nfet_w4_l0p5``
+     - nfet, w 4, l 0.5, dummies w 2
+     - 5.570 by 7.960
+   * - ``switch_pfet_w2_l0p5``
+     - pfet, w 2, l 0.5, dummies w 1
+     - 5.710 by 6.295
    * - ``tapring_w5_h5_r0p34``
      - opening 5 by 5, ring 0.34
      - 6.050 by 6.050
@@ -741,6 +839,14 @@ sign-off command supplies the models, corner, seed and cell netlists.
        the deck prints ``offset_mv``, the input at which the drain currents
        are equal. A source ``voffset`` in series with ``ga`` is 0 V. A
        balance outside the sweep fails the measure, which voids the run.
+   * - ``benches/switch.sp``
+     - ``switch_nfet_w1_l0p5``
+     - Two copies of the switch pass 1.2 V onto 100 fF and open together
+       with a 0.2 ns gate edge. One copy has ``gd`` driven by the inverted
+       phase and the other has ``gd`` held low. The deck prints the step of
+       each hold node 20 ns after the edge, ``clocked_step_mv`` and
+       ``held_off_step_mv``, and their ratio of magnitudes
+       ``injection_ratio``.
 
 ``offset_mv`` is positive when gate A needs the higher voltage, so an offset
 source in series with ``ga`` prints its own value with its sign.
@@ -771,6 +877,38 @@ bench's own lines, and ``tests/test_benches.py`` runs it with ngspice in
 The test also runs the pair stand-in with ``voffset`` at 40 mV and at -40 mV,
 outside the sweep, and expects no figure and an error.
 
+The switch's held-off step is compared with the hand value of half the channel
+charge, ``W L Cox (Vgs - Vth) / 2`` over the hold capacitance, in
+``tests/test_switch.py``. The test runs the schematic of
+``switch_nfet_w1_l0p5`` at tt with the kit's combined continuous models, the
+models of the sign-off command. A gate edge that starts at ``Vin + Vth`` finds
+no channel and moves the hold node by overlap and fringe coupling alone. The
+difference between the full edge and that edge is the channel's share, and the
+test holds it within 25% of the hand value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Quantity, tt, schematic
+     - Value
+   * - ``Cox`` from ``toxe`` 11.6 nm and ``epsrox`` 3.9
+     - 2.98 fF/um2
+   * - ``Vth`` of the closed switch on 1.2 V (``switch_threshold.sp``)
+     - 1.083 V
+   * - hand value, ``W L`` drawn as 1 um by 0.5 um
+     - -7.57 mV
+   * - step of the full edge from 3.3 V (``switch_channel.sp``)
+     - -17.23 mV
+   * - step of the edge from 2.283 V
+     - -9.02 mV
+   * - channel's share
+     - -8.21 mV
+
+The channel's share lies 8% above the hand value. The overlap and fringe
+coupling is about as large as the channel's share, so the whole held-off step
+is 2.3 times the hand value.
+
 Results
 -------
 
@@ -789,6 +927,31 @@ extracted netlist. The row ``mirror_ratio_error`` allows 1% at each corner.
      - 0.034
    * - ``ff_cold``
      - 0.055
+
+The switch figures come from ``signoff sim signoff/primitives.toml switch`` on
+the extracted netlist. The stretch row ``switch_injection_ratio`` allows 0.25
+and gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 20
+
+   * - Corner
+     - ``clocked_step_mv``
+     - ``held_off_step_mv``
+     - ``injection_ratio``
+   * - ``tt``
+     - 1.13
+     - -18.20
+     - 0.062
+   * - ``ss_hot``
+     - 1.06
+     - -17.98
+     - 0.059
+   * - ``ff_cold``
+     - 1.21
+     - -18.59
+     - 0.065
 
 The pair's offset sigma is a stretch row and gates nothing. The models that
 the sign-off command loads (the kit's combined continuous models) give the
