@@ -848,8 +848,9 @@ sign-off command supplies the models, corner, seed and cell netlists.
        ``held_off_step_mv``, and their ratio of magnitudes
        ``injection_ratio``.
 
-``offset_mv`` is positive when gate A needs the higher voltage, so an offset
-source in series with ``ga`` prints its own value with its sign.
+``offset_mv`` is the value of a source in series with ``ga`` that stands for
+the offset. An offset source ``voffset`` therefore prints its own value with
+its sign, and a higher threshold on side A prints a negative figure.
 
 Checks of the benches
 ---------------------
@@ -981,9 +982,15 @@ value, so Avt is 8.2 mV um, and for 8 um2 a side the Pelgrom estimate
        extracted netlist at tt
      - 300
      - 4.53
+   * - the same with ``--seed 2``
+     - 300
+     - 4.08
+   * - the same with ``--seed 3``
+     - 300
+     - 4.25
 
-The 300-sample sigma lies 10% above the estimate, about 2.5 times the
-standard error of a sigma from 300 samples, and the cause of that excess has
-not been traced. A sigma from 40 samples has a standard error of about 11%,
-so the row's figure lies 24% above the estimate and 12% above the 300-sample
-figure.
+A sigma from 300 samples has a standard error of about 4%, and one from 40
+samples of about 11%. The three sets of 300 samples spread from 0.5% below to
+10% above the estimate, and their pooled sigma of about 4.29 mV lies 5% above
+it. The row's own figure from seeds 1 to 40 lies 24% above the estimate,
+about two standard errors.
