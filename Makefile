@@ -1,7 +1,7 @@
 PYTHON ?= python3
 GRID := tests/cases/primitives.toml
 
-.PHONY: all test lef clean
+.PHONY: all test lef geometry clean
 
 all:
 	PYTHONPATH=src $(PYTHON) -m lovprim build $(GRID) --out build
@@ -9,7 +9,13 @@ all:
 lef: all
 	cp build/lef/*.lef lef/
 
-test: all
+geometry: all
+	@status=0; for cell in $$(PYTHONPATH=src $(PYTHON) -m lovprim cells $(GRID)); do \
+	  PYTHONPATH=src $(PYTHON) -m lovprim.check geometry build/gds/$$cell.gds \
+	    --intent build/intent/$$cell.json || status=1; \
+	done; exit $$status
+
+test: all geometry
 	PYTHONPATH=src $(PYTHON) -m pytest -q
 	signoff run signoff/primitives.toml
 	@echo "open items in signoff/pending:"
