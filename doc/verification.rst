@@ -1,0 +1,147 @@
+============
+Verification
+============
+
+This manual describes how the lovprim primitives are checked. The sign-off
+command judges the kit's rules and the specification. The project's own
+geometric check judges what the kit's rules cannot see, namely that matched
+devices share a centroid, that every row of a matched group ends in dummies and
+that every guard ring is closed around what it guards. Planted faults show that
+the geometric check catches each of these.
+
+Checks
+======
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 32
+
+   * - Check
+     - Covers
+     - Does not cover
+   * - unit tests (``pytest``)
+     - the descriptions that each primitive refuses, cell names, finger
+       order, SPICE lines, LEF pins and sizes, ring connectivity read from
+       the GDS, the grid loader, the geometric check itself, and the
+       benches' stand-in decks
+     - anything the kit's decks judge
+   * - geometric check (``make geometry``)
+     - gate-area centroids of the devices of each matched group, end dummies
+       of each row of a matched group, closure of each ring on ``tap``,
+       ``li1`` and ``met1`` and the devices inside it, and fingers that
+       belong to no device of the intent file
+     - capacitor arrays, whose matching rests on their bench, and any
+       mismatch from routing, which the benches see on extracted netlists
+   * - ``signoff run`` ``drc``
+     - the kit's KLayout deck and Magic's full rules on every cell
+     - density rules, which run only on cells marked for them, and antenna
+       rules
+   * - ``signoff run`` ``lvs``
+     - Magic extraction and netgen against the written subcircuit, and the
+       port order of the LEF
+     - the tap and n-well rings, which hold no device and are refused by
+       the command; ``tests/test_rings.py`` reads their connectivity instead
+   * - ``signoff run`` ``pex``, ``spec``
+     - extraction with wire resistance and capacitance, and the benches'
+       figures on the extracted netlists at ``tt``, ``ss_hot`` and
+       ``ff_cold``
+     - cells that no bench instantiates
+   * - ``signoff run`` ``lef``, ``rebuilt``
+     - each pin on its own net's metal, and the committed LEF equal to the
+       rebuilt one
+     -
+   * - ``signoff run`` ``faults``
+     - the three planted faults below, each caught by the geometric check
+     -
+
+Geometric check
+===============
+
+``python -m lovprim.check geometry CELL.gds --intent CELL.json`` reads the
+written GDS with ``klayout.db``. It connects the kit's layers from diffusion
+less poly up to ``met2`` with ``LayoutToNetlist``, names the nets by the
+labels on ``li1``, ``met1`` and ``met2``, and takes every polygon of poly over
+diffusion as one gate finger. A finger's nets are those of its poly and of the
+diffusion strips on its left and right. A finger belongs to the device of the
+intent file whose gate and two strip nets it has, or is a dummy when its gate
+is on the off rail or it matches a dummy of the intent file.
+
+The check fails when
+
+* the gate-area centroids of two devices of a matched group differ by more
+  than one grid step (5 nm) in x or in y,
+* the outermost finger at either end of a row that holds a matched device is
+  not a dummy,
+* the merged ``tap``, ``li1`` or ``met1`` of a ring's net is not closed, that
+  is its largest polygon does not have exactly one hole, or the merged ``tap``
+  is more than one polygon,
+* a finger of a device that a ring guards lies outside the ring's hole,
+* a finger belongs to no device, or a device has another number of fingers
+  than the intent file gives,
+* the GDS, its cell, the intent file or a layer that the check needs is
+  missing or cannot be read, or the cell is empty.
+
+Each message names the cell, the group or ring and the numbers. Where several
+groups fail their centroid rule, the worst is printed first. The command exits
+with 1 on any failure and prints ``geometry: pass`` otherwise. ``make
+geometry`` runs it on every cell of the grid, and ``make test`` runs that
+target before the unit tests.
+
+Planted faults
+==============
+
+Each fault is a patch under ``tests/faults`` whose first lines say that it is
+a deliberate test bug, and a ``[[fault]]`` entry of
+``signoff/primitives.toml``. The sign-off command applies the patch to a copy
+of the project, rebuilds the cells with ``make`` and expects ``make geometry``
+to fail with the message given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 36
+
+   * - Fault
+     - Patch
+     - Message of the geometric check
+   * - ``drop_dummy``
+     - the last row of every pair loses its right-hand dummy finger, in the
+       GDS and the SPICE alike
+     - ``row 1 has no dummy finger at its right end`` for
+       ``diffpair_nfet_w2_l1_f4``
+   * - ``shift_finger``
+     - in every ABBA row the outer A finger moves outward one finger pitch
+       with its dummy, and the source strip before it widens by that pitch
+     - ``the centroids of A and B differ by 0.3200 um in x`` for
+       ``diffpair_nfet_w2_l1_f4``
+   * - ``cut_ring``
+     - the top side of every tap and n-well ring is not drawn
+     - ``merged tap has 0 holes, not one``, and likewise for ``li1`` and
+       ``met1``
+
+The centroid error of ``shift_finger`` is the hand value. One of the four A
+fingers of ``diffpair_nfet_w2_l1_f4`` moves by one pitch of 1.28 um, so the
+centroid of A moves by 0.32 um. In the pairs with one row the moved finger is
+one of two, and the error is half a pitch, 0.64 um for
+``diffpair_nfet_w2_l1_f2`` and 0.39 um for ``diffpair_pfet_w4_l0p5_f2``.
+
+Each faulted copy was built and run through
+``signoff run signoff/primitives.toml --only drc,lvs``, so that the catch is
+seen to come from the rule that the fault is about and not from a broken
+connection.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 44
+
+   * - Fault
+     - ``drc``
+     - ``lvs``
+   * - ``drop_dummy``
+     - 13 of 13 cells pass
+     - 9 of 13 cells pass, the four rings open on their ``tool:`` row
+   * - ``shift_finger``
+     - 13 of 13 cells pass
+     - 9 of 13 cells pass, the four rings open on their ``tool:`` row
+   * - ``cut_ring``
+     - 13 of 13 cells pass
+     - 9 of 13 cells pass, the four rings open on their ``tool:`` row
