@@ -1,14 +1,13 @@
 import json
-import os
 import re
 import shutil
-from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from lovprim.primitives import Switch
 from lovprim.tech import sky130
+from conftest import write_combined_models
 from test_benches import STANDINS, figure
 
 CELL = "switch_nfet_w1_l0p5"
@@ -16,24 +15,6 @@ HOLD_FARAD = 100e-15
 EPSILON_OXIDE = 3.9 * 8.854e-12
 # toxe of sky130_fd_pr__nfet_g5v0d10v5 in the kit's continuous models
 OXIDE_METRE = 1.16e-8
-
-# the kit's combined continuous models at tt, as the sign-off command includes them
-COMBINED = (
-    "continuous/parameters_fet_tt.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/tt.spice",
-    "corners/tt/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-)
-
 
 def instances(switch):
     return [line.split() for line in switch.spice() if line.startswith("X")]
@@ -110,17 +91,7 @@ def test_diffusions_keep_their_spacing_and_share_one_implant(built):
 
 @pytest.fixture
 def combined_models(tmp_path, built):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    combined = Path(root) / "sky130A" / "libs.tech" / "combined"
-    missing = [name for name in COMBINED if not (combined / name).is_file()]
-    if missing:
-        pytest.fail(f"no {', '.join(missing)} under {combined}")
-    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 "
-             "mismatch_factor=1"]
-    lines += [f'.include "{combined / name}"' for name in COMBINED]
-    (tmp_path / "models.spice").write_text("\n".join(lines) + "\n")
+    write_combined_models(tmp_path)
     shutil.copy(built / "spice" / f"{CELL}.spice", tmp_path)
     return tmp_path
 

@@ -155,3 +155,51 @@ class MosRow:
         area = round(tech.RULES["li.6"] / tech.DBU_UM ** 2)
         height = -(-area // pad_width)
         return snap_up(tech, max(0, (height - cut + 1) // 2))
+
+
+@dataclass(frozen=True)
+class MimGeometry:
+    plate: Box
+    top: Box
+    strap: Box
+
+
+@dataclass(frozen=True)
+class MimUnit:
+    """One cap_mim_m3_1 plate: met3 bottom plate, capm top plate, via3 to a met4 strap.
+
+    w is the capm's extent in x and l its extent in y, in micrometres.
+    """
+
+    w: float
+    l: float
+
+    def check(self, tech):
+        least = tech.RULES["capm.1"]
+        for name, value in (("w", self.w), ("l", self.l)):
+            if value < least - 1e-9:
+                raise ValueError(f"{name} = {value} um is under the capm width {least} um (capm.1)")
+        # Refuse what the kit's sky130A.lydrc flags as capm.6: it sizes capm 20 um
+        # down and up again, which leaves a plate wider than 40 um both ways.
+        widest = 2 * tech.RULES["capm.6"]
+        if min(self.w, self.l) > widest + 1e-9:
+            raise ValueError(f"a {self.w} by {self.l} um plate is wider than {widest:g} um "
+                             "in both directions (capm.6)")
+        to_nm(tech, self.w)
+        to_nm(tech, self.l)
+
+    def spice(self, tech, name, top, bottom):
+        """The instance line, top plate first."""
+        return f"X{name} {top} {bottom} {tech.MIM} w={self.w:g} l={self.l:g}"
+
+    def draw(self, canvas, x0, y0):
+        """Draw the unit with the capm's lower-left corner at (x0, y0)."""
+        tech = canvas.tech
+        self.check(tech)
+        n = canvas.nm
+        top = canvas.box("capm", Box(x0, y0, x0 + to_nm(tech, self.w),
+                                     y0 + to_nm(tech, self.l)))
+        plate = canvas.box("met3", top.grown(n("capm.3")))
+        span = canvas.cuts("via3", top, n("via3.1"), n("via3.2"), n("capm.4"), n("capm.4"))
+        strap = canvas.box("met4", span.grown(n("m4.3")))
+        return MimGeometry(plate, top, strap)

@@ -55,6 +55,8 @@ def load(path):
                     raise GridError(f"{where}: {name} must be an integer, not {value!r}")
                 if expected in ("str", str) and not isinstance(value, str):
                     raise GridError(f"{where}: {name} must be a string, not {value!r}")
+                if expected in ("bool", bool) and not isinstance(value, bool):
+                    raise GridError(f"{where}: {name} must be true or false, not {value!r}")
             try:
                 cell = kind(**{"kit": kit, **entry})
                 cell.check()

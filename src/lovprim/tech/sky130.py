@@ -14,6 +14,8 @@ DEVICES = {
     "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
 }
 
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
 LAYERS = {
     "nwell": (64, 20),
     "diff": (65, 20),
@@ -96,6 +98,27 @@ RULES = {
     "psdm.5a": 0.125,
     "nsdm.1": 0.38,
     "nwell.1": 0.84,
+    "m2.1": 0.14,
+    "via2.1a": 0.2,
+    "via2.5": 0.085,
+    "m3.1": 0.3,
+    "m3.2": 0.3,
+    "m3.4": 0.065,
+    "m3.6": 0.24,
+    "via3.1": 0.2,
+    "via3.2": 0.2,
+    "via3.5": 0.09,
+    "m4.1": 0.3,
+    "m4.2": 0.3,
+    "m4.3": 0.065,
+    "m4.5ab": 0.4,
+    "capm.1": 1.0,
+    "capm.2b": 1.2,
+    "capm.3": 0.14,
+    "capm.4": 0.14,
+    "capm.6": 20.0,
+    # Magic's capm.11, capm to unrelated met3; the KLayout deck checks only 0.5
+    "capm.11": 1.34,
     # no deck checks these four; drawn as the kit's generators draw them
     "npc.enclosure": 0.1,
     "hvi.enclosure": 0.185,
