@@ -119,3 +119,31 @@ def test_missing_ngspice_fails(tmp_path):
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(pytest.fail.Exception, match="no deck"):
         simulate(tmp_path / "absent.sp", tmp_path)
+
+
+def test_caparray_standin_ends_with_the_bench():
+    bench = body(BENCHES / "caparray.sp")
+    assert body(STANDINS / "caparray_ratio.sp")[-len(bench):] == bench
+
+
+def capacitor_error(values):
+    total = sum(values)
+    shares = [1 / 8, 1 / 8, 2 / 8, 4 / 8]
+    return max(abs(value / total - share) / share * 100 for value, share in zip(values, shares))
+
+
+# Group 4 holds half the array, so its error never exceeds the largest of the
+# other three and no case can make it the worst alone.
+@pytest.mark.parametrize("values", [(101, 100, 200, 400), (100, 101, 200, 400),
+                                    (100, 100, 196, 404), (100, 100, 204, 396)])
+def test_caparray_standin_prints_the_worst_group(tmp_path, values):
+    text = (STANDINS / "caparray_ratio.sp").read_text()
+    original = ["c1 top1 bot1 101f", "c2 top2 bot2 100f", "c3 top3 bot3 200f",
+                "c4 top4 bot4 400f"]
+    for line, value in zip(original, values):
+        assert text.count(line) == 1
+        text = text.replace(line, f"{line.rsplit(' ', 1)[0]} {value}f")
+    deck = tmp_path / "caparray.sp"
+    deck.write_text(text)
+    error = figure(deck, tmp_path, "ratio_error_pct")
+    assert error == pytest.approx(capacitor_error(values), abs=1e-3)

@@ -32,6 +32,8 @@ def test_grid_lists_its_cells():
         "switch_nfet_w1_l0p5",
         "switch_nfet_w4_l0p5",
         "switch_pfet_w2_l0p5",
+        "caparray_w6_h6_4to4",
+        "caparray_w10_h10_1to1to2to4",
         "tapring_w5_h5_r0p34",
         "tapring_w24_h12_r0p5",
         "nwellring_w5_h5_r0p34",

@@ -54,6 +54,16 @@ device = "pfet"
 w = 2
 l = 0.5
 
+[[caparray]]
+unit_width = 6
+unit_height = 6
+groups = "4:4"
+
+[[caparray]]
+unit_width = 10
+unit_height = 10
+groups = "1:1:2:4"
+
 [[tapring]]
 inner_width = 5
 inner_height = 5
