@@ -5,7 +5,7 @@ import pytest
 
 from lovprim.check import geometry
 from lovprim.check.__main__ import main
-from lovprim.primitives import DiffPair, TapRing
+from lovprim.primitives import CapArray, DiffPair, TapRing
 from lovprim.tech import sky130
 
 GATE_LENGTH = 500
@@ -223,3 +223,161 @@ def test_command_exit_status(tmp_path, capsys):
     assert main(["geometry", str(gds), "--intent", str(path)]) == 0
     assert main(["geometry", str(tmp_path / "absent.gds"), "--intent", str(path)]) == 1
     assert "no such GDS file" in capsys.readouterr().err
+
+
+UNIT = 2000
+UNIT_PITCH = 4000
+CAP_GRID = ("dddd", "d12d", "d21d", "dddd")
+CAP_NETS = {"1": ("top1", "bot1"), "2": ("top2", "bot2"), "d": ("dummy", "dummy")}
+
+
+def draw_unit(cell, layout, x0, y0, top, bottom):
+    """A capm plate over met3, and a via3 to a met4 strap that leaves the plate for a
+    via3 down to a met3 pad with the top net's label."""
+    plate = kdb.Box(x0, y0, x0 + UNIT, y0 + UNIT)
+    middle = plate.center()
+    pad = kdb.Box(x0 - 1000, middle.y - 150, x0 - 600, middle.y + 150)
+    cell.shapes(layer(layout, "capm")).insert(plate)
+    cell.shapes(layer(layout, "met3")).insert(plate.enlarged(140, 140))
+    cell.shapes(layer(layout, "met3")).insert(pad)
+    cell.shapes(layer(layout, "via3")).insert(kdb.Box(middle, middle).enlarged(100, 100))
+    cell.shapes(layer(layout, "via3")).insert(pad.enlarged(-100, -50))
+    cell.shapes(layer(layout, "met4")).insert(
+        kdb.Box(pad.left, pad.bottom, middle.x + 150, pad.top))
+    cell.shapes(layer(layout, "met3", "label")).insert(
+        kdb.Text(bottom, kdb.Trans(middle.x, y0 - 70)))
+    cell.shapes(layer(layout, "met3", "label")).insert(kdb.Text(top, kdb.Trans(pad.center())))
+
+
+def cap_layout(grid=CAP_GRID, shifts=None, nets=None):
+    """Units on a grid given from the bottom row up, a blank leaving its place empty."""
+    shifts = shifts or {}
+    nets = nets or {}
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("caps")
+    for row, labels in enumerate(grid):
+        for column, label in enumerate(labels):
+            if label == " ":
+                continue
+            dx, dy = shifts.get((row, column), (0, 0))
+            top, bottom = nets.get((row, column), CAP_NETS[label])
+            draw_unit(cell, layout, column * UNIT_PITCH + dx, row * UNIT_PITCH + dy, top, bottom)
+    return layout
+
+
+def cap_intent(grid=CAP_GRID):
+    places = {}
+    for row, labels in enumerate(grid):
+        for column, label in enumerate(labels):
+            places.setdefault(label, []).append([row, column])
+    groups = [{"name": name, "top": f"top{name}", "bottom": f"bot{name}", "units": 2,
+               "positions": places[name], "offset_um": [0.0, 0.0]} for name in "12"]
+    dummies = [{"row": row, "column": column, "top": "dummy", "bottom": "dummy"}
+               for row, column in places["d"]]
+    return {"cell": "caps", "primitive": "CapArray", "groups": groups, "dummies": dummies,
+            "rings": []}
+
+
+def test_capacitor_array_passes(tmp_path):
+    gds, intent = write(tmp_path, cap_layout(), cap_intent())
+    assert geometry.check(gds, intent) == []
+
+
+@pytest.mark.parametrize("shift, failing", [(4, False), (5, False), (6, True)])
+def test_capacitor_centroid_tolerance(tmp_path, shift, failing):
+    shifts = {(1, 1): (shift, 0), (2, 2): (shift, 0)}
+    gds, intent = write(tmp_path, cap_layout(shifts=shifts), cap_intent())
+    problems = geometry.check(gds, intent)
+    if not failing:
+        assert problems == []
+        return
+    assert problems == ["caps: group 1: the centroid lies at (0.0060, 0.0000) um from the "
+                        "array's centre, the intent (0.0000, 0.0000) um, 0.0060 um apart "
+                        "in x, more than one grid step (0.005 um)"]
+
+
+@pytest.mark.parametrize("first, second", [(10, 20), (20, 10)])
+def test_worst_capacitor_group_is_reported_first(tmp_path, first, second):
+    shifts = {(1, 1): (first, 0), (2, 2): (first, 0), (1, 2): (0, second), (2, 1): (0, second)}
+    gds, intent = write(tmp_path, cap_layout(shifts=shifts), cap_intent())
+    problems = geometry.check(gds, intent)
+    assert len(problems) == 2
+    worst, axis = ("1", "x") if first > second else ("2", "y")
+    assert problems[0].startswith(f"caps: group {worst}: ")
+    assert f"{max(first, second) / 1000:.4f} um apart in {axis}" in problems[0]
+
+
+def test_unit_on_a_wrong_net_fails(tmp_path):
+    layout = cap_layout(nets={(1, 1): ("top1", "bot2")})
+    gds, intent = write(tmp_path, layout, cap_intent())
+    problems = geometry.check(gds, intent)
+    assert problems[0] == ("caps: unit at (5.000, 5.000) um with top top1 and bottom bot2 "
+                           "belongs to no group or dummy")
+    assert "caps: group 1 has 1 units in the layout, the intent 2" in problems
+
+
+def test_dummy_on_a_group_net_fails(tmp_path):
+    layout = cap_layout(nets={(0, 0): ("dummy", "bot1")})
+    gds, intent = write(tmp_path, layout, cap_intent())
+    assert geometry.check(gds, intent) == [
+        "caps: unit at (1.000, 1.000) um with top dummy and bottom bot1 belongs to no group "
+        "or dummy", "caps: the layout has 11 dummy units, the intent 12"]
+
+
+def test_wrong_unit_count_fails(tmp_path):
+    intent = cap_intent()
+    intent["groups"][0]["units"] = 3
+    gds, path = write(tmp_path, cap_layout(), intent)
+    assert geometry.check(gds, path) == ["caps: group 1 has 2 units in the layout, the intent 3"]
+
+
+@pytest.mark.parametrize("hole, unit, side", [((1, 0), (1, 1), "left"),
+                                              ((2, 3), (2, 2), "right"),
+                                              ((0, 1), (1, 1), "bottom"),
+                                              ((3, 2), (2, 2), "top")])
+def test_unit_without_a_dummy_beyond_it_fails(tmp_path, hole, unit, side):
+    grid = [list(labels) for labels in CAP_GRID]
+    grid[hole[0]][hole[1]] = " "
+    gds, intent = write(tmp_path, cap_layout(grid), cap_intent(grid))
+    x, y = (unit[1] * UNIT_PITCH + UNIT // 2) / 1000, (unit[0] * UNIT_PITCH + UNIT // 2) / 1000
+    assert geometry.check(gds, intent) == [f"caps: group 1: unit at ({x:.3f}, {y:.3f}) um "
+                                           f"has no dummy unit beyond it on the {side}"]
+
+
+@pytest.mark.parametrize("name", ["capm", "met3", "via3", "met4"])
+def test_capacitor_layer_missing_fails(tmp_path, name):
+    layout = cap_layout()
+    layout.delete_layer(layer(layout, name))
+    gds, path = write(tmp_path, layout, cap_intent())
+    with pytest.raises(geometry.GeometryError, match=f"cell caps has no shape on {name}$"):
+        geometry.check(gds, path)
+
+
+@pytest.mark.parametrize("key, index, field, value, message", [
+    ("groups", 0, "top", None, r"lacks 'top' in groups\[0\]"),
+    ("groups", 1, "units", "2", r"lacks 'units' in groups\[1\]"),
+    ("groups", 0, "offset_um", [0.0], r"offset_um in groups\[0\] .* is not two numbers"),
+    ("dummies", 3, "bottom", None, r"lacks 'bottom' in dummies\[3\]"),
+])
+def test_garbled_capacitor_intent_fails(tmp_path, key, index, field, value, message):
+    intent = cap_intent()
+    intent[key][index][field] = value
+    gds, path = write(tmp_path, cap_layout(), intent)
+    with pytest.raises(geometry.GeometryError, match=message):
+        geometry.check(gds, path)
+
+
+def test_capacitor_intent_without_its_primitive_fails(tmp_path):
+    intent = cap_intent()
+    del intent["primitive"]
+    gds, path = write(tmp_path, cap_layout(), intent)
+    with pytest.raises(geometry.GeometryError, match="names groups but no devices"):
+        geometry.check(gds, path)
+
+
+@pytest.mark.parametrize("size, groups", [(6, "4:4"), (10, "1:1:2:4")])
+def test_capacitor_array_of_the_library_passes(tmp_path, size, groups):
+    array = CapArray(size, size, groups)
+    gds, intent = write(tmp_path, array.draw().layout, array.intent())
+    assert geometry.check(gds, intent) == []

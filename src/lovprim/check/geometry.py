@@ -6,10 +6,15 @@ import klayout.db as kdb
 
 from lovprim import tech as technologies
 
-CONDUCTORS = ("diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via1", "met2")
+CONDUCTORS = ("diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via1", "met2",
+              "via2", "met3", "via3", "met4", "capm")
 STACK = (("strips", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li1"),
-         ("li1", "mcon"), ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"))
-LABELLED = ("li1", "met1", "met2")
+         ("li1", "mcon"), ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"),
+         ("met2", "via2"), ("via2", "met3"), ("met3", "met3_via3"), ("met3_via3", "met4"),
+         ("capm", "capm_via3"), ("capm_via3", "met4"))
+LABELLED = ("li1", "met1", "met2", "met3", "met4")
+CAPACITOR_LAYERS = {"capm", "met3", "via3", "met4"}
+SIDES = (("left", 0, -1), ("right", 0, 1), ("bottom", 1, -1), ("top", 1, 1))
 
 
 class GeometryError(Exception):
@@ -29,6 +34,18 @@ class Finger:
         return self.box.area()
 
 
+@dataclass(frozen=True)
+class Unit:
+    top: str
+    bottom: str
+    box: kdb.Box
+    area: int
+
+    @property
+    def centre(self):
+        return ((self.box.left + self.box.right) / 2, (self.box.bottom + self.box.top) / 2)
+
+
 def load_intent(path):
     path = Path(path)
     try:
@@ -44,6 +61,32 @@ def load_intent(path):
         if not isinstance(intent.get(key, {} if key == "devices" else None), kind):
             raise GeometryError(f"{path}: the intent file lacks {key!r}")
     return intent
+
+
+def check_capacitor_intent(intent, path):
+    """Refuse a capacitor intent whose groups, dummies or rings lack a key the check reads."""
+    fields = {
+        "groups": (("name", str), ("top", str), ("bottom", str), ("units", int),
+                   ("offset_um", list)),
+        "dummies": (("top", str), ("bottom", str)),
+        "rings": (("name", str), ("net", str), ("layers", list), ("guards", list)),
+    }
+    for key, needed in fields.items():
+        for index, entry in enumerate(intent[key]):
+            if not isinstance(entry, dict):
+                raise GeometryError(f"{path}: {key}[{index}] of the intent file is not "
+                                    "a JSON object")
+            for name, kind in needed:
+                value = entry.get(name)
+                if not isinstance(value, kind) or isinstance(value, bool):
+                    raise GeometryError(f"{path}: the intent file lacks {name!r} in "
+                                        f"{key}[{index}]")
+    for index, group in enumerate(intent["groups"]):
+        offset = group["offset_um"]
+        if len(offset) != 2 or not all(isinstance(value, (int, float))
+                                       and not isinstance(value, bool) for value in offset):
+            raise GeometryError(f"{path}: offset_um in groups[{index}] of the intent file "
+                                "is not two numbers")
 
 
 def load_layout(path, cell_name):
@@ -84,8 +127,16 @@ class Extraction:
         self.gates = self.layers["poly"] & self.layers["diff"]
         self.layers["strips"] = self.layers["diff"] - self.layers["poly"]
         self.l2n.register(self.layers["strips"], "strips")
+
+        # Split via3 at the capm edge: a cut over capm lands on the top plate and
+        # never on the met3 bottom plate that lies under both.
+        self.layers["capm_via3"] = self.layers["via3"] & self.layers["capm"]
+        self.layers["met3_via3"] = self.layers["via3"] - self.layers["capm"]
+        self.l2n.register(self.layers["capm_via3"], "capm_via3")
+        self.l2n.register(self.layers["met3_via3"], "met3_via3")
+
         for name in self.layers:
-            if name != "diff":
+            if name not in ("diff", "via3"):
                 self.l2n.connect(self.layers[name])
         for lower, upper in STACK:
             self.l2n.connect(self.layers[lower], self.layers[upper])
@@ -117,6 +168,15 @@ class Extraction:
                 right=self.net("strips", kdb.Point(box.right + 1, middle.y)),
                 box=box, row=row))
         return sorted(found, key=lambda finger: (finger.row, finger.box.left))
+
+    def units(self):
+        """Every MIM unit, one merged capm polygon, with the nets of its two plates."""
+        found = []
+        for polygon in self.layers["capm"].merged().each():
+            inside = polygon.decompose_trapezoids()[0].bbox().center()
+            found.append(Unit(top=self.net("capm", inside), bottom=self.net("met3", inside),
+                              box=polygon.bbox(), area=polygon.area()))
+        return sorted(found, key=lambda unit: (unit.box.bottom, unit.box.left))
 
     def net_region(self, net_name, layer):
         circuit = self.l2n.netlist().circuit_by_name(self.cell.name)
@@ -222,9 +282,109 @@ def check_rings(cell, intent, owned, extraction):
     return problems
 
 
+def classify_unit(unit, groups, dummies):
+    """The intent's group that a unit belongs to, by the nets of its top and bottom plate."""
+    plates = (unit.top, unit.bottom)
+    for group in groups:
+        if plates == (group["top"], group["bottom"]):
+            return group["name"]
+    for dummy in dummies:
+        if plates == (dummy["top"], dummy["bottom"]):
+            return "dummy"
+    return None
+
+
+def unit_centroid(units):
+    area = sum(unit.area for unit in units)
+    x = sum(unit.area * unit.centre[0] for unit in units) / area
+    y = sum(unit.area * unit.centre[1] for unit in units) / area
+    return x, y
+
+
+def check_offsets(cell, intent, owned, step, dbu):
+    """Each group's centroid offset from the array's centre against the intent's, worst first."""
+    outline = kdb.Box()
+    for unit, _ in owned:
+        outline += unit.box
+    centre = ((outline.left + outline.right) / 2, (outline.bottom + outline.top) / 2)
+    problems = []
+    for group in intent["groups"]:
+        units = [unit for unit, owner in owned if owner == group["name"]]
+        if not units:
+            continue
+        place = unit_centroid(units)
+        drawn = [(place[axis] - centre[axis]) * dbu for axis in (0, 1)]
+        wanted = group["offset_um"]
+        error, label = max((abs(drawn[axis] - wanted[axis]), label)
+                           for axis, label in ((0, "x"), (1, "y")))
+        if error > step + 1e-9:
+            problems.append((error, f"{cell}: group {group['name']}: the centroid lies at "
+                             f"({drawn[0]:.4f}, {drawn[1]:.4f}) um from the array's centre, "
+                             f"the intent ({wanted[0]:.4f}, {wanted[1]:.4f}) um, "
+                             f"{error:.4f} um apart in {label}, more than one grid step "
+                             f"({step:.3f} um)"))
+    return [message for _, message in sorted(problems, key=lambda item: -item[0])]
+
+
+def beyond(unit, other, axis, sign):
+    """Whether other lies on the line through unit's centre along axis, on sign's side."""
+    across = 1 - axis
+    low, high = ((other.box.left, other.box.right) if across == 0
+                 else (other.box.bottom, other.box.top))
+    return (low < unit.centre[across] < high
+            and sign * (other.centre[axis] - unit.centre[axis]) > 0)
+
+
+def check_dummy_ring(cell, intent, owned, dbu):
+    """Group units with no dummy beyond them on a side, the outermost of each line only."""
+    problems = []
+    names = {group["name"] for group in intent["groups"]}
+    for unit, owner in owned:
+        if owner not in names:
+            continue
+        for side, axis, sign in SIDES:
+            outer = {other_owner for other, other_owner in owned
+                     if beyond(unit, other, axis, sign)}
+            if "dummy" not in outer and not outer & names:
+                problems.append(f"{cell}: group {owner}: unit at "
+                                f"({unit.centre[0] * dbu:.3f}, {unit.centre[1] * dbu:.3f}) um "
+                                f"has no dummy unit beyond it on the {side}")
+    return problems
+
+
+def check_capacitors(intent, extraction, step, dbu):
+    cell = intent["cell"]
+    owned = []
+    problems = []
+    for unit in extraction.units():
+        owner = classify_unit(unit, intent["groups"], intent["dummies"])
+        owned.append((unit, owner))
+        if owner is None:
+            problems.append(f"{cell}: unit at ({unit.centre[0] * dbu:.3f}, "
+                            f"{unit.centre[1] * dbu:.3f}) um with top {unit.top} and "
+                            f"bottom {unit.bottom} belongs to no group or dummy")
+    for group in intent["groups"]:
+        count = sum(1 for _, owner in owned if owner == group["name"])
+        if count != group["units"]:
+            problems.append(f"{cell}: group {group['name']} has {count} units in the "
+                            f"layout, the intent {group['units']}")
+    count = sum(1 for _, owner in owned if owner == "dummy")
+    if count != len(intent["dummies"]):
+        problems.append(f"{cell}: the layout has {count} dummy units, the intent "
+                        f"{len(intent['dummies'])}")
+
+    problems += check_offsets(cell, intent, owned, step, dbu)
+    problems += check_dummy_ring(cell, intent, owned, dbu)
+    problems += check_rings(cell, intent, owned, extraction)
+    return problems
+
+
 def check(gds, intent_path):
     """Problems found in one cell, as messages; an empty list is a pass."""
     intent = load_intent(intent_path)
+    capacitor = intent.get("primitive") == "CapArray"
+    if capacitor:
+        check_capacitor_intent(intent, intent_path)
     try:
         tech = technologies.load(intent.get("kit", "sky130"))
     except technologies.UnknownTechnology as error:
@@ -234,12 +394,17 @@ def check(gds, intent_path):
     needed = set()
     if intent.get("devices"):
         needed |= {"diff", "poly", "licon", "li1"}
+    if capacitor:
+        needed |= CAPACITOR_LAYERS
     for ring in intent["rings"]:
         needed |= set(ring["layers"])
     missing = sorted(needed - extraction.present)
     if missing:
         raise GeometryError(f"{gds}: cell {intent['cell']} has no shape on "
                             f"{', '.join(missing)}")
+
+    if capacitor:
+        return check_capacitors(intent, extraction, tech.GRID_UM, layout.dbu)
 
     devices = intent.get("devices", {})
     if intent["groups"] and not devices:
