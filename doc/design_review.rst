@@ -11,19 +11,19 @@ the plan.
 State of the project
 ====================
 
-The foundation of the library and the second step of the primitives are built.
-They comprise the package, the thick-oxide finger rows (``MosRow``), the
-``DiffPair`` with ABBA rows and end dummies, the ratioed ``Mirror``, the
-``TapRing`` and the ``NwellRing``, the SPICE, GDS, LEF and intent writers, the
-mirror and pair testbenches, and their unit tests.
-``signoff run signoff/primitives.toml`` runs DRC, LVS, extraction, the LEF
-check, the rebuilt check and the specification rows on the ten cells of the
-grid. The LVS of the tap and n-well rings stays open, because the sign-off
-command refuses a cell whose schematic holds no device.
+The foundation of the library and the primitives are built. They comprise the
+package, the thick-oxide finger rows (``MosRow``), the ``DiffPair`` with ABBA
+rows and end dummies, the ratioed ``Mirror``, the ``Switch`` with half-width
+dummies, the MIM ``CapArray``, the ``TapRing`` and the ``NwellRing``, the
+SPICE, GDS, LEF and intent writers, the mirror, pair, switch and array
+testbenches, the geometric check, the three planted layout faults and their
+unit tests. ``signoff run signoff/primitives.toml`` runs DRC, LVS, extraction,
+the LEF check, the rebuilt check, the specification rows and the faults on the
+fifteen cells of the grid. The LVS of the tap and n-well rings stays open,
+because the sign-off command refuses a cell whose schematic holds no device.
 
-The capacitor array, the switch, the geometric check, the planted faults, the
-comparator, its sizing code and its testbenches are not built yet. Every part
-that is not built stands as a row in the project's list of open items
+The comparator, its sizing code and its testbenches are not built yet. Every
+part that is not built stands as a row in the project's list of open items
 (``signoff/pending``), and the tables below name that row.
 
 Findings of the design review of the plan
@@ -134,8 +134,9 @@ The column "State" says whether the covering test or run exists now.
      - Built for LVS. ``signoff run signoff/primitives.toml`` runs LVS on the
        three pairs of the grid, the pfet pair ``diffpair_pfet_w4_l0p5_f2``
        among them, and on the three mirrors, whose dummies follow the same
-       rule. The dummy tests of the geometric check are not built yet, and
-       their open item is ``release1:check:geometry``.
+       rule. ``make geometry`` runs the geometric check on every cell of the
+       grid, and the ``drop_dummy`` fault entry plants a row end without its
+       dummy.
    * - 7
      - The planted finger shift is caught for the wrong reason.
      - Moving an A finger by one pitch lands its poly on its neighbour and
@@ -148,8 +149,9 @@ The column "State" says whether the covering test or run exists now.
        message of the check.
      - The ``shift_finger`` fault entry, with the DRC and LVS run of its
        faulted copy recorded.
-     - Not built yet. The open item is ``release1:fault:shift_finger``, and
-       the check that the entry runs stands under ``release1:check:geometry``.
+     - Built. The faulted copies pass DRC on every cell and LVS on every
+       cell but the four rings, whose LVS is a ``tool:`` row, as the
+       verification manual records under planted faults.
    * - 8
      - Kickback had no budget and is about four times the stretch row.
      - When ``clk`` rises, the latch tail pulls the preamplifier outputs down

@@ -3,9 +3,9 @@ Primitives
 ==========
 
 This manual describes the row of thick-oxide fingers ``MosRow`` and the
-primitives built so far, ``DiffPair``, ``Mirror``, ``Switch``, ``TapRing``
-and ``NwellRing``, with the benches that measure them. It describes them as the
-code draws and writes them. The plan of the library is the lovprim
+primitives built so far, ``DiffPair``, ``Mirror``, ``Switch``, ``CapArray``,
+``TapRing`` and ``NwellRing``, with the benches that measure them. It
+describes them as the code draws and writes them. The plan of the library is the lovprim
 architecture, and the measured rules of the kit are in the SKY130 kit notes.
 
 Design
@@ -552,6 +552,156 @@ subcircuit writes ``Xdummy1``, ``Xswitch1`` and ``Xdummy2`` in that order, the
 dummies with ``w`` halved. The intent file names the main device, the two
 dummies with their side and width, and the ring.
 
+CapArray
+========
+
+A ``CapArray`` is an array of MIM unit capacitors
+(``sky130_fd_pr__cap_mim_m3_1``) in groups of given unit counts, placed about
+a common centroid and enclosed by rings of dummy units and a substrate tap
+ring. It is the capacitor bank of a charge-redistribution converter and of a
+switched-capacitor gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 46
+
+   * - Field
+     - Type
+     - Default
+     - Meaning
+   * - ``unit_width``
+     - ``float``
+     -
+     - extent of a unit's ``capm`` in x in micrometres, at least 1.0
+       (``capm.1``)
+   * - ``unit_height``
+     - ``float``
+     -
+     - extent of a unit's ``capm`` in y in micrometres, at least 1.0
+   * - ``groups``
+     - ``str``
+     -
+     - units of each group joined by ``:``, at least two groups, such as
+       ``4:4`` or ``1:1:2:4``
+   * - ``dummy_ring``
+     - ``int``
+     - 1
+     - rings of dummy units around the groups, at least 1
+   * - ``shared_plate``
+     - ``bool``
+     - false
+     - one bottom plate ``bot`` for all groups in place of one for each
+   * - ``kit``
+     - ``str``
+     - ``sky130``
+     - technology module
+
+A unit wider than 40 um in both directions is refused, because the kit's
+KLayout deck checks ``capm.6`` by sizing ``capm`` 20 um down and up again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 12 42
+
+   * - Port
+     - Direction
+     - Layer
+     - Description
+   * - ``top1``, ``top2``, ...
+     - inout
+     - ``met3``
+     - top plate (``capm``) of each group
+   * - ``bot1``, ``bot2``, ...
+     - inout
+     - ``met2``
+     - bottom plate (``met3``) of each group, absent with ``shared_plate``
+   * - ``bot``
+     - inout
+     - ``met2``
+     - bottom plate of all groups and both plates of every dummy, only with
+       ``shared_plate``
+   * - ``dummy``
+     - inout
+     - ``met2``, ``met3``
+     - both plates of every dummy unit, absent with ``shared_plate``
+   * - ``sub``
+     - ground
+     - ``met1``
+     - substrate tap ring
+
+With separate plates the dummies have a port of their own, so that no group's
+bottom plate carries the capacitance of the dummy ring. The user ties
+``dummy`` to a quiet reference.
+
+Placement
+---------
+
+The units lie on a grid of rows and columns, the dummy rings around it. The
+array tries every grid of at least two rows and two columns with an aspect of
+at most 4 and fewer spare positions than a row or a column, and keeps the one
+with the least worst centroid error, then the fewest spare positions, then the
+squarer outline. Spare positions become dummies.
+
+On a grid the positions come in pairs mirrored through the centre. A group
+with an odd count first takes one position alone. The centre, where the grid
+has one, goes to the smallest such group, and the other lone units share the
+innermost pairs two by two. The even remainders take whole pairs, interleaved,
+and the spare positions take the outermost pairs. Swaps of two positions that
+lower the worst centroid error, and then the sum of the errors, are then made
+until none is left. Every group with an even count thus has its centroid at
+the centre. Two groups of one unit each on a grid without a centre cannot, and
+sit half a pitch off the centre in opposite directions.
+
+The plans of the grid's two arrays, top row first, are these. ``d`` marks a
+dummy.
+
+.. code-block:: text
+
+   caparray_w6_h6_4to4          caparray_w10_h10_1to1to2to4
+
+   d d d d d d                  d d d d d d
+   d 2 2 1 1 d                  d 4 4 2 3 d
+   d 1 1 2 2 d                  d 3 1 4 4 d
+   d d d d d d                  d d d d d d
+
+Every group of the 4:4 array and groups 3 and 4 of the 1:1:2:4 array have
+their centroid at the centre. Groups 1 and 2 of the 1:1:2:4 array are 6.275 um
+and 7.135 um off the centre in x and y, in opposite directions.
+
+Drawing
+-------
+
+A unit is a ``capm`` rectangle of the unit's size over a ``met3`` bottom plate
+0.14 um larger on every side (``capm.3``). An array of ``via3`` cuts fills the
+``capm`` 0.14 um inside its edge (``capm.4``), and a ``met4`` strap covers the
+cuts. Units are 1.2 um apart at least (``capm.2b``), and further where the
+routing channels need the room.
+
+Each unit has its own tracks. A ``met4`` stub leaves its strap to the left and
+turns up a channel left of its column, one track for each unit of the column,
+to a ``met3`` trunk of its top net above the array. A ``met3`` tab leaves the
+bottom plate downward and runs along a channel below its row, one track for
+each unit of its half of the row, to a ``met2`` trunk of its bottom net at the
+side of its half. A bottom net with trunks on both sides is joined by ``met3``
+below the array. The ``met3`` tracks keep 1.34 um from the ``capm`` above and
+below them (``capm.11``). Magic's deck checks that distance from ``capm`` to
+unrelated ``met3``, and the KLayout deck only 0.5 um. The dummy net's left
+trunk rises to its top trunk, so both plates of a dummy are one net. A tap
+ring of 0.34 um on ``sub`` encloses all, and ``hvi`` covers the cell as in the
+other primitives.
+
+Names and views
+---------------
+
+The name is ``caparray_w{unit_width}_h{unit_height}_{groups}`` with the counts
+joined by ``to``, such as ``caparray_w10_h10_1to1to2to4``, and the suffixes
+``_d{dummy_ring}`` and ``_shared`` where those fields differ from their
+defaults. The subcircuit writes one ``X`` line for every unit, top plate
+first, named ``XC1_1``, ``XC1_2`` and so on for the groups and ``XD1``,
+``XD2`` for the dummies, with ``w`` and ``l`` in micrometres. The intent file
+writes the unit, the pitch, the map, each group's nets, unit count, positions
+and centroid offset, every dummy's position and nets, and the ring.
+
 TapRing
 =======
 
@@ -701,7 +851,8 @@ beside the SPICE from the same description and is read by the geometric check.
      - cell name
      - both
    * - ``primitive``
-     - ``DiffPair``, ``Mirror``, ``Switch``, ``TapRing`` or ``NwellRing``
+     - ``DiffPair``, ``Mirror``, ``Switch``, ``CapArray``, ``TapRing`` or
+       ``NwellRing``
      - all
    * - ``ports``
      - port names in subcircuit order
@@ -716,15 +867,23 @@ beside the SPICE from the same description and is read by the geometric check.
    * - ``groups``
      - matched groups, each with a name and its devices. The pair writes one
        group ``pair`` of A and B, the mirror one group ``mirror`` of all its
-       devices, and a ring none.
+       devices, and a ring none. The array writes one group for each group
+       of units, with its top and bottom nets, unit count, positions and
+       centroid offset ``offset_um`` from the array's centre.
      - all
    * - ``rows``
      - for each row its index and its fingers from left to right
        (``dummy`` and the device names)
      - pair, mirror
+   * - ``unit``, ``pitch_um``, ``map``, ``dummy_ring``
+     - the unit's model, ``w`` and ``l``, the unit pitch in x and y, the
+       group or ``dummy`` at each position from the top row down, and the
+       rings of dummy units
+     - array
    * - ``dummies``
      - for each dummy finger its row, its end (``left`` or ``right``) and its
-       drain, gate and source nets. A ring writes none.
+       drain, gate and source nets, and for each dummy unit its row, column
+       and plate nets. A ring writes none.
      - all
    * - ``rings``
      - for each ring its name, kind ``tap`` or ``nwell``, net, layers
@@ -735,14 +894,15 @@ Grid of cases
 =============
 
 ``tests/cases/primitives.toml`` names the kit and lists the cells to build, as
-``[[diffpair]]``, ``[[mirror]]``, ``[[switch]]``, ``[[tapring]]`` and
-``[[nwellring]]`` tables whose keys are the fields of the primitive. The loader refuses an unknown primitive, an unknown or missing
+``[[diffpair]]``, ``[[mirror]]``, ``[[switch]]``, ``[[caparray]]``,
+``[[tapring]]`` and ``[[nwellring]]`` tables whose keys are the fields of the
+primitive. The loader refuses an unknown primitive, an unknown or missing
 field, a value of the wrong type, a description that fails ``check()`` and a
 cell name listed twice. It prints the reason after ``error:`` and exits with
 status 2. ``python -m lovprim cells tests/cases/primitives.toml`` prints the
 cell names.
 
-The grid holds ten cells. Their sizes are read from the LEF that ``make``
+The grid holds fifteen cells. Their sizes are read from the LEF that ``make``
 writes.
 
 .. list-table::
@@ -779,6 +939,12 @@ writes.
    * - ``switch_pfet_w2_l0p5``
      - pfet, w 2, l 0.5, dummies w 1
      - 5.710 by 6.295
+   * - ``caparray_w6_h6_4to4``
+     - 6 by 6 um units, 4:4, one dummy ring
+     - 58.025 by 46.120
+   * - ``caparray_w10_h10_1to1to2to4``
+     - 10 by 10 um units, 1:1:2:4, one dummy ring
+     - 83.045 by 63.480
    * - ``tapring_w5_h5_r0p34``
      - opening 5 by 5, ring 0.34
      - 6.050 by 6.050
@@ -801,7 +967,7 @@ LEF views are committed.
 Sign-off
 ========
 
-``signoff run signoff/primitives.toml`` judges the ten cells of the grid,
+``signoff run signoff/primitives.toml`` judges the fifteen cells of the grid,
 taking the layout and schematic from ``build`` and comparing the committed LEF
 with the rebuilt one. The cells are extracted with wire resistance and
 capacitance (``parasitics = "rc"``), and the specification rows are simulated
@@ -847,6 +1013,16 @@ sign-off command supplies the models, corner, seed and cell netlists.
        each hold node 20 ns after the edge, ``clocked_step_mv`` and
        ``held_off_step_mv``, and their ratio of magnitudes
        ``injection_ratio``.
+   * - ``benches/caparray.sp``
+     - ``caparray_w10_h10_1to1to2to4``
+     - Four copies of the array, one for each group. Each drives its group's
+       bottom plate with a 1 V AC source at 1 MHz and holds every other port
+       at AC ground, and a 0 V source measures the current into the group's
+       top plate. The charge of each group is that current over
+       ``2 pi f``, printed as ``c1_ff`` to ``c4_ff``. The deck prints
+       ``ratio_error_pct``, the largest error of a group's share of the
+       total charge against its nominal share of 1/8, 1/8, 2/8 and 4/8,
+       relative to that share.
 
 ``offset_mv`` is the value of a source in series with ``ga`` that stands for
 the offset. An offset source ``voffset`` therefore prints its own value with
@@ -874,9 +1050,18 @@ bench's own lines, and ``tests/test_benches.py`` runs it with ngspice in
      - the schematic of ``diffpair_nfet_w2_l1_f4`` at tt without mismatch,
        with ``voffset`` at 5 mV
      - 5.0 within 2%
+   * - ``caparray_ratio.sp``
+     - ideal capacitors of 101, 100, 200 and 400 fF, with stray capacitance
+       from ``top1`` to ``sub`` and from ``bot4`` to ``dummy``
+     - the largest relative share error computed in the test, within
+       0.001 percentage points
 
 The test also runs the pair stand-in with ``voffset`` at 40 mV and at -40 mV,
-outside the sweep, and expects no figure and an error.
+outside the sweep, and expects no figure and an error. The array stand-in is
+also run with group 2 made the worst, and with group 3 made the worst both
+small and large.
+Group 4 holds half the array, so its error never exceeds the largest of the
+other three and cannot be made the worst alone.
 
 The switch's held-off step is compared with the hand value of half the channel
 charge, ``W L Cox (Vgs - Vth) / 2`` over the hold capacitance, in
@@ -994,3 +1179,69 @@ samples of about 11%. The three sets of 300 samples spread from 0.5% below to
 10% above the estimate, and their pooled sigma of about 4.29 mV lies 5% above
 it. The row's own figure from seeds 1 to 40 lies 24% above the estimate,
 about two standard errors.
+
+The array figures come from ``signoff run signoff/primitives.toml`` on the
+extracted netlist of ``caparray_w10_h10_1to1to2to4``. The row
+``caparray_ratio_error`` allows 0.5% at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 14 18
+
+   * - Corner
+     - ``c1_ff``
+     - ``c2_ff``
+     - ``c3_ff``
+     - ``c4_ff``
+     - ``ratio_error_pct`` (%)
+   * - ``tt``
+     - 214.75
+     - 214.80
+     - 429.55
+     - 859.22
+     - 0.017
+   * - ``ss_hot``
+     - 242.77
+     - 242.81
+     - 485.59
+     - 971.28
+     - 0.015
+   * - ``ff_cold``
+     - 188.67
+     - 188.72
+     - 377.39
+     - 754.89
+     - 0.020
+
+The array's charge is compared with a hand value from the drawn plate area
+and perimeter. The kit's MIM model gives a unit ``camimc wc lc`` plus
+``cpmimc 2 (wc + lc)``, where ``wc`` and ``lc`` are the drawn sides plus
+``m3_dw``. The kit's typical ngspice parameters set ``camimc`` to 2.00 fF/um2,
+``cpmimc`` to 0.19 fF/um and ``m3_dw`` to -0.025 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 56 16
+
+   * - Quantity, one 10 um unit at tt
+     - Value (fF)
+   * - area term, 2.00 fF/um2 times 9.975 um squared
+     - 199.00
+   * - perimeter term, 0.19 fF/um times 39.9 um
+     - 7.58
+   * - hand value
+     - 206.58
+   * - group 1 of the schematic, ``tests/test_caparray.py``
+     - 206.05
+   * - group 1 extracted, ``signoff run signoff/primitives.toml``
+     - 214.75
+
+The models that the sign-off command loads write a unit as
+``sw_cap_mim_ca (w + sw_cap_mim_dw) (l + sw_cap_mim_dw)`` with no perimeter
+term, 2 fF/um2 and 0.15 um at tt, which gives the 206.05 fF of the schematic.
+The test holds each group of the schematic within 1% of its units times that
+value and group 1 within 2% of the hand value. The extracted group 1 lies 3.9%
+above the hand value, the capacitance of its routing. The extracted groups
+carry 214.75, 214.80, 214.78 and 214.81 fF a unit, so every group sees the
+same routing a unit within 0.06 fF. Group 1 has the largest error at each
+corner.

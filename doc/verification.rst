@@ -29,9 +29,12 @@ Checks
      - gate-area centroids of the devices of each matched group, end dummies
        of each row of a matched group, closure of each ring on ``tap``,
        ``li1`` and ``met1`` and the devices inside it, and fingers that
-       belong to no device of the intent file
-     - capacitor arrays, whose matching rests on their bench, and any
-       mismatch from routing, which the benches see on extracted netlists
+       belong to no device of the intent file. In a capacitor array the
+       centroid offset of each group, the dummy units around the groups and
+       units that belong to no group
+     - the unit size and the position of each unit against the intent's
+       map, and any mismatch from routing, which the benches see on
+       extracted netlists
    * - ``signoff run`` ``drc``
      - the kit's KLayout deck and Magic's full rules on every cell
      - density rules, which run only on cells marked for them, and antenna
@@ -59,8 +62,8 @@ Geometric check
 
 ``python -m lovprim.check geometry CELL.gds --intent CELL.json`` reads the
 written GDS with ``klayout.db``. It connects the kit's layers from diffusion
-less poly up to ``met2`` with ``LayoutToNetlist``, names the nets by the
-labels on ``li1``, ``met1`` and ``met2``, and takes every polygon of poly over
+less poly up to ``met4`` with ``LayoutToNetlist``, names the nets by the
+labels on ``li1`` to ``met4``, and takes every polygon of poly over
 diffusion as one gate finger. A finger's nets are those of its poly and of the
 diffusion strips on its left and right. A finger belongs to the device of the
 intent file whose gate and two strip nets it has, or is a dummy when its gate
@@ -80,6 +83,26 @@ The check fails when
   than the intent file gives,
 * the GDS, its cell, the intent file or a layer that the check needs is
   missing or cannot be read, or the cell is empty.
+
+A capacitor array's intent file names the primitive ``CapArray``, and the
+check then reads units in place of fingers. Each merged ``capm`` polygon is
+one unit. A ``via3`` cut over ``capm`` joins the top plate to ``met4``, and a
+cut off ``capm`` joins ``met3`` to ``met4``, so the top plate and the
+``met3`` bottom plate under it are two nets. A unit belongs to the group or
+dummy of the intent file whose top and bottom nets it has. The check fails
+when
+
+* a group's area-weighted centroid, measured from the centre of all units,
+  differs from the intent's ``offset_um`` by more than one grid step in x or
+  in y,
+* a unit of a group has neither a dummy unit nor another unit of a group
+  beyond it on some side, so that the outermost units of each line are
+  dummies,
+* a unit belongs to no group or dummy, or a group or the dummies have
+  another number of units than the intent file gives,
+* a ring fails as above,
+* the cell has no shape on ``capm``, ``met3``, ``via3`` or ``met4``, or a
+  group, dummy or ring of the intent file lacks a key that the check reads.
 
 Each message names the cell, the group or ring and the numbers. Where several
 groups fail their centroid rule, the worst is printed first. The command exits
@@ -137,11 +160,11 @@ connection.
      - ``drc``
      - ``lvs``
    * - ``drop_dummy``
-     - 13 of 13 cells pass
-     - 9 of 13 cells pass, the four rings open on their ``tool:`` row
+     - 15 of 15 cells pass
+     - 11 of 15 cells pass, the four rings open on their ``tool:`` row
    * - ``shift_finger``
-     - 13 of 13 cells pass
-     - 9 of 13 cells pass, the four rings open on their ``tool:`` row
+     - 15 of 15 cells pass
+     - 11 of 15 cells pass, the four rings open on their ``tool:`` row
    * - ``cut_ring``
-     - 13 of 13 cells pass
-     - 9 of 13 cells pass, the four rings open on their ``tool:`` row
+     - 15 of 15 cells pass
+     - 11 of 15 cells pass, the four rings open on their ``tool:`` row

@@ -1,8 +1,8 @@
 # lovprim
 
-lovprim is a Python library of typed layout primitives for SKY130 analog design at 3.3 V, and the blocks built from them. Each primitive is a frozen dataclass whose fields are its electrical description. From that one description it writes a SPICE subcircuit, a GDS cell drawn with `klayout.db`, a LEF abstract and an intent file for the project's own checks. Every device is a thick-oxide `sky130_fd_pr__nfet_g5v0d10v5` or `sky130_fd_pr__pfet_g5v0d10v5`, drawn by the library itself.
+lovprim is a Python library of typed layout primitives for SKY130 analog design at 3.3 V, and the blocks built from them. Each primitive is a frozen dataclass whose fields are its electrical description. From that one description it writes a SPICE subcircuit, a GDS cell drawn with `klayout.db`, a LEF abstract and an intent file for the project's own checks. Every transistor is a thick-oxide `sky130_fd_pr__nfet_g5v0d10v5` or `sky130_fd_pr__pfet_g5v0d10v5`, and every capacitor a `sky130_fd_pr__cap_mim_m3_1`, drawn by the library itself.
 
-The primitives built so far are `DiffPair`, a common-centroid matched pair with dummy fingers, `Mirror`, a ratioed current mirror about a common centroid, `TapRing`, a substrate tap guard ring, and `NwellRing`, an n-well guard ring. The reference manual is `doc/primitives.rst`.
+The primitives built so far are `DiffPair`, a common-centroid matched pair with dummy fingers, `Mirror`, a ratioed current mirror about a common centroid, `Switch`, a MOS switch with half-width dummies, `CapArray`, an array of MIM unit capacitors about a common centroid inside dummy units, `TapRing`, a substrate tap guard ring, and `NwellRing`, an n-well guard ring. The reference manual is `doc/primitives.rst`.
 
 ## Use
 
@@ -24,7 +24,8 @@ On a fresh machine with the tools below, run from the repository root:
 | Command | Result |
 |---|---|
 | `make` | builds the GDS, SPICE, LEF and intent file of every cell in `tests/cases/primitives.toml` into `build/` |
-| `make test` | builds, runs the unit tests and the benches' stand-in decks, runs `signoff run signoff/primitives.toml` and prints `signoff/pending` |
+| `make geometry` | builds and runs the geometric check on every cell |
+| `make test` | builds, runs the geometric check, the unit tests and the benches' stand-in decks, runs `signoff run signoff/primitives.toml` and prints `signoff/pending` |
 
 `.ci/run` makes a virtual environment with the Python packages and calls `make test`.
 
@@ -33,7 +34,7 @@ On a fresh machine with the tools below, run from the repository root:
 | Tool | Use |
 |---|---|
 | Python 3.11 with `klayout` | drawing and the unit tests |
-| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF and the specification rows |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, the specification rows and the planted faults |
 | ngspice | the stand-in decks of the benches in the unit tests |
 | Magic, Netgen, KLayout and the SKY130 PDK under `PDK_ROOT` | run by `signoff` |
 
