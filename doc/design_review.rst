@@ -16,7 +16,7 @@ package, the thick-oxide finger rows (``MosRow``), the ``DiffPair`` with ABBA
 rows and end dummies, the ratioed ``Mirror``, the ``Switch`` with half-width
 dummies, the MIM ``CapArray``, the ``TapRing`` and the ``NwellRing``, the
 SPICE, GDS, LEF and intent writers, the mirror, pair, switch and array
-testbenches, the geometric check, the three planted layout faults and their
+testbenches, the geometric check, the four planted layout faults and their
 unit tests. ``signoff run signoff/primitives.toml`` runs DRC, LVS, extraction,
 the LEF check, the rebuilt check, the specification rows and the faults on the
 fifteen cells of the grid. The LVS of the tap and n-well rings stays open,

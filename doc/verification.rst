@@ -54,7 +54,7 @@ Checks
        rebuilt one
      -
    * - ``signoff run`` ``faults``
-     - the three planted faults below, each caught by the geometric check
+     - the four planted faults below, each caught by the geometric check
      -
 
 Geometric check
@@ -140,12 +140,24 @@ to fail with the message given.
      - the top side of every tap and n-well ring is not drawn
      - ``merged tap has 0 holes, not one``, and likewise for ``li1`` and
        ``met1``
+   * - ``swap_unit``
+     - in the drawing of every capacitor array the first unit of group 1
+       trades places with the next unit of another group in its row, while
+       the subcircuit and the intent file keep the plan
+     - ``group 1: the centroid lies at (4.2750, 0.0000) um from the array's
+       centre, the intent (0.0000, 0.0000) um`` for ``caparray_w6_h6_4to4``
 
 The centroid error of ``shift_finger`` is the hand value. One of the four A
 fingers of ``diffpair_nfet_w2_l1_f4`` moves by one pitch of 1.28 um, so the
 centroid of A moves by 0.32 um. In the pairs with one row the moved finger is
 one of two, and the error is half a pitch, 0.64 um for
 ``diffpair_nfet_w2_l1_f2`` and 0.39 um for ``diffpair_pfet_w4_l0p5_f2``.
+
+The offsets of ``swap_unit`` are hand values too. In ``caparray_w6_h6_4to4``
+one of four units of group 1 moves two pitches of 8.55 um, so the group's
+centroid moves by 4.275 um and that of group 2 by as much the other way. In
+``caparray_w10_h10_1to1to2to4`` the single unit of group 1 moves one pitch of
+12.55 um, and group 4 moves a quarter of it, 3.1375 um.
 
 Each faulted copy was built and run through
 ``signoff run signoff/primitives.toml --only drc,lvs``, so that the catch is
@@ -166,5 +178,8 @@ connection.
      - 15 of 15 cells pass
      - 11 of 15 cells pass, the four rings open on their ``tool:`` row
    * - ``cut_ring``
+     - 15 of 15 cells pass
+     - 11 of 15 cells pass, the four rings open on their ``tool:`` row
+   * - ``swap_unit``
      - 15 of 15 cells pass
      - 11 of 15 cells pass, the four rings open on their ``tool:`` row
