@@ -183,3 +183,36 @@ connection.
    * - ``swap_unit``
      - 15 of 15 cells pass
      - 11 of 15 cells pass, the four rings open on their ``tool:`` row
+
+Run time
+========
+
+``.ci/run`` on a clean clone, with an empty ``HOME`` and bound to two cores by
+``taskset -c 0,1``, took 54 s of wall time, the installation of the Python
+packages included. The sign-off groups of that run took these times as
+the command reported them. The groups run side by side, so the times overlap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14
+
+   * - Group
+     - Time (s)
+   * - ``lock``
+     - 0
+   * - ``rebuilt``
+     - 0
+   * - ``lef``
+     - 1
+   * - ``lvs``
+     - 8
+   * - ``drc``
+     - 11
+   * - ``pex``
+     - 12
+   * - ``faults``
+     - 17
+   * - ``spec``
+     - 20
+
+The unit tests took 4 s of that run.
