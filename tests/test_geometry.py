@@ -372,7 +372,27 @@ def test_capacitor_intent_without_its_primitive_fails(tmp_path):
     intent = cap_intent()
     del intent["primitive"]
     gds, path = write(tmp_path, cap_layout(), intent)
-    with pytest.raises(geometry.GeometryError, match="names groups but no devices"):
+    with pytest.raises(geometry.GeometryError, match=r"lacks 'devices' in groups\[0\]"):
+        geometry.check(gds, path)
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("fingers", "2", r"lacks 'fingers' in devices\[A\]"),
+    ("gate", None, r"lacks 'gate' in devices\[A\]"),
+])
+def test_garbled_device_of_a_transistor_intent_fails(tmp_path, field, value, message):
+    intent = intent_of("pair")
+    intent["devices"]["A"][field] = value
+    gds, path = write(tmp_path, pair_layout(), intent)
+    with pytest.raises(geometry.GeometryError, match=message):
+        geometry.check(gds, path)
+
+
+def test_group_without_its_devices_fails(tmp_path):
+    intent = intent_of("pair")
+    del intent["groups"][0]["devices"]
+    gds, path = write(tmp_path, pair_layout(), intent)
+    with pytest.raises(geometry.GeometryError, match=r"lacks 'devices' in groups\[0\]"):
         geometry.check(gds, path)
 
 

@@ -63,16 +63,27 @@ def load_intent(path):
     return intent
 
 
-def check_capacitor_intent(intent, path):
-    """Refuse a capacitor intent whose groups, dummies or rings lack a key the check reads."""
-    fields = {
-        "groups": (("name", str), ("top", str), ("bottom", str), ("units", int),
-                   ("offset_um", list)),
-        "dummies": (("top", str), ("bottom", str)),
-        "rings": (("name", str), ("net", str), ("layers", list), ("guards", list)),
-    }
+RING_FIELDS = (("name", str), ("net", str), ("layers", list), ("guards", list))
+CAPACITOR_FIELDS = {
+    "groups": (("name", str), ("top", str), ("bottom", str), ("units", int),
+               ("offset_um", list)),
+    "dummies": (("top", str), ("bottom", str)),
+    "rings": RING_FIELDS,
+}
+TRANSISTOR_FIELDS = {
+    "devices": (("drain", str), ("gate", str), ("source", str), ("fingers", int)),
+    "groups": (("name", str), ("devices", list)),
+    "dummies": (("drain", str), ("gate", str), ("source", str)),
+    "rings": RING_FIELDS,
+}
+
+
+def check_intent_fields(intent, path, fields):
+    """Refuse an intent whose devices, groups, dummies or rings lack a key the check reads."""
     for key, needed in fields.items():
-        for index, entry in enumerate(intent[key]):
+        entries = intent.get(key, {} if key == "devices" else [])
+        named = entries.items() if isinstance(entries, dict) else enumerate(entries)
+        for index, entry in named:
             if not isinstance(entry, dict):
                 raise GeometryError(f"{path}: {key}[{index}] of the intent file is not "
                                     "a JSON object")
@@ -81,6 +92,8 @@ def check_capacitor_intent(intent, path):
                 if not isinstance(value, kind) or isinstance(value, bool):
                     raise GeometryError(f"{path}: the intent file lacks {name!r} in "
                                         f"{key}[{index}]")
+    if fields is not CAPACITOR_FIELDS:
+        return
     for index, group in enumerate(intent["groups"]):
         offset = group["offset_um"]
         if len(offset) != 2 or not all(isinstance(value, (int, float))
@@ -383,8 +396,8 @@ def check(gds, intent_path):
     """Problems found in one cell, as messages; an empty list is a pass."""
     intent = load_intent(intent_path)
     capacitor = intent.get("primitive") == "CapArray"
-    if capacitor:
-        check_capacitor_intent(intent, intent_path)
+    check_intent_fields(intent, intent_path,
+                        CAPACITOR_FIELDS if capacitor else TRANSISTOR_FIELDS)
     try:
         tech = technologies.load(intent.get("kit", "sky130"))
     except technologies.UnknownTechnology as error:
