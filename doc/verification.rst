@@ -82,7 +82,8 @@ The check fails when
 * a finger belongs to no device, or a device has another number of fingers
   than the intent file gives,
 * the GDS, its cell, the intent file or a layer that the check needs is
-  missing or cannot be read, or the cell is empty.
+  missing or cannot be read, the cell is empty, or a device, group, dummy or
+  ring of the intent file lacks a key that the check reads.
 
 A capacitor array's intent file names the primitive ``CapArray``, and the
 check then reads units in place of fingers. Each merged ``capm`` polygon is
