@@ -5,6 +5,7 @@ GRID := tests/cases/primitives.toml
 
 all:
 	PYTHONPATH=src $(PYTHON) -m lovprim build $(GRID) --out build
+	PYTHONPATH=src $(PYTHON) -m lovprim.comparator build --out build
 
 lef: all
 	cp build/lef/*.lef lef/
@@ -18,6 +19,7 @@ geometry: all
 test: all geometry
 	PYTHONPATH=src $(PYTHON) -m pytest -q
 	signoff run signoff/primitives.toml
+	signoff run signoff/comparator.toml
 	@echo "open items in signoff/pending:"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
 

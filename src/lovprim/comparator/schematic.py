@@ -1,0 +1,194 @@
+from dataclasses import dataclass
+
+from lovprim import tech as technologies
+from lovprim.primitives import CapArray, DiffPair, Mirror, Switch
+
+PORTS = ("vdd", "vss", "inp", "inn", "ibias", "az", "clk", "outp", "outn")
+CORE_PORTS = ("vdd", "vss", "ga", "gb", "ibias", "clk", "outp", "outn")
+
+
+@dataclass(frozen=True)
+class Logic:
+    """Width and length of the nfet and pfet of a static gate, in micrometres."""
+
+    nfet_w: float = 1.0
+    pfet_w: float = 2.0
+    l: float = 0.5
+
+
+@dataclass(frozen=True)
+class Comparator:
+    """The auto-zeroed comparator: preamplifier, StrongARM latch and SR latch.
+
+    The preamplifier pair takes the sampling capacitors' top plates on its
+    gates, and an auto-zero switch joins each gate to its drain. Its loads are
+    pfet current sources mirrored from the bias leg, in parallel with pfet
+    diodes. The equaliser shorts the preamplifier outputs, and the clamps pull
+    them to the pfet bias node, from the fall of clk until a delayed copy of clk
+    has fallen too.
+    """
+
+    pair_w: float = 2.0
+    pair_l: float = 1.0
+    pair_fingers: int = 4
+    tail_w: float = 2.0
+    tail_l: float = 1.0
+    load_w: float = 0.5
+    load_l: float = 2.0
+    switch_w: float = 1.0
+    switch_l: float = 0.5
+    equaliser_w: float = 2.0
+    capacitor_side: float = 4.2
+    latch_w: float = 8.0
+    latch_l: float = 1.0
+    latch_fingers: int = 4
+    latch_tail_w: float = 8.0
+    cross_nfet_w: float = 2.0
+    cross_pfet_w: float = 2.0
+    reset_w: float = 1.0
+    delay_w: float = 0.42
+    delay_l: float = 4.0
+    delay_load_side: float = 4.0
+    logic: Logic = Logic()
+    kit: str = "sky130"
+
+    def pair(self):
+        return DiffPair("nfet", self.pair_w, self.pair_l, self.pair_fingers, kit=self.kit)
+
+    def bias(self):
+        """nfet mirror of the bias input: the tail at four times, the pfet bias leg at once."""
+        return Mirror("nfet", self.tail_w, self.tail_l, "1:4:1", 2, kit=self.kit)
+
+    def sources(self):
+        """pfet mirror of the bias leg onto the two loads, 7/8 of each side's current."""
+        return Mirror("pfet", self.load_w, self.load_l, "4:7:7", 2, kit=self.kit)
+
+    def diodes(self):
+        """The loads' diodes, a matched pfet pair with each gate on its own drain."""
+        return DiffPair("pfet", self.load_w, self.load_l, 2, kit=self.kit)
+
+    def switch(self):
+        return Switch("nfet", self.switch_w, self.switch_l, kit=self.kit)
+
+    def equaliser(self):
+        """A pfet switch, since the outputs sit too high for an nfet to conduct well."""
+        return Switch("pfet", self.equaliser_w, self.switch_l, kit=self.kit)
+
+    def capacitors(self):
+        return CapArray(self.capacitor_side, self.capacitor_side, "4:4", kit=self.kit)
+
+    def primitives(self, core=False):
+        cells = [self.pair(), self.bias(), self.sources(), self.diodes(), self.switch(),
+                 self.equaliser()]
+        if not core:
+            cells.append(self.capacitors())
+        return cells
+
+    def check(self):
+        tech = technologies.load(self.kit)
+        for cell in self.primitives():
+            cell.check()
+        if self.latch_w * self.latch_l * self.latch_fingers < 32 - 1e-9:
+            raise ValueError("the latch input pair needs at least 32 um2 a side, not "
+                             f"{self.latch_w * self.latch_l * self.latch_fingers:g}")
+        return tech
+
+    def body(self):
+        """Devices of the preamplifier, the equaliser and the latches, one line each."""
+        tech = self.check()
+        nfet, pfet = tech.DEVICES["nfet"], tech.DEVICES["pfet"]
+        logic = self.logic
+        lines = []
+
+        def device(name, kind, drain, gate, source, w, l):
+            body = "vss" if kind == "nfet" else "vdd"
+            model = nfet if kind == "nfet" else pfet
+            lines.append(f"X{name} {drain} {gate} {source} {body} {model} w={w:g} l={l:g}")
+
+        def inverter(name, output, source):
+            device(f"{name}n", "nfet", output, source, "vss", logic.nfet_w, logic.l)
+            device(f"{name}p", "pfet", output, source, "vdd", logic.pfet_w, logic.l)
+
+        def nand(name, output, first, second):
+            device(f"{name}n1", "nfet", output, first, f"{name}_mid", logic.nfet_w, logic.l)
+            device(f"{name}n2", "nfet", f"{name}_mid", second, "vss", logic.nfet_w, logic.l)
+            device(f"{name}p1", "pfet", output, first, "vdd", logic.pfet_w, logic.l)
+            device(f"{name}p2", "pfet", output, second, "vdd", logic.pfet_w, logic.l)
+
+        def nor(name, output, first, second):
+            device(f"{name}n1", "nfet", output, first, "vss", logic.nfet_w, logic.l)
+            device(f"{name}n2", "nfet", output, second, "vss", logic.nfet_w, logic.l)
+            device(f"{name}p1", "pfet", f"{name}_mid", first, "vdd", logic.pfet_w, logic.l)
+            device(f"{name}p2", "pfet", output, second, f"{name}_mid", logic.pfet_w, logic.l)
+
+        # preamplifier
+        lines.append(f"Xpair da db ga gb tail vss {self.pair().name}")
+        lines.append(f"Xbias ibias tail pbias vss vss {self.bias().name}")
+        lines.append(f"Xsources pbias da db vdd vdd {self.sources().name}")
+        lines.append(f"Xdiodes da db da db vdd vdd {self.diodes().name}")
+
+        # equaliser from the fall of clk to the fall of its delayed copy
+        equaliser = self.equaliser().name
+        lines.append(f"Xequaliser da db equaliseb equalise vdd {equaliser}")
+
+        # Pull both outputs to the pfet bias node while they are shorted. The latch's
+        # reset lifts them close to the supply, where the diodes are off and only the
+        # small excess of the tail over the sources would bring them back.
+        lines.append(f"Xclampa da pbias equaliseb equalise vdd {equaliser}")
+        lines.append(f"Xclampb db pbias equaliseb equalise vdd {equaliser}")
+        device("delayp", "pfet", "slow", "clk", "vdd", self.delay_w, self.delay_l)
+        device("delayn", "nfet", "slow", "clk", "vss", self.delay_w, self.delay_l)
+        device("delayload", "nfet", "vss", "slow", "vss", self.delay_load_side,
+               self.delay_load_side)
+        inverter("late", "clklate", "slow")
+        inverter("lateb", "clklateb", "clklate")
+        nor("equalise", "equalise", "clk", "clklateb")
+        inverter("equaliseb", "equaliseb", "equalise")
+
+        # strongarm latch
+        for index in range(self.latch_fingers):
+            device(f"inputa{index + 1}", "nfet", "xa", "da", "common",
+                   self.latch_w, self.latch_l)
+            device(f"inputb{index + 1}", "nfet", "xb", "db", "common",
+                   self.latch_w, self.latch_l)
+        device("clocked", "nfet", "common", "clk", "vss", self.latch_tail_w, 0.5)
+        device("crossna", "nfet", "oa", "ob", "xa", self.cross_nfet_w, 0.5)
+        device("crossnb", "nfet", "ob", "oa", "xb", self.cross_nfet_w, 0.5)
+        device("crosspa", "pfet", "oa", "ob", "vdd", self.cross_pfet_w, 0.5)
+        device("crosspb", "pfet", "ob", "oa", "vdd", self.cross_pfet_w, 0.5)
+        for node in ("oa", "ob", "xa", "xb"):
+            device(f"reset{node}", "pfet", node, "clk", "vdd", self.reset_w, 0.5)
+
+        # sr latch and output drivers
+        nand("seta", "q", "oa", "qb")
+        nand("setb", "qb", "ob", "q")
+        inverter("outputp", "outp", "q")
+        inverter("outputn", "outn", "qb")
+        return lines
+
+    def core_spice(self):
+        lines = []
+        for cell in self.primitives(core=True):
+            lines += cell.spice()
+        return [*lines, f".subckt comparator_core {' '.join(CORE_PORTS)}", *self.body(),
+                ".ends comparator_core"]
+
+    def spice(self):
+        tech = self.check()
+        lines = []
+        for cell in self.primitives():
+            lines += cell.spice()
+        switch = self.switch().name
+        return [
+            *lines,
+            f".subckt comparator {' '.join(PORTS)}",
+            *self.body(),
+            f"Xcapacitors ga inp gb inn vss vss {self.capacitors().name}",
+            f"Xautozeroa ga da az azb vss {switch}",
+            f"Xautozerob gb db az azb vss {switch}",
+            f"Xphasen azb az vss vss {tech.DEVICES['nfet']} "
+            f"w={self.logic.nfet_w:g} l={self.logic.l:g}",
+            f"Xphasep azb az vdd vdd {tech.DEVICES['pfet']} "
+            f"w={self.logic.pfet_w:g} l={self.logic.l:g}",
+            ".ends comparator",
+        ]
