@@ -22,9 +22,11 @@ the LEF check, the rebuilt check, the specification rows and the faults on the
 fifteen cells of the grid. The LVS of the tap and n-well rings stays open,
 because the sign-off command refuses a cell whose schematic holds no device.
 
-The comparator, its sizing code and its testbenches are not built yet. Every
-part that is not built stands as a row in the project's list of open items
-(``signoff/pending``), and the tables below name that row.
+The comparator's sizing code and its sized schematic are built, with the
+headroom and recovery testbenches, as the sizing manual describes. The
+comparator's layout and its specification testbenches are not built yet.
+Every part that is not built stands as a row in the project's list of open
+items (``signoff/pending``), and the tables below name that row.
 
 Findings of the design review of the plan
 =========================================
@@ -73,9 +75,10 @@ The column "State" says whether the covering test or run exists now.
        0.6 mV and a mean of 0.5 mV at most.
      - ``offset_sigma`` and ``offset_3sigma`` at three corners, and the sizing
        code's budget set beside the first extracted Monte Carlo run.
-     - Not built yet. The open items are ``comparator:spec:offset_sigma*``,
-       ``comparator:spec:offset_3sigma*`` and, for the sizing code,
-       ``release2:block:comparator``.
+     - The sizing code refers every budget term to the input and predicts
+       0.556 mV at ``ss_hot`` (the sizing manual). The offset bench is not
+       built yet, and its open items are ``comparator:spec:offset_sigma*`` and
+       ``comparator:spec:offset_3sigma*``.
    * - 3
      - Both offset faults were aimed at rows that do not catch them.
      - A short auto-zero pulse moves every sample by the same unsettled
@@ -103,7 +106,11 @@ The column "State" says whether the covering test or run exists now.
        closed at the start of ``clk`` low.
      - The ``decision`` bench at ``ss_hot``, whose 1 mV case follows a
        full-scale decision of the other sign.
-     - Not built yet. The open item is ``comparator:spec:decision_time*``.
+     - The equaliser is in the sized schematic, as a pfet switch with two
+       clamps to the pfet bias node. ``benches/recovery.sp`` finds the outputs
+       within 0.18 mV of balance before the next edge at ``ss_hot`` (the
+       sizing manual). The ``decision`` bench is not built yet, and its open
+       item is ``comparator:spec:decision_time*``.
    * - 5
      - ``noise.agreement`` failed by construction.
      - The transient carried the held sampled noise and the input sweep,
@@ -184,7 +191,9 @@ A later review of the lovprim architecture found four more cases. They were
 found by reading the plan alone and none of them was simulated, because the
 comparator is not built. Each case holds for the plan as written. The rule
 given for each case is one that the comparator's description must carry, and
-the testbench or view where the rule applies is not built yet.
+the testbench or view where the rule applies is not built yet. Each case is
+open under the locked row of that testbench or view in ``signoff/pending``,
+because the list may not gain rows of its own beyond the locked ones.
 
 .. list-table::
    :header-rows: 1
@@ -197,19 +206,19 @@ the testbench or view where the rule applies is not built yet.
    * - 1
      - Input settling after a late DAC step
      - datasheet, ``decision`` bench
-     - ``comparator:review:input_settling``
+     - ``comparator:spec:decision_time*``
    * - 2
      - Routing over floating gate nodes
      - comparator LEF
-     - ``comparator:review:lef_cover``
+     - ``release2:view:lef``
    * - 3
      - Sampled noise sized from a low reading
      - ``noise`` bench
-     - ``comparator:review:sampled_noise_floor``
+     - ``comparator:spec:noise*``
    * - 4
      - Too few draws of the sampled noise
      - ``noise`` bench
-     - ``comparator:review:sampled_noise_draws``
+     - ``comparator:spec:noise*``
 
 Case 1. Input settling after a late DAC step
 --------------------------------------------
@@ -232,7 +241,7 @@ sources when ``clk`` falls passes.
 The rule is that the datasheet states the latest time after ``clk`` falls by
 which the input must be settled. That time lies before the equaliser opens at
 every corner, and the ``decision`` bench steps its inputs at that time. The
-open item is ``comparator:review:input_settling``.
+open item is ``comparator:spec:decision_time*``.
 
 Case 2. Routing over floating gate nodes
 ----------------------------------------
@@ -253,7 +262,7 @@ documents" ships the comparator's LEF from the same writer.
 The rule is that for the comparator, and for any cell with floating or
 high-impedance nodes, ``OBS`` covers the whole cell outline on every routing
 layer up to met5, except at the pins. The open item is
-``comparator:review:lef_cover``.
+``release2:view:lef``.
 
 Case 3. Sampled noise sized from a low reading
 ----------------------------------------------
@@ -276,7 +285,7 @@ records that ``.noise`` reads low with a fully-on ``nfet_g5v0d10v5``.
 The rule is that at every corner the ``trrandom`` source is sized from the
 greater of the auto-zero ``.noise`` result and the hand value
 ``kT / (Cs + Cp)``. The open item is
-``comparator:review:sampled_noise_floor``.
+``comparator:spec:noise*``.
 
 Case 4. Too few draws of the sampled noise
 ------------------------------------------
@@ -295,4 +304,4 @@ section "Known hazards" notes that ``trrandom`` repeats.
 
 The rule is that the transient fits only the comparison noise, and the sampled
 sigma, referred to the input, is added by root sum of squares. The open item
-is ``comparator:review:sampled_noise_draws``.
+is ``comparator:spec:noise*``.

@@ -4,6 +4,8 @@ lovprim is a Python library of typed layout primitives for SKY130 analog design 
 
 The primitives built so far are `DiffPair`, a common-centroid matched pair with dummy fingers, `Mirror`, a ratioed current mirror about a common centroid, `Switch`, a MOS switch with half-width dummies, `CapArray`, an array of MIM unit capacitors about a common centroid inside dummy units, `TapRing`, a substrate tap guard ring, and `NwellRing`, an n-well guard ring. The reference manual is `doc/primitives.rst`.
 
+The auto-zeroed comparator for a 10-bit SAR ADC is sized by code from gm/Id tables and mismatch coefficients generated from the kit's models (`studies/`). `python -m lovprim.comparator size` prints its budget terms, and `make` writes its schematic netlists. Its layout is not drawn yet. `doc/sizing.rst` describes the study and the sized schematic.
+
 ## Use
 
 ```python
@@ -25,7 +27,7 @@ On a fresh machine with the tools below, run from the repository root:
 |---|---|
 | `make` | builds the GDS, SPICE, LEF and intent file of every cell in `tests/cases/primitives.toml` into `build/` |
 | `make geometry` | builds and runs the geometric check on every cell |
-| `make test` | builds, runs the geometric check, the unit tests and the benches' stand-in decks, runs `signoff run signoff/primitives.toml` and prints `signoff/pending` |
+| `make test` | builds, runs the geometric check, the unit tests and the benches' stand-in decks, runs `signoff run signoff/primitives.toml` and `signoff run signoff/comparator.toml` and prints `signoff/pending` |
 
 `.ci/run` makes a virtual environment with the Python packages and calls `make test`.
 
