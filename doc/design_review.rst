@@ -76,7 +76,7 @@ The column "State" says whether the covering test or run exists now.
      - ``offset_sigma`` and ``offset_3sigma`` at three corners, and the sizing
        code's budget set beside the first extracted Monte Carlo run.
      - The sizing code refers every budget term to the input and predicts
-       0.556 mV at ``ss_hot`` (the sizing manual). The offset bench is not
+       0.511 mV at ``ss_hot`` (the sizing manual). The offset bench is not
        built yet, and its open items are ``comparator:spec:offset_sigma*`` and
        ``comparator:spec:offset_3sigma*``.
    * - 3

@@ -76,6 +76,9 @@ class Table:
             except ValueError:
                 raise SizingError(f"{self.path}: data line {number} holds a value that is "
                                   "not a number") from None
+            if any(value is not None and not math.isfinite(value) for value in row.values()):
+                raise SizingError(f"{self.path}: data line {number} holds a value that is "
+                                  "not finite")
             if any(row[name] is None for name in COLUMNS if name != "gamma"):
                 raise SizingError(f"{self.path}: data line {number} lacks a value")
             self.rows.append(row)
@@ -109,7 +112,6 @@ RATE = 12e6
 BIAS = 5e-6
 TAIL = 4 * BIAS
 SIDE = TAIL / 2
-DIODE_SHARE = 1 / 8
 # thick-oxide toxe of 11.6 nm in the kit's models
 OXIDE_FARAD_PER_UM2 = 3.9 * 8.854e-12 / 11.6e-9 * 1e-12
 # cgdo plus cgdl of the thick-oxide nfet model, and the same again on the source
@@ -185,14 +187,31 @@ def analyse(comparator, corner, tables, avt):
     pair_width = comparator.pair_w * comparator.pair_fingers
     source_width = 14 * comparator.load_w
     diode_width = 2 * comparator.load_w
-    density = SIDE * (1 - DIODE_SHARE) / source_width
+    reference_width = 8 * comparator.load_w
+
+    # The bias leg's drain sits at the pfet bias node, about 1 V above the nfet
+    # reference's, and the diodes carry the small difference of the side current
+    # and the sources, so that leg's excess current comes out several times
+    # larger in the diodes.
+    mirror = tables["nfet", comparator.tail_l, corner]
+    unit = BIAS / (2 * comparator.tail_w)
+    reference_drain = mirror.at("vgs", unit)
+    leg = BIAS * (1 + mirror.at("gds_per_um", unit) / unit
+                  * (VDD - load.at("vgs", BIAS / reference_width) - reference_drain))
+    sourced = leg * 14 / 8
+    if sourced >= SIDE:
+        raise SizingError(f"at {corner} the load sources carry {sourced * 1e6:.2f} uA, the "
+                          f"whole side current of {SIDE * 1e6:.2f} uA, and leave the diodes off")
+    density = sourced / source_width
+    diode_density = (SIDE - sourced) / diode_width
     gm_pair = pair.at("gm_per_um", SIDE / pair_width) * pair_width
     gm_source = load.at("gm_per_um", density) * source_width
-    gm_diode = load.at("gm_per_um", density) * diode_width
-    conductance = (gm_diode + (load.at("gds_per_um", density) * (source_width + diode_width))
+    gm_diode = load.at("gm_per_um", diode_density) * diode_width
+    conductance = (gm_diode + load.at("gds_per_um", density) * source_width
+                   + load.at("gds_per_um", diode_density) * diode_width
                    + pair.at("gds_per_um", SIDE / pair_width) * pair_width)
     gain = gm_pair / conductance
-    output_level = VDD - load.at("vgs", density)
+    output_level = VDD - load.at("vgs", diode_density)
 
     # gate node and sampling capacitors
     sampling = 4 * capacitor_unit(comparator.capacitor_side)
@@ -204,7 +223,7 @@ def analyse(comparator, corner, tables, avt):
     latch = tables["nfet", comparator.latch_l, corner]
     latch_width = comparator.latch_w * comparator.latch_fingers
     output_capacitance = (vgs_at(latch, output_level, "cgg_per_um") * latch_width
-                          + load.at("cgg_per_um", density) * diode_width
+                          + load.at("cgg_per_um", diode_density) * diode_width
                           + OVERLAP_PER_UM * pair_width)
     time_constant = output_capacitance / conductance
 
@@ -225,8 +244,10 @@ def analyse(comparator, corner, tables, avt):
     # noise
     gamma_pair = pair.at("gamma", SIDE / pair_width)
     gamma_load = load.at("gamma", density)
+    gamma_diode = load.at("gamma", diode_density)
     sampled = math.sqrt(2 * SAMPLED_FACTOR * kt / (sampling + parasitic))
-    excess = (gamma_pair * gm_pair + gamma_load * (gm_source + gm_diode)) / (gamma_pair * gm_pair)
+    excess = ((gamma_pair * gm_pair + gamma_load * gm_source + gamma_diode * gm_diode)
+              / (gamma_pair * gm_pair))
     comparison = math.sqrt(2 * kt * gamma_pair * excess / (gain * output_capacitance))
     latch_veff = vgs_at(latch, output_level, "vov")
     latch_gamma = latch.at("gamma", vgs_at(latch, output_level, "id_per_um"))
@@ -240,7 +261,7 @@ def analyse(comparator, corner, tables, avt):
         "corner": corner, "gain": gain, "share": share, "sampling": sampling,
         "parasitic": parasitic, "output_level": output_level,
         "output_capacitance": output_capacitance, "time_constant": time_constant,
-        "gm_pair": gm_pair, "conductance": conductance,
+        "gm_pair": gm_pair, "conductance": conductance, "diode_share": 1 - sourced / SIDE,
         "offset_terms": offset_terms, "offset": offset, "offset_input": offset / share,
         "noise_terms": noise_terms, "noise": noise, "noise_input": noise / share,
         "latch_veff": latch_veff, "latch_gamma": latch_gamma, "latch_node": latch_node,
@@ -275,7 +296,7 @@ CAPACITOR_SIDES = tuple(round(2 + 0.05 * step, 2) for step in range(161))
 
 
 def size(budgets=Budgets(), tables=None, avt=None):
-    """The smallest pair, then the smallest sampling capacitors, that meet every budget.
+    """The least sampling capacitance, and then the smallest pair, that meet every budget.
 
     The offset budget is met at every corner, and the noise and current budgets
     with MARGIN of their value. Returns the description and its analysis at each
@@ -288,8 +309,11 @@ def size(budgets=Budgets(), tables=None, avt=None):
         raise SizingError(f"the average current of {average:.1f} uA exceeds "
                           f"{MARGIN:g} of the {budgets.current_ua:g} uA budget")
     closest = None
+    chosen = None
     for fingers in PAIR_FINGERS:
         for side in CAPACITOR_SIDES:
+            if chosen is not None and side >= chosen[0].capacitor_side:
+                break
             comparator = Comparator(pair_fingers=fingers, capacitor_side=side)
             results = [analyse(comparator, corner, tables, avt) for corner in KELVIN]
             noise = max(result["noise_input"] for result in results) * 1e3
@@ -297,7 +321,10 @@ def size(budgets=Budgets(), tables=None, avt=None):
             if closest is None or (offset, noise) < closest[1:]:
                 closest = (comparator, offset, noise)
             if noise <= MARGIN * budgets.noise_mv and offset <= budgets.offset_sigma_mv:
-                return comparator, results
+                chosen = (comparator, results)
+                break
+    if chosen is not None:
+        return chosen
     _, offset, noise = closest
     raise SizingError(f"no pair of {max(PAIR_FINGERS)} fingers a side or fewer with sampling "
                       f"capacitors of up to {max(CAPACITOR_SIDES):g} um units meets "

@@ -1,0 +1,130 @@
+import re
+import shutil
+
+import pytest
+
+from conftest import write_combined_models
+from lovprim.comparator import sizing
+from lovprim.comparator.__main__ import main
+from lovprim.comparator.schematic import Comparator
+from test_benches import BENCHES, STANDINS, TROUBLE, body, simulate
+
+KIT_DEVICES = {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5",
+               "sky130_fd_pr__cap_mim_m3_1"}
+IDEAL = tuple("RCLVIEFGHB")
+RECOVERY = STANDINS / "recovery_standin.sp"
+DIFFERENCE = "vda da vss pwl(0 2.5 170n 2.5 180n 2.0007)"
+EQUALISE = "vequalise equalise vss pwl(0 0 166.9n 0 167n 3.3 178n 3.3 178.1n 0)"
+# half way down the bench's first fall of clk: delay, rise, high time, half the fall
+CLOCK_FALL_NS = 124.9 + 0.2 + 41.47 + 0.1
+EQUALISE_NS = 178.05 - CLOCK_FALL_NS
+
+
+def subcircuits(lines):
+    return {line.split()[1] for line in lines if line.startswith(".subckt ")}
+
+
+def models(lines):
+    return [next(word for word in reversed(line.split()) if "=" not in word)
+            for line in lines if line.startswith("X")]
+
+
+def test_netlist_holds_kit_devices_and_its_own_cells_only():
+    lines = Comparator().spice()
+    assert ".subckt comparator vdd vss inp inn ibias az clk outp outn" in lines
+    assert lines[-1] == ".ends comparator"
+    assert set(models(lines)) <= KIT_DEVICES | subcircuits(lines)
+    assert " m=" not in "\n".join(lines)
+    assert not [line for line in lines if line.upper().startswith(IDEAL)]
+
+
+def test_core_leaves_out_the_capacitors_and_the_autozero_switches():
+    comparator = Comparator()
+    lines = comparator.core_spice()
+    assert ".subckt comparator_core vdd vss ga gb ibias clk outp outn" in lines
+    assert comparator.capacitors().name not in subcircuits(lines) | set(models(lines))
+    assert comparator.switch().name not in models(lines)
+    assert not {"az", "azb"} & {word for line in lines for word in line.split()}
+
+
+def test_latch_pair_needs_32_um2_a_side():
+    with pytest.raises(ValueError, match="at least 32 um2 a side"):
+        Comparator(latch_w=7.9, latch_l=1, latch_fingers=4).check()
+    Comparator(latch_w=8, latch_l=1, latch_fingers=4).check()
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("comparator")
+    write_combined_models(folder)
+    assert main(["build", "--out", str(folder)]) == 0
+    shutil.copy(folder / "spice" / "comparator.spice", folder)
+    return folder
+
+
+def run(folder, name, lines):
+    """Run lines as sign-off does, the models, vdd and the cell after the title."""
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([lines[0], ".include models.spice", ".param vdd=3.3",
+                               ".include comparator.spice", *lines[1:]]) + "\n")
+    code, log, figures = simulate(deck, folder)
+    assert code == 0 and not TROUBLE.search(log), log
+    return figures
+
+
+@pytest.fixture(scope="module")
+def headroom(folder):
+    return run(folder, "headroom", (BENCHES / "headroom.sp").read_text().splitlines())
+
+
+def test_gain_against_the_tables(headroom):
+    comparator, _ = sizing.size()
+    estimate = sizing.analyse(comparator, "tt", sizing.load_tables(),
+                              sizing.load_coefficients())["gain"]
+    assert len(headroom["gain"]) == 1
+    assert estimate == pytest.approx(headroom["gain"][0], rel=0.2)
+
+
+def test_autozero_headroom_against_an_operating_point(folder, headroom):
+    text = (BENCHES / "headroom.sp").read_text()
+    devices = re.findall(r"^save (@\S+)\[vds\] \1\[vdsat\]$", text, re.MULTILINE)
+    assert len(devices) == 10
+    lines = ["comparator at the auto-zero point",
+             "xdut vdd 0 inp inn ibias az clk outp outn comparator",
+             "vvdd vdd 0 3.3", "ibias vdd ibias 5u", "vaz az 0 3.3", "vclk clk 0 0",
+             "vinp inp 0 1.65", "vinn inn 0 1.65", ".control", "op"]
+    for index, device in enumerate(devices):
+        lines += [f"let vds{index} = {device}[vds]", f"let vdsat{index} = {device}[vdsat]",
+                  f"print vds{index} vdsat{index}"]
+    figures = run(folder, "autozero", [*lines, ".endc", ".end"])
+    least = min(figures[f"vds{index}"][0] - figures[f"vdsat{index}"][0]
+                for index in range(len(devices)))
+    assert len(headroom["headroom_autozero_v"]) == 1
+    assert least == pytest.approx(headroom["headroom_autozero_v"][0], abs=1e-3)
+
+
+def test_recovery_standin_ends_with_the_bench():
+    bench = body(BENCHES / "recovery.sp")
+    assert body(RECOVERY)[-len(bench):] == bench
+
+
+@pytest.mark.parametrize("level", ["2.0007", "1.9993"])
+def test_recovery_standin_prints_its_imbalance_and_equalise_time(tmp_path, level):
+    text = RECOVERY.read_text()
+    assert text.count(DIFFERENCE) == 1
+    deck = tmp_path / "recovery.sp"
+    deck.write_text(text.replace(DIFFERENCE, DIFFERENCE.replace("2.0007", level)))
+    code, log, figures = simulate(deck, tmp_path)
+    assert code == 0 and not TROUBLE.search(log), log
+    assert figures["imbalance_mv"] == pytest.approx([0.7], abs=0.01)
+    assert figures["equalise_ns"] == pytest.approx([EQUALISE_NS], abs=0.1)
+
+
+def test_recovery_without_the_end_of_equalising_prints_no_time(tmp_path):
+    text = RECOVERY.read_text()
+    assert text.count(EQUALISE) == 1
+    deck = tmp_path / "garbled.sp"
+    deck.write_text(text.replace(EQUALISE, "vequalise equalise vss pwl(0 0 166.9n 0 167n 3.3)"))
+    code, log, figures = simulate(deck, tmp_path)
+    assert "equalise_ns" not in figures, log
+    assert code != 0 or TROUBLE.search(log), log
