@@ -189,9 +189,11 @@ Run time
 ========
 
 ``.ci/run`` on a clean clone, with an empty ``HOME`` and bound to two cores by
-``taskset -c 0,1``, took 54 s of wall time, the installation of the Python
-packages included. The sign-off groups of that run took these times as
-the command reported them. The groups run side by side, so the times overlap.
+``taskset -c 0,1``, took 61 s of wall time, the installation of the Python
+packages included. The unit tests took 9 s of that run, and
+``signoff run signoff/comparator.toml`` under a second. The groups of
+``signoff run signoff/primitives.toml`` took these times as the command
+reported them. The groups run side by side, so the times overlap.
 
 .. list-table::
    :header-rows: 1
@@ -207,13 +209,11 @@ the command reported them. The groups run side by side, so the times overlap.
      - 1
    * - ``lvs``
      - 8
-   * - ``drc``
-     - 11
    * - ``pex``
+     - 11
+   * - ``drc``
      - 12
    * - ``faults``
-     - 17
+     - 18
    * - ``spec``
-     - 20
-
-The unit tests took 4 s of that run.
+     - 19
