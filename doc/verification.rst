@@ -22,8 +22,8 @@ Checks
    * - unit tests (``pytest``)
      - the descriptions that each primitive refuses, cell names, finger
        order, SPICE lines, LEF pins and sizes, ring connectivity read from
-       the GDS, the grid loader, the geometric check itself, and the
-       benches' stand-in decks
+       the GDS, the grid loader, the geometric check itself, the benches'
+       stand-in decks, and the comparator's sizing and netlists
      - anything the kit's decks judge
    * - geometric check (``make geometry``)
      - gate-area centroids of the devices of each matched group, end dummies
