@@ -8,6 +8,11 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
+
+# Run as a plain script, so reach the package's kit module by its path.
+sys.path.insert(0, str(ROOT / "src"))
+from lovprim.tech import sky130
+
 BOLTZMANN = 1.380649e-23
 SUPPLY = 3.3
 VDS = 1.65
@@ -19,12 +24,7 @@ FREQUENCIES = (1e3, 1e4)
 WHITE_TOLERANCE = 0.02
 QUANTITIES = ("gm", "gds", "cgg", "vth", "vdsat")
 
-# name: fet process, res and cap corner, rescap file stem, temperature in C
-CORNERS = {
-    "tt": ("tt", "nom", "typical__cap_typical", 27),
-    "ss_hot": ("ss", "high", "high__cap_high", 125),
-    "ff_cold": ("ff", "low", "low__cap_low", -40),
-}
+CORNERS = sky130.MODEL_CORNERS
 
 SWITCHES = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1",
             "mismatch_factor=1")
@@ -51,14 +51,8 @@ def model_files(corner):
     root = os.environ.get("PDK_ROOT")
     if not root:
         fail("PDK_ROOT is not set")
-    fet, passive, rescap, _ = CORNERS[corner]
-    folder = Path(root) / "sky130A" / "libs.tech" / "combined"
-    names = [f"continuous/parameters_fet_{fet}.spice", f"continuous/parameters_res_{passive}.spice",
-             f"continuous/parameters_cap_{passive}.spice"]
-    names += [f"continuous/models_{part}.spice"
-              for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    names += [f"corners/{fet}.spice", f"corners/{fet}/specialized_cells.spice",
-              f"rescap/res_{rescap}.spice", f"rescap/res_{rescap}__lin.spice"]
+    folder = Path(root) / sky130.COMBINED
+    names = sky130.model_files(corner)
     missing = [name for name in names if not (folder / name).is_file()]
     if missing:
         fail(f"no {', '.join(missing)} under {folder}")

@@ -13,6 +13,11 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
+
+# Run as a plain script, so reach the package's kit module by its path.
+sys.path.insert(0, str(ROOT / "src"))
+from lovprim.tech import sky130
+
 OUTPUT = HERE / "coefficients.toml"
 
 SWITCHES = (
@@ -22,22 +27,8 @@ SWITCHES = (
     ".param process_mc_factor=1",
     ".param mismatch_factor=1",
 )
-MODEL_FILES = (
-    "continuous/parameters_fet_tt.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/tt.spice",
-    "corners/tt/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-)
-KIT = "sky130A/libs.tech/combined"
+MODEL_FILES = sky130.model_files("tt")
+KIT = sky130.COMBINED
 SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set numdgt=10")
 
 SAMPLES = 400

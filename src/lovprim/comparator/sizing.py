@@ -5,6 +5,7 @@ from pathlib import Path
 
 from lovprim.comparator.schematic import Comparator
 from lovprim.names import number_name
+from lovprim.tech import sky130
 
 BOLTZMANN = 1.380649e-23
 
@@ -104,7 +105,7 @@ ROOT = Path(__file__).resolve().parents[3]
 TABLES = ROOT / "studies" / "gmid"
 COEFFICIENTS = ROOT / "studies" / "mismatch" / "coefficients.toml"
 
-KELVIN = {"tt": 300.15, "ss_hot": 398.15, "ff_cold": 233.15}
+KELVIN = {corner: values[3] + 273.15 for corner, values in sky130.MODEL_CORNERS.items()}
 VDD = 3.3
 BITS = 10
 FULL_SCALE = 3.0

@@ -16,6 +16,27 @@ DEVICES = {
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
+# The kit's combined models, in the order that the sign-off command includes them.
+COMBINED = "sky130A/libs.tech/combined"
+# corner: fet process, resistor and capacitor corner, rescap file stem, temperature in C
+MODEL_CORNERS = {
+    "tt": ("tt", "nom", "typical__cap_typical", 27),
+    "ss_hot": ("ss", "high", "high__cap_high", 125),
+    "ff_cold": ("ff", "low", "low__cap_low", -40),
+}
+
+
+def model_files(corner):
+    """The combined model files of a corner, relative to COMBINED under PDK_ROOT."""
+    fet, passive, rescap, _ = MODEL_CORNERS[corner]
+    names = [f"continuous/parameters_fet_{fet}.spice", f"continuous/parameters_res_{passive}.spice",
+             f"continuous/parameters_cap_{passive}.spice"]
+    names += [f"continuous/models_{part}.spice"
+              for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    names += [f"corners/{fet}.spice", f"corners/{fet}/specialized_cells.spice",
+              f"rescap/res_{rescap}.spice", f"rescap/res_{rescap}__lin.spice"]
+    return names
+
 LAYERS = {
     "nwell": (64, 20),
     "diff": (65, 20),

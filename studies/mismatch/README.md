@@ -32,7 +32,7 @@ With `PDK_ROOT` set, run from the repository root:
 python3 studies/mismatch/generate.py [WORK]
 ```
 
-`WORK` is the folder for the decks, their logs and the `.spiceinit` that sets the sign-off's ngspice options (`ngbehavior=hsa`, `ng_nomodcheck`, one thread); it defaults to `build/mismatch`. The generator needs Python 3.11 and ngspice only. It runs the three decks one after the other, one ngspice process at a time with `OMP_NUM_THREADS=1`, and takes about 30 s on one core. The seeds are fixed (1 for the nfet, 2 for the pfet, 3 for the capacitor), so a rerun writes the same file byte for byte. It exits non-zero with a message, and leaves `coefficients.toml` as it was, when `PDK_ROOT` is unset, a model file is missing, the kit's mismatch terms have changed, ngspice is missing or reports an error, or a value cannot be read.
+`WORK` is the folder for the decks, their logs and the `.spiceinit` that sets the sign-off's ngspice options (`ngbehavior=hsa`, `ng_nomodcheck`, one thread); it defaults to `build/mismatch`. The generator needs Python 3.11, ngspice and the kit module of the package under `src`, which names the model files. It runs the three decks one after the other, one ngspice process at a time with `OMP_NUM_THREADS=1`, and takes about 30 s on one core. The seeds are fixed (1 for the nfet, 2 for the pfet, 3 for the capacitor), so a rerun writes the same file byte for byte. It exits non-zero with a message, and leaves `coefficients.toml` as it was, when `PDK_ROOT` is unset, a model file is missing, the kit's mismatch terms have changed, ngspice is missing or reports an error, or a value cannot be read.
 
 ## Results
 
