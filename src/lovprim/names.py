@@ -4,3 +4,11 @@ def number_name(value):
     if text.startswith("-"):
         raise ValueError(f"a size in a cell name cannot be negative: {value}")
     return text.replace(".", "p")
+
+
+def variant_suffix(dummies, ring, default_ring):
+    """The suffixes of a cell name for other than one dummy and the default ring."""
+    suffix = f"_d{dummies}" if dummies != 1 else ""
+    if abs(ring - default_ring) > 1e-9:
+        suffix += f"_r{number_name(ring)}"
+    return suffix

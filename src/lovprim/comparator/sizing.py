@@ -186,9 +186,10 @@ def analyse(comparator, corner, tables, avt):
     pair = tables["nfet", comparator.pair_l, corner]
     load = tables["pfet", comparator.load_l, corner]
     pair_width = comparator.pair_w * comparator.pair_fingers
-    source_width = 14 * comparator.load_w
-    diode_width = 2 * comparator.load_w
-    reference_width = 8 * comparator.load_w
+    fingers = comparator.sources().counts()
+    source_width = fingers["out1"] * comparator.load_w
+    reference_width = fingers["ref"] * comparator.load_w
+    diode_width = comparator.diodes().fingers * comparator.load_w
 
     # The bias leg's drain sits at the pfet bias node, about 1 V above the nfet
     # reference's, and the diodes carry the small difference of the side current
@@ -199,7 +200,7 @@ def analyse(comparator, corner, tables, avt):
     reference_drain = mirror.at("vgs", unit)
     leg = BIAS * (1 + mirror.at("gds_per_um", unit) / unit
                   * (VDD - load.at("vgs", BIAS / reference_width) - reference_drain))
-    sourced = leg * 14 / 8
+    sourced = leg * fingers["out1"] / fingers["ref"]
     if sourced >= SIDE:
         raise SizingError(f"at {corner} the load sources carry {sourced * 1e6:.2f} uA, the "
                           f"whole side current of {SIDE * 1e6:.2f} uA, and leave the diodes off")

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from lovprim import tech as technologies
 from lovprim.devices import MosRow
 from lovprim.geometry import Canvas
-from lovprim.names import number_name
+from lovprim.names import number_name, variant_suffix
 from lovprim.primitives.placement import draw_rows, subcircuit, terminals
 from lovprim.primitives.rings import RING_WIDTH, check_ring_width
 
@@ -41,11 +41,7 @@ class DiffPair:
                 f"_f{self.fingers}")
         if self.pattern != "ABBA":
             name += f"_{self.pattern.lower()}"
-        if self.dummies != 1:
-            name += f"_d{self.dummies}"
-        if abs(self.ring - RING_WIDTH) > 1e-9:
-            name += f"_r{number_name(self.ring)}"
-        return name
+        return name + variant_suffix(self.dummies, self.ring, RING_WIDTH)
 
     def check(self):
         tech = technologies.load(self.kit)

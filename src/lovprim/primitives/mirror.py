@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from lovprim import tech as technologies
 from lovprim.devices import MosRow
 from lovprim.geometry import Canvas
-from lovprim.names import number_name
+from lovprim.names import number_name, variant_suffix
 from lovprim.primitives.placement import draw_rows, subcircuit, terminals
 from lovprim.primitives.rings import RING_WIDTH, check_ring_width
 
@@ -71,11 +71,7 @@ class Mirror:
         ratio = "to".join(str(term) for term in self.terms())
         name = (f"mirror_{self.device}_w{number_name(self.w)}_l{number_name(self.l)}"
                 f"_{ratio}_u{self.unit_fingers}")
-        if self.dummies != 1:
-            name += f"_d{self.dummies}"
-        if abs(self.ring - RING_WIDTH) > 1e-9:
-            name += f"_r{number_name(self.ring)}"
-        return name
+        return name + variant_suffix(self.dummies, self.ring, RING_WIDTH)
 
     def counts(self):
         names = ["ref", *self.outputs()]

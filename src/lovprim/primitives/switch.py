@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from lovprim import tech as technologies
 from lovprim.devices import MosRow
 from lovprim.geometry import Box, Canvas, to_nm
-from lovprim.names import number_name
+from lovprim.names import number_name, variant_suffix
 from lovprim.primitives.placement import embed_ring, subcircuit
 from lovprim.primitives.rings import RING_WIDTH, check_ring_width
 from lovprim.primitives.routing import RailRouter
@@ -38,11 +38,7 @@ class Switch:
     @property
     def name(self):
         name = f"switch_{self.device}_w{number_name(self.w)}_l{number_name(self.l)}"
-        if self.dummies != 1:
-            name += f"_d{self.dummies}"
-        if abs(self.ring - RING_WIDTH) > 1e-9:
-            name += f"_r{number_name(self.ring)}"
-        return name
+        return name + variant_suffix(self.dummies, self.ring, RING_WIDTH)
 
     def check(self):
         tech = technologies.load(self.kit)
