@@ -5,7 +5,7 @@ import pytest
 
 from lovprim.check import geometry
 from lovprim.check.__main__ import main
-from lovprim.primitives import CapArray, DiffPair, TapRing
+from lovprim.primitives import CapArray, DiffPair, Mirror, Switch, TapRing
 from lovprim.tech import sky130
 
 GATE_LENGTH = 500
@@ -27,19 +27,23 @@ def pad(cell, layout, box, net):
     cell.shapes(layer(layout, "li1", "label")).insert(kdb.Text(net, kdb.Trans(cut.center())))
 
 
-def draw_row(cell, layout, y, gates, strips, shifts=None):
-    """One diffusion with a gate at every pitch, each strip and gate named by a label."""
+def draw_row(cell, layout, y, gates, strips, shifts=None, x=0, width=WIDTH, dropped=()):
+    """One diffusion with a gate at every pitch, each strip and gate named by a label.
+
+    The gates listed in dropped keep their label but lose their poly.
+    """
     shifts = shifts or {}
-    lefts = [index * PITCH + 500 + shifts.get(index, 0) for index in range(len(gates))]
+    lefts = [x + index * PITCH + 500 + shifts.get(index, 0) for index in range(len(gates))]
     right = lefts[-1] + GATE_LENGTH + 500
-    cell.shapes(layer(layout, "diff")).insert(kdb.Box(0, y, right, y + WIDTH))
-    edges = [0] + [edge for left in lefts for edge in (left, left + GATE_LENGTH)] + [right]
+    cell.shapes(layer(layout, "diff")).insert(kdb.Box(x, y, right, y + width))
+    edges = [x] + [edge for left in lefts for edge in (left, left + GATE_LENGTH)] + [right]
     for index, net in enumerate(strips):
-        pad(cell, layout, kdb.Box(edges[2 * index], y, edges[2 * index + 1], y + WIDTH), net)
-    for left, net in zip(lefts, gates):
-        cell.shapes(layer(layout, "poly")).insert(
-            kdb.Box(left, y - 130, left + GATE_LENGTH, y + WIDTH + 600))
-        pad(cell, layout, kdb.Box(left, y + WIDTH + 250, left + GATE_LENGTH, y + WIDTH + 600),
+        pad(cell, layout, kdb.Box(edges[2 * index], y, edges[2 * index + 1], y + width), net)
+    for index, (left, net) in enumerate(zip(lefts, gates)):
+        if index not in dropped:
+            cell.shapes(layer(layout, "poly")).insert(
+                kdb.Box(left, y - 130, left + GATE_LENGTH, y + width + 600))
+        pad(cell, layout, kdb.Box(left, y + width + 250, left + GATE_LENGTH, y + width + 600),
             net)
 
 
@@ -51,13 +55,17 @@ def device(drain, gate, fingers):
     return {"drain": drain, "gate": gate, "source": "s", "body": "body", "fingers": fingers}
 
 
-def intent_of(cell, groups=None, devices=None, rings=None):
+PAIR_ROW = ["dummy", "A", "B", "B", "A", "dummy"]
+
+
+def intent_of(cell, groups=None, devices=None, rings=None, rows=(PAIR_ROW,)):
     return {
         "cell": cell,
         "off_rail": "body",
         "devices": devices if devices is not None else {
             "A": device("da", "ga", 2), "B": device("db", "gb", 2)},
         "groups": groups if groups is not None else [{"name": "pair", "devices": ["A", "B"]}],
+        "rows": [{"index": index, "fingers": list(names)} for index, names in enumerate(rows)],
         "dummies": [],
         "rings": rings or [],
     }
@@ -71,11 +79,11 @@ def write(tmp_path, layout, intent):
     return gds, path
 
 
-def pair_layout(shifts=None, gates=PAIR_GATES, strips=PAIR_STRIPS):
+def pair_layout(shifts=None, gates=PAIR_GATES, strips=PAIR_STRIPS, dropped=()):
     layout = kdb.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("pair")
-    draw_row(cell, layout, 0, gates, strips, shifts)
+    draw_row(cell, layout, 0, gates, strips, shifts, dropped=dropped)
     return layout
 
 
@@ -102,7 +110,8 @@ def test_worst_group_is_reported_first(tmp_path, first, second):
     devices = {"A": device("da", "ga", 2), "B": device("db", "gb", 2),
                "C": device("dc", "gc", 2), "D": device("dd", "gd", 2)}
     groups = [{"name": "one", "devices": ["A", "B"]}, {"name": "two", "devices": ["C", "D"]}]
-    gds, intent = write(tmp_path, layout, intent_of("pairs", groups, devices))
+    rows = [PAIR_ROW, ["dummy", "C", "D", "D", "C", "dummy"]]
+    gds, intent = write(tmp_path, layout, intent_of("pairs", groups, devices, rows=rows))
     problems = geometry.check(gds, intent)
     assert len(problems) == 2
     worst = "one" if first > second else "two"
@@ -231,10 +240,10 @@ CAP_GRID = ("dddd", "d12d", "d21d", "dddd")
 CAP_NETS = {"1": ("top1", "bot1"), "2": ("top2", "bot2"), "d": ("dummy", "dummy")}
 
 
-def draw_unit(cell, layout, x0, y0, top, bottom):
+def draw_unit(cell, layout, x0, y0, top, bottom, size=(UNIT, UNIT)):
     """A capm plate over met3, and a via3 to a met4 strap that leaves the plate for a
     via3 down to a met3 pad with the top net's label."""
-    plate = kdb.Box(x0, y0, x0 + UNIT, y0 + UNIT)
+    plate = kdb.Box(x0, y0, x0 + size[0], y0 + size[1])
     middle = plate.center()
     pad = kdb.Box(x0 - 1000, middle.y - 150, x0 - 600, middle.y + 150)
     cell.shapes(layer(layout, "capm")).insert(plate)
@@ -249,10 +258,11 @@ def draw_unit(cell, layout, x0, y0, top, bottom):
     cell.shapes(layer(layout, "met3", "label")).insert(kdb.Text(top, kdb.Trans(pad.center())))
 
 
-def cap_layout(grid=CAP_GRID, shifts=None, nets=None):
+def cap_layout(grid=CAP_GRID, shifts=None, nets=None, sizes=None):
     """Units on a grid given from the bottom row up, a blank leaving its place empty."""
     shifts = shifts or {}
     nets = nets or {}
+    sizes = sizes or {}
     layout = kdb.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("caps")
@@ -262,11 +272,13 @@ def cap_layout(grid=CAP_GRID, shifts=None, nets=None):
                 continue
             dx, dy = shifts.get((row, column), (0, 0))
             top, bottom = nets.get((row, column), CAP_NETS[label])
-            draw_unit(cell, layout, column * UNIT_PITCH + dx, row * UNIT_PITCH + dy, top, bottom)
+            draw_unit(cell, layout, column * UNIT_PITCH + dx, row * UNIT_PITCH + dy, top, bottom,
+                      sizes.get((row, column), (UNIT, UNIT)))
     return layout
 
 
 def cap_intent(grid=CAP_GRID):
+    """The intent of a grid given from the bottom row up; the map asks a dummy of a blank."""
     places = {}
     for row, labels in enumerate(grid):
         for column, label in enumerate(labels):
@@ -275,7 +287,11 @@ def cap_intent(grid=CAP_GRID):
                "positions": places[name], "offset_um": [0.0, 0.0]} for name in "12"]
     dummies = [{"row": row, "column": column, "top": "dummy", "bottom": "dummy"}
                for row, column in places["d"]]
+    names = {"1": "1", "2": "2", "d": "dummy", " ": "dummy"}
     return {"cell": "caps", "primitive": "CapArray", "groups": groups, "dummies": dummies,
+            "map": [[names[label] for label in labels] for labels in reversed(grid)],
+            "pitch_um": [UNIT_PITCH / 1000, UNIT_PITCH / 1000],
+            "unit": {"model": sky130.MIM, "w": UNIT / 1000, "l": UNIT / 1000},
             "rings": []}
 
 
@@ -294,7 +310,10 @@ def test_capacitor_centroid_tolerance(tmp_path, shift, failing):
         return
     assert problems == ["caps: group 1: the centroid lies at (0.0060, 0.0000) um from the "
                         "array's centre, the intent (0.0000, 0.0000) um, 0.0060 um apart "
-                        "in x, more than one grid step (0.005 um)"]
+                        "in x, more than one grid step (0.005 um)"] + [
+        f"caps: unit at ({x}, {y}) um in place (row {place}, column {place}) lies 0.006 um "
+        "off its place in x, more than one grid step (0.005 um)"
+        for x, y, place in (("5.006", "5.000", 1), ("9.006", "9.000", 2))]
 
 
 @pytest.mark.parametrize("first, second", [(10, 20), (20, 10)])
@@ -302,7 +321,7 @@ def test_worst_capacitor_group_is_reported_first(tmp_path, first, second):
     shifts = {(1, 1): (first, 0), (2, 2): (first, 0), (1, 2): (0, second), (2, 1): (0, second)}
     gds, intent = write(tmp_path, cap_layout(shifts=shifts), cap_intent())
     problems = geometry.check(gds, intent)
-    assert len(problems) == 2
+    assert sum("the centroid lies at" in line for line in problems) == 2
     worst, axis = ("1", "x") if first > second else ("2", "y")
     assert problems[0].startswith(f"caps: group {worst}: ")
     assert f"{max(first, second) / 1000:.4f} um apart in {axis}" in problems[0]
@@ -341,8 +360,12 @@ def test_unit_without_a_dummy_beyond_it_fails(tmp_path, hole, unit, side):
     grid[hole[0]][hole[1]] = " "
     gds, intent = write(tmp_path, cap_layout(grid), cap_intent(grid))
     x, y = (unit[1] * UNIT_PITCH + UNIT // 2) / 1000, (unit[0] * UNIT_PITCH + UNIT // 2) / 1000
-    assert geometry.check(gds, intent) == [f"caps: group 1: unit at ({x:.3f}, {y:.3f}) um "
-                                           f"has no dummy unit beyond it on the {side}"]
+    empty_x = (hole[1] * UNIT_PITCH + UNIT // 2) / 1000
+    empty_y = (hole[0] * UNIT_PITCH + UNIT // 2) / 1000
+    assert geometry.check(gds, intent) == [
+        f"caps: place (row {hole[0]}, column {hole[1]}) at ({empty_x:.3f}, {empty_y:.3f}) um "
+        "holds no unit, the map wants a dummy",
+        f"caps: group 1: unit at ({x:.3f}, {y:.3f}) um has no dummy unit beyond it on the {side}"]
 
 
 @pytest.mark.parametrize("name", ["capm", "met3", "via3", "met4"])
@@ -401,3 +424,298 @@ def test_capacitor_array_of_the_library_passes(tmp_path, size, groups):
     array = CapArray(size, size, groups)
     gds, intent = write(tmp_path, array.draw().layout, array.intent())
     assert geometry.check(gds, intent) == []
+
+
+CENTRE_MOVED = [f"caps: group {name}: the centroid lies at (2.0000, 0.0000) um from the array's "
+                "centre, the intent (0.0000, 0.0000) um, 2.0000 um apart in x, more than one "
+                "grid step (0.005 um)" for name in "12"]
+
+
+@pytest.mark.parametrize("dx, moved", [
+    (-UNIT_PITCH, CENTRE_MOVED + ["caps: unit at (-3.000, 1.000) um lies off the map, in "
+                                  "place (row 0, column -1) where the map has 4 rows and 4 "
+                                  "columns"]),
+    (UNIT_PITCH, ["caps: the layout has 11 dummy units, the intent 12"]),
+])
+def test_unit_moved_by_one_pitch_fails(tmp_path, dx, moved):
+    gds, intent = write(tmp_path, cap_layout(shifts={(0, 0): (dx, 0)}), cap_intent())
+    assert geometry.check(gds, intent) == moved + [
+        "caps: place (row 0, column 0) at (1.000, 1.000) um holds no unit, the map wants a dummy"]
+
+
+def test_units_swapped_with_centroids_kept_fail(tmp_path):
+    nets = {(1, 1): CAP_NETS["2"], (1, 2): CAP_NETS["1"],
+            (2, 1): CAP_NETS["1"], (2, 2): CAP_NETS["2"]}
+    gds, intent = write(tmp_path, cap_layout(nets=nets), cap_intent())
+    assert geometry.check(gds, intent) == [
+        f"caps: unit at ({x}, {y}) um in place (row {row}, column {column}): the map wants a "
+        f"unit of group {wanted}, found a unit of group {found}"
+        for x, y, row, column, wanted, found in (("5.000", "5.000", 1, 1, 1, 2),
+                                                 ("9.000", "5.000", 1, 2, 2, 1),
+                                                 ("5.000", "9.000", 2, 1, 2, 1),
+                                                 ("9.000", "9.000", 2, 2, 1, 2))]
+
+
+@pytest.mark.parametrize("size, failing", [((1995, 2000), False), ((2005, 2000), False),
+                                           ((1994, 2000), True), ((2006, 2000), True),
+                                           ((2000, 1994), True), ((1500, 2000), True)])
+def test_unit_size_tolerance(tmp_path, size, failing):
+    gds, intent = write(tmp_path, cap_layout(sizes={(0, 0): size}), cap_intent())
+    problems = geometry.check(gds, intent)
+    if not failing:
+        assert problems == []
+        return
+    x, y = size[0] / 2000, size[1] / 2000
+    assert problems == [f"caps: unit at ({x:.3f}, {y:.3f}) um in place (row 0, column 0) is "
+                        f"{size[0] / 1000:.3f} by {size[1] / 1000:.3f} um, the intent's unit "
+                        "2.000 by 2.000 um, more than one grid step (0.005 um) apart"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda intent: intent["groups"][0].update(name="dummy"),
+     r"groups\[0\] of the intent file is named 'dummy', which clashes with the label the "
+     "check gives to dummy units"),
+    (lambda intent: intent["groups"][1].update(name="1"),
+     r"groups\[0\] and groups\[1\] of the intent file are both named '1'"),
+])
+def test_clashing_capacitor_name_fails(tmp_path, change, message):
+    intent = cap_intent()
+    change(intent)
+    gds, path = write(tmp_path, cap_layout(), intent)
+    with pytest.raises(geometry.GeometryError, match=message):
+        geometry.check(gds, path)
+
+
+@pytest.mark.parametrize("devices, groups, message", [
+    ({"A": device("da", "ga", 2), "dummy": device("db", "gb", 2)},
+     [{"name": "pair", "devices": ["A"]}],
+     "names a device 'dummy', which clashes with the label the check gives to dummy fingers"),
+    (None, [{"name": "pair", "devices": ["A", "dummy"]}],
+     r"groups\[0\] of the intent file lists a device 'dummy', which clashes"),
+    (None, [{"name": "dummy", "devices": ["A", "B"]}],
+     r"groups\[0\] of the intent file is named 'dummy', which clashes"),
+])
+def test_clashing_transistor_name_fails(tmp_path, devices, groups, message):
+    gds, path = write(tmp_path, pair_layout(), intent_of("pair", groups, devices))
+    with pytest.raises(geometry.GeometryError, match=message):
+        geometry.check(gds, path)
+
+
+def balanced_layout(shifts):
+    """Two rows whose end strips are the drains of out1 below and of out2 above."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("mirror")
+    gates = ["body", "g", "g", "g", "g", "body"]
+    draw_row(cell, layout, 0, gates, ["body", "d1", "s", "d2", "s", "d1", "body"],
+             {0: -shifts[0]})
+    draw_row(cell, layout, 4000, gates, ["body", "d2", "s", "d1", "s", "d2", "body"],
+             {0: -shifts[1]})
+    return layout
+
+
+def balanced_intent():
+    devices = {"out1": device("d1", "g", 4), "out2": device("d2", "g", 4)}
+    rows = [["dummy", "out1", "out2", "out2", "out1", "dummy"],
+            ["dummy", "out2", "out1", "out1", "out2", "dummy"]]
+    intent = intent_of("mirror", [{"name": "mirror", "devices": ["out1", "out2"]}], devices,
+                       rows=rows)
+    intent["balanced"] = [["out1", "out2"]]
+    return intent
+
+
+@pytest.mark.parametrize("shifts", [(0, 0), (5, 5)])
+def test_equal_dummy_junctions_pass(tmp_path, shifts):
+    gds, intent = write(tmp_path, balanced_layout(shifts), balanced_intent())
+    assert geometry.check(gds, intent) == []
+
+
+@pytest.mark.parametrize("shifts, larger, smaller", [((5, 0), "out1", "out2"),
+                                                     ((0, 5), "out2", "out1")])
+def test_unequal_dummy_junctions_fail(tmp_path, shifts, larger, smaller):
+    gds, intent = write(tmp_path, balanced_layout(shifts), balanced_intent())
+    assert geometry.check(gds, intent) == [
+        f"mirror: balanced out1, out2: the dummy junctions on the drain of {larger} total "
+        f"1.0050 um2, those of {smaller} 1.0000 um2, 0.0050 um2 apart, more than "
+        "0.000050 um2"]
+
+
+SWITCH_ROWS = (("gd", ["a", "a"], 1000), ("g", ["a", "b"], 2000), ("gd", ["b", "b"], 1000))
+
+
+def switch_layout(widths=(), dropped=()):
+    """The dummy on a, the switch and the dummy on b side by side, each one finger."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("switch")
+    for index, (gate, strips, width) in enumerate(SWITCH_ROWS):
+        draw_row(cell, layout, 0, [gate], strips, x=index * 2500,
+                 width=dict(widths).get(index, width), dropped=(0,) if index in dropped else ())
+    return layout
+
+
+def switch_intent():
+    dummies = [{"side": side, "drain": side, "gate": "gd", "source": side, "w": 1.0, "l": 0.5}
+               for side in "ab"]
+    return {"cell": "switch", "primitive": "Switch", "groups": [], "dummies": dummies,
+            "devices": {"switch": {"drain": "a", "gate": "g", "source": "b", "body": "body",
+                                   "fingers": 1, "w": 2.0, "l": 0.5}},
+            "rings": []}
+
+
+def test_switch_passes(tmp_path):
+    gds, intent = write(tmp_path, switch_layout(), switch_intent())
+    assert geometry.check(gds, intent) == []
+
+
+@pytest.mark.parametrize("row, side", [(0, "a"), (2, "b")])
+def test_switch_without_a_dummy_fails(tmp_path, row, side):
+    gds, intent = write(tmp_path, switch_layout(dropped=(row,)), switch_intent())
+    assert geometry.check(gds, intent) == [
+        f"switch: the dummy on side {side} has 0 fingers with gate gd and strips {side}, "
+        f"{side} in the layout, the intent one"]
+
+
+@pytest.mark.parametrize("row, width, name", [(0, 1005, None), (2, 995, None),
+                                              (0, 2000, "the dummy on side a"),
+                                              (2, 1006, "the dummy on side b"),
+                                              (2, 994, "the dummy on side b"),
+                                              (1, 1994, "device switch")])
+def test_switch_finger_width_tolerance(tmp_path, row, width, name):
+    gds, intent = write(tmp_path, switch_layout(widths={row: width}), switch_intent())
+    problems = geometry.check(gds, intent)
+    if name is None:
+        assert problems == []
+        return
+    wanted = 2.0 if row == 1 else 1.0
+    assert problems == [f"switch: {name} at ({(row * 2500 + 750) / 1000:.3f}, "
+                        f"{width / 2000:.3f}) um is {width / 1000:.3f} um wide, the intent "
+                        f"{wanted:.3f} um, more than one grid step (0.005 um) apart"]
+
+
+@pytest.mark.parametrize("dropped, end", [(0, "left"), (5, "right")])
+def test_missing_end_dummy_is_the_first_message(tmp_path, capsys, dropped, end):
+    gds, path = write(tmp_path, pair_layout(dropped=(dropped,)), intent_of("pair"))
+    problems = geometry.check(gds, path)
+    assert len(problems) > 1
+    assert problems[0] == (f"pair: row 0: the dummy finger at its {end} end is missing, its "
+                           "end strip is 1.500 um wide where the row's strips are 0.500 um")
+    assert main(["geometry", str(gds), "--intent", str(path)]) == 1
+    first = capsys.readouterr().out.splitlines()[0]
+    assert first == f"geometry: fail: {problems[0]}"
+
+
+@pytest.mark.parametrize("extension, failing", [(499, False), (500, True)])
+def test_end_strip_tolerance(tmp_path, extension, failing):
+    layout = pair_layout()
+    layout.top_cell().shapes(layer(layout, "diff")).insert(kdb.Box(-extension, 0, 0, WIDTH))
+    gds, path = write(tmp_path, layout, intent_of("pair"))
+    problems = geometry.check(gds, path)
+    if not failing:
+        assert problems == []
+        return
+    assert problems == ["pair: row 0: the dummy finger at its left end is missing, its end "
+                        "strip is 1.000 um wide where the row's strips are 0.500 um"]
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("map", None, "lacks 'map'"),
+    ("map", "dddd", "map of the intent file is not a list of rows"),
+    ("map", [["dummy"] * 4, ["dummy"] * 3, ["dummy"] * 4, ["dummy"] * 4],
+     "map of the intent file is not a list of rows"),
+    ("map", [["dummy"] * 4, ["dummy", "3", "1", "dummy"], ["dummy"] * 4, ["dummy"] * 4],
+     r"map\[1\]\[1\] of the intent file is '3', which is neither a group's name nor 'dummy'"),
+    ("pitch_um", None, "lacks 'pitch_um'"),
+    ("pitch_um", [4.0], "pitch_um of the intent file is not two numbers above zero"),
+    ("pitch_um", ["4", "4"], "pitch_um of the intent file is not two numbers above zero"),
+    ("pitch_um", [4.0, 0], "pitch_um of the intent file is not two numbers above zero"),
+    ("unit", None, "lacks 'unit'"),
+    ("unit", {"model": sky130.MIM, "w": 2.0}, "unit of the intent file lacks 'l'"),
+    ("unit", {"model": sky130.MIM, "w": "2", "l": 2.0}, "unit of the intent file lacks 'w'"),
+    ("unit", {"w": 2.0, "l": 2.0}, "unit of the intent file lacks its model"),
+    ("unit", {"model": "sky130_fd_pr__cap_mim_m4_2", "w": 2.0, "l": 2.0},
+     "the unit's model sky130_fd_pr__cap_mim_m4_2 is not sky130_fd_pr__cap_mim_m3_1"),
+])
+def test_garbled_capacitor_placement_keys_fail(tmp_path, key, value, message):
+    intent = cap_intent()
+    if value is None:
+        del intent[key]
+    else:
+        intent[key] = value
+    gds, path = write(tmp_path, cap_layout(), intent)
+    with pytest.raises(geometry.GeometryError, match=message):
+        geometry.check(gds, path)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("balanced", None, "balanced of the intent file is not a list of lists"),
+    ("balanced", ["A", "B"], r"balanced\[0\] of the intent file is not a list of two or more"),
+    ("balanced", [["A"]], r"balanced\[0\] of the intent file is not a list of two or more"),
+    ("balanced", [["A", "A"]], r"balanced\[0\] of the intent file is not a list of two or more"),
+    ("balanced", [["A", "B"], ["A", "C"]],
+     r"balanced\[1\] of the intent file names 'C', which is no device of the intent"),
+    ("rows", None, "lacks 'rows'"),
+    ("rows", [{"index": "0", "fingers": PAIR_ROW}], r"rows\[0\] of the intent file lacks"),
+    ("rows", [{"index": 0}], r"rows\[0\] of the intent file lacks"),
+])
+def test_garbled_balanced_or_rows_fail(tmp_path, key, value, message):
+    intent = intent_of("pair")
+    if key == "rows" and value is None:
+        del intent["rows"]
+    else:
+        intent[key] = value
+    gds, path = write(tmp_path, pair_layout(), intent)
+    with pytest.raises(geometry.GeometryError, match=message):
+        geometry.check(gds, path)
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("w", None, r"lacks 'w' in dummies\[0\]"),
+    ("side", None, r"lacks 'side' in dummies\[0\]"),
+    ("w", "1", r"lacks 'w' in dummies\[0\]"),
+])
+def test_garbled_switch_dummy_fails(tmp_path, field, value, message):
+    intent = switch_intent()
+    if value is None:
+        del intent["dummies"][0][field]
+    else:
+        intent["dummies"][0][field] = value
+    gds, path = write(tmp_path, switch_layout(), intent)
+    with pytest.raises(geometry.GeometryError, match=message):
+        geometry.check(gds, path)
+
+
+def without_poly_at(cell, x):
+    """The cell's drawing with the poly of the finger whose centre is at x um removed."""
+    canvas = cell.draw()
+    layout = canvas.layout
+    top = layout.top_cell()
+    diffusion = kdb.Region(top.begin_shapes_rec(layer(layout, "diff")))
+    shapes = top.shapes(layer(layout, "poly"))
+    removed = [shape for shape in shapes.each()
+               if shape.bbox().center().x == round(x * 1000)
+               and not (kdb.Region(shape.bbox()) & diffusion).is_empty()]
+    assert len(removed) == 1
+    shapes.erase(removed[0])
+    return layout
+
+
+@pytest.mark.parametrize("cell, x, side", [
+    (Switch("nfet", 4, 0.5), 1.425, "a"),
+    (Switch("nfet", 4, 0.5), 4.145, "b"),
+    (Switch("pfet", 2, 0.5), 1.495, "a"),
+    (Switch("nfet", 1, 0.5), 4.145, "b"),
+])
+def test_drawn_switch_without_a_dummy_poly_fails(tmp_path, cell, x, side):
+    gds, intent = write(tmp_path, without_poly_at(cell, x), cell.intent())
+    problems = geometry.check(gds, intent)
+    assert problems and problems[0].startswith(f"{cell.name}: the dummy on side {side} has 0 "
+                                               "fingers")
+
+
+def test_drawn_mirror_without_its_end_dummy_poly_names_the_dummy_first(tmp_path):
+    cell = Mirror("nfet", 2, 1, "1:4", 2)
+    gds, intent = write(tmp_path, without_poly_at(cell, 2.125), cell.intent())
+    problems = geometry.check(gds, intent)
+    assert problems[0].startswith(f"{cell.name}: row 0: the dummy finger at its left end is "
+                                  "missing")

@@ -7,7 +7,8 @@ from lovprim.check import geometry
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lovprim.check")
     commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("geometry", help="centroids, end dummies and rings of a cell")
+    command = commands.add_parser(
+        "geometry", help="centroids, dummies, unit placement and rings of a cell")
     command.add_argument("gds")
     command.add_argument("--intent", required=True)
     arguments = parser.parse_args(argv)

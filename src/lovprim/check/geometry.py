@@ -76,6 +76,16 @@ TRANSISTOR_FIELDS = {
     "dummies": (("drain", str), ("gate", str), ("source", str)),
     "rings": RING_FIELDS,
 }
+SWITCH_FIELDS = {
+    **TRANSISTOR_FIELDS,
+    "devices": TRANSISTOR_FIELDS["devices"] + (("w", (int, float)),),
+    "dummies": (("side", str), ("drain", str), ("gate", str), ("source", str),
+                ("w", (int, float)), ("l", (int, float))),
+}
+
+
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
 
 
 def check_intent_fields(intent, path, fields):
@@ -100,6 +110,97 @@ def check_intent_fields(intent, path, fields):
                                        and not isinstance(value, bool) for value in offset):
             raise GeometryError(f"{path}: offset_um in groups[{index}] of the intent file "
                                 "is not two numbers")
+
+
+def check_names(intent, path, capacitor):
+    """Refuse a group or device name that the check would read as one of its own labels."""
+    kind = "units" if capacitor else "fingers"
+    seen = {}
+    for index, group in enumerate(intent["groups"]):
+        name = group["name"]
+        if name == "dummy":
+            raise GeometryError(f"{path}: groups[{index}] of the intent file is named 'dummy', "
+                                f"which clashes with the label the check gives to dummy {kind}")
+        if capacitor and name in seen:
+            raise GeometryError(f"{path}: groups[{seen[name]}] and groups[{index}] of the intent "
+                                f"file are both named {name!r}, and the check tells units apart "
+                                "by their group's name")
+        seen.setdefault(name, index)
+        if not capacitor and "dummy" in group["devices"]:
+            raise GeometryError(f"{path}: groups[{index}] of the intent file lists a device "
+                                "'dummy', which clashes with the label the check gives to "
+                                "dummy fingers")
+    if not capacitor and "dummy" in intent.get("devices", {}):
+        raise GeometryError(f"{path}: the intent file names a device 'dummy', which clashes "
+                            "with the label the check gives to dummy fingers")
+
+
+def check_capacitor_keys(intent, path):
+    """Refuse a map, pitch or unit that the placement check cannot read."""
+    for key in ("map", "pitch_um", "unit"):
+        if key not in intent:
+            raise GeometryError(f"{path}: the intent file lacks {key!r}")
+    grid = intent["map"]
+    if (not isinstance(grid, list) or not grid
+            or not all(isinstance(labels, list) and labels for labels in grid)
+            or len({len(labels) for labels in grid}) != 1):
+        raise GeometryError(f"{path}: map of the intent file is not a list of rows of labels "
+                            "of one length")
+    names = {group["name"] for group in intent["groups"]} | {"dummy"}
+    for row, labels in enumerate(grid):
+        for column, label in enumerate(labels):
+            if not isinstance(label, str) or label not in names:
+                raise GeometryError(f"{path}: map[{row}][{column}] of the intent file is "
+                                    f"{label!r}, which is neither a group's name nor 'dummy'")
+    pitch = intent["pitch_um"]
+    if (not isinstance(pitch, list) or len(pitch) != 2
+            or not all(number(value) and value > 0 for value in pitch)):
+        raise GeometryError(f"{path}: pitch_um of the intent file is not two numbers above zero")
+    unit = intent["unit"]
+    if not isinstance(unit, dict) or not isinstance(unit.get("model"), str):
+        raise GeometryError(f"{path}: unit of the intent file lacks its model")
+    for key in ("w", "l"):
+        if not number(unit.get(key)) or unit[key] <= 0:
+            raise GeometryError(f"{path}: unit of the intent file lacks {key!r}, a number "
+                                "above zero")
+
+
+def check_transistor_keys(intent, path):
+    """Refuse rows, balanced lists or dummy widths that the check cannot read."""
+    if "rows" not in intent and intent["groups"]:
+        raise GeometryError(f"{path}: the intent file lacks 'rows'")
+    rows = intent.get("rows", [])
+    if not isinstance(rows, list):
+        raise GeometryError(f"{path}: rows of the intent file is not a list")
+    for index, row in enumerate(rows):
+        if (not isinstance(row, dict) or not isinstance(row.get("index"), int)
+                or isinstance(row["index"], bool) or row["index"] < 0
+                or not isinstance(row.get("fingers"), list)
+                or not all(isinstance(name, str) for name in row["fingers"])):
+            raise GeometryError(f"{path}: rows[{index}] of the intent file lacks its index or "
+                                "the device names of its fingers")
+
+    for index, dummy in enumerate(intent["dummies"]):
+        if "w" in dummy and (not number(dummy["w"]) or dummy["w"] <= 0):
+            raise GeometryError(f"{path}: w in dummies[{index}] of the intent file is not a "
+                                "number above zero")
+
+    if "balanced" not in intent:
+        return
+    balanced = intent["balanced"]
+    if not isinstance(balanced, list):
+        raise GeometryError(f"{path}: balanced of the intent file is not a list of lists of "
+                            "device names")
+    devices = intent.get("devices", {})
+    for index, names in enumerate(balanced):
+        if (not isinstance(names, list) or not all(isinstance(name, str) for name in names)
+                or len(set(names)) < 2 or len(set(names)) != len(names)):
+            raise GeometryError(f"{path}: balanced[{index}] of the intent file is not a list "
+                                "of two or more different device names")
+        unknown = [name for name in names if name not in devices]
+        if unknown:
+            raise GeometryError(f"{path}: balanced[{index}] of the intent file names "
+                                f"{unknown[0]!r}, which is no device of the intent")
 
 
 def load_layout(path, cell_name):
@@ -166,9 +267,18 @@ class Extraction:
             return None
         return net.name or f"unnamed {net.cluster_id}"
 
+    def rows(self):
+        """Every merged diffusion, from the bottom up, then from the left."""
+        return sorted(self.layers["diff"].merged().each(),
+                      key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+
+    def strips(self):
+        """Every merged diffusion strip between gates."""
+        return list(self.layers["strips"].merged().each())
+
     def fingers(self):
         """Every gate finger with the nets of its poly and of the strips either side."""
-        rows = list(self.layers["diff"].merged().each())
+        rows = self.rows()
         found = []
         for polygon in self.gates.merged().each():
             box = polygon.bbox()
@@ -262,6 +372,129 @@ def check_dummies(cell, intent, owned):
                                     f"finger at its {end} end, its outermost finger is "
                                     f"{owner or 'unknown'} with gate {finger.gate}")
     return problems
+
+
+def common(values):
+    """The most frequent value, the smallest on a tie."""
+    return max(sorted(set(values)), key=values.count)
+
+
+def check_end_strips(cell, intent, fingers, rows, dbu):
+    """Row ends of the intent whose dummy finger is missing, seen from the diffusion alone.
+
+    A missing dummy leaves its poly's place as diffusion, so the end strip
+    grows by a finger length over the row's usual strip.
+    """
+    problems = []
+    for described in intent.get("rows", []):
+        index = described["index"]
+        names = described["fingers"]
+        ends = [end for end, name in (("left", names[:1]), ("right", names[-1:]))
+                if name == ["dummy"]]
+        if not ends:
+            continue
+        if index >= len(rows):
+            problems.append(f"{cell}: row {index}: the layout has no such diffusion row, "
+                            f"only {len(rows)}")
+            continue
+        line = [finger for finger in fingers if finger.row == index]
+        if not line:
+            continue
+        outline = rows[index].bbox()
+        widths = {"left": line[0].box.left - outline.left,
+                  "right": outline.right - line[-1].box.right}
+        inner = [second.box.left - first.box.right for first, second in zip(line, line[1:])]
+        for end in ends:
+            outer, other = (line[0], "right") if end == "left" else (line[-1], "left")
+            usual = common(inner) if inner else widths[other]
+            if widths[end] - usual >= outer.box.width():
+                problems.append(f"{cell}: row {index}: the dummy finger at its {end} end is "
+                                f"missing, its end strip is {widths[end] * dbu:.3f} um wide "
+                                f"where the row's strips are {usual * dbu:.3f} um")
+    return problems
+
+
+def dummy_name(dummy):
+    if "side" in dummy:
+        return f"the dummy on side {dummy['side']}"
+    return (f"the dummy with gate {dummy['gate']} and strips {dummy['drain']}, "
+            f"{dummy['source']}")
+
+
+def width_problem(cell, name, finger, wanted, grid, dbu):
+    # Rows run in x in every primitive, so a finger's width is its extent in y.
+    drawn = finger.box.height()
+    if abs(drawn - round(wanted / dbu)) <= grid:
+        return []
+    return [f"{cell}: {name} at ({finger.box.center().x * dbu:.3f}, "
+            f"{finger.box.center().y * dbu:.3f}) um is {drawn * dbu:.3f} um wide, the intent "
+            f"{wanted:.3f} um, more than one grid step ({grid * dbu:.3f} um) apart"]
+
+
+def check_widths(cell, intent, owned, grid, dbu):
+    """Each dummy of the intent that carries a width, and a switch's own fingers."""
+    problems = []
+    for dummy in intent["dummies"]:
+        if "w" not in dummy:
+            continue
+        strips = {dummy["drain"], dummy["source"]}
+        found = [finger for finger, _ in owned
+                 if finger.gate == dummy["gate"] and {finger.left, finger.right} == strips]
+        if len(found) != 1:
+            problems.append(f"{cell}: {dummy_name(dummy)} has {len(found)} fingers with gate "
+                            f"{dummy['gate']} and strips {dummy['drain']}, {dummy['source']} "
+                            "in the layout, the intent one")
+            continue
+        problems += width_problem(cell, dummy_name(dummy), found[0], dummy["w"], grid, dbu)
+    if intent.get("primitive") != "Switch":
+        return problems
+    for name, device in intent["devices"].items():
+        for finger, owner in owned:
+            if owner == name:
+                problems += width_problem(cell, f"device {name}", finger, device["w"], grid, dbu)
+    return problems
+
+
+def dummy_junctions(owned, strips):
+    """Area of the strips that border a dummy finger on each net, each strip once."""
+    touched = {}
+    for finger, owner in owned:
+        if owner != "dummy":
+            continue
+        middle = finger.box.center().y
+        for net, x in ((finger.left, finger.box.left - 1), (finger.right, finger.box.right + 1)):
+            for index, strip in enumerate(strips):
+                if strip.inside(kdb.Point(x, middle)):
+                    touched[index] = (net, strip.area())
+    areas = {}
+    for net, area in touched.values():
+        areas[net] = areas.get(net, 0) + area
+    return areas
+
+
+def check_balanced(cell, intent, owned, strips, grid, dbu):
+    """Dummy junction area on the drains of each balanced list, the worst list's first."""
+    areas = dummy_junctions(owned, strips)
+    rows = len({finger.row for finger, _ in owned}) or 1
+    # Allow one grid step squared per row, 25 nm2 in one row, for rounding alone.
+    # Moving one strip edge by a grid step adds 5 nm times the strip's width,
+    # 2100 nm2 at the least width of 0.42 um, and still fails.
+    tolerance = grid * grid * rows
+    problems = []
+    for names in intent.get("balanced", []):
+        drawn = {name: areas.get(intent["devices"][name]["drain"], 0) for name in names}
+        larger = max(names, key=lambda name: drawn[name])
+        smaller = min(names, key=lambda name: drawn[name])
+        difference = drawn[larger] - drawn[smaller]
+        if difference > tolerance:
+            square = dbu * dbu
+            problems.append((difference, f"{cell}: balanced {', '.join(names)}: the dummy "
+                             f"junctions on the drain of {larger} total "
+                             f"{drawn[larger] * square:.4f} um2, those of {smaller} "
+                             f"{drawn[smaller] * square:.4f} um2, "
+                             f"{difference * square:.4f} um2 apart, more than "
+                             f"{tolerance * square:.6f} um2"))
+    return [message for _, message in sorted(problems, key=lambda item: -item[0])]
 
 
 def check_rings(cell, intent, owned, extraction):
@@ -365,6 +598,82 @@ def check_dummy_ring(cell, intent, owned, dbu):
     return problems
 
 
+def lattice_origin(values, pitch, count):
+    """The origin that puts the most values on count places of the pitch, the least on a tie."""
+    best = None
+    for origin in sorted({value - index * pitch for value in values for index in range(count)}):
+        hits = sum(1 for value in values
+                   if (value - origin) % pitch == 0 and 0 <= (value - origin) // pitch < count)
+        if best is None or hits > best[0]:
+            best = (hits, origin)
+    return best[1]
+
+
+def wanted_unit(label):
+    return "a dummy" if label == "dummy" else f"a unit of group {label}"
+
+
+def check_placement(cell, intent, owned, grid, dbu):
+    """Size, place and owner of every unit against the intent's map."""
+    labels = list(reversed(intent["map"]))
+    shape = (len(labels[0]), len(labels))
+    pitch = [round(value / dbu) for value in intent["pitch_um"]]
+    size = [round(intent["unit"][key] / dbu) for key in ("w", "l")]
+
+    # A lattice origin found by vote, so that one unit out of place cannot move it.
+    corners = [(unit.box.left, unit.box.bottom) for unit, _ in owned]
+    origin = [lattice_origin([corner[axis] for corner in corners], pitch[axis], shape[axis])
+              for axis in (0, 1)]
+
+    problems = []
+    held = {}
+    for (unit, owner), corner in zip(owned, corners):
+        column, row = [(corner[axis] - origin[axis] + pitch[axis] // 2) // pitch[axis]
+                       for axis in (0, 1)]
+        at = f"unit at ({unit.centre[0] * dbu:.3f}, {unit.centre[1] * dbu:.3f}) um"
+        if not (0 <= column < shape[0] and 0 <= row < shape[1]):
+            problems.append(f"{cell}: {at} lies off the map, in place (row {row}, column "
+                            f"{column}) where the map has {shape[1]} rows and {shape[0]} "
+                            "columns")
+            continue
+        held[row, column] = held.get((row, column), 0) + 1
+        where = f"{at} in place (row {row}, column {column})"
+
+        # corner on its place
+        for axis, name, place in ((0, "x", column), (1, "y", row)):
+            error = corner[axis] - origin[axis] - place * pitch[axis]
+            if abs(error) > grid:
+                problems.append(f"{cell}: {where} lies {error * dbu:.3f} um off its place in "
+                                f"{name}, more than one grid step ({grid * dbu:.3f} um)")
+
+        # size of the unit
+        drawn = (unit.box.width(), unit.box.height())
+        if any(abs(drawn[axis] - size[axis]) > grid for axis in (0, 1)):
+            problems.append(f"{cell}: {where} is {drawn[0] * dbu:.3f} by {drawn[1] * dbu:.3f} "
+                            f"um, the intent's unit {size[0] * dbu:.3f} by {size[1] * dbu:.3f} "
+                            f"um, more than one grid step ({grid * dbu:.3f} um) apart")
+
+        # Skip a unit of no owner here, it is reported with its nets above.
+        label = labels[row][column]
+        if owner is not None and owner != label:
+            problems.append(f"{cell}: {where}: the map wants {wanted_unit(label)}, found "
+                            f"{wanted_unit(owner)}")
+
+    for row in range(shape[1]):
+        for column in range(shape[0]):
+            count = held.get((row, column), 0)
+            if count == 1:
+                continue
+            x = (origin[0] + column * pitch[0] + size[0] / 2) * dbu
+            y = (origin[1] + row * pitch[1] + size[1] / 2) * dbu
+            label = wanted_unit(labels[row][column])
+            found = (f"holds no unit, the map wants {label}" if not count
+                     else f"holds {count} units, the map wants one, {label}")
+            problems.append(f"{cell}: place (row {row}, column {column}) at ({x:.3f}, "
+                            f"{y:.3f}) um {found}")
+    return problems
+
+
 def check_capacitors(intent, extraction, step, dbu):
     cell = intent["cell"]
     owned = []
@@ -387,6 +696,7 @@ def check_capacitors(intent, extraction, step, dbu):
                         f"{len(intent['dummies'])}")
 
     problems += check_offsets(cell, intent, owned, step, dbu)
+    problems += check_placement(cell, intent, owned, round(step / dbu), dbu)
     problems += check_dummy_ring(cell, intent, owned, dbu)
     problems += check_rings(cell, intent, owned, extraction)
     return problems
@@ -396,12 +706,25 @@ def check(gds, intent_path):
     """Problems found in one cell, as messages; an empty list is a pass."""
     intent = load_intent(intent_path)
     capacitor = intent.get("primitive") == "CapArray"
-    check_intent_fields(intent, intent_path,
-                        CAPACITOR_FIELDS if capacitor else TRANSISTOR_FIELDS)
+    if capacitor:
+        fields = CAPACITOR_FIELDS
+    elif intent.get("primitive") == "Switch":
+        fields = SWITCH_FIELDS
+    else:
+        fields = TRANSISTOR_FIELDS
+    check_intent_fields(intent, intent_path, fields)
+    check_names(intent, intent_path, capacitor)
+    if capacitor:
+        check_capacitor_keys(intent, intent_path)
+    else:
+        check_transistor_keys(intent, intent_path)
     try:
         tech = technologies.load(intent.get("kit", "sky130"))
     except technologies.UnknownTechnology as error:
         raise GeometryError(f"{intent_path}: {error}") from None
+    if capacitor and intent["unit"]["model"] != tech.MIM:
+        raise GeometryError(f"{intent_path}: the unit's model {intent['unit']['model']} is not "
+                            f"{tech.MIM}, the capacitor that the check reads")
     layout, cell = load_layout(gds, intent["cell"])
     extraction = Extraction(layout, cell, tech)
     needed = set()
@@ -423,9 +746,15 @@ def check(gds, intent_path):
     if intent["groups"] and not devices:
         raise GeometryError(f"{intent_path}: the intent file names groups but no devices")
     dummies = intent["dummies"]
+    grid = round(tech.GRID_UM / tech.DBU_UM)
+    fingers = extraction.fingers()
+
+    # A missing end dummy shorts its strips and confuses every later message,
+    # so report it first.
+    problems = check_end_strips(intent["cell"], intent, fingers, extraction.rows(), layout.dbu)
+
     owned = []
-    problems = []
-    for finger in extraction.fingers():
+    for finger in fingers:
         owner = classify(finger, devices, dummies, intent.get("off_rail"))
         owned.append((finger, owner))
         if owner is None:
@@ -438,8 +767,10 @@ def check(gds, intent_path):
             problems.append(f"{intent['cell']}: device {name} has {count} fingers in the "
                             f"layout, the intent {device['fingers']}")
 
-    grid = round(tech.GRID_UM / tech.DBU_UM)
     problems += check_groups(intent["cell"], intent, owned, grid)
     problems += check_dummies(intent["cell"], intent, owned)
+    problems += check_widths(intent["cell"], intent, owned, grid, layout.dbu)
+    problems += check_balanced(intent["cell"], intent, owned, extraction.strips(), grid,
+                               layout.dbu)
     problems += check_rings(intent["cell"], intent, owned, extraction)
     return problems
