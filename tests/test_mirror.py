@@ -40,6 +40,48 @@ def test_several_outputs():
     assert set(centroids(mirror).values()) == {middle}
 
 
+def dummy_strips(mirror):
+    """Drain strips of each device beside a dummy, and all drain strips of each."""
+    row = mirror.rows()[0]
+    beside = {}
+    for index, name in enumerate(row.devices):
+        if name == "dummy":
+            for strip in {index, index + 1}:
+                beside.setdefault(row.strips[strip], set()).add(strip)
+    return ({net: len(places) for net, places in beside.items()},
+            {net: row.strips.count(net) for net in set(row.strips)})
+
+
+@pytest.mark.parametrize("ratio", ["4:7:7", "1:3:3", "3:3:3", "1:1:1", "2:3:3:5"])
+def test_outputs_of_equal_ratio_see_equal_dummy_strips(ratio):
+    mirror = Mirror("pfet", 0.5, 2, ratio, 2)
+    beside, strips = dummy_strips(mirror)
+    for names in mirror.balanced():
+        drains = [mirror.drain(name) for name in names]
+        assert len({beside.get(drain, 0) for drain in drains}) == 1, drains
+        assert len({strips[drain] for drain in drains}) == 1, drains
+    middle = (len(mirror.rows()[0].devices) - 1) / 2
+    assert set(centroids(mirror).values()) == {middle}
+
+
+def test_comparator_load_mirror_row():
+    mirror = Mirror("pfet", 0.5, 2, "4:7:7", 2)
+    row = mirror.rows()[0]
+    assert row.devices[:4] == ("dummy", "out1", "dummy", "out2")
+    assert row.devices[-4:] == ("out2", "dummy", "out1", "dummy")
+    assert row.strips[:5] == ("body", "dout1", "s", "dout2", "s")
+    assert row.strips[-5:] == ("s", "dout2", "s", "dout1", "body")
+    assert dummy_strips(mirror)[0] == {"body": 2, "dout1": 2, "dout2": 2, "s": 2}
+    assert mirror.balanced() == [["out1", "out2"]]
+    assert Mirror("nfet", 2, 1, "1:4:1", 2).balanced() == []
+
+
+def test_an_output_of_unique_ratio_keeps_the_middle():
+    row = Mirror("nfet", 2, 1, "1:4:1", 2).rows()[0]
+    assert row.devices[:2] == ("dummy", "ref")
+    assert row.strips[:2] == ("body", "dref")
+
+
 def test_strips_share_drains_and_dummies_take_their_neighbour():
     row = Mirror("nfet", 2, 1, "1:1", 2).rows()[0]
     assert row.strips == ("body", "dref", "s", "dout", "s", "dref", "body")
@@ -78,7 +120,6 @@ def test_intent_names_one_matched_group(built):
 @pytest.mark.parametrize("ratio, unit, message", [
     ("1:1", 1, "odd number of fingers"),
     ("1:3", 1, "odd number of fingers"),
-    ("1:1:1", 2, "no row of drain-sharing pairs"),
     ("1", 2, "at least one output"),
     ("1:x", 2, "whole numbers"),
     ("1:0", 2, "whole numbers"),

@@ -5,7 +5,7 @@ from lovprim.devices import MosRow
 from lovprim.geometry import Canvas
 from lovprim.names import number_name, variant_suffix
 from lovprim.primitives.placement import draw_rows, subcircuit, terminals
-from lovprim.primitives.rings import RING_WIDTH, check_ring_width
+from lovprim.primitives.rings import RING_WIDTH, check_ring_width, embed_ring
 
 
 def spread(counts):
@@ -78,28 +78,41 @@ class Mirror:
         return {name: term * self.unit_fingers for name, term in zip(names, self.terms())}
 
     def arrangement(self):
-        """The device at each end, or None, and the slots of two fingers between.
+        """The devices that give a single finger to each end, and the slots of two between.
 
         With every device's slot count even but one, the slots alone form a
-        palindrome. Otherwise one device gives a single finger to each end, its
-        drain shared with the dummy, and the rest must form the palindrome.
+        palindrome. Otherwise each other device of odd slot count gives one
+        finger to each end of the row, its drain shared with a dummy. Outputs of
+        equal ratio are treated alike, so that they see the same dummy junction.
         """
         counts = self.counts()
         odd = [name for name, count in counts.items() if count % 2]
         if odd:
             raise ValueError(f"{self.name}: {', '.join(odd)} has an odd number of fingers; "
                              "fingers pair up on shared drains")
-        slots = palindrome({name: count // 2 for name, count in counts.items()})
-        if slots is not None:
-            return None, slots
-        for end in counts:
-            rest = {name: (count - 2 if name == end else count) // 2
-                    for name, count in counts.items()}
-            slots = palindrome({name: count for name, count in rest.items() if count})
-            if slots is not None:
-                return end, slots
-        raise ValueError(f"{self.name}: no row of drain-sharing pairs places "
-                         f"{self.ratio} about a common centroid")
+        slots = {name: count // 2 for name, count in counts.items()}
+        uneven = [name for name, count in slots.items() if count % 2]
+        if len(uneven) < 2:
+            return [], palindrome(slots)
+        outputs = [name for name in uneven if name != "ref"]
+        choices = []
+        for order, centre in enumerate(uneven):
+            twins = [name for name in outputs if name != centre and counts[name] == counts[centre]]
+            if centre != "ref" and twins:
+                continue
+            ends = [name for name in uneven if name != centre]
+            choices.append(((len([name for name in ends if name != "ref"]), order), ends))
+        ends = min(choices)[1] if choices else uneven
+        rest = {name: count - (name in ends) for name, count in slots.items()}
+        return ends, palindrome({name: count for name, count in rest.items() if count})
+
+    def balanced(self):
+        """Outputs of equal ratio, each list of two or more."""
+        groups = {}
+        for name, count in self.counts().items():
+            if name != "ref":
+                groups.setdefault(count, []).append(name)
+        return [names for names in groups.values() if len(names) > 1]
 
     def check(self):
         tech = technologies.load(self.kit)
@@ -114,20 +127,29 @@ class Mirror:
         return tech
 
     def rows(self):
-        end, slots = self.arrangement()
+        ends, slots = self.arrangement()
         strips = ["body"] * self.dummies
         devices = ["dummy"] * self.dummies
-        if end:
-            strips += [self.drain(end), "s"]
-            devices.append(end)
-        else:
+
+        # single end fingers, a dummy between each two
+        for index, name in enumerate(ends):
+            if index:
+                devices.append("dummy")
+            strips += [self.drain(name), "s"]
+            devices.append(name)
+        if not ends:
             strips.append("s")
+
         for name in slots:
             strips += [self.drain(name), "s"]
             devices += [name, name]
-        if end:
-            strips.append(self.drain(end))
-            devices.append(end)
+
+        for index, name in reversed(list(enumerate(ends))):
+            strips.append(self.drain(name))
+            devices.append(name)
+            if index:
+                strips.append("s")
+                devices.append("dummy")
         strips += ["body"] * self.dummies
         devices += ["dummy"] * self.dummies
         gates = ["body" if name == "dummy" else "dref" for name in devices]
@@ -148,12 +170,17 @@ class Mirror:
                    for _, _, finger, drain, source in self.fingers()]
         return subcircuit(self.name, self.ports, tech.DEVICES[self.device], self.l, fingers)
 
+    def draw_inside(self, canvas):
+        """Draw the row and its rails without a ring; return the router and diffusion."""
+        self.check()
+        strips = ("s", "dref", *[self.drain(name) for name in self.outputs()], "body")
+        return draw_rows(canvas, self.rows(), strips, ("body", "dref"), ("dref",), ())
+
     def draw(self):
         tech = self.check()
         canvas = Canvas(tech, self.name)
-        strips = ("s", "dref", *[self.drain(name) for name in self.outputs()], "body")
-        return draw_rows(canvas, self.rows(), strips, ("body", "dref"), ("dref",), (),
-                         self.ring, self.ports)
+        router, diffusion = self.draw_inside(canvas)
+        return embed_ring(canvas, router, diffusion, self.device, self.ring, self.ports)
 
     def intent(self):
         rows = [{"index": index, "fingers": list(row.devices)}
@@ -174,6 +201,7 @@ class Mirror:
             "off_rail": "body",
             "devices": devices,
             "groups": [{"name": "mirror", "devices": list(devices)}],
+            "balanced": self.balanced(),
             "rows": rows,
             "dummies": dummies,
             "rings": [{"name": "ring", "kind": "nwell" if self.device == "pfet" else "tap",
