@@ -19,8 +19,10 @@ SPICE, GDS, LEF and intent writers, the mirror, pair, switch and array
 testbenches, the geometric check, the four planted layout faults and their
 unit tests. ``signoff run signoff/primitives.toml`` runs DRC, LVS, extraction,
 the LEF check, the rebuilt check, the specification rows and the faults on the
-fifteen cells of the grid. The LVS of the tap and n-well rings stays open,
-because the sign-off command refuses a cell whose schematic holds no device.
+nineteen cells of the grid, among them the comparator's mirrors, load diodes
+and sampling capacitors, and signs the primitives off with ``--release``. Each
+ring cell of the grid encloses the device that it guards, so that LVS judges
+the ring as a terminal of that device.
 
 The comparator's sizing code and its sized schematic are built, with the
 headroom and recovery testbenches, as the sizing manual describes. The
@@ -156,8 +158,7 @@ The column "State" says whether the covering test or run exists now.
        message of the check.
      - The ``shift_finger`` fault entry, with the DRC and LVS run of its
        faulted copy recorded.
-     - Built. The faulted copies pass DRC on every cell and LVS on every
-       cell but the four rings, whose LVS is a ``tool:`` row, as the
+     - Built. The faulted copies pass DRC and LVS on every cell, as the
        verification manual records under planted faults.
    * - 8
      - Kickback had no budget and is about four times the stretch row.

@@ -420,10 +420,15 @@ fingers pair up on shared drain strips, so every device needs an even count,
 and each pair of fingers is a slot ``s d s`` that shares its source strips with
 its neighbours. Where at most one device has an odd number of slots, the slots
 form a palindrome with that device in the middle and each other device's slots
-spread evenly over the two halves. Otherwise one device gives one finger to
-each end of the row, with its drain on the strip it shares with the dummy, and
-the remaining slots form the palindrome. ``check()`` refuses a ratio that fits
-neither, such as ``1:1:1`` with two fingers a unit, and an odd finger count.
+spread evenly over the two halves. Otherwise each device of odd slot count
+but one gives one finger to each end of the row, with its drain on the strip
+that it shares with a dummy, and the remaining slots form the palindrome. Where
+two or more such devices give end fingers, a further dummy stands between
+each two at each end, its gate on the off rail. The device that keeps its odd
+slot in the middle is chosen so that outputs of equal ratio are treated alike
+and as few outputs as possible give end fingers. Outputs of equal ratio thus
+see the same dummy junction, and the same number of drain strips. ``check()``
+refuses an odd finger count.
 
 .. list-table::
    :header-rows: 1
@@ -437,10 +442,17 @@ neither, such as ``1:1:1`` with two fingers a unit, and an odd finger count.
      - dummy out out out out ref ref out out out out dummy
    * - ``1:2``, 2 a unit
      - dummy out out ref ref out out dummy
+   * - ``1:4:1``, 2 a unit
+     - dummy ref out1 out1 out1 out1 out2 out2 out1 out1 out1 out1 ref dummy
+   * - ``4:7:7``, 2 a unit
+     - dummy out1 dummy out2, then 32 fingers in slots, then out2 dummy out1
+       dummy
 
 Every device's fingers thus have their centroid at the centre of the row. A
 dummy next to a slot has its inner strip on ``s``, and a dummy next to an end
-finger has it on that device's drain.
+finger has it on that device's drain. In ``4:7:7`` the outer dummies have
+``dout1`` and the inner ones ``dout2`` on one strip and ``s`` on the other, so
+each output has two drain strips beside a dummy and eight drain strips in all.
 
 The strip rails lie below the row in the order ``s``, ``dref``, the outputs
 and ``body``, and the gate rails above it in the order ``body`` and ``dref``.
@@ -461,7 +473,8 @@ strip.
 
 The intent file writes the devices ``ref`` and each output with their nets and
 finger counts, one matched group ``mirror`` of all of them, the row, the
-dummies and the ring.
+dummies, the ring, and under ``balanced`` each set of outputs of equal ratio,
+whose dummy junction areas the geometric check compares.
 
 Switch
 ======
@@ -706,7 +719,11 @@ TapRing
 =======
 
 A ``TapRing`` is a closed p+ tap ring on the substrate, the substrate tie of
-an nfet region. The inner box is the opening of the ring.
+an nfet region. The inner box is the opening of the ring. A ring normally
+encloses the nfet pair, mirror or switch that it guards, drawn inside it with
+its body on the ring's net, so that the ring is a terminal of the cell's
+devices and LVS compares it. A bare ring, with nothing inside, is for blocks
+that draw their own contents.
 
 .. list-table::
    :header-rows: 1
@@ -728,13 +745,33 @@ an nfet region. The inner box is the opening of the ring.
      - ``float``
      - 0.34
      - width of the ring in micrometres, at least 0.26
+   * - ``encloses``
+     - primitive
+     - none
+     - the nfet ``DiffPair``, ``Mirror`` or ``Switch`` inside the ring, with
+       its own ``ring`` left at the default
    * - ``kit``
      - ``str``
      - ``sky130``
      - technology module
 
 The cell name is ``tapring_w{inner_width}_h{inner_height}_r{ring_width}``,
-with the ring width always written.
+with the ring width always written, followed by ``_`` and the enclosed cell's
+name, as in ``tapring_w5_h5_r0p34_switch_nfet_w1_l0p5``. In a grid file the
+enclosed cell is a table of one primitive.
+
+.. code-block:: toml
+
+   [[tapring]]
+   inner_width = 5
+   inner_height = 5
+   ring_width = 0.34
+   encloses = {switch = {device = "nfet", w = 1, l = 0.5}}
+
+The grid loader refuses a ring that encloses nothing, since such a cell holds
+no device for LVS to compare. ``check()`` refuses an enclosed cell of the wrong
+kind, one with its own ring width, and an inner box smaller than the enclosed
+cell needs, giving the least box in the message.
 
 .. list-table::
    :header-rows: 1
@@ -748,7 +785,10 @@ with the ring width always written.
      - ground
      - ``met1``
      - the ring, with its pin on all four sides and its label on the bottom
-       side
+       side, and the body of the enclosed cell
+
+An enclosing ring has the enclosed cell's ports in their order, with ``body``
+written ``vss``.
 
 Drawing
 -------
@@ -764,7 +804,15 @@ along each side as well. ``psdm`` is drawn 0.125 um around each side, and one
 bounding box is the ``hvi`` rectangle, so a ring is ``inner_width`` plus twice
 ``ring_width`` plus 0.37 um wide, and likewise high.
 
-The subcircuit holds no device. It is the port ``vss`` alone.
+An enclosed cell is drawn by the same code as alone, without its own ring.
+Its fingers and rails are centred in the inner box, its ``body`` rails drop
+onto the left and right sides of the ring, and the rails carry the pins of
+its ports. The ring is then the one that the cell would embed alone, with its
+opening widened to the inner box. The subcircuit is the enclosed cell's, with
+the cell's name and ``vss`` for ``body``. The intent file is the enclosed
+cell's likewise renamed, with the key ``encloses`` naming the enclosed cell.
+
+The subcircuit of a bare ring holds no device. It is the port ``vss`` alone.
 
 Least ring width
 ----------------
@@ -783,8 +831,11 @@ NwellRing
 =========
 
 An ``NwellRing`` is a closed n+ tap ring in an n-well, the well tie of a pfet
-region. Its fields and drawing are those of ``TapRing``, and the cell name is
-``nwellring_w{inner_width}_h{inner_height}_r{ring_width}``.
+region. Its fields and drawing are those of ``TapRing``, with a pfet cell
+enclosed, and the cell name is
+``nwellring_w{inner_width}_h{inner_height}_r{ring_width}`` followed by the
+enclosed cell's name. The enclosed pfet cell lies in the ring's n-well, so one
+well is under both.
 
 .. list-table::
    :header-rows: 1
@@ -798,7 +849,7 @@ region. Its fields and drawing are those of ``TapRing``, and the cell name is
      - power
      - ``met1``
      - the ring, with its pin on all four sides and its label on the bottom
-       side
+       side, and the body of the enclosed cell
 
 The ring carries ``nsdm`` 0.125 um around each side in place of ``psdm``. One
 ``nwell`` rectangle covers the ring and its opening and reaches 0.33 um past
@@ -902,8 +953,11 @@ cell name listed twice. It prints the reason after ``error:`` and exits with
 status 2. ``python -m lovprim cells tests/cases/primitives.toml`` prints the
 cell names.
 
-The grid holds fifteen cells. Their sizes are read from the LEF that ``make``
-writes.
+The grid holds nineteen cells, among them the comparator's pfet load diodes,
+both mirrors and the sampling capacitors, whose switches are the grid's
+``switch_nfet_w1_l0p5`` and ``switch_pfet_w2_l0p5``. Each ring encloses a
+switch or a small pair of its kind, which fits the opening.
+Their sizes are read from the LEF that ``make`` writes.
 
 .. list-table::
    :header-rows: 1
@@ -921,6 +975,10 @@ writes.
    * - ``diffpair_pfet_w4_l0p5_f2``
      - pfet, w 4, l 0.5, 2 fingers per side in one row
      - 6.890 by 9.795
+   * - ``diffpair_pfet_w0p5_l2_f2``
+     - pfet, w 0.5, l 2, 2 fingers per side in one row, the comparator's load
+       diodes
+     - 15.890 by 6.295
    * - ``mirror_nfet_w2_l1_1to1_u2``
      - nfet, w 2, l 1, 1:1, 2 fingers a unit
      - 10.200 by 6.960
@@ -930,6 +988,13 @@ writes.
    * - ``mirror_pfet_w2_l1_1to2_u2``
      - pfet, w 2, l 1, 1:2, 2 fingers a unit
      - 12.975 by 7.295
+   * - ``mirror_nfet_w2_l1_1to4to1_u2``
+     - nfet, w 2, l 1, 1:4:1, 2 fingers a unit, the comparator's bias mirror
+     - 20.440 by 7.460
+   * - ``mirror_pfet_w0p5_l2_4to7to7_u2``
+     - pfet, w 0.5, l 2, 4:7:7, 2 fingers a unit, the comparator's load
+       current sources
+     - 93.935 by 6.295
    * - ``switch_nfet_w1_l0p5``
      - nfet, w 1, l 0.5, dummies w 0.5
      - 5.570 by 4.960
@@ -945,17 +1010,21 @@ writes.
    * - ``caparray_w10_h10_1to1to2to4``
      - 10 by 10 um units, 1:1:2:4, one dummy ring
      - 83.045 by 63.480
-   * - ``tapring_w5_h5_r0p34``
-     - opening 5 by 5, ring 0.34
+   * - ``caparray_w4p25_h4p25_4to4``
+     - 4.25 by 4.25 um units, 4:4, one dummy ring, the comparator's sampling
+       capacitors
+     - 48.575 by 39.120
+   * - ``tapring_w5_h5_r0p34_switch_nfet_w1_l0p5``
+     - opening 5 by 5, ring 0.34, around ``switch_nfet_w1_l0p5``
      - 6.050 by 6.050
-   * - ``tapring_w24_h12_r0p5``
-     - opening 24 by 12, ring 0.5
+   * - ``tapring_w24_h12_r0p5_diffpair_nfet_w2_l1_f2``
+     - opening 24 by 12, ring 0.5, around ``diffpair_nfet_w2_l1_f2``
      - 25.370 by 13.370
-   * - ``nwellring_w5_h5_r0p34``
-     - opening 5 by 5, ring 0.34
+   * - ``nwellring_w5_h5_r0p34_switch_pfet_w2_l0p5``
+     - opening 5 by 5, ring 0.34, around ``switch_pfet_w2_l0p5``
      - 6.340 by 6.340
-   * - ``nwellring_w24_h12_r0p5``
-     - opening 24 by 12, ring 0.5
+   * - ``nwellring_w24_h12_r0p5_diffpair_pfet_w4_l0p5_f2``
+     - opening 24 by 12, ring 0.5, around ``diffpair_pfet_w4_l0p5_f2``
      - 25.660 by 13.660
 
 ``make`` runs ``python -m lovprim build tests/cases/primitives.toml --out
@@ -967,15 +1036,13 @@ LEF views are committed.
 Sign-off
 ========
 
-``signoff run signoff/primitives.toml`` judges the fifteen cells of the grid,
+``signoff run signoff/primitives.toml`` judges the nineteen cells of the grid,
 taking the layout and schematic from ``build`` and comparing the committed LEF
 with the rebuilt one. The cells are extracted with wire resistance and
 capacitance (``parasitics = "rc"``), and the specification rows are simulated
-on those extracted netlists. The LVS of the tap and n-well rings is an open
-item in ``signoff/pending`` with a ``tool:`` reason, because the LVS of the
-sign-off command refuses a cell whose schematic holds no device, and a ring
-holds none. In its place a test reads each ring's connectivity from its GDS
-(``tests/test_rings.py``).
+on those extracted netlists. The rings are judged by LVS like the other cells,
+through the devices that they enclose. A test reads each ring's connectivity
+from its GDS as well (``tests/test_rings.py``).
 
 Benches
 =======

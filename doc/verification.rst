@@ -5,9 +5,15 @@ Verification
 This manual describes how the lovprim primitives are checked. The sign-off
 command judges the kit's rules and the specification. The project's own
 geometric check judges what the kit's rules cannot see, namely that matched
-devices share a centroid, that every row of a matched group ends in dummies and
-that every guard ring is closed around what it guards. Planted faults show that
-the geometric check catches each of these.
+devices share a centroid, that every row of a matched group ends in dummies,
+that a switch has both its half-width dummies, that outputs of equal ratio see
+equal dummy junctions, that every capacitor unit has its size and its place in
+the map, and that every guard ring is closed around what it guards. Planted
+faults show that the geometric check catches several of these.
+
+The primitives are signed off. ``signoff run signoff/primitives.toml
+--release`` ends ``SIGNOFF PASS`` on the nineteen cells of the grid, as the
+section on run time records.
 
 Checks
 ======
@@ -27,23 +33,27 @@ Checks
      - anything the kit's decks judge
    * - geometric check (``make geometry``)
      - gate-area centroids of the devices of each matched group, end dummies
-       of each row of a matched group, closure of each ring on ``tap``,
-       ``li1`` and ``met1`` and the devices inside it, and fingers that
-       belong to no device of the intent file. In a capacitor array the
-       centroid offset of each group, the dummy units around the groups and
-       units that belong to no group
-     - the unit size and the position of each unit against the intent's
-       map, and any mismatch from routing, which the benches see on
-       extracted netlists
+       of each row of a matched group, the two dummies of a switch and their
+       width, equal dummy junction area on outputs of equal ratio, closure of
+       each ring on ``tap``, ``li1`` and ``met1`` and the devices inside it,
+       and fingers that belong to no device of the intent file. In a
+       capacitor array the centroid offset of each group, the size, place
+       and owner of every unit against the intent's map, the dummy units
+       around the groups and units that belong to no group
+     - the dummy junctions of a pair, whose one-row cells put both end
+       dummies on ``da``, and any mismatch from routing, which the benches
+       see on extracted netlists
    * - ``signoff run`` ``drc``
      - the kit's KLayout deck and Magic's full rules on every cell
      - density rules, which run only on cells marked for them, and antenna
        rules
    * - ``signoff run`` ``lvs``
      - Magic extraction and netgen against the written subcircuit, and the
-       port order of the LEF
-     - the tap and n-well rings, which hold no device and are refused by
-       the command; ``tests/test_rings.py`` reads their connectivity instead
+       port order of the LEF, on every cell, the rings through the devices
+       that they enclose
+     - a bare ring, which holds no device and is refused by the command, so
+       the grid holds none; ``tests/test_rings.py`` reads the connectivity
+       of bare and enclosing rings from their GDS
    * - ``signoff run`` ``pex``, ``spec``
      - extraction with wire resistance and capacitance, and the benches'
        figures on the extracted netlists at ``tt``, ``ss_hot`` and
@@ -71,10 +81,21 @@ is on the off rail or it matches a dummy of the intent file.
 
 The check fails when
 
+* a row that the intent file gives a dummy at an end has, at that end, a
+  diffusion strip wider than the row's usual strip by a finger length or more,
+  so that the dummy's poly is missing. This is read from the diffusion alone
+  and printed first, since the missing poly also joins two nets,
 * the gate-area centroids of two devices of a matched group differ by more
   than one grid step (5 nm) in x or in y,
 * the outermost finger at either end of a row that holds a matched device is
   not a dummy,
+* a dummy of the intent file that gives a width, as each half-width dummy of
+  a switch does, is not exactly one finger with its gate and strip nets, or
+  its width differs from the intent's by more than one grid step, or a
+  switch's own finger is not the width of the switch,
+* the strips beside dummy fingers on the drains of outputs of equal ratio,
+  which a mirror's intent file lists under ``balanced``, differ in area by
+  more than one grid step squared for each row,
 * the merged ``tap``, ``li1`` or ``met1`` of a ring's net is not closed, that
   is its largest polygon does not have exactly one hole, or the merged ``tap``
   is more than one polygon,
@@ -82,8 +103,11 @@ The check fails when
 * a finger belongs to no device, or a device has another number of fingers
   than the intent file gives,
 * the GDS, its cell, the intent file or a layer that the check needs is
-  missing or cannot be read, the cell is empty, or a device, group, dummy or
-  ring of the intent file lacks a key that the check reads.
+  missing or cannot be read, the cell is empty, or a device, group, dummy,
+  row or ring of the intent file lacks a key that the check reads, or
+  ``balanced`` names an unknown device,
+* a device or group of the intent file is named ``dummy``, the label that
+  the check gives to dummy fingers.
 
 A capacitor array's intent file names the primitive ``CapArray``, and the
 check then reads units in place of fingers. Each merged ``capm`` polygon is
@@ -96,14 +120,22 @@ when
 * a group's area-weighted centroid, measured from the centre of all units,
   differs from the intent's ``offset_um`` by more than one grid step in x or
   in y,
+* a unit's ``capm`` differs from the intent's unit size by more than one grid
+  step, its lower-left corner lies more than one grid step from its place on
+  the lattice of the intent's ``pitch_um``, it belongs to another group than
+  the intent's ``map`` gives for that place, or a place of the map holds no
+  unit or more than one. The lattice's origin is the one that puts the most
+  units exactly in place, so that one unit out of place cannot move it,
 * a unit of a group has neither a dummy unit nor another unit of a group
   beyond it on some side, so that the outermost units of each line are
   dummies,
 * a unit belongs to no group or dummy, or a group or the dummies have
   another number of units than the intent file gives,
 * a ring fails as above,
-* the cell has no shape on ``capm``, ``met3``, ``via3`` or ``met4``, or a
-  group, dummy or ring of the intent file lacks a key that the check reads.
+* the cell has no shape on ``capm``, ``met3``, ``via3`` or ``met4``, a
+  group, dummy or ring of the intent file or its ``map``, ``pitch_um`` or
+  ``unit`` lacks a key that the check reads, the unit is not the kit's MIM
+  capacitor, or a group is named ``dummy`` or twice.
 
 Each message names the cell, the group or ring and the numbers. Where several
 groups fail their centroid rule, the worst is printed first. The command exits
@@ -173,17 +205,17 @@ connection.
      - ``drc``
      - ``lvs``
    * - ``drop_dummy``
-     - 15 of 15 cells pass
-     - 11 of 15 cells pass, the four rings open on their ``tool:`` row
+     - 19 of 19 cells pass
+     - 19 of 19 cells pass
    * - ``shift_finger``
-     - 15 of 15 cells pass
-     - 11 of 15 cells pass, the four rings open on their ``tool:`` row
+     - 19 of 19 cells pass
+     - 19 of 19 cells pass
    * - ``cut_ring``
-     - 15 of 15 cells pass
-     - 11 of 15 cells pass, the four rings open on their ``tool:`` row
+     - 19 of 19 cells pass
+     - 19 of 19 cells pass
    * - ``swap_unit``
-     - 15 of 15 cells pass
-     - 11 of 15 cells pass, the four rings open on their ``tool:`` row
+     - 19 of 19 cells pass
+     - 19 of 19 cells pass
 
 Run time
 ========

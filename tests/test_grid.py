@@ -1,6 +1,7 @@
 import pytest
 
 from lovprim import grid, tech
+from lovprim.comparator import sizing
 from lovprim.__main__ import main
 
 from conftest import GRID
@@ -26,19 +27,32 @@ def test_grid_lists_its_cells():
         "diffpair_nfet_w2_l1_f2",
         "diffpair_nfet_w2_l1_f4",
         "diffpair_pfet_w4_l0p5_f2",
+        "diffpair_pfet_w0p5_l2_f2",
         "mirror_nfet_w2_l1_1to1_u2",
         "mirror_nfet_w2_l1_1to4_u2",
         "mirror_pfet_w2_l1_1to2_u2",
+        "mirror_nfet_w2_l1_1to4to1_u2",
+        "mirror_pfet_w0p5_l2_4to7to7_u2",
         "switch_nfet_w1_l0p5",
         "switch_nfet_w4_l0p5",
         "switch_pfet_w2_l0p5",
         "caparray_w6_h6_4to4",
         "caparray_w10_h10_1to1to2to4",
-        "tapring_w5_h5_r0p34",
-        "tapring_w24_h12_r0p5",
-        "nwellring_w5_h5_r0p34",
-        "nwellring_w24_h12_r0p5",
+        "caparray_w4p25_h4p25_4to4",
+        "tapring_w5_h5_r0p34_switch_nfet_w1_l0p5",
+        "tapring_w24_h12_r0p5_diffpair_nfet_w2_l1_f2",
+        "nwellring_w5_h5_r0p34_switch_pfet_w2_l0p5",
+        "nwellring_w24_h12_r0p5_diffpair_pfet_w4_l0p5_f2",
     ]
+
+
+def test_grid_holds_the_comparators_cells():
+    comparator, _ = sizing.size()
+    names = {cell.name for cell in grid.load(GRID)}
+    for cell in (comparator.pair(), comparator.bias(), comparator.sources(),
+                 comparator.diodes(), comparator.switch(), comparator.equaliser(),
+                 comparator.capacitors()):
+        assert cell.name in names
 
 
 def test_signoff_lists_exactly_the_grid():
@@ -108,4 +122,41 @@ def test_ratio_must_be_text(tmp_path):
         grid.load(path)
     path = write(tmp_path, entry.replace("ratio = 4", 'ratio = "1:x"'))
     with pytest.raises(grid.GridError, match="whole numbers"):
+        grid.load(path)
+
+
+RING = """kit = "sky130"
+
+[[tapring]]
+inner_width = 5
+inner_height = 5
+encloses = {switch = {device = "nfet", w = 1, l = 0.5}}
+"""
+
+
+def test_ring_with_its_device_loads(tmp_path):
+    cell, = grid.load(write(tmp_path, RING))
+    assert cell.name == "tapring_w5_h5_r0p34_switch_nfet_w1_l0p5"
+    assert cell.encloses.name == "switch_nfet_w1_l0p5"
+
+
+def test_ring_without_its_device_fails(tmp_path):
+    path = write(tmp_path, RING.replace('encloses = {switch = {device = "nfet", w = 1, '
+                                        'l = 0.5}}\n', ""))
+    with pytest.raises(grid.GridError, match="entry 1 encloses no device"):
+        grid.load(path)
+
+
+def test_garbled_enclosed_device_fails(tmp_path):
+    path = write(tmp_path, RING.replace("switch = {", "valve = {"))
+    with pytest.raises(grid.GridError, match="unknown primitive valve"):
+        grid.load(path)
+    path = write(tmp_path, RING.replace("w = 1, ", ""))
+    with pytest.raises(grid.GridError, match="encloses lacks field w"):
+        grid.load(path)
+    path = write(tmp_path, RING.replace('{switch = {device = "nfet", w = 1, l = 0.5}}', '"switch"'))
+    with pytest.raises(grid.GridError, match="encloses must be a table of one primitive"):
+        grid.load(path)
+    path = write(tmp_path, RING.replace('"nfet"', '"pfet"'))
+    with pytest.raises(grid.GridError, match="a tap ring encloses only nfet"):
         grid.load(path)

@@ -3,7 +3,7 @@ import re
 import klayout.db as kdb
 import pytest
 
-from lovprim.primitives import DiffPair, TapRing
+from lovprim.primitives import DiffPair, NwellRing, TapRing
 from lovprim.views import lef_text
 
 
@@ -39,7 +39,12 @@ def test_lef_size_is_the_gds_bounding_box(built):
 
 
 def test_ground_pins(built):
-    text = (built / "lef" / "tapring_w5_h5_r0p34.lef").read_text()
+    text = (built / "lef" / "tapring_w5_h5_r0p34_switch_nfet_w1_l0p5.lef").read_text()
+    assert pins(text) == ["a", "b", "g", "gd", "vss"]
+    vss = text.split("  PIN vss\n", 1)[1].split("  END vss\n", 1)[0]
+    assert "    USE GROUND ;" in vss
+    assert text.count("USE GROUND") == 1
+    text = lef_text(TapRing(5, 5).draw(), ("vss",), TapRing(5, 5).uses)
     assert pins(text) == ["vss"]
     assert "    USE GROUND ;" in text
     text = (built / "lef" / "diffpair_nfet_w2_l1_f2.lef").read_text()
@@ -49,7 +54,7 @@ def test_ground_pins(built):
 
 
 def test_power_pins(built):
-    for cell in ("nwellring_w5_h5_r0p34", "diffpair_pfet_w4_l0p5_f2",
+    for cell in ("nwellring_w5_h5_r0p34_switch_pfet_w2_l0p5", "diffpair_pfet_w4_l0p5_f2",
                  "mirror_pfet_w2_l1_1to2_u2"):
         text = (built / "lef" / f"{cell}.lef").read_text()
         assert text.count("USE POWER") == 1, cell
@@ -67,9 +72,12 @@ def test_lef_without_a_labelled_port_fails():
 
 
 def test_ring_size_against_hand_value(built):
-    text = (built / "lef" / "tapring_w5_h5_r0p34.lef").read_text()
+    text = (built / "lef" / "tapring_w5_h5_r0p34_switch_nfet_w1_l0p5.lef").read_text()
     side = 5 + 2 * 0.34 + 2 * 0.185
     assert size(text) == pytest.approx((side, side), abs=1e-6)
-    text = (built / "lef" / "nwellring_w5_h5_r0p34.lef").read_text()
+    text = (built / "lef" / "nwellring_w24_h12_r0p5_diffpair_pfet_w4_l0p5_f2.lef").read_text()
+    assert size(text) == pytest.approx((24 + 2 * 0.5 + 2 * 0.33, 12 + 2 * 0.5 + 2 * 0.33),
+                                       abs=1e-6)
+    text = lef_text(NwellRing(5, 5).draw(), ("vdd",))
     side = 5 + 2 * 0.34 + 2 * 0.33
     assert size(text) == pytest.approx((side, side), abs=1e-6)

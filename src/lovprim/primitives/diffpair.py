@@ -5,7 +5,7 @@ from lovprim.devices import MosRow
 from lovprim.geometry import Canvas
 from lovprim.names import number_name, variant_suffix
 from lovprim.primitives.placement import draw_rows, subcircuit, terminals
-from lovprim.primitives.rings import RING_WIDTH, check_ring_width
+from lovprim.primitives.rings import RING_WIDTH, check_ring_width, embed_ring
 
 PATTERNS = {"ABBA": ("ABBA", "BAAB")}
 DRAIN = {"A": "da", "B": "db"}
@@ -93,11 +93,17 @@ class DiffPair:
                 fingers.append((prefix, drain, finger.gate, source, self.w))
         return subcircuit(self.name, self.ports, tech.DEVICES[self.device], self.l, fingers)
 
+    def draw_inside(self, canvas):
+        """Draw the rows and their rails without a ring; return the router and diffusion."""
+        self.check()
+        return draw_rows(canvas, self.rows(), STRIP_RAILS, GATE_RAILS, STRAPS_LEFT,
+                         STRAPS_RIGHT)
+
     def draw(self):
         tech = self.check()
         canvas = Canvas(tech, self.name)
-        return draw_rows(canvas, self.rows(), STRIP_RAILS, GATE_RAILS, STRAPS_LEFT,
-                         STRAPS_RIGHT, self.ring, self.ports)
+        router, diffusion = self.draw_inside(canvas)
+        return embed_ring(canvas, router, diffusion, self.device, self.ring, self.ports)
 
     def intent(self):
         rows = []

@@ -1,5 +1,3 @@
-from lovprim.geometry import to_nm
-from lovprim.primitives.rings import draw_nwell_ring, draw_tap_ring
 from lovprim.primitives.routing import RailRouter
 
 
@@ -22,16 +20,8 @@ def subcircuit(name, ports, model, l, fingers):
     return lines
 
 
-def inner_clearance(canvas, device):
-    """Space from the fingers' diffusion to the inside of the embedded ring."""
-    if device == "pfet":
-        return canvas.nm("difftap.3")
-    return canvas.nm("diff/tap.15b")
-
-
-def draw_rows(canvas, rows, strip_nets, gate_nets, straps_left, straps_right,
-              ring_width, ports):
-    """Draw the rows of a matched primitive, route them on met2 and ring them.
+def draw_rows(canvas, rows, strip_nets, gate_nets, straps_left, straps_right):
+    """Draw the rows of a matched primitive and route them on met2.
 
     Strip rails lie on the side of a row away from its gate contacts and gate
     rails on the side of them. A net with rails in more than one place is
@@ -85,29 +75,4 @@ def draw_rows(canvas, rows, strip_nets, gate_nets, straps_left, straps_right,
                 x = diffusion.x1 + start + index * pitch
             router.strap(x, joined)
 
-    return embed_ring(canvas, router, diffusion, rows[0].device, ring_width, ports)
-
-
-def embed_ring(canvas, router, diffusion, device, ring_width, ports):
-    """Ring the drawn cell, drop its body rails onto the ring and draw every rail."""
-    tech = canvas.tech
-    n = canvas.nm
-
-    # guard ring, with the body rails dropped onto its sides
-    content = canvas.bbox().union(router.extent())
-    inner = diffusion.grown(inner_clearance(canvas, device)).union(
-        content.grown(n("li.3")))
-    if device == "pfet":
-        ring = draw_nwell_ring(canvas, inner, to_nm(tech, ring_width), "body")
-    else:
-        ring = draw_tap_ring(canvas, inner, to_nm(tech, ring_width), "body")
-    for index, side in enumerate(ring.sides):
-        canvas.port("body", "met1", side, label=index == 0)
-    for rail in router.rails:
-        if rail.net == "body":
-            for side in ring.sides[2:]:
-                router.via_at(side.cx, rail)
-    router.draw(ports)
-    canvas.box("hvi", ring.marker)
-    canvas.move_to_origin()
-    return canvas
+    return router, diffusion

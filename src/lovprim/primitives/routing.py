@@ -85,13 +85,17 @@ class RailRouter:
                                     x + self.via // 2, rail.cy + self.via // 2))
         rail.xs.append(x)
 
-    def draw(self, ports):
-        """Draw every rail; rails of a port net carry its pin, the first its label."""
+    def draw(self, ports, names=None):
+        """Draw every rail; rails of a port net carry its pin, the first its label.
+
+        names maps a rail's net to the port name that it carries, where they differ.
+        """
         labelled = set()
         for rail in self.rails:
             box = self.box(rail)
-            if rail.net in ports:
-                self.canvas.port(rail.net, "met2", box, label=rail.net not in labelled)
-                labelled.add(rail.net)
+            net = (names or {}).get(rail.net, rail.net)
+            if net in ports:
+                self.canvas.port(net, "met2", box, label=net not in labelled)
+                labelled.add(net)
             else:
                 self.canvas.box("met2", box)

@@ -4,8 +4,8 @@ from lovprim import tech as technologies
 from lovprim.devices import MosRow
 from lovprim.geometry import Box, Canvas, to_nm
 from lovprim.names import number_name, variant_suffix
-from lovprim.primitives.placement import embed_ring, subcircuit
-from lovprim.primitives.rings import RING_WIDTH, check_ring_width
+from lovprim.primitives.placement import subcircuit
+from lovprim.primitives.rings import RING_WIDTH, check_ring_width, embed_ring
 from lovprim.primitives.routing import RailRouter
 
 
@@ -71,6 +71,12 @@ class Switch:
     def draw(self):
         tech = self.check()
         canvas = Canvas(tech, self.name)
+        router, diffusion = self.draw_inside(canvas)
+        return embed_ring(canvas, router, diffusion, self.device, self.ring, self.ports)
+
+    def draw_inside(self, canvas):
+        """Draw the rows and their rails without a ring; return the router and diffusion."""
+        tech = self.check()
         n = canvas.nm
         router = RailRouter(canvas)
         rows = self.rows()
@@ -104,7 +110,7 @@ class Switch:
             for pad, net in zip(geometry.gate_metal, row.gates):
                 router.drop(pad, gate_rails[net])
 
-        return embed_ring(canvas, router, diffusion, self.device, self.ring, self.ports)
+        return router, diffusion
 
     def intent(self):
         dummies = []
