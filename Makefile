@@ -18,7 +18,7 @@ geometry: all
 
 test: all geometry
 	PYTHONPATH=src $(PYTHON) -m pytest -q
-	signoff run signoff/primitives.toml
+	signoff run signoff/primitives.toml --release
 	signoff run signoff/comparator.toml
 	@echo "open items in signoff/pending:"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending

@@ -141,11 +141,13 @@ The column "State" says whether the covering test or run exists now.
      - LVS of the ``DiffPair`` grid cells, and the dummy tests of the
        geometric check.
      - Built for LVS. ``signoff run signoff/primitives.toml`` runs LVS on the
-       three pairs of the grid, the pfet pair ``diffpair_pfet_w4_l0p5_f2``
-       among them, and on the three mirrors, whose dummies follow the same
-       rule. ``make geometry`` runs the geometric check on every cell of the
-       grid, and the ``drop_dummy`` fault entry plants a row end without its
-       dummy.
+       four pairs of the grid, the pfet pairs ``diffpair_pfet_w4_l0p5_f2``
+       and ``diffpair_pfet_w0p5_l2_f2`` among them, and on the five mirrors,
+       whose dummies follow the same rule. ``make geometry`` runs the
+       geometric check on every cell of the grid, and the ``drop_dummy``
+       fault entry plants a row end without its dummy. A pair of one row
+       still puts both end dummies on ``da``, which the sizing manual lists
+       as an open point.
    * - 7
      - The planted finger shift is caught for the wrong reason.
      - Moving an A finger by one pitch lands its poly on its neighbour and

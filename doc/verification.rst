@@ -220,12 +220,12 @@ connection.
 Run time
 ========
 
-``.ci/run`` on a clean clone, with an empty ``HOME`` and bound to two cores by
-``taskset -c 0,1``, took 61 s of wall time, the installation of the Python
-packages included. The unit tests took 9 s of that run, and
-``signoff run signoff/comparator.toml`` under a second. The groups of
-``signoff run signoff/primitives.toml`` took these times as the command
-reported them. The groups run side by side, so the times overlap.
+``signoff run signoff/primitives.toml --release``, bound to two cores by
+``taskset -c 0,1``, ended ``SIGNOFF PASS primitives: 8 passed; not
+applicable: goals`` after 47 s of wall time. The goals group has no bound to
+judge. ``make test`` runs the same command, so CI fails once a row of the
+primitives is missed. The groups took these times as the command reported them. The groups
+run side by side, so the times overlap.
 
 .. list-table::
    :header-rows: 1
@@ -236,16 +236,21 @@ reported them. The groups run side by side, so the times overlap.
    * - ``lock``
      - 0
    * - ``rebuilt``
-     - 0
+     - 1
    * - ``lef``
      - 1
    * - ``lvs``
-     - 8
-   * - ``pex``
-     - 11
+     - 14
    * - ``drc``
-     - 12
-   * - ``faults``
+     - 16
+   * - ``pex``
      - 18
+   * - ``faults``
+     - 21
    * - ``spec``
-     - 19
+     - 25
+
+``.ci/run`` on a clean clone, with an empty ``HOME`` and bound to the same two
+cores, took 71 s of wall time, the installation of the Python packages
+included. The unit tests took 9 s of that run, and ``signoff run
+signoff/comparator.toml`` under a second.

@@ -27,7 +27,7 @@ On a fresh machine with the tools below, run from the repository root:
 |---|---|
 | `make` | builds the GDS, SPICE, LEF and intent file of every cell in `tests/cases/primitives.toml` into `build/` |
 | `make geometry` | builds and runs the geometric check on every cell |
-| `make test` | builds, runs the geometric check, the unit tests and the benches' stand-in decks, runs `signoff run signoff/primitives.toml` and `signoff run signoff/comparator.toml` and prints `signoff/pending` |
+| `make test` | builds, runs the geometric check, the unit tests and the benches' stand-in decks, runs `signoff run signoff/primitives.toml --release` and `signoff run signoff/comparator.toml` and prints `signoff/pending` |
 
 `.ci/run` makes a virtual environment with the Python packages and calls `make test`.
 
@@ -40,4 +40,4 @@ On a fresh machine with the tools below, run from the repository root:
 | ngspice | the stand-in decks of the benches in the unit tests |
 | Magic, Netgen, KLayout and the SKY130 PDK under `PDK_ROOT` | run by `signoff` |
 
-Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that every failure stands on the pending list `signoff/pending`, which holds every item that is not met or not built yet.
+Only the last line `SIGNOFF PASS` of `signoff run` is signed off. The primitives are signed off, and `make test` runs their sign-off with `--release`, which fails on any open item of theirs. `SIGNOFF OPEN` means that every failure stands on the pending list `signoff/pending`, which holds every item that is not met or not built yet.
