@@ -159,9 +159,17 @@ class Comparator:
         for node in ("oa", "ob", "xa", "xb"):
             device(f"reset{node}", "pfet", node, "clk", "vdd", self.reset_w, 0.5)
 
+        # Buffer the latch outputs with two inverters a side. Driven straight into the
+        # SR latch, each output saw a load that depended on the latch's last state,
+        # which made the comparator hold its previous decision over about 2 mV.
+        inverter("buffera1", "oa1", "oa")
+        inverter("buffera2", "oa2", "oa1")
+        inverter("bufferb1", "ob1", "ob")
+        inverter("bufferb2", "ob2", "ob1")
+
         # sr latch and output drivers
-        nand("seta", "q", "oa", "qb")
-        nand("setb", "qb", "ob", "q")
+        nand("seta", "q", "oa2", "qb")
+        nand("setb", "qb", "ob2", "q")
         inverter("outputp", "outp", "q")
         inverter("outputn", "outn", "qb")
         return lines
