@@ -35,6 +35,7 @@ def test_grid_lists_its_cells():
         "mirror_pfet_w0p5_l2_4to7to7_u2",
         "switch_nfet_w1_l0p5",
         "switch_nfet_w4_l0p5",
+        "switch_pfet_w1_l0p5",
         "switch_pfet_w2_l0p5",
         "caparray_w6_h6_4to4",
         "caparray_w10_h10_1to1to2to4",

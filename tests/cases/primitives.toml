@@ -71,6 +71,11 @@ l = 0.5
 
 [[switch]]
 device = "pfet"
+w = 1
+l = 0.5
+
+[[switch]]
+device = "pfet"
 w = 2
 l = 0.5
 

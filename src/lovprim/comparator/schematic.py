@@ -35,6 +35,7 @@ class Comparator:
     tail_l: float = 1.0
     load_w: float = 0.5
     load_l: float = 2.0
+    switch_device: str = "pfet"
     switch_w: float = 1.0
     switch_l: float = 0.5
     equaliser_w: float = 2.0
@@ -68,7 +69,13 @@ class Comparator:
         return DiffPair("pfet", self.load_w, self.load_l, 2, kit=self.kit)
 
     def switch(self):
-        return Switch("nfet", self.switch_w, self.switch_l, kit=self.kit)
+        """The auto-zero switch, a pfet since the gates sit at 2.1 V and above.
+
+        With the body effect of that level an nfet with its gate at 3.3 V barely
+        conducts, and at ss_hot it left the drains of one sample 0.2 V apart at the
+        end of auto-zero.
+        """
+        return Switch(self.switch_device, self.switch_w, self.switch_l, kit=self.kit)
 
     def equaliser(self):
         """A pfet switch, since the outputs sit too high for an nfet to conduct well."""
@@ -187,13 +194,17 @@ class Comparator:
         for cell in self.primitives():
             lines += cell.spice()
         switch = self.switch().name
+        if self.switch_device == "pfet":
+            phases = "azb az vdd"
+        else:
+            phases = "az azb vss"
         return [
             *lines,
             f".subckt comparator {' '.join(PORTS)}",
             *self.body(),
             f"Xcapacitors ga inp gb inn vss vss {self.capacitors().name}",
-            f"Xautozeroa ga da az azb vss {switch}",
-            f"Xautozerob gb db az azb vss {switch}",
+            f"Xautozeroa ga da {phases} {switch}",
+            f"Xautozerob gb db {phases} {switch}",
             f"Xphasen azb az vss vss {tech.DEVICES['nfet']} "
             f"w={self.logic.nfet_w:g} l={self.logic.l:g}",
             f"Xphasep azb az vdd vdd {tech.DEVICES['pfet']} "

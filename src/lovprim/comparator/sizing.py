@@ -237,7 +237,8 @@ def analyse(comparator, corner, tables, avt):
     preamplifier = math.hypot(pair_offset, load_offset)
     latch_offset = LATCH_FACTOR * avt["nfet"] / math.sqrt(latch_width * comparator.latch_l)
     switch_area = comparator.switch_w * comparator.switch_l
-    injection = (avt["nfet"] * OXIDE_FARAD_PER_UM2 / 2 * math.sqrt(1.5 * switch_area)
+    injection = (avt[comparator.switch_device] * OXIDE_FARAD_PER_UM2 / 2
+                 * math.sqrt(1.5 * switch_area)
                  / (sampling + parasitic))
     offset_terms = {"preamplifier": preamplifier / (1 + gain), "latch": latch_offset / gain,
                     "injection": injection}
