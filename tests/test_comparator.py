@@ -47,6 +47,36 @@ def test_core_leaves_out_the_capacitors_and_the_autozero_switches():
     assert not {"az", "azb"} & {word for line in lines for word in line.split()}
 
 
+@pytest.mark.parametrize("device, phases", [("pfet", "azb az vdd"), ("nfet", "az azb vss")])
+def test_autozero_switches_close_while_az_is_high(device, phases):
+    comparator = Comparator(switch_device=device)
+    lines = comparator.spice()
+    switch = comparator.switch().name
+    assert switch.startswith(f"switch_{device}_")
+    assert f"Xautozeroa ga da {phases} {switch}" in lines
+    assert f"Xautozerob gb db {phases} {switch}" in lines
+
+
+def gate_loads(lines, node):
+    """Name, model and size of each device whose gate is node."""
+    loads = []
+    for line in lines:
+        words = line.split()
+        if line.startswith("X") and len(words) > 3 and words[2] == node:
+            loads.append((words[0], words[5], *words[6:]))
+    return sorted(loads)
+
+
+def test_latch_outputs_see_equal_loads_and_only_buffers_reach_the_sr_latch():
+    lines = Comparator().body()
+    loads_a = gate_loads(lines, "oa")
+    loads_b = gate_loads(lines, "ob")
+    assert sorted(load[1:] for load in loads_a) == sorted(load[1:] for load in loads_b)
+    assert not [load for load in loads_a + loads_b if load[0].startswith("Xset")]
+    assert [load[0] for load in gate_loads(lines, "oa2")] == ["Xsetan1", "Xsetap1"]
+    assert [load[0] for load in gate_loads(lines, "ob2")] == ["Xsetbn1", "Xsetbp1"]
+
+
 def test_latch_pair_needs_32_um2_a_side():
     with pytest.raises(ValueError, match="at least 32 um2 a side"):
         Comparator(latch_w=7.9, latch_l=1, latch_fingers=4).check()
