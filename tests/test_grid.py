@@ -26,6 +26,7 @@ def test_grid_lists_its_cells():
     assert [cell.name for cell in grid.load(GRID)] == [
         "diffpair_nfet_w2_l1_f2",
         "diffpair_nfet_w2_l1_f4",
+        "diffpair_nfet_w2_l1_f8",
         "diffpair_pfet_w4_l0p5_f2",
         "diffpair_pfet_w0p5_l2_f2",
         "mirror_nfet_w2_l1_1to1_u2",
@@ -40,6 +41,7 @@ def test_grid_lists_its_cells():
         "caparray_w6_h6_4to4",
         "caparray_w10_h10_1to1to2to4",
         "caparray_w4p25_h4p25_4to4",
+        "caparray_w5p35_h5p35_4to4",
         "tapring_w5_h5_r0p34_switch_nfet_w1_l0p5",
         "tapring_w24_h12_r0p5_diffpair_nfet_w2_l1_f2",
         "nwellring_w5_h5_r0p34_switch_pfet_w2_l0p5",

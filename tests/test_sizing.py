@@ -90,7 +90,7 @@ def test_committed_coefficients_load():
 
 def test_sizing_meets_the_budgets_at_every_corner():
     comparator, results = sizing.size()
-    assert (comparator.pair_fingers, comparator.capacitor_side) == (4, 4.25)
+    assert (comparator.pair_fingers, comparator.capacitor_side) == (8, 5.35)
     assert [result["corner"] for result in results] == list(sizing.KELVIN)
     budgets = sizing.Budgets()
     for result in results:

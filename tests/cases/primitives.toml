@@ -13,6 +13,12 @@ l = 1
 fingers = 4
 
 [[diffpair]]
+device = "nfet"
+w = 2
+l = 1
+fingers = 8
+
+[[diffpair]]
 device = "pfet"
 w = 4
 l = 0.5
@@ -92,6 +98,11 @@ groups = "1:1:2:4"
 [[caparray]]
 unit_width = 4.25
 unit_height = 4.25
+groups = "4:4"
+
+[[caparray]]
+unit_width = 5.35
+unit_height = 5.35
 groups = "4:4"
 
 [[tapring]]

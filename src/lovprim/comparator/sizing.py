@@ -126,14 +126,14 @@ LATCH_FACTOR = 2.0
 # The auto-zero loop leaves about 1.5 kT/C on each gate.
 SAMPLED_FACTOR = 1.5
 # Size noise and current to three quarters of their budgets, which are the
-# specification's limits, and keep the rest for layout parasitics. The plan's
-# offset budget already lies 40% inside its limit.
+# specification's limits, and keep the rest for layout parasitics. The offset
+# budget is the specification's 0.44 mV stretch row less a small margin.
 MARGIN = 0.75
 
 
 @dataclass(frozen=True)
 class Budgets:
-    offset_sigma_mv: float = 0.6
+    offset_sigma_mv: float = 0.42
     offset_mean_mv: float = 0.5
     noise_mv: float = 0.6
     rate_hz: float = RATE
