@@ -19,14 +19,16 @@ SPICE, GDS, LEF and intent writers, the mirror, pair, switch and array
 testbenches, the geometric check, the four planted layout faults and their
 unit tests. ``signoff run signoff/primitives.toml`` runs DRC, LVS, extraction,
 the LEF check, the rebuilt check, the specification rows and the faults on the
-nineteen cells of the grid, among them the comparator's mirrors, load diodes
-and sampling capacitors, and signs the primitives off with ``--release``. Each
+twenty-two cells of the grid, among them every primitive cell of the
+comparator, and signs the primitives off with ``--release``. Each
 ring cell of the grid encloses the device that it guards, so that LVS judges
 the ring as a terminal of that device.
 
 The comparator's sizing code and its sized schematic are built, with the
-headroom and recovery testbenches, as the sizing manual describes. The
-comparator's layout and its specification testbenches are not built yet.
+headroom, recovery, offset, offset without auto-zero and supply current
+testbenches and the two offset faults, as the sizing manual describes. The
+comparator's layout and its noise, decision and kickback testbenches are
+not built yet.
 Every part that is not built stands as a row in the project's list of open
 items (``signoff/pending``), and the tables below name that row.
 
@@ -61,9 +63,10 @@ The column "State" says whether the covering test or run exists now.
      - The time of each bench on the extracted netlist, taken when the bench
        lands, and one CI run timed on 2 cores with ``taskset`` and kept in the
        chapter on verification.
-     - Not built yet. Neither timing has an open item of its own. Each bench's
-       time stays open with that bench's row, and the CI time follows the
-       last of them.
+     - Partly built. One run of the offset bench on the schematic takes
+       7.9 s on 2 cores, and the comparator's sign-off with its 403 runs took
+       26 minutes on 2 cores, as the verification manual records. The times
+       on the extracted netlist wait for the layout.
    * - 2
      - The offset budget was taken at the gates with an optimistic gain.
      - Operating points gave a preamplifier gain of 10.6 at ``tt`` and 9.6 at
@@ -77,10 +80,11 @@ The column "State" says whether the covering test or run exists now.
        0.6 mV and a mean of 0.5 mV at most.
      - ``offset_sigma`` and ``offset_3sigma`` at three corners, and the sizing
        code's budget set beside the first extracted Monte Carlo run.
-     - The sizing code refers every budget term to the input and predicts
-       0.511 mV at ``ss_hot`` (the sizing manual). The offset bench is not
-       built yet, and its open items are ``comparator:spec:offset_sigma*`` and
-       ``comparator:spec:offset_3sigma*``.
+     - Built for the schematic. The sizing code refers every budget term to
+       the input and now aims at 0.42 mV, inside the 0.44 mV stretch row. The
+       offset bench measures a sigma of 0.313, 0.339 and 0.343 mV at the
+       three corners (the sizing manual). The layout's items stay open as
+       ``comparator:spec:offset_sigma`` and ``comparator:spec:offset_3sigma``.
    * - 3
      - Both offset faults were aimed at rows that do not catch them.
      - A short auto-zero pulse moves every sample by the same unsettled
@@ -94,9 +98,13 @@ The column "State" says whether the covering test or run exists now.
        search that ends at the edge of its window prints no value.
      - The ``short_autozero`` and ``switch_dummy`` fault entries, and a test
        of the search at its window edge.
-     - Not built yet. The open items are ``release2:fault:short_autozero``
-       and ``release2:fault:switch_dummy``. The window-edge test comes with
-       the offset bench under ``comparator:spec:offset_sigma*``.
+     - Built for the schematic. ``short_autozero`` cuts the pulse to 15 ns,
+       where the auto-zero width study moves the mean at ``ss_hot`` by
+       10.4 mV, and ``switch_dummy`` leaves out the gate-side dummy of the
+       switch on ``ga``. Both turn ``offset_3sigma/schematic`` from met to
+       missed, as the verification manual records, and
+       ``tests/test_comparator_benches.py`` holds the search at its window
+       edge.
    * - 4
      - The preamplifier recovers too slowly from a full-scale decision.
      - The output of the off side goes to 3.3 V and its diode turns off.

@@ -953,11 +953,11 @@ cell name listed twice. It prints the reason after ``error:`` and exits with
 status 2. ``python -m lovprim cells tests/cases/primitives.toml`` prints the
 cell names.
 
-The grid holds nineteen cells, among them the comparator's pfet load diodes,
-both mirrors and the sampling capacitors, whose switches are the grid's
-``switch_nfet_w1_l0p5`` and ``switch_pfet_w2_l0p5``. Each ring encloses a
-switch or a small pair of its kind, which fits the opening.
-Their sizes are read from the LEF that ``make`` writes.
+The grid holds twenty-two cells, among them every primitive cell of the
+comparator, namely its preamplifier pair, load diodes, both mirrors, auto-zero
+switches, equaliser and sampling capacitors. Each ring encloses a switch or a
+small pair of its kind, which fits the opening. Their sizes are read from the
+LEF that ``make`` writes.
 
 .. list-table::
    :header-rows: 1
@@ -972,6 +972,10 @@ Their sizes are read from the LEF that ``make`` writes.
    * - ``diffpair_nfet_w2_l1_f4``
      - nfet, w 2, l 1, 4 fingers per side in two rows
      - 11.970 by 13.710
+   * - ``diffpair_nfet_w2_l1_f8``
+     - nfet, w 2, l 1, 8 fingers per side in four rows, the comparator's
+       preamplifier pair
+     - 11.970 by 26.210
    * - ``diffpair_pfet_w4_l0p5_f2``
      - pfet, w 4, l 0.5, 2 fingers per side in one row
      - 6.890 by 9.795
@@ -1001,8 +1005,11 @@ Their sizes are read from the LEF that ``make`` writes.
    * - ``switch_nfet_w4_l0p5``
      - nfet, w 4, l 0.5, dummies w 2
      - 5.570 by 7.960
+   * - ``switch_pfet_w1_l0p5``
+     - pfet, w 1, l 0.5, dummies w 0.5, the comparator's auto-zero switches
+     - 5.710 by 5.295
    * - ``switch_pfet_w2_l0p5``
-     - pfet, w 2, l 0.5, dummies w 1
+     - pfet, w 2, l 0.5, dummies w 1, the comparator's equaliser and clamps
      - 5.710 by 6.295
    * - ``caparray_w6_h6_4to4``
      - 6 by 6 um units, 4:4, one dummy ring
@@ -1011,9 +1018,12 @@ Their sizes are read from the LEF that ``make`` writes.
      - 10 by 10 um units, 1:1:2:4, one dummy ring
      - 83.045 by 63.480
    * - ``caparray_w4p25_h4p25_4to4``
-     - 4.25 by 4.25 um units, 4:4, one dummy ring, the comparator's sampling
-       capacitors
+     - 4.25 by 4.25 um units, 4:4, one dummy ring
      - 48.575 by 39.120
+   * - ``caparray_w5p35_h5p35_4to4``
+     - 5.35 by 5.35 um units, 4:4, one dummy ring, the comparator's sampling
+       capacitors
+     - 55.875 by 43.520
    * - ``tapring_w5_h5_r0p34_switch_nfet_w1_l0p5``
      - opening 5 by 5, ring 0.34, around ``switch_nfet_w1_l0p5``
      - 6.050 by 6.050
@@ -1036,7 +1046,7 @@ LEF views are committed.
 Sign-off
 ========
 
-``signoff run signoff/primitives.toml`` judges the nineteen cells of the grid,
+``signoff run signoff/primitives.toml`` judges the twenty-two cells of the grid,
 taking the layout and schematic from ``build`` and comparing the committed LEF
 with the rebuilt one. The cells are extracted with wire resistance and
 capacitance (``parasitics = "rc"``), and the specification rows are simulated

@@ -2,7 +2,8 @@
 Verification
 ============
 
-This manual describes how the lovprim primitives are checked. The sign-off
+This manual describes how the lovprim primitives and the comparator's
+schematic are checked. The sign-off
 command judges the kit's rules and the specification. The project's own
 geometric check judges what the kit's rules cannot see, namely that matched
 devices share a centroid, that every row of a matched group ends in dummies,
@@ -12,7 +13,7 @@ the map, and that every guard ring is closed around what it guards. Planted
 faults show that the geometric check catches several of these.
 
 The primitives are signed off. ``signoff run signoff/primitives.toml
---release`` ends ``SIGNOFF PASS`` on the nineteen cells of the grid, as the
+--release`` ends ``SIGNOFF PASS`` on the twenty-two cells of the grid, as the
 section on run time records.
 
 Checks
@@ -205,27 +206,143 @@ connection.
      - ``drc``
      - ``lvs``
    * - ``drop_dummy``
-     - 19 of 19 cells pass
-     - 19 of 19 cells pass
+     - 22 of 22 cells pass
+     - 22 of 22 cells pass
    * - ``shift_finger``
-     - 19 of 19 cells pass
-     - 19 of 19 cells pass
+     - 22 of 22 cells pass
+     - 22 of 22 cells pass
    * - ``cut_ring``
-     - 19 of 19 cells pass
-     - 19 of 19 cells pass
+     - 22 of 22 cells pass
+     - 22 of 22 cells pass
    * - ``swap_unit``
-     - 19 of 19 cells pass
-     - 19 of 19 cells pass
+     - 22 of 22 cells pass
+     - 22 of 22 cells pass
+
+Comparator benches
+==================
+
+``signoff/comparator.toml`` holds the comparator's benches and the rows that
+they measure. Until the comparator's layout is drawn, each row runs on the
+schematic as its item ``ROW/schematic``, at the three corners of the
+specification, and the mismatch rows with 40 samples at each corner. Each
+bench is one transient run for each corner and sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 18 42
+
+   * - Bench
+     - Cell
+     - Figures
+     - Method
+   * - ``offset``
+     - ``comparator``
+     - ``offset_mv``, ``overshoot_pct``
+     - one cycle at a full-scale difference of 1.5 V, then two conversions
+       of one auto-zero cycle and 11 comparisons at 12 MHz, and a
+       successive-approximation search of 13 steps within plus and minus
+       64 mV over the comparisons
+   * - ``noaz``
+     - ``comparator_core``
+     - ``offset_mv``
+     - the same search over 13 comparisons, with both gates held at the
+       common mode of the drains taken at the operating point
+   * - ``power``
+     - ``comparator``
+     - ``current_ua``
+     - two conversions with a 10 mV input of alternating sign, the supply
+       current averaged over the second, the 5 uA of the bias input
+       included
+
+The search of the offset bench takes steps 1 to 11 in the comparisons of the
+first conversion and steps 12 and 13 in the last two comparisons of the
+second, so that its last step falls in the comparison furthest from
+auto-zero. Each step's decision is read from ``outp`` late in the high half of
+``clk``, held by the bench, and sets the next trial input. The bench reads the
+trial input at each rising edge of ``clk``, and prints the middle of the
+highest trial decided low and the lowest decided high as ``offset_mv``, with
+their distance as ``resolution_mv``. The resolution is 0.0156 mV, 28 times
+finer than the 0.44 mV row. A search that never turns, a decision that is not
+taken, or trials decided out of order give no value, so the run fails.
+``overshoot_pct`` is how far the gates' difference passes its final value
+during the first auto-zero, in percent of its step.
+
+The benches run with ``reltol`` at 1e-4 and a time step of at most 2 ns. At
+the default ``reltol`` of 1e-3, and at 3e-4, one decision of a search went
+the wrong way in some samples and moved the result by about 60 uV. At 1e-4,
+five mismatch samples of the comparator with its earlier nfet auto-zero
+switches, run outside the sign-off command, agreed at steps of 2 ns with steps
+of 0.1 ns within 2.2 uV.
+
+Stand-in decks in ``tests/benches`` end with each bench's own lines and take
+the place of the comparator with ideal elements. An offset of 0.70 mV and of
+-0.70 mV, and of 63.9 mV and -63.9 mV, planted in a stand-in that decides at
+each rising edge of ``clk``, is found within half the resolution. This is the
+hand comparison of ``offset_mv``. An offset of 64.5 mV of either sign, past the
+window, and a stand-in that never decides, print no value. The overshoot of a
+stand-in's gates is found at 5 % and 10 %, in either sense of the step. A
+stand-in of 20 uA static current with 0.1 pF switched at each rising edge of
+``clk`` gives the bias, the static current and ``C V f`` over 11 comparisons in
+12 cycles, 28.63 uA, within 1 %, which is the hand comparison of
+``current_ua``. A stand-in whose output does not alternate prints no current.
+
+Each bench is one transient run for each sample and corner. One run at
+``tt`` on the schematic, with ``signoff sim`` and no mismatch, bound to two
+cores, took these times, the command's own start included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 16 22
+
+   * - Bench
+     - Time (s)
+     - Transient (us)
+     - Runs in one sign-off
+   * - ``offset``
+     - 7.9
+     - 2.08
+     - 120, and 120 for each of the two faults
+   * - ``noaz``
+     - 4.9
+     - 1.17
+     - 40
+   * - ``power``
+     - 4.3
+     - 2.00
+     - 3
+
+The comparator's faults are the two of the specification. Each is a patch
+under ``tests/faults`` and a ``[[fault]]`` entry of ``signoff/comparator.toml``
+that must turn ``spec:offset_3sigma`` from met to missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 30
+
+   * - Fault
+     - Patch
+     - Result
+   * - ``short_autozero``
+     - the offset bench holds ``az`` high for 15 ns of its auto-zero cycle,
+       the width at which the auto-zero width study moves the mean offset at
+       ``ss_hot`` by 10.4 mV
+     - caught: ``offset_3sigma/schematic`` missed at ``ss_hot``, mean and
+       three sigma 19.35 mV, the other corners within plus and minus 3 mV
+   * - ``switch_dummy``
+     - the auto-zero switch on ``ga`` is written without its half-width dummy
+       on ``ga``, the gate side
+     - caught: ``offset_3sigma/schematic`` missed at ``ff_cold``, all six
+       values from -7.79 mV to -3.73 mV outside plus and minus 3 mV
 
 Run time
 ========
 
 ``signoff run signoff/primitives.toml --release``, bound to two cores by
 ``taskset -c 0,1``, ended ``SIGNOFF PASS primitives: 8 passed; not
-applicable: goals`` after 47 s of wall time. The goals group has no bound to
+applicable: goals`` after 49 s of wall time. The goals group has no bound to
 judge. ``make test`` runs the same command, so CI fails once a row of the
-primitives is missed. The groups took these times as the command reported them. The groups
-run side by side, so the times overlap.
+primitives is missed. The groups took these times as the command reported
+them. The groups run side by side, so the times overlap.
 
 .. list-table::
    :header-rows: 1
@@ -236,19 +353,23 @@ run side by side, so the times overlap.
    * - ``lock``
      - 0
    * - ``rebuilt``
-     - 1
+     - 0
    * - ``lef``
      - 1
    * - ``lvs``
      - 14
    * - ``drc``
-     - 16
+     - 15
    * - ``pex``
-     - 18
+     - 19
    * - ``faults``
-     - 21
+     - 23
    * - ``spec``
      - 25
+
+``signoff run signoff/comparator.toml``, bound to the same two cores, took
+26 minutes of wall time for its 403 runs. The command reported 590 s for the
+``spec`` group and 961 s for the ``faults`` group.
 
 ``.ci/run`` on a clean clone, with an empty ``HOME`` and bound to the same two
 cores, took 71 s of wall time, the installation of the Python packages
