@@ -372,6 +372,8 @@ them. The groups run side by side, so the times overlap.
 ``spec`` group and 961 s for the ``faults`` group.
 
 ``.ci/run`` on a clean clone, with an empty ``HOME`` and bound to the same two
-cores, took 71 s of wall time, the installation of the Python packages
-included. The unit tests took 9 s of that run, and ``signoff run
-signoff/comparator.toml`` under a second.
+cores, took 1578 s, 26 minutes, of wall time, the installation of the Python
+packages included. The unit tests took 13 s of that run. In it the
+comparator's sign-off reported 527 s for ``spec`` and 971 s for ``faults``,
+and the primitives' sign-off ended ``SIGNOFF PASS``. The rows of the
+comparator on its extracted netlist are not yet part of that time.
