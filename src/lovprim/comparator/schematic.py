@@ -167,8 +167,8 @@ class Comparator:
             device(f"reset{node}", "pfet", node, "clk", "vdd", self.reset_w, 0.5)
 
         # Buffer the latch outputs with two inverters a side. Driven straight into the
-        # SR latch, each output saw a load that depended on the latch's last state,
-        # which made the comparator hold its previous decision over about 2 mV.
+        # SR latch, each output saw a load that depended on the latch's last state, and
+        # the comparator kept its decision with the input 0.75 mV past its trip point.
         inverter("buffera1", "oa1", "oa")
         inverter("buffera2", "oa2", "oa1")
         inverter("bufferb1", "ob1", "ob")
