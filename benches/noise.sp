@@ -1,0 +1,158 @@
+comparator input-referred noise, sampled and comparison parts, and the transient noise agreement
+xdut vdd 0 inp inn ibias az clk outp outn comparator
+vvdd vdd 0 {vdd}
+ibias vdd ibias 5u
+
+* Hold each gate at its own drain for the operating point of the static cases, as
+* auto-zero leaves it, through a noiseless 1 GOhm resistor whose loop ends below
+* 20 kHz. With the switches open and nothing else on them, the gates float up to
+* the supply in the operating point. The conversions run without it.
+bholda holda 0 v = v(xdut.da)
+bholdb holdb 0 v = v(xdut.db)
+rholda xdut.ga holda 1e9 noisy=0
+rholdb xdut.gb holdb 1e9 noisy=0
+
+* static phases while mode is 1, conversions of one auto-zero and 11 comparisons while 0
+.param period = 83.33n
+vmode mode 0 dc 1
+vstatic static 0 dc {vdd}
+vcycle autozeroing 0 pulse(1 0 {period} 0.2n 0.2n {11 * period - 0.2n} {12 * period})
+vclock clock 0 pulse(0 {vdd} {period / 2 - 0.1n} 0.2n 0.2n {period / 2 - 0.2n} {period})
+baz az 0 v = v(mode) * v(static) + (1 - v(mode)) * {vdd} * v(autozeroing)
+bclk clk 0 v = (1 - v(mode)) * v(clock) * (1 - v(autozeroing))
+
+* Feed the input-referred density to the input as white noise, whose one-sided
+* density is sqrt(2 NT) times its rms for samples NT apart, muted during
+* auto-zero so that the conversions hold the comparison part alone. Take samples
+* 0.9999 ns apart rather than 1 ns: a sample on a source edge, as at 2.5 us with
+* 1 ns, stops the transient on a timestep too small.
+vunit unit 0 dc 0 trnoise(1 0.9999n 0 0)
+vscale scale 0 dc 0
+bnoisy noisy 0 v = v(unit) * v(scale) * (v(mode) + (1 - v(mode)) * (1 - v(autozeroing)))
+
+* Move the input by 25 uV against each decision, late in clk high, so that the
+* trials follow the trip point, and offset each trial from it by 30, 80 and
+* 150 uV of alternating sign, which spans a comparison noise of 0.07 to 0.14 mV.
+.param step = 25u
+.param open = 70n
+vwindow window 0 pulse(0 1 {period + open} 0.5n 0.5n 10n {period})
+blevel 0 level i = 1p * {step} / 10.5n * v(window) * (1 - v(mode)) * (1 - v(autozeroing))
++ * (1 - 2 * v(outp) / {vdd})
+clevel level 0 1p
+rlevel level 0 1e15
+valternate alternate 0 pulse(-1 1 {open + 10.5n} 0.2n 0.2n {period - 0.2n} {2 * period})
+vmiddle middle 0 pulse(0 1 {open + 10.5n + 2 * period} 0.2n 0.2n {2 * period - 0.2n} {6 * period})
+vwide wide 0 pulse(0 1 {open + 10.5n + 4 * period} 0.2n 0.2n {2 * period - 0.2n} {6 * period})
+bsweep sweep 0 v = (v(level) + v(alternate) * (30u + 50u * v(middle) + 120u * v(wide)))
++ * (1 - v(autozeroing)) * (1 - v(mode))
+
+* input about the common mode, at the common mode during auto-zero, with the
+* source that .noise refers its input to
+bdifference difference 0 v = v(sweep) + v(noisy)
+binp drivep 0 v = {vdd / 2} + v(difference) / 2
+binn inn 0 v = {vdd / 2} - v(difference) / 2
+vinput inp drivep dc 0 ac 1
+iinject xdut.gb xdut.ga dc 0 ac 0
+
+bkelvin kelvin 0 v = temper + 273.15
+rkelvin kelvin 0 1k
+
+.option reltol=1e-4
+
+.control
+* Carry each result to the later analyses in a string variable, since a vector
+* stays behind in the plot of the analysis that made it.
+
+* sampled part, the gates' difference in the static auto-zero case
+noise v(xdut.ga, xdut.gb) vinput dec 10 1meg 100g
+set sampled_gates = "$&onoise_total"
+op
+set kelvin = "$&v(kelvin)"
+
+* gates' share of the input and their capacitance, static comparison case at 1 MHz
+alter vstatic dc = 0
+ac lin 1 1meg 1meg
+let share = mag(v(xdut.ga, xdut.gb))
+set share = "$&share"
+alter vinput acmag = 0
+alter iinject acmag = 1
+ac lin 1 1meg 1meg
+let capacitance = 2 / (2 * pi * 1meg * mag(v(xdut.ga, xdut.gb)))
+set capacitance = "$&capacitance"
+alter iinject acmag = 0
+alter vinput acmag = 1
+
+* Take the white input density that gives the comparison case's output noise
+* from 250 kHz, the band of a 4 us record, to 500 MHz, the band of samples 1 ns
+* apart, so that the flicker noise in that band counts. Above it the input
+* reaches the outputs through the gate-drain overlap with a gain of about 0.3,
+* which would dilute the density by about 3% if it were counted.
+noise v(xdut.da, xdut.db) vinput dec 20 250k 500meg
+set output_noise = "$&onoise_total"
+setplot previous
+let count = length(frequency)
+let width = frequency[1,count-1] - frequency[0,count-2]
+let output_power = onoise_spectrum^2
+let gain_power = (onoise_spectrum / inoise_spectrum)^2
+let output_area = mean(width * (output_power[1,count-1] + output_power[0,count-2])) * (count - 1) / 2
+let gain_area = mean(width * (gain_power[1,count-1] + gain_power[0,count-2])) * (count - 1) / 2
+let density = sqrt(output_area / gain_area)
+set density = "$&density"
+
+* Fit the comparison part to the trials of the conversions, leaving out the
+* first comparison after each auto-zero, whose trip point differs.
+let amplitude = $density / sqrt(2 * 0.9999n)
+alter vscale dc = $&amplitude
+alter vmode dc = 0
+alter rholda = 1e20
+alter rholdb = 1e20
+tran 1n 8000.5n
+let half = v(vdd)[0] / 2
+let cycle = 0
+while cycle lt 95
+  let cycle = cycle + 1
+  if cycle % 12 gt 1
+    let decided = cycle * 83.33n + 83.33n / 2 + 0.1n
+    let read = decided + 30n
+    meas tran decided_level find v(sweep) at=$&decided
+    meas tran decided_output find v(outp) at=$&read
+    let decision = decided_output gt half
+    echo "trial $&decided_level $&decision"
+  end
+end
+
+* agreement, the static comparison case with the noise source alone
+alter vmode dc = 1
+alter rholda = 1e9
+alter rholdb = 1e9
+tran 1n 4.5005u
+let outputs = v(xdut.da) - v(xdut.db)
+meas tran outputs_mean avg outputs from=0.5u to=4.5u
+let deviation = outputs - outputs_mean
+meas tran outputs_rms rms deviation from=0.5u to=4.5u
+
+* A .noise result that is not a finite positive number gives no figure.
+let sampled_gates = $sampled_gates
+let share = $share
+let capacitance = $capacitance
+let density = $density
+let output_noise = $output_noise
+let found = (sampled_gates gt 0) * (sampled_gates lt 1) * (density gt 0) * (density lt 1)
++ * (output_noise gt 0) * (output_noise lt 10) * (share gt 0) * (share le 1)
++ * (capacitance gt 0) * (capacitance lt 1e-9)
+if found eq 1
+  let agreement = outputs_rms / output_noise
+
+  * sampled part, the greater of .noise and 1.5 kT / (Cs + Cp) on each gate
+  let sampled_noise_mv = 1000 * sampled_gates / share
+  let sampled_hand_mv = 1000 * sqrt(2 * 1.5 * boltz * $kelvin / capacitance) / share
+  let sampled_mv = sampled_noise_mv
+  if sampled_hand_mv gt sampled_noise_mv
+    let sampled_mv = sampled_hand_mv
+  end
+  let density_nv = density * 1e9
+  let capacitance_ff = capacitance * 1e15
+  print sampled_noise_mv sampled_hand_mv sampled_mv density_nv share capacitance_ff agreement
+end
+.endc
+.end
