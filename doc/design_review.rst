@@ -25,10 +25,10 @@ ring cell of the grid encloses the device that it guards, so that LVS judges
 the ring as a terminal of that device.
 
 The comparator's sizing code and its sized schematic are built, with the
-headroom, recovery, offset, offset without auto-zero and supply current
-testbenches and the two offset faults, as the sizing manual describes. The
-comparator's layout and its noise, decision and kickback testbenches are
-not built yet.
+headroom, recovery, offset, offset without auto-zero, supply current,
+decision, kickback and noise testbenches and the three faults of the
+specification, as the sizing manual describes. The comparator's layout is not
+built yet.
 Every part that is not built stands as a row in the project's list of open
 items (``signoff/pending``), and the tables below name that row.
 
@@ -64,9 +64,10 @@ The column "State" says whether the covering test or run exists now.
        lands, and one CI run timed on 2 cores with ``taskset`` and kept in the
        chapter on verification.
      - Partly built. One run of the offset bench on the schematic takes
-       7.9 s on 2 cores, and the comparator's sign-off with its 403 runs took
-       26 minutes on 2 cores, as the verification manual records. The times
-       on the extracted netlist wait for the layout.
+       7.9 s on 2 cores and one of the noise bench 69 s, and the
+       comparator's sign-off with its 415 runs took 30 minutes on 2 cores,
+       as the verification manual records. The times on the extracted
+       netlist wait for the layout.
    * - 2
      - The offset budget was taken at the gates with an optimistic gain.
      - Operating points gave a preamplifier gain of 10.6 at ``tt`` and 9.6 at
@@ -119,8 +120,9 @@ The column "State" says whether the covering test or run exists now.
      - The equaliser is in the sized schematic, as a pfet switch with two
        clamps to the pfet bias node. ``benches/recovery.sp`` finds the outputs
        within 0.18 mV of balance before the next edge at ``ss_hot`` (the
-       sizing manual). The ``decision`` bench is not built yet, and its open
-       item is ``comparator:spec:decision_time*``.
+       sizing manual). The ``decision`` bench decides 1 mV of either sign
+       after a full-scale decision of the other at every corner, and the
+       layout's item stays open as ``comparator:spec:decision_time``.
    * - 5
      - ``noise.agreement`` failed by construction.
      - The transient carried the held sampled noise and the input sweep,
@@ -132,7 +134,10 @@ The column "State" says whether the covering test or run exists now.
        least 2 us. The ``trrandom`` amplitude is checked against the
        auto-zero ``.noise`` result on its own.
      - ``noise_agreement`` at three corners.
-     - Not built yet. The open item is ``comparator:spec:noise*``.
+     - Built for the schematic. The agreement transient has only the
+       ``trnoise`` source, and the transient of the fit carries no sampled
+       noise at all, which case 4 below adds by root sum of squares. The
+       layout's item stays open as ``comparator:spec:noise_agreement``.
    * - 6
      - The end dummies of the pair cannot have every terminal on the off
        rail.
@@ -180,8 +185,11 @@ The column "State" says whether the covering test or run exists now.
        input pair or a buffer before the latch. The row stays listed until it
        is met.
      - The ``kickback`` bench, printed at three corners.
-     - Not built yet. The bench has no open item of its own, and the rows of
-       the comparator stay under the ``comparator:*`` row.
+     - Built for the schematic, and unmet. The bench measures far more than
+       the plan's estimate, because the largest kick comes when ``az`` rises
+       as ``clk`` falls, and one attempt at the row was dropped, as the
+       sizing manual records. The stretch row gates nothing and has no open
+       item.
    * - 9
      - The auto-zero loop was suspected to ring.
      - A hand estimate gave about 30 degrees of phase margin for the loop
@@ -199,12 +207,12 @@ Later review of the plan
 ========================
 
 A later review of the lovprim architecture found four more cases. They were
-found by reading the plan alone and none of them was simulated, because the
-comparator is not built. Each case holds for the plan as written. The rule
-given for each case is one that the comparator's description must carry, and
-the testbench or view where the rule applies is not built yet. Each case is
-open under the locked row of that testbench or view in ``signoff/pending``,
-because the list may not gain rows of its own beyond the locked ones.
+found by reading the plan alone, before the comparator was built. Each case
+holds for the plan as written, and its rule is one that the comparator's
+description must carry. The rules of cases 1, 3 and 4 are built into the
+decision and noise testbenches, whose schematic items pass, and each stays
+open under the locked row of its layout item in ``signoff/pending``. Case 2
+waits for the comparator's LEF.
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +225,7 @@ because the list may not gain rows of its own beyond the locked ones.
    * - 1
      - Input settling after a late DAC step
      - datasheet, ``decision`` bench
-     - ``comparator:spec:decision_time*``
+     - ``comparator:spec:decision_time``
    * - 2
      - Routing over floating gate nodes
      - comparator LEF
@@ -225,11 +233,11 @@ because the list may not gain rows of its own beyond the locked ones.
    * - 3
      - Sampled noise sized from a low reading
      - ``noise`` bench
-     - ``comparator:spec:noise*``
+     - ``comparator:spec:noise``
    * - 4
      - Too few draws of the sampled noise
      - ``noise`` bench
-     - ``comparator:spec:noise*``
+     - ``comparator:spec:noise``
 
 Case 1. Input settling after a late DAC step
 --------------------------------------------
@@ -251,8 +259,12 @@ sources when ``clk`` falls passes.
 
 The rule is that the datasheet states the latest time after ``clk`` falls by
 which the input must be settled. That time lies before the equaliser opens at
-every corner, and the ``decision`` bench steps its inputs at that time. The
-open item is ``comparator:spec:decision_time*``.
+every corner, and the ``decision`` bench steps its inputs at that time.
+
+Built. The sizing manual states the rule, 5 ns after the fall of ``clk``,
+2.3 ns before the equaliser opens at ``ff_cold``, and the ``decision`` bench
+steps every input at that time. The open item is the layout's,
+``comparator:spec:decision_time``.
 
 Case 2. Routing over floating gate nodes
 ----------------------------------------
@@ -295,8 +307,13 @@ records that ``.noise`` reads low with a fully-on ``nfet_g5v0d10v5``.
 
 The rule is that at every corner the ``trrandom`` source is sized from the
 greater of the auto-zero ``.noise`` result and the hand value
-``kT / (Cs + Cp)``. The open item is
-``comparator:spec:noise*``.
+``kT / (Cs + Cp)``.
+
+Built. With case 4 there is no ``trrandom`` source. At every corner the bench
+takes the greater of the auto-zero ``.noise`` result and
+``1.5 kT / (Cs + Cp)`` on each gate, with ``Cs + Cp`` measured on the gates,
+as the sampled part. The open item is the layout's,
+``comparator:spec:noise``.
 
 Case 4. Too few draws of the sampled noise
 ------------------------------------------
@@ -314,5 +331,9 @@ transient, section "Verification budget" bounds the length of that run, and
 section "Known hazards" notes that ``trrandom`` repeats.
 
 The rule is that the transient fits only the comparison noise, and the sampled
-sigma, referred to the input, is added by root sum of squares. The open item
-is ``comparator:spec:noise*``.
+sigma, referred to the input, is added by root sum of squares.
+
+Built. The ``trnoise`` source is silent during auto-zero, the fit takes 80
+comparisons, and the sampled part is added by root sum of squares. The sizing
+manual gives the standard error at each corner. The open item is the
+layout's, ``comparator:spec:noise``.

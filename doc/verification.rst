@@ -225,7 +225,7 @@ Comparator benches
 they measure. Until the comparator's layout is drawn, each row runs on the
 schematic as its item ``ROW/schematic``, at the three corners of the
 specification, and the mismatch rows with 40 samples at each corner. Each
-bench is one transient run for each corner and sample.
+bench is one ngspice run for each corner and sample.
 
 .. list-table::
    :header-rows: 1
@@ -253,6 +253,27 @@ bench is one transient run for each corner and sample.
      - two conversions with a 10 mV input of alternating sign, the supply
        current averaged over the second, the 5 uA of the bias input
        included
+   * - ``decision``
+     - ``comparator``
+     - ``delay_ns``
+     - one conversion; a search of 7 steps within plus and minus 4 mV finds
+       the trip point, then full scale negative, 1 mV above the trip point,
+       full scale positive and 1 mV below it, each input settled 5 ns after
+       the fall of ``clk``; the greater delay from the rise of ``clk`` to
+       ``outp`` or ``outn`` rising through mid-supply
+   * - ``kickback``
+     - ``comparator``
+     - ``kickback_mv``
+     - two conversions with each input tied to the common mode through
+       10 kOhm; the largest deviation of either input, in either sense, over
+       the second conversion
+   * - ``noise``
+     - ``comparator``
+     - ``noise_mv``, ``agreement``
+     - ``.noise`` and AC runs of the static auto-zero and comparison cases,
+       then eight conversions with a ``trnoise`` source at the input and a
+       fit of the decisions, then a static transient of 4.5 us with the
+       ``trnoise`` source alone
 
 The search of the offset bench takes steps 1 to 11 in the comparisons of the
 first conversion and steps 12 and 13 in the last two comparisons of the
@@ -286,6 +307,80 @@ stand-in of 20 uA static current with 0.1 pF switched at each rising edge of
 12 cycles, 28.63 uA, within 1 %, which is the hand comparison of
 ``current_ua``. A stand-in whose output does not alternate prints no current.
 
+The decision bench steps every input 5 ns after the fall of ``clk``, the
+input timing rule of the sizing manual, and never while ``az`` falls. Its
+search holds the middle of its last interval, the trip point, within 16 uV,
+and the two 1 mV inputs are taken about it. The delay of the positive case is
+timed on ``outp`` rising and that of the negative case on ``outn`` rising, so
+that both pass the same five logic stages. A search that never turns, a
+decision that is not taken or the wrong decision print no delay.
+
+The kickback bench takes the absolute deviation of each input from the common
+mode, so that both senses count, and prints the greater peak of the two
+inputs. A transient that ends before the measured conversion does prints no
+value, since the ``max`` measure of ngspice takes whatever part of its window
+was simulated.
+
+The noise bench holds each gate at its drain through a noiseless 1 GOhm
+resistor for the operating point of the static cases, since with the switches
+open the gates would float up to the supply, and opens it for the
+conversions. After each run sign-off runs ``benches/noise_fit.py`` on the
+run's log. The script fits ``P(one) = Phi((x - trip) / sigma)`` to the trials
+by maximum likelihood, prints the sigma and its standard error from the
+Fisher information as ``comparison_mv`` and ``comparison_error_mv``, and
+prints ``noise_mv``, the root sum of squares of ``sampled_mv`` and the sigma.
+It exits with 1 and prints no figure on a missing log, a missing or garbled
+``sampled_mv``, a garbled trial line, trials of one decision only, decisions
+that never overlap or fall with the input, and a fit that does not converge.
+The deck prints no figure when a ``.noise`` result is not a finite positive
+number, and a ``.noise`` result of NaN, which the kit's fully-on
+``nfet_g5v0d10v5`` can give, stops the run with an ngspice error.
+
+The decision stand-in decides at each rise of ``clk`` with a planted trip
+point and two known delays. Delays of 1.5 ns and 2.5 ns give 2.5 ns with
+either sign the slower one. Trip points of plus and minus 0.15 mV and
+3.9 mV are found, and one of 4.5 mV, past the search's window, gives no
+delay. A trip point that moves by 1.5 mV of either sign after the search
+makes a 1 mV decision wrong, and no delay is printed. The kickback stand-in
+kicks each input by a known positive and a known negative excursion. The
+greater one is printed with either sense the larger and on either input, an
+input without an excursion leaves the other input's peak, a kick in the first
+conversion is left out, and a transient cut short at 1500 ns or 1990 ns prints
+no value.
+
+The noise stand-in has gates of 250 fF with a share of 0.8 of the input,
+auto-zero switches of 10 kOhm whose resistors can be heated, and a
+preamplifier of gain 20 and 8 ns with the noise of 10 kOhm at its input. Its
+``.noise`` sampled part is held within 1% of ``sqrt(2 k T / C) / 0.8``, its
+hand value within 0.2% of ``sqrt(3 k T / C) / 0.8``, and the greater of the
+two is printed with the resistors at 27 C, where the hand value is greater,
+and heated by 600 K, where the ``.noise`` value is. Its density is held within
+1% of that of 10 kOhm over 0.8, and its agreement within the specification's
+limits. With 400 trials, five times the bench's count, the fitted comparison
+part lies within four of its standard errors of the density times the root of
+the noise bandwidth of the two poles behind samples 1 ns apart, worked out in
+the test. Four standard errors are taken because a ``trnoise`` source draws
+new samples in every run, whatever the seed, and the sigma of a few hundred
+decisions spreads with tails a little wider than its standard error gives. A
+seeded draw of 400 Gaussian decisions of the bench's trial pattern is fitted
+within two standard errors at sigmas of 0.06, 0.13 and 0.3 mV. At 0.13 mV the
+fitted trip point of seed 1 lies 2.9 standard errors low, which the test lists
+as a miss, while over seeds 0 to 199 the trip point's error has a mean of -0.09
+and a spread of 1.04 standard errors. Two trial levels at which a quarter and
+three quarters of the decisions are ones, 0.6745 sigma either side of the trip
+point, with a sampled part of 0.3 mV and a sigma of 0.4 mV, give 0.5 mV, the
+root sum of squares worked out in the test. Negative noise resistors in the
+stand-in, at the gates or at the preamplifier's input, give no figure.
+
+The hand comparisons of the comparator's own figures run its benches on the
+schematic at ``tt`` in the unit tests. ``noise_mv`` lies between 0.8 and 1.5
+times the sizing's ``1.5 kT / (Cs + Cp)`` term referred to the input, and the
+bench's own hand value within 10% of it. ``delay_ns`` lies between 0.8 and 1.6
+times the sum of the regeneration time, ``C / gm`` of the latch at its balance
+point times the log of half the supply over the latch's initial imbalance,
+and the delays of the two buffers, the NAND gates and the output inverter
+from the tables' on currents.
+
 Each bench is one transient run for each sample and corner. One run at
 ``tt`` on the schematic, with ``signoff sim`` and no mismatch, bound to two
 cores, took these times, the command's own start included.
@@ -310,10 +405,28 @@ cores, took these times, the command's own start included.
      - 4.3
      - 2.00
      - 3
+   * - ``decision``
+     - 4.8
+     - 1.00
+     - 3
+   * - ``kickback``
+     - 5.5
+     - 2.00
+     - 3
+   * - ``noise``
+     - 69.2
+     - 8.00 and 4.50
+     - 3, and 3 for ``quarter_caps``
 
-The comparator's faults are the two of the specification. Each is a patch
+The noise bench's time lies above the plan's budget of 60 s for a noise run,
+and its two transients hold most of it. Its count of 80 comparisons leaves
+the standard error of ``noise_mv`` at a twentieth of its margin or less, as
+the sizing manual records.
+
+The comparator's faults are the three of the specification. Each is a patch
 under ``tests/faults`` and a ``[[fault]]`` entry of ``signoff/comparator.toml``
-that must turn ``spec:offset_3sigma`` from met to missed.
+that must turn its row from met to missed, ``spec:offset_3sigma`` for the two
+offset faults and ``spec:noise`` for ``quarter_caps``.
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +446,11 @@ that must turn ``spec:offset_3sigma`` from met to missed.
        on ``ga``, the gate side
      - caught: ``offset_3sigma/schematic`` missed at ``ff_cold``, all six
        values from -7.79 mV to -3.73 mV outside plus and minus 3 mV
+   * - ``quarter_caps``
+     - the sizing returns its description with sampling units whose side,
+       with the model's edge term, is halved, a quarter of the capacitance
+     - caught: ``noise/schematic`` missed at every corner, 1.158 mV at
+       ``tt``, 1.031 mV at ``ss_hot`` and 1.332 mV at ``ff_cold``
 
 Run time
 ========
@@ -368,8 +486,8 @@ them. The groups run side by side, so the times overlap.
      - 25
 
 ``signoff run signoff/comparator.toml``, bound to the same two cores, took
-26 minutes of wall time for its 403 runs. The command reported 590 s for the
-``spec`` group and 961 s for the ``faults`` group.
+30 minutes of wall time for its 415 runs. The command reported 691 s for the
+``spec`` group and 1128 s for the ``faults`` group.
 
 ``.ci/run`` on a clean clone, with an empty ``HOME`` and bound to the same two
 cores, took 1578 s, 26 minutes, of wall time, the installation of the Python
