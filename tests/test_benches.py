@@ -62,6 +62,17 @@ def body(deck):
     return deck.read_text().splitlines()[1:]
 
 
+def run_standin(tmp_path, name, changes=()):
+    """Run the stand-in deck of a bench with each (old, new) replaced once."""
+    text = (STANDINS / f"{name}_standin.sp").read_text()
+    for old, new in changes:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text(text)
+    return simulate(deck, tmp_path)
+
+
 @pytest.fixture
 def pair_folder(tmp_path, built):
     root = os.environ.get("PDK_ROOT")

@@ -1,23 +1,12 @@
 import pytest
 
-from test_benches import BENCHES, STANDINS, TROUBLE, body, simulate
+from test_benches import BENCHES, STANDINS, TROUBLE, body, run_standin as run
 
 PERIOD = 83.33e-9
 RESOLUTION_MV = 0.44 / 20
 
 
-def run(tmp_path, name, changes=()):
-    text = (STANDINS / f"{name}_standin.sp").read_text()
-    for old, new in changes:
-        assert text.count(old) == 1, old
-        text = text.replace(old, new)
-    deck = tmp_path / f"{name}.sp"
-    deck.write_text(text)
-    code, log, figures = simulate(deck, tmp_path)
-    return code, log, figures
-
-
-@pytest.mark.parametrize("name", ["offset", "noaz", "power"])
+@pytest.mark.parametrize("name", ["offset", "noaz", "power", "decision", "kickback", "noise"])
 def test_standin_ends_with_the_bench(name):
     bench = body(BENCHES / f"{name}.sp")
     assert body(STANDINS / f"{name}_standin.sp")[-len(bench):] == bench

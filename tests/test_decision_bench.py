@@ -1,17 +1,14 @@
 import math
-import shutil
 
 import pytest
 
-from conftest import write_combined_models
 from lovprim.comparator import sizing
-from lovprim.comparator.__main__ import main
 from lovprim.tech import sky130
-from test_benches import BENCHES, STANDINS, TROUBLE, body, simulate
+from test_benches import BENCHES, TROUBLE, run_standin
+from test_comparator import folder  # noqa: F401
 from test_comparator import run as run_schematic
 
 DECK = BENCHES / "decision.sp"
-STANDIN = STANDINS / "decision_standin.sp"
 # the stand-in's state crosses half way 10 ps times ln 2 after its delay
 SETTLING_NS = 0.01 * math.log(2)
 # last search interval of 31.25 uV, its middle taken
@@ -21,18 +18,7 @@ LATCH = {"crossna": "nfet", "crosspa": "pfet", "crossnb": "nfet", "crosspb": "pf
 
 
 def run(tmp_path, changes=()):
-    text = STANDIN.read_text()
-    for old, new in changes:
-        assert text.count(old) == 1, old
-        text = text.replace(old, new)
-    deck = tmp_path / "decision.sp"
-    deck.write_text(text)
-    return simulate(deck, tmp_path)
-
-
-def test_standin_ends_with_the_bench():
-    bench = body(DECK)
-    assert body(STANDIN)[-len(bench):] == bench
+    return run_standin(tmp_path, "decision", changes)
 
 
 @pytest.mark.parametrize("positive, negative", [(1.5, 2.5), (2.5, 1.5)])
@@ -65,15 +51,6 @@ def test_wrong_decision_prints_no_delay(tmp_path, drift):
 def test_search_at_its_window_edge_prints_no_delay(tmp_path, trip):
     _, log, figures = run(tmp_path, [(".param trip=0.15m", f".param trip={trip}m")])
     assert "delay_ns" not in figures, log
-
-
-@pytest.fixture(scope="module")
-def schematic(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("decision")
-    write_combined_models(folder)
-    assert main(["build", "--out", str(folder)]) == 0
-    shutil.copy(folder / "spice" / "comparator.spice", folder)
-    return folder
 
 
 def balance_point(folder):
@@ -134,14 +111,14 @@ def logic_delay(comparator, tables):
     return buffers + nands + inverter * half / pull_up
 
 
-def test_decision_time_against_the_latch_time_constant(schematic):
-    figures = run_schematic(schematic, "decision", DECK.read_text().splitlines())
+def test_decision_time_against_the_latch_time_constant(folder):  # noqa: F811
+    figures = run_schematic(folder, "decision", DECK.read_text().splitlines())
     assert len(figures.get("delay_ns", [])) == 1
     comparator, _ = sizing.size()
     tables = sizing.load_tables()
     preamplifier = sizing.analyse(comparator, "tt", tables, sizing.load_coefficients())
     imbalance = 1e-3 * preamplifier["share"] * preamplifier["gain"]
-    regeneration = (latch_time_constant(comparator, balance_point(schematic))
+    regeneration = (latch_time_constant(comparator, balance_point(folder))
                     * math.log(sizing.VDD / 2 / imbalance))
     estimate = (regeneration + logic_delay(comparator, tables)) * 1e9
 

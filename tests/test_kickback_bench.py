@@ -1,29 +1,15 @@
 import pytest
 
-from test_benches import BENCHES, STANDINS, TROUBLE, body, simulate
+from test_benches import TROUBLE, run_standin
 
-STANDIN = STANDINS / "kickback_standin.sp"
 EXCURSIONS = ("inp_rise", "inp_fall", "inn_rise", "inn_fall")
 DEFAULTS = {"inp_rise": 3, "inp_fall": 5, "inn_rise": 4, "inn_fall": 2}
 
 
 def run(tmp_path, excursions=None, changes=()):
-    text = STANDIN.read_text()
-    for name, value in (excursions or {}).items():
-        old = f".param {name}={DEFAULTS[name]}m"
-        assert text.count(old) == 1, old
-        text = text.replace(old, f".param {name}={value}m")
-    for old, new in changes:
-        assert text.count(old) == 1, old
-        text = text.replace(old, new)
-    deck = tmp_path / "kickback.sp"
-    deck.write_text(text)
-    return simulate(deck, tmp_path)
-
-
-def test_standin_ends_with_the_bench():
-    bench = body(BENCHES / "kickback.sp")
-    assert body(STANDIN)[-len(bench):] == bench
+    replaced = [(f".param {name}={DEFAULTS[name]}m", f".param {name}={value}m")
+                for name, value in (excursions or {}).items()]
+    return run_standin(tmp_path, "kickback", [*replaced, *changes])
 
 
 @pytest.mark.parametrize("excursions, peak", [

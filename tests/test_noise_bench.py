@@ -6,7 +6,7 @@ import sys
 import pytest
 
 from lovprim.comparator import sizing
-from test_benches import BENCHES, ROOT, STANDINS, TROUBLE, body, simulate
+from test_benches import BENCHES, ROOT, TROUBLE, run_standin, simulate
 from test_comparator import folder  # noqa: F401
 
 sys.path.insert(0, str(BENCHES))
@@ -23,13 +23,7 @@ POLES = (8e-9, 1e-9)
 
 
 def run(tmp_path, changes=()):
-    text = (STANDINS / "noise_standin.sp").read_text()
-    for old, new in changes:
-        assert text.count(old) == 1, old
-        text = text.replace(old, new)
-    deck = tmp_path / "noise.sp"
-    deck.write_text(text)
-    code, log, figures = simulate(deck, tmp_path)
+    code, log, figures = run_standin(tmp_path, "noise", changes)
     (tmp_path / "run.log").write_text(log)
     return code, log, figures
 
@@ -56,11 +50,6 @@ def bandwidth():
             shaped /= 1 + (2 * math.pi * frequency * pole) ** 2
         total += shaped * step
     return total
-
-
-def test_standin_ends_with_the_bench():
-    bench = body(BENCHES / "noise.sp")
-    assert body(STANDINS / "noise_standin.sp")[-len(bench):] == bench
 
 
 def test_fit_finds_the_standin_noise_within_its_standard_errors(tmp_path):
