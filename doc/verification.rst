@@ -317,8 +317,8 @@ decision that is not taken or the wrong decision print no delay.
 
 The kickback bench takes the absolute deviation of each input from the common
 mode, so that both senses count, and prints the greater peak of the two
-inputs. A transient that ends before the measured conversion does prints no
-value, since the ``max`` measure of ngspice takes whatever part of its window
+inputs. A transient that ends before the end of the measured conversion
+prints no value, since the ``max`` measure of ngspice takes whatever part of its window
 was simulated.
 
 The noise bench holds each gate at its drain through a noiseless 1 GOhm
@@ -381,7 +381,7 @@ point times the log of half the supply over the latch's initial imbalance,
 and the delays of the two buffers, the NAND gates and the output inverter
 from the tables' on currents.
 
-Each bench is one transient run for each sample and corner. One run at
+Each bench is one ngspice run for each sample and corner. One run at
 ``tt`` on the schematic, with ``signoff sim`` and no mismatch, bound to two
 cores, took these times, the command's own start included.
 
@@ -490,8 +490,9 @@ them. The groups run side by side, so the times overlap.
 ``spec`` group and 1128 s for the ``faults`` group.
 
 ``.ci/run`` on a clean clone, with an empty ``HOME`` and bound to the same two
-cores, took 1578 s, 26 minutes, of wall time, the installation of the Python
-packages included. The unit tests took 13 s of that run. In it the
-comparator's sign-off reported 527 s for ``spec`` and 971 s for ``faults``,
-and the primitives' sign-off ended ``SIGNOFF PASS``. The rows of the
-comparator on its extracted netlist are not yet part of that time.
+cores, took 1799 s, 30 minutes, of wall time, the installation of the Python
+packages included. The unit tests took 88 s of that run, most of it in the
+hand comparisons that run the noise and decision benches on the schematic. In
+it the comparator's sign-off reported 612 s for ``spec`` and 1029 s for
+``faults``, and the primitives' sign-off ended ``SIGNOFF PASS``. The rows of
+the comparator on its extracted netlist are not yet part of that time.
