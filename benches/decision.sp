@@ -4,9 +4,9 @@ vvdd vdd 0 {vdd}
 ibias vdd ibias 5u
 
 .param period = 83.33n
-* Settle the input 5 ns after each fall of clk, the timing rule of the datasheet.
-* At ff_cold that leaves the preamplifier 2.3 ns to recover before the equaliser
-* opens.
+* Settle the input 5 ns after each fall of clk, the input timing rule of the
+* sizing manual. At ff_cold that leaves the preamplifier 2.3 ns to recover before
+* the equaliser opens.
 .param settle = 5n
 
 * one conversion of an auto-zero cycle and 11 comparisons, clk low in the first half

@@ -15,7 +15,7 @@ import noise_fit  # noqa: E402
 FIT = BENCHES / "noise_fit.py"
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
-SAMPLE = 1e-9
+SAMPLE = 0.9999e-9
 SHARE = 0.8
 GATE = 250e-15
 # the stand-in's output pole and the decision's tracking, in seconds
@@ -39,7 +39,7 @@ def fitted(log_path):
 
 
 def bandwidth():
-    """Noise bandwidth of the stand-in's two poles behind 1 ns linearly interpolated samples."""
+    """Noise bandwidth of the stand-in's two poles behind linearly interpolated samples 0.9999 ns apart."""
     total = 0.0
     step = 0.25e6
     for index in range(1, 40000):
