@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from lovprim.geometry import Box, snap_up, to_nm
+from lovprim.geometry import Box, rule_nm, snap_up, to_nm
 
 @dataclass(frozen=True)
 class Finger:
@@ -57,6 +57,12 @@ class MosRow:
                              f"{tech.RULES['diff/tap.2']} um (diff/tap.2)")
         to_nm(tech, self.w)
         to_nm(tech, self.l)
+
+    def length(self, tech):
+        """Length of the row's diffusion in database units."""
+        cut = rule_nm(tech, "licon.1")
+        strip = snap_up(tech, max(cut + 2 * rule_nm(tech, "licon.11"), rule_nm(tech, "poly.7")))
+        return len(self.gates) * (strip + to_nm(tech, self.l)) + strip
 
     def draw(self, canvas, x0, y0, flip=False):
         """Draw the row with its diffusion's lower-left corner at (x0, y0).

@@ -142,6 +142,12 @@ class Canvas:
             self.cell.shapes(self.layer(layer, "label")).insert(text)
         self.ports.append(Port(name, layer, box))
 
+    def probe(self, name, box):
+        """Name an inner net at the centre of its box, on the kit's text layer."""
+        number, datatype = self.tech.PROBE
+        self.cell.shapes(self.layout.layer(number, datatype)).insert(
+            kdb.Text(name, kdb.Trans(box.cx, box.cy)))
+
     def bbox(self):
         box = self.cell.bbox()
         return Box(box.left, box.bottom, box.right, box.top)

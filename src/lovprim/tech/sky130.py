@@ -80,6 +80,10 @@ PINS = {
     "met5": (72, 16),
 }
 
+# Text on the kit's text layer names an inner net for the geometric check; the
+# sign-off command's extraction takes no port from it.
+PROBE = (83, 44)
+
 ROUTING = ["li1", "met1", "met2", "met3", "met4", "met5"]
 
 RULES = {

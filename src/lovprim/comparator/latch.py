@@ -1,0 +1,199 @@
+from dataclasses import dataclass
+
+from lovprim import tech as technologies
+from lovprim.devices import MosRow
+from lovprim.geometry import Canvas, to_nm
+from lovprim.names import number_name
+from lovprim.primitives import DiffPair
+from lovprim.primitives.rings import RING_WIDTH, check_ring_width
+from lovprim.primitives.wells import SUPPLY, Region, draw_wells
+
+PORTS = ("ia", "ib", "clk", "oa", "ob", "vdd", "vss")
+INNER = ("xa", "xb", "common")
+PAIR_NETS = {"da": "xa", "db": "xb", "s": "common", "ga": "ia", "gb": "ib", "body": "vss"}
+PAIR_DEVICES = {"A": "input_a", "B": "input_b", "dummy": "dummy"}
+
+
+@dataclass(frozen=True)
+class StrongArmLatch:
+    """The StrongARM latch: input pair, clocked tail, regenerative pairs and resets.
+
+    input_w is the width of one input finger. Every other width is a device's
+    total, drawn as two fingers of half of it, so that each matched pair of
+    the regenerative pairs and resets shares one centroid in a row of its own.
+    """
+
+    input_w: float = 8.0
+    input_l: float = 1.0
+    input_fingers: int = 4
+    tail_w: float = 8.0
+    cross_nfet_w: float = 2.0
+    cross_pfet_w: float = 2.0
+    reset_w: float = 1.0
+    l: float = 0.5
+    ring: float = RING_WIDTH
+    kit: str = "sky130"
+
+    ports = PORTS
+    uses = {"vdd": "POWER", "vss": "GROUND"}
+
+    @property
+    def name(self):
+        return (f"strongarm_w{number_name(self.input_w)}_l{number_name(self.input_l)}"
+                f"_f{self.input_fingers}_t{number_name(self.tail_w)}"
+                f"_n{number_name(self.cross_nfet_w)}_p{number_name(self.cross_pfet_w)}"
+                f"_r{number_name(self.reset_w)}_l{number_name(self.l)}")
+
+    def pair(self):
+        return DiffPair("nfet", self.input_w, self.input_l, self.input_fingers, kit=self.kit)
+
+    def devices(self):
+        """Drain, gate, source and kind of every device, the input pair first."""
+        return {
+            "input_a": ("xa", "ia", "common", "nfet"),
+            "input_b": ("xb", "ib", "common", "nfet"),
+            "tail": ("common", "clk", "vss", "nfet"),
+            "cross_na": ("oa", "ob", "xa", "nfet"),
+            "cross_nb": ("ob", "oa", "xb", "nfet"),
+            "cross_pa": ("oa", "ob", "vdd", "pfet"),
+            "cross_pb": ("ob", "oa", "vdd", "pfet"),
+            "reset_oa": ("oa", "clk", "vdd", "pfet"),
+            "reset_ob": ("ob", "clk", "vdd", "pfet"),
+            "reset_xa": ("xa", "clk", "vdd", "pfet"),
+            "reset_xb": ("xb", "clk", "vdd", "pfet"),
+        }
+
+    def halves(self):
+        """Finger widths of the devices drawn as two halves."""
+        return {"tail": self.tail_w / 2, "cross_n": self.cross_nfet_w / 2,
+                "cross_p": self.cross_pfet_w / 2, "reset": self.reset_w / 2}
+
+    def check(self):
+        tech = technologies.load(self.kit)
+        try:
+            self.pair().check()
+        except ValueError as error:
+            raise ValueError(f"{self.name}: input pair: {error}") from None
+        check_ring_width(tech, self.name, self.ring)
+        for label, width in self.halves().items():
+            try:
+                to_nm(tech, width)
+            except ValueError:
+                raise ValueError(f"{self.name}: the {label} finger of {width:g} um, half "
+                                 "its device, is off the drawing grid") from None
+        for row in self.nfet_rows() + self.pfet_rows():
+            try:
+                row.check(tech)
+            except ValueError as error:
+                raise ValueError(f"{self.name}: {', '.join(sorted(set(row.devices)))} "
+                                 f"finger: {error}") from None
+        return tech
+
+    def nfet_rows(self):
+        """Tail, input pair and regenerative nfets, bottom up."""
+        half = self.halves()
+        rows = [MosRow("nfet", half["tail"], self.l, ("vss", "common", "vss"),
+                       ("clk", "clk"), ("tail", "tail"))]
+        for row in self.pair().rows():
+            rows.append(MosRow("nfet", self.input_w, self.input_l,
+                               tuple(PAIR_NETS[net] for net in row.strips),
+                               tuple(PAIR_NETS[net] for net in row.gates),
+                               tuple(PAIR_DEVICES[name] for name in row.devices)))
+        # Separate the two sides by dummies, since they share no strip.
+        rows.append(MosRow(
+            "nfet", half["cross_n"], self.l,
+            ("vss", "xa", "oa", "ob", "xb", "ob", "oa", "xa", "vss"),
+            ("vss", "ob", "vss", "oa", "oa", "vss", "ob", "vss"),
+            ("dummy", "cross_na", "dummy", "cross_nb", "cross_nb", "dummy", "cross_na",
+             "dummy")))
+        return rows
+
+    def pfet_rows(self):
+        """Regenerative pfets, then the resets of the outputs and of the input pair's drains."""
+        half = self.halves()
+        cross = MosRow(
+            "pfet", half["cross_p"], self.l,
+            ("vdd", "oa", "vdd", "ob", "vdd", "oa", "vdd"),
+            ("vdd", "ob", "oa", "oa", "ob", "vdd"),
+            ("dummy", "cross_pa", "cross_pb", "cross_pb", "cross_pa", "dummy"))
+        resets = MosRow(
+            "pfet", half["reset"], self.l,
+            ("vdd", "oa", "vdd", "ob", "vdd", "oa", "xa", "vdd", "xb", "vdd", "xa", "vdd"),
+            ("vdd", "clk", "clk", "clk", "clk", "vdd", "clk", "clk", "clk", "clk", "vdd"),
+            ("dummy", "reset_oa", "reset_ob", "reset_ob", "reset_oa", "dummy", "reset_xa",
+             "reset_xb", "reset_xb", "reset_xa", "dummy"))
+        return [cross, resets]
+
+    def fingers(self):
+        """Every finger as name, drain, gate, source, kind, w and l, row by row."""
+        devices = self.devices()
+        found = []
+        for row in self.nfet_rows() + self.pfet_rows():
+            for finger in row.fingers():
+                if finger.device == "dummy":
+                    drain, gate, source = finger.left, finger.gate, finger.right
+                else:
+                    drain, gate, source, _ = devices[finger.device]
+                found.append((finger.device, drain, gate, source, row.device, row.w, row.l))
+        return found
+
+    def spice(self):
+        tech = self.check()
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        counts = {}
+        for name, drain, gate, source, kind, w, l in self.fingers():
+            prefix = f"dummy{kind[0]}" if name == "dummy" else name
+            counts[prefix] = counts.get(prefix, 0) + 1
+            lines.append(f"X{prefix}{counts[prefix]} {drain} {gate} {source} {SUPPLY[kind]} "
+                         f"{tech.DEVICES[kind]} w={w:g} l={l:g}")
+        lines.append(f".ends {self.name}")
+        return lines
+
+    def draw(self):
+        tech = self.check()
+        canvas = Canvas(tech, self.name)
+        straps = (("xa", "left"), ("ia", "left"), ("oa", "left"), ("common", "left"),
+                  ("xb", "right"), ("ib", "right"), ("ob", "right"), ("clk", "right"))
+        nfet = Region("nfet", tuple(self.nfet_rows()), straps)
+        pfet = Region("pfet", tuple(self.pfet_rows()), straps)
+        canvas, _, _ = draw_wells(canvas, nfet, pfet, self.ports, self.ring, INNER)
+        return canvas
+
+    def intent(self):
+        rows = [{"index": index, "fingers": list(row.devices)}
+                for index, row in enumerate(self.nfet_rows() + self.pfet_rows())]
+        devices = {}
+        for name, drain, gate, source, kind, w, l in self.fingers():
+            if name == "dummy":
+                continue
+            device = devices.setdefault(name, {
+                "drain": drain, "gate": gate, "source": source, "body": SUPPLY[kind],
+                "fingers": 0, "w": 0, "l": l})
+            device["fingers"] += 1
+            device["w"] += w
+        dummies = []
+        for name, drain, gate, source, kind, w, l in self.fingers():
+            entry = {"drain": drain, "gate": gate, "source": source}
+            if name == "dummy" and entry not in dummies:
+                dummies.append(entry)
+        kinds = {name: kind for name, (*_, kind) in self.devices().items()}
+        return {
+            "cell": self.name,
+            "primitive": "StrongArmLatch",
+            "ports": list(self.ports),
+            "probes": list(INNER),
+            "devices": devices,
+            "groups": [{"name": "input", "devices": ["input_a", "input_b"]},
+                       {"name": "cross_n", "devices": ["cross_na", "cross_nb"]},
+                       {"name": "cross_p", "devices": ["cross_pa", "cross_pb"]},
+                       {"name": "reset_o", "devices": ["reset_oa", "reset_ob"]},
+                       {"name": "reset_x", "devices": ["reset_xa", "reset_xb"]}],
+            "rows": rows,
+            "dummies": dummies,
+            "rings": [{"name": "nfet", "kind": "tap", "net": "vss",
+                       "layers": ["tap", "li1", "met1"],
+                       "guards": [name for name, kind in kinds.items() if kind == "nfet"]},
+                      {"name": "pfet", "kind": "nwell", "net": "vdd",
+                       "layers": ["tap", "li1", "met1"],
+                       "guards": [name for name, kind in kinds.items() if kind == "pfet"]}],
+        }
