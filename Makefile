@@ -11,7 +11,8 @@ lef: all
 	cp build/lef/*.lef lef/
 
 geometry: all
-	@status=0; for cell in $$(PYTHONPATH=src $(PYTHON) -m lovprim cells $(GRID)); do \
+	@status=0; for cell in $$(PYTHONPATH=src $(PYTHON) -m lovprim cells $(GRID)) \
+	    $$(PYTHONPATH=src $(PYTHON) -m lovprim.comparator cells); do \
 	  PYTHONPATH=src $(PYTHON) -m lovprim.check geometry build/gds/$$cell.gds \
 	    --intent build/intent/$$cell.json || status=1; \
 	done; exit $$status

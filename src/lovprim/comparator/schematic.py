@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 from lovprim import tech as technologies
+from lovprim.comparator.latch import StrongArmLatch
 from lovprim.primitives import CapArray, DiffPair, Mirror, Switch
 
 PORTS = ("vdd", "vss", "inp", "inn", "ibias", "az", "clk", "outp", "outn")
@@ -84,6 +85,15 @@ class Comparator:
     def capacitors(self):
         return CapArray(self.capacitor_side, self.capacitor_side, "4:4", kit=self.kit)
 
+    def latch(self):
+        return StrongArmLatch(self.latch_w, self.latch_l, self.latch_fingers, self.latch_tail_w,
+                              self.cross_nfet_w, self.cross_pfet_w, self.reset_w,
+                              kit=self.kit)
+
+    def cells(self):
+        """The comparator's own cells, drawn and signed off apart from the primitives."""
+        return [self.latch()]
+
     def primitives(self, core=False):
         cells = [self.pair(), self.bias(), self.sources(), self.diodes(), self.switch(),
                  self.equaliser()]
@@ -93,7 +103,7 @@ class Comparator:
 
     def check(self):
         tech = technologies.load(self.kit)
-        for cell in self.primitives():
+        for cell in self.primitives() + self.cells():
             cell.check()
         if self.latch_w * self.latch_l * self.latch_fingers < 32 - 1e-9:
             raise ValueError("the latch input pair needs at least 32 um2 a side, not "
@@ -153,18 +163,7 @@ class Comparator:
         inverter("equaliseb", "equaliseb", "equalise")
 
         # strongarm latch
-        for index in range(self.latch_fingers):
-            device(f"inputa{index + 1}", "nfet", "xa", "da", "common",
-                   self.latch_w, self.latch_l)
-            device(f"inputb{index + 1}", "nfet", "xb", "db", "common",
-                   self.latch_w, self.latch_l)
-        device("clocked", "nfet", "common", "clk", "vss", self.latch_tail_w, 0.5)
-        device("crossna", "nfet", "oa", "ob", "xa", self.cross_nfet_w, 0.5)
-        device("crossnb", "nfet", "ob", "oa", "xb", self.cross_nfet_w, 0.5)
-        device("crosspa", "pfet", "oa", "ob", "vdd", self.cross_pfet_w, 0.5)
-        device("crosspb", "pfet", "ob", "oa", "vdd", self.cross_pfet_w, 0.5)
-        for node in ("oa", "ob", "xa", "xb"):
-            device(f"reset{node}", "pfet", node, "clk", "vdd", self.reset_w, 0.5)
+        lines.append(f"Xlatch da db clk oa ob vdd vss {self.latch().name}")
 
         # Buffer the latch outputs with two inverters a side. Driven straight into the
         # SR latch, each output saw a load that depended on the latch's last state, and
@@ -183,7 +182,7 @@ class Comparator:
 
     def core_spice(self):
         lines = []
-        for cell in self.primitives(core=True):
+        for cell in self.primitives(core=True) + self.cells():
             lines += cell.spice()
         return [*lines, f".subckt comparator_core {' '.join(CORE_PORTS)}", *self.body(),
                 ".ends comparator_core"]
@@ -191,7 +190,7 @@ class Comparator:
     def spice(self):
         tech = self.check()
         lines = []
-        for cell in self.primitives():
+        for cell in self.primitives() + self.cells():
             lines += cell.spice()
         switch = self.switch().name
         if self.switch_device == "pfet":
