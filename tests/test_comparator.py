@@ -68,7 +68,7 @@ def gate_loads(lines, node):
 
 
 def test_latch_outputs_see_equal_loads_and_only_buffers_reach_the_sr_latch():
-    lines = Comparator().body()
+    lines = Comparator().output().spice()
     loads_a = gate_loads(lines, "oa")
     loads_b = gate_loads(lines, "ob")
     assert sorted(load[1:] for load in loads_a) == sorted(load[1:] for load in loads_b)

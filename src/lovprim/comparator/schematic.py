@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 from lovprim import tech as technologies
 from lovprim.comparator.latch import StrongArmLatch
+from lovprim.comparator.logic import EqualisePulse, PhaseDriver, SrLatch
 from lovprim.primitives import CapArray, DiffPair, Mirror, Switch
 
 PORTS = ("vdd", "vss", "inp", "inn", "ibias", "az", "clk", "outp", "outn")
@@ -90,9 +91,33 @@ class Comparator:
                               self.cross_nfet_w, self.cross_pfet_w, self.reset_w,
                               kit=self.kit)
 
-    def cells(self):
+    def output(self):
+        """Buffers, SR latch and output inverters.
+
+        Two inverters buffer each latch output. Driven straight into the SR
+        latch, each output saw a load that depended on the latch's last state,
+        and the comparator kept its decision with the input 0.75 mV past its
+        trip point.
+        """
+        logic = self.logic
+        return SrLatch(logic.nfet_w, logic.pfet_w, logic.l, kit=self.kit)
+
+    def pulse(self):
+        logic = self.logic
+        return EqualisePulse(logic.nfet_w, logic.pfet_w, logic.l, kit=self.kit,
+                             delay_w=self.delay_w, delay_l=self.delay_l,
+                             load_side=self.delay_load_side)
+
+    def phases(self):
+        logic = self.logic
+        return PhaseDriver(logic.nfet_w, logic.pfet_w, logic.l, kit=self.kit)
+
+    def cells(self, core=False):
         """The comparator's own cells, drawn and signed off apart from the primitives."""
-        return [self.latch()]
+        cells = [self.latch(), self.output(), self.pulse()]
+        if not core:
+            cells.append(self.phases())
+        return cells
 
     def primitives(self, core=False):
         cells = [self.pair(), self.bias(), self.sources(), self.diodes(), self.switch(),
@@ -111,32 +136,9 @@ class Comparator:
         return tech
 
     def body(self):
-        """Devices of the preamplifier, the equaliser and the latches, one line each."""
-        tech = self.check()
-        nfet, pfet = tech.DEVICES["nfet"], tech.DEVICES["pfet"]
-        logic = self.logic
+        """The preamplifier, the equaliser, the latch and the logic, one instance each."""
+        self.check()
         lines = []
-
-        def device(name, kind, drain, gate, source, w, l):
-            body = "vss" if kind == "nfet" else "vdd"
-            model = nfet if kind == "nfet" else pfet
-            lines.append(f"X{name} {drain} {gate} {source} {body} {model} w={w:g} l={l:g}")
-
-        def inverter(name, output, source):
-            device(f"{name}n", "nfet", output, source, "vss", logic.nfet_w, logic.l)
-            device(f"{name}p", "pfet", output, source, "vdd", logic.pfet_w, logic.l)
-
-        def nand(name, output, first, second):
-            device(f"{name}n1", "nfet", output, first, f"{name}_mid", logic.nfet_w, logic.l)
-            device(f"{name}n2", "nfet", f"{name}_mid", second, "vss", logic.nfet_w, logic.l)
-            device(f"{name}p1", "pfet", output, first, "vdd", logic.pfet_w, logic.l)
-            device(f"{name}p2", "pfet", output, second, "vdd", logic.pfet_w, logic.l)
-
-        def nor(name, output, first, second):
-            device(f"{name}n1", "nfet", output, first, "vss", logic.nfet_w, logic.l)
-            device(f"{name}n2", "nfet", output, second, "vss", logic.nfet_w, logic.l)
-            device(f"{name}p1", "pfet", f"{name}_mid", first, "vdd", logic.pfet_w, logic.l)
-            device(f"{name}p2", "pfet", output, second, f"{name}_mid", logic.pfet_w, logic.l)
 
         # preamplifier
         lines.append(f"Xpair da db ga gb tail vss {self.pair().name}")
@@ -147,48 +149,28 @@ class Comparator:
         # equaliser from the fall of clk to the fall of its delayed copy
         equaliser = self.equaliser().name
         lines.append(f"Xequaliser da db equaliseb equalise vdd {equaliser}")
+        lines.append(f"Xpulse clk equalise equaliseb vdd vss {self.pulse().name}")
 
         # Pull both outputs to the pfet bias node while they are shorted. The latch's
         # reset lifts them close to the supply, where the diodes are off and only the
         # small excess of the tail over the sources would bring them back.
         lines.append(f"Xclampa da pbias equaliseb equalise vdd {equaliser}")
         lines.append(f"Xclampb db pbias equaliseb equalise vdd {equaliser}")
-        device("delayp", "pfet", "slow", "clk", "vdd", self.delay_w, self.delay_l)
-        device("delayn", "nfet", "slow", "clk", "vss", self.delay_w, self.delay_l)
-        device("delayload", "nfet", "vss", "slow", "vss", self.delay_load_side,
-               self.delay_load_side)
-        inverter("late", "clklate", "slow")
-        inverter("lateb", "clklateb", "clklate")
-        nor("equalise", "equalise", "clk", "clklateb")
-        inverter("equaliseb", "equaliseb", "equalise")
 
-        # strongarm latch
+        # latch, buffers and sr latch
         lines.append(f"Xlatch da db clk oa ob vdd vss {self.latch().name}")
-
-        # Buffer the latch outputs with two inverters a side. Driven straight into the
-        # SR latch, each output saw a load that depended on the latch's last state, and
-        # the comparator kept its decision with the input 0.75 mV past its trip point.
-        inverter("buffera1", "oa1", "oa")
-        inverter("buffera2", "oa2", "oa1")
-        inverter("bufferb1", "ob1", "ob")
-        inverter("bufferb2", "ob2", "ob1")
-
-        # sr latch and output drivers
-        nand("seta", "q", "oa2", "qb")
-        nand("setb", "qb", "ob2", "q")
-        inverter("outputp", "outp", "q")
-        inverter("outputn", "outn", "qb")
+        lines.append(f"Xoutput oa ob outp outn vdd vss {self.output().name}")
         return lines
 
     def core_spice(self):
         lines = []
-        for cell in self.primitives(core=True) + self.cells():
+        for cell in self.primitives(core=True) + self.cells(core=True):
             lines += cell.spice()
         return [*lines, f".subckt comparator_core {' '.join(CORE_PORTS)}", *self.body(),
                 ".ends comparator_core"]
 
     def spice(self):
-        tech = self.check()
+        self.check()
         lines = []
         for cell in self.primitives() + self.cells():
             lines += cell.spice()
@@ -204,9 +186,6 @@ class Comparator:
             f"Xcapacitors ga inp gb inn vss vss {self.capacitors().name}",
             f"Xautozeroa ga da {phases} {switch}",
             f"Xautozerob gb db {phases} {switch}",
-            f"Xphasen azb az vss vss {tech.DEVICES['nfet']} "
-            f"w={self.logic.nfet_w:g} l={self.logic.l:g}",
-            f"Xphasep azb az vdd vdd {tech.DEVICES['pfet']} "
-            f"w={self.logic.pfet_w:g} l={self.logic.l:g}",
+            f"Xphases az azb vdd vss {self.phases().name}",
             ".ends comparator",
         ]

@@ -1,0 +1,271 @@
+from dataclasses import dataclass
+
+from lovprim import tech as technologies
+from lovprim.devices import MosRow
+from lovprim.geometry import Canvas
+from lovprim.names import number_name
+from lovprim.primitives.rings import RING_WIDTH, check_ring_width
+from lovprim.primitives.wells import SUPPLY, Region, draw_wells
+
+# The equalising pulse lasts 7.3 ns at ff_cold with a 4 um load. Scaled by its
+# share of the slow node's capacitance, a load under 3.5 um a side would bring
+# the pulse close to the 5 ns after the fall of clk by which the input settles.
+LEAST_LOAD_UM = 3.5
+
+
+@dataclass(frozen=True)
+class Gate:
+    """A static gate: inverter, nand or nor, named as its devices are."""
+
+    kind: str
+    name: str
+    output: str
+    inputs: tuple
+
+    def segment(self, device):
+        """Strips, gates, finger names and each finger's drain, gate and source."""
+        out = self.output
+        supply = SUPPLY[device]
+        mid = f"{self.name}_mid"
+        if self.kind == "inverter":
+            (source,) = self.inputs
+            name = f"{self.name}{device[0]}"
+            return ((out, supply), (source,), (name,), {name: (out, source, supply)})
+        first, second = self.inputs
+        one, two = f"{self.name}{device[0]}1", f"{self.name}{device[0]}2"
+        series = (self.kind == "nand") == (device == "nfet")
+        if series and device == "nfet":
+            return ((out, mid, supply), (first, second), (one, two),
+                    {one: (out, first, mid), two: (mid, second, supply)})
+        if series:
+            return ((out, mid, supply), (second, first), (two, one),
+                    {two: (out, second, mid), one: (mid, first, supply)})
+        return ((out, supply, out), (first, second), (one, two),
+                {one: (out, first, supply), two: (out, second, supply)})
+
+
+def chain(device, w, l, gates):
+    """One row of the gates' fingers, sharing strips where nets meet.
+
+    Gates whose strips cannot meet are parted by a dummy finger with its gate
+    on the supply, which keeps the diffusion whole.
+    """
+    supply = SUPPLY[device]
+    strips, nets, names, terminals = [], [], [], {}
+    for gate in gates:
+        segment_strips, segment_gates, segment_names, owned = gate.segment(device)
+        terminals.update(owned)
+        forward = (list(segment_strips), list(segment_gates), list(segment_names))
+        backward = tuple(list(reversed(part)) for part in forward)
+        if not strips:
+            chosen = backward if segment_strips[0] == supply else forward
+            strips += chosen[0]
+        elif segment_strips[0] == strips[-1]:
+            chosen = forward
+            strips += chosen[0][1:]
+        elif segment_strips[-1] == strips[-1]:
+            chosen = backward
+            strips += chosen[0][1:]
+        else:
+            chosen = backward if segment_strips[0] == supply else forward
+            nets.append(supply)
+            names.append("dummy")
+            strips += chosen[0]
+        nets += chosen[1]
+        names += chosen[2]
+    return MosRow(device, w, l, tuple(strips), tuple(nets), tuple(names)), terminals
+
+
+@dataclass(frozen=True)
+class LogicCell:
+    """Static gates of thick-oxide devices, the nfets in a tap ring, the pfets in an n-well ring."""
+
+    nfet_w: float = 1.0
+    pfet_w: float = 2.0
+    l: float = 0.5
+    ring: float = RING_WIDTH
+    kit: str = "sky130"
+
+    uses = {"vdd": "POWER", "vss": "GROUND"}
+
+    def extra_rows(self):
+        """Rows of other sizes: nfet rows under the gates and pfet rows over them."""
+        return [], [], {}
+
+    def rows(self):
+        nfet, nfet_terminals = chain("nfet", self.nfet_w, self.l, self.gates())
+        pfet, pfet_terminals = chain("pfet", self.pfet_w, self.l, self.gates())
+        lower, upper, terminals = self.extra_rows()
+        return [*lower, nfet], [pfet, *upper], {**nfet_terminals, **pfet_terminals,
+                                                **terminals}
+
+    def check(self):
+        tech = technologies.load(self.kit)
+        check_ring_width(tech, self.name, self.ring)
+        nfet, pfet, _ = self.rows()
+        for row in nfet + pfet:
+            try:
+                row.check(tech)
+            except ValueError as error:
+                names = ", ".join(sorted(set(row.devices) - {"dummy"}))
+                raise ValueError(f"{self.name}: {row.device} {names}: {error}") from None
+        return tech
+
+    def fingers(self):
+        """Every finger as name, drain, gate, source, kind, w and l, row by row."""
+        nfet, pfet, terminals = self.rows()
+        found = []
+        for row in nfet + pfet:
+            for finger in row.fingers():
+                if finger.device == "dummy":
+                    drain, gate, source = finger.left, finger.gate, finger.right
+                else:
+                    drain, gate, source = terminals[finger.device]
+                found.append((finger.device, drain, gate, source, row.device, row.w, row.l))
+        return found
+
+    def inner(self):
+        """Nets of the cell that are no port, named by probe texts for the geometric check."""
+        nets = []
+        for _, drain, gate, source, *_ in self.fingers():
+            for net in (drain, gate, source):
+                if net not in self.ports and net not in nets:
+                    nets.append(net)
+        return nets
+
+    def spice(self):
+        tech = self.check()
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        dummies = 0
+        for name, drain, gate, source, kind, w, l in self.fingers():
+            if name == "dummy":
+                dummies += 1
+                name = f"dummy{dummies}"
+            lines.append(f"X{name} {drain} {gate} {source} {SUPPLY[kind]} "
+                         f"{tech.DEVICES[kind]} w={w:g} l={l:g}")
+        lines.append(f".ends {self.name}")
+        return lines
+
+    def draw(self):
+        tech = self.check()
+        canvas = Canvas(tech, self.name)
+        nfet, pfet, _ = self.rows()
+        canvas, _, _ = draw_wells(canvas, Region("nfet", tuple(nfet)),
+                                  Region("pfet", tuple(pfet)), self.ports, self.ring,
+                                  self.inner())
+        return canvas
+
+    def intent(self):
+        nfet, pfet, _ = self.rows()
+        devices = {}
+        dummies = []
+        for name, drain, gate, source, kind, w, l in self.fingers():
+            if name == "dummy":
+                entry = {"drain": drain, "gate": gate, "source": source}
+                if entry not in dummies:
+                    dummies.append(entry)
+                continue
+            devices[name] = {"drain": drain, "gate": gate, "source": source,
+                             "body": SUPPLY[kind], "fingers": 1, "w": w, "l": l}
+        kinds = {name: kind for name, _, _, _, kind, _, _ in self.fingers()
+                 if name != "dummy"}
+        return {
+            "cell": self.name,
+            "primitive": type(self).__name__,
+            "ports": list(self.ports),
+            "probes": self.inner(),
+            "devices": devices,
+            "groups": [],
+            "rows": [{"index": index, "fingers": list(row.devices)}
+                     for index, row in enumerate(nfet + pfet)],
+            "dummies": dummies,
+            "rings": [{"name": "nfet", "kind": "tap", "net": "vss",
+                       "layers": ["tap", "li1", "met1"],
+                       "guards": [name for name, kind in kinds.items() if kind == "nfet"]},
+                      {"name": "pfet", "kind": "nwell", "net": "vdd",
+                       "layers": ["tap", "li1", "met1"],
+                       "guards": [name for name, kind in kinds.items() if kind == "pfet"]}],
+        }
+
+    def sizes(self):
+        return f"n{number_name(self.nfet_w)}_p{number_name(self.pfet_w)}_l{number_name(self.l)}"
+
+
+@dataclass(frozen=True)
+class SrLatch(LogicCell):
+    """Two inverters buffering each latch output, the NAND SR latch and its output inverters."""
+
+    ports = ("oa", "ob", "outp", "outn", "vdd", "vss")
+
+    @property
+    def name(self):
+        return f"srlatch_{self.sizes()}"
+
+    def gates(self):
+        return [Gate("inverter", "buffera1", "oa1", ("oa",)),
+                Gate("inverter", "buffera2", "oa2", ("oa1",)),
+                Gate("nand", "seta", "q", ("oa2", "qb")),
+                Gate("inverter", "outputp", "outp", ("q",)),
+                Gate("inverter", "outputn", "outn", ("qb",)),
+                Gate("nand", "setb", "qb", ("ob2", "q")),
+                Gate("inverter", "bufferb2", "ob2", ("ob1",)),
+                Gate("inverter", "bufferb1", "ob1", ("ob",))]
+
+
+@dataclass(frozen=True)
+class PhaseDriver(LogicCell):
+    """The inverter that makes azb, the complement of az, for the auto-zero switches."""
+
+    ports = ("az", "azb", "vdd", "vss")
+
+    @property
+    def name(self):
+        return f"phasedriver_{self.sizes()}"
+
+    def gates(self):
+        return [Gate("inverter", "phase", "azb", ("az",))]
+
+
+@dataclass(frozen=True)
+class EqualisePulse(LogicCell):
+    """The equalising pulse: high from the fall of clk until a slow copy of it has fallen.
+
+    A slow inverter of long, narrow devices, loaded by an nfet gate of
+    load_side a side, delays clk. Two inverters square it up, a NOR of clk
+    and the delayed copy makes the pulse, and an inverter its complement.
+    """
+
+    delay_w: float = 0.42
+    delay_l: float = 4.0
+    load_side: float = 4.0
+
+    ports = ("clk", "equalise", "equaliseb", "vdd", "vss")
+
+    @property
+    def name(self):
+        return (f"pulse_w{number_name(self.delay_w)}_l{number_name(self.delay_l)}"
+                f"_c{number_name(self.load_side)}_{self.sizes()}")
+
+    def check(self):
+        if self.load_side < LEAST_LOAD_UM - 1e-9:
+            raise ValueError(f"{self.name}: a gate load of {self.load_side:g} um a side is "
+                             f"under {LEAST_LOAD_UM:g} um, which keeps the pulse clear of "
+                             "the input's settling")
+        return super().check()
+
+    def gates(self):
+        return [Gate("inverter", "late", "clklate", ("slow",)),
+                Gate("inverter", "lateb", "clklateb", ("clklate",)),
+                Gate("nor", "equalise", "equalise", ("clk", "clklateb")),
+                Gate("inverter", "equaliseb", "equaliseb", ("equalise",))]
+
+    def extra_rows(self):
+        load = MosRow("nfet", self.load_side, self.load_side, ("vss", "vss"), ("slow",),
+                      ("delayload",))
+        slow_n = MosRow("nfet", self.delay_w, self.delay_l, ("slow", "vss"), ("clk",),
+                        ("delayn",))
+        slow_p = MosRow("pfet", self.delay_w, self.delay_l, ("slow", "vdd"), ("clk",),
+                        ("delayp",))
+        terminals = {"delayload": ("vss", "slow", "vss"), "delayn": ("slow", "clk", "vss"),
+                     "delayp": ("slow", "clk", "vdd")}
+        return [load, slow_n], [slow_p], terminals
