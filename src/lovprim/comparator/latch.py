@@ -14,6 +14,34 @@ PAIR_NETS = {"da": "xa", "db": "xb", "s": "common", "ga": "ia", "gb": "ib", "bod
 PAIR_DEVICES = {"A": "input_a", "B": "input_b", "dummy": "dummy"}
 
 
+def facing(device, w, l, pairs):
+    """Two rows of matched pairs, each finger's drain towards its twin's, sides swapped in the second.
+
+    Each pair gives side a and side b as (name, source, drain, gate). A dummy
+    parts the drains of a pair and one ends each row, so that in each row both
+    drains of a pair meet a dummy and both sources meet one at the row's ends or
+    between pairs.
+    """
+    supply = SUPPLY[device]
+    rows = []
+    for swap in (False, True):
+        strips, gates, names = [supply], [], []
+        for side_a, side_b in pairs:
+            first, second = (side_b, side_a) if swap else (side_a, side_b)
+            if len(strips) == 1 or strips[-1] != first[1]:
+                gates.append(supply)
+                names.append("dummy")
+                strips.append(first[1])
+            strips += [first[2], second[2], second[1]]
+            gates += [first[3], supply, second[3]]
+            names += [first[0], "dummy", second[0]]
+        gates.append(supply)
+        names.append("dummy")
+        strips.append(supply)
+        rows.append(MosRow(device, w, l, tuple(strips), tuple(gates), tuple(names)))
+    return rows
+
+
 @dataclass(frozen=True)
 class StrongArmLatch:
     """The StrongARM latch: input pair, clocked tail, regenerative pairs and resets.
@@ -99,30 +127,19 @@ class StrongArmLatch:
                                tuple(PAIR_NETS[net] for net in row.strips),
                                tuple(PAIR_NETS[net] for net in row.gates),
                                tuple(PAIR_DEVICES[name] for name in row.devices)))
-        # Separate the two sides by dummies, since they share no strip.
-        rows.append(MosRow(
-            "nfet", half["cross_n"], self.l,
-            ("vss", "xa", "oa", "ob", "xb", "ob", "oa", "xa", "vss"),
-            ("vss", "ob", "vss", "oa", "oa", "vss", "ob", "vss"),
-            ("dummy", "cross_na", "dummy", "cross_nb", "cross_nb", "dummy", "cross_na",
-             "dummy")))
+        rows += facing("nfet", half["cross_n"], self.l,
+                       [(("cross_na", "xa", "oa", "ob"), ("cross_nb", "xb", "ob", "oa"))])
         return rows
 
     def pfet_rows(self):
         """Regenerative pfets, then the resets of the outputs and of the input pair's drains."""
         half = self.halves()
-        cross = MosRow(
-            "pfet", half["cross_p"], self.l,
-            ("vdd", "oa", "vdd", "ob", "vdd", "oa", "vdd"),
-            ("vdd", "ob", "oa", "oa", "ob", "vdd"),
-            ("dummy", "cross_pa", "cross_pb", "cross_pb", "cross_pa", "dummy"))
-        resets = MosRow(
-            "pfet", half["reset"], self.l,
-            ("vdd", "oa", "vdd", "ob", "vdd", "oa", "xa", "vdd", "xb", "vdd", "xa", "vdd"),
-            ("vdd", "clk", "clk", "clk", "clk", "vdd", "clk", "clk", "clk", "clk", "vdd"),
-            ("dummy", "reset_oa", "reset_ob", "reset_ob", "reset_oa", "dummy", "reset_xa",
-             "reset_xb", "reset_xb", "reset_xa", "dummy"))
-        return [cross, resets]
+        cross = facing("pfet", half["cross_p"], self.l,
+                       [(("cross_pa", "vdd", "oa", "ob"), ("cross_pb", "vdd", "ob", "oa"))])
+        resets = facing("pfet", half["reset"], self.l,
+                        [(("reset_oa", "vdd", "oa", "clk"), ("reset_ob", "vdd", "ob", "clk")),
+                         (("reset_xa", "vdd", "xa", "clk"), ("reset_xb", "vdd", "xb", "clk"))])
+        return cross + resets
 
     def fingers(self):
         """Every finger as name, drain, gate, source, kind, w and l, row by row."""
@@ -190,6 +207,8 @@ class StrongArmLatch:
                        {"name": "reset_x", "devices": ["reset_xa", "reset_xb"]}],
             "rows": rows,
             "dummies": dummies,
+            "balanced": [[f"{group}a", f"{group}b"] for group in
+                         ("input_", "cross_n", "cross_p", "reset_o", "reset_x")],
             "rings": [{"name": "nfet", "kind": "tap", "net": "vss",
                        "layers": ["tap", "li1", "met1"],
                        "guards": [name for name, kind in kinds.items() if kind == "nfet"]},
