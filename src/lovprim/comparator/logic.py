@@ -7,9 +7,9 @@ from lovprim.names import number_name
 from lovprim.primitives.rings import RING_WIDTH, check_ring_width
 from lovprim.primitives.wells import SUPPLY, Region, draw_wells
 
-# The equalising pulse lasts 7.3 ns at ff_cold with a 4 um load. Scaled by its
-# share of the slow node's capacitance, a load under 3.5 um a side would bring
-# the pulse close to the 5 ns after the fall of clk by which the input settles.
+# Refuse a smaller load, since the pulse must outlast the 5 ns after the fall of
+# clk by which the input settles. In the recovery bench at ff_cold the pulse
+# lasts 7.28 ns with a load of 4 um a side and 6.08 ns with 3.5 um.
 LEAST_LOAD_UM = 3.5
 
 
