@@ -13,8 +13,13 @@ DECK = BENCHES / "decision.sp"
 SETTLING_NS = 0.01 * math.log(2)
 # last search interval of 31.25 uV, its middle taken
 RESOLUTION_MV = 2 / 64
-LATCH = {"crossna": "nfet", "crosspa": "pfet", "crossnb": "nfet", "crosspb": "pfet",
-         "buffera1n": "nfet", "buffera1p": "pfet"}
+# each device's instance paths inside the comparator, the latch's drawn as two halves
+LATCH = {"crossna": ("nfet", ["xlatch.xcross_na1", "xlatch.xcross_na2"]),
+         "crosspa": ("pfet", ["xlatch.xcross_pa1", "xlatch.xcross_pa2"]),
+         "crossnb": ("nfet", ["xlatch.xcross_nb1", "xlatch.xcross_nb2"]),
+         "crosspb": ("pfet", ["xlatch.xcross_pb1", "xlatch.xcross_pb2"]),
+         "buffera1n": ("nfet", ["xoutput.xbuffera1n"]),
+         "buffera1p": ("pfet", ["xoutput.xbuffera1p"])}
 
 
 def run(tmp_path, changes=()):
@@ -59,13 +64,14 @@ def balance_point(folder):
              "xdut vdd 0 inp inn ibias az clk outp outn comparator",
              "vvdd vdd 0 3.3", "ibias vdd ibias 5u", "vaz az 0 3.3", "vclk clk 0 3.3",
              "vinp inp 0 1.65", "vinn inn 0 1.65",
-             ".nodeset v(xdut.oa)=1.6 v(xdut.ob)=1.6 v(xdut.xa)=0.3 v(xdut.xb)=0.3",
+             ".nodeset v(xdut.oa)=1.6 v(xdut.ob)=1.6 v(xdut.xlatch.xa)=0.3 "
+             "v(xdut.xlatch.xb)=0.3",
              ".control", "op", "let imbalance = v(xdut.oa) - v(xdut.ob)", "print imbalance"]
-    for name, kind in LATCH.items():
+    for name, (kind, paths) in LATCH.items():
         model = sky130.DEVICES[kind]
         for quantity in ("gm", "gds", "cgg"):
-            lines += [f"let {quantity}_{name} = @m.xdut.x{name}.m{model}[{quantity}]",
-                      f"print {quantity}_{name}"]
+            total = " + ".join(f"@m.xdut.{path}.m{model}[{quantity}]" for path in paths)
+            lines += [f"let {quantity}_{name} = {total}", f"print {quantity}_{name}"]
     figures = run_schematic(folder, "balance", [*lines, ".endc", ".end"])
     assert abs(figures["imbalance"][0]) < 1e-3, "the latch left its balance point"
     return {name: values[0] for name, values in figures.items()}

@@ -62,7 +62,9 @@ def test_signoff_lists_exactly_the_grid():
     text = (GRID.parent.parent.parent / "signoff" / "primitives.toml").read_text()
     listed = text.split("cells = [", 1)[1].split("]", 1)[0]
     names = [name.strip().strip('",') for name in listed.split() if name.strip()]
-    assert names == [cell.name for cell in grid.load(GRID)]
+    comparator, _ = sizing.size()
+    assert names == ([cell.name for cell in grid.load(GRID)]
+                     + [cell.name for cell in comparator.cells()])
 
 
 def test_missing_field_fails(tmp_path):

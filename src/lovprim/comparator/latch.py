@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from lovprim import tech as technologies
 from lovprim.devices import MosRow
 from lovprim.geometry import Canvas, to_nm
-from lovprim.names import number_name
+from lovprim.names import check_numbers, number_name
 from lovprim.primitives import DiffPair
 from lovprim.primitives.rings import RING_WIDTH, check_ring_width
 from lovprim.primitives.wells import SUPPLY, Region, draw_wells
@@ -97,6 +97,7 @@ class StrongArmLatch:
                 "cross_p": self.cross_pfet_w / 2, "reset": self.reset_w / 2}
 
     def check(self):
+        check_numbers(self)
         tech = technologies.load(self.kit)
         try:
             self.pair().check()

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from lovprim import tech as technologies
 from lovprim.devices import MosRow
 from lovprim.geometry import Canvas
-from lovprim.names import number_name
+from lovprim.names import check_numbers, number_name
 from lovprim.primitives.rings import RING_WIDTH, check_ring_width
 from lovprim.primitives.wells import SUPPLY, Region, draw_wells
 
@@ -100,6 +100,7 @@ class LogicCell:
                                                 **terminals}
 
     def check(self):
+        check_numbers(self)
         tech = technologies.load(self.kit)
         check_ring_width(tech, self.name, self.ring)
         nfet, pfet, _ = self.rows()
@@ -247,6 +248,7 @@ class EqualisePulse(LogicCell):
                 f"_c{number_name(self.load_side)}_{self.sizes()}")
 
     def check(self):
+        check_numbers(self)
         if self.load_side < LEAST_LOAD_UM - 1e-9:
             raise ValueError(f"{self.name}: a gate load of {self.load_side:g} um a side is "
                              f"under {LEAST_LOAD_UM:g} um, which keeps the pulse clear of "
