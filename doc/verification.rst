@@ -80,6 +80,12 @@ diffusion strips on its left and right. A finger belongs to the device of the
 intent file whose gate and two strip nets it has, or is a dummy when its gate
 is on the off rail or it matches a dummy of the intent file.
 
+A net that is no port, such as ``xa``, ``xb`` and ``common`` of the StrongARM
+latch, is named by a probe text on the kit's text layer (83/44) at the centre
+of one of its ``met2`` rails. The check attaches these texts to ``met2`` only.
+Sign-off's Magic extraction takes no port from that layer, so the cell's LVS
+still compares its own ports alone.
+
 The check fails when
 
 * a row that the intent file gives a dummy at an end has, at that end, a
@@ -103,10 +109,13 @@ The check fails when
 * a finger of a device that a ring guards lies outside the ring's hole,
 * a finger belongs to no device, or a device has another number of fingers
   than the intent file gives,
+* a net that the intent file lists under ``probes`` is named by no probe
+  text on ``met2``,
 * the GDS, its cell, the intent file or a layer that the check needs is
   missing or cannot be read, the cell is empty, or a device, group, dummy,
-  row or ring of the intent file lacks a key that the check reads, or
-  ``balanced`` names an unknown device,
+  row or ring of the intent file lacks a key that the check reads,
+  ``balanced`` names an unknown device, or ``probes`` is not a list of net
+  names,
 * a device or group of the intent file is named ``dummy``, the label that
   the check gives to dummy fingers.
 

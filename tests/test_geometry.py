@@ -719,3 +719,72 @@ def test_drawn_mirror_without_its_end_dummy_poly_names_the_dummy_first(tmp_path)
     problems = geometry.check(gds, intent)
     assert problems[0].startswith(f"{cell.name}: row 0: the dummy finger at its left end is "
                                   "missing")
+
+
+SOURCE_PADS = (2250, 4250)
+
+
+def probed_pair(probe_at=None, label=None):
+    """The pair with its two source strips joined on met2 and named by a probe text alone.
+
+    label puts a met2 label of that name on the source's met2 as well.
+    """
+    layout = pair_layout()
+    cell = layout.top_cell()
+    labels = cell.shapes(layer(layout, "li1", "label"))
+    for shape in [shape for shape in labels.each() if shape.text.string == "s"]:
+        labels.erase(shape)
+    for x in SOURCE_PADS:
+        cell.shapes(layer(layout, "mcon")).insert(kdb.Box(x - 85, 415, x + 85, 585))
+        cell.shapes(layer(layout, "met1")).insert(kdb.Box(x - 150, 100, x + 150, 900))
+        cell.shapes(layer(layout, "via1")).insert(kdb.Box(x - 75, 425, x + 75, 575))
+    cell.shapes(layer(layout, "met2")).insert(kdb.Box(SOURCE_PADS[0] - 200, 400,
+                                                      SOURCE_PADS[1] + 200, 600))
+    if label is not None:
+        cell.shapes(layer(layout, "met2", "label")).insert(kdb.Text(label, kdb.Trans(3250, 500)))
+    x, y = probe_at or (3250, 500)
+    cell.shapes(layout.layer(*sky130.PROBE)).insert(kdb.Text("s", kdb.Trans(x, y)))
+    return layout
+
+
+def probed_intent():
+    intent = intent_of("pair")
+    intent["probes"] = ["s"]
+    return intent
+
+
+def test_probe_text_on_met2_names_an_inner_net(tmp_path):
+    gds, path = write(tmp_path, probed_pair(), probed_intent())
+    assert geometry.check(gds, path) == []
+
+
+def test_probe_text_over_met1_only_names_no_net(tmp_path):
+    gds, path = write(tmp_path, probed_pair(probe_at=(SOURCE_PADS[0], 200)), probed_intent())
+    problems = geometry.check(gds, path)
+    assert problems[0] == ("pair: probe s: the text at (2.250, 0.200) um lies on no met2, "
+                           "so it names no net")
+    assert sum("belongs to no device" in line for line in problems) == 4
+    assert "pair: device A has 0 fingers in the layout, the intent 2" in problems
+
+
+def test_probe_text_on_a_labelled_net_fails(tmp_path):
+    gds, path = write(tmp_path, probed_pair(label="body"), probed_intent())
+    problems = geometry.check(gds, path)
+    assert problems[0] == ("pair: probe s: the text at (3.250, 0.500) um lies on met2 of net "
+                           "body,s, which another text also names")
+    assert any("belongs to no device" in line for line in problems)
+
+
+def test_listed_probe_without_its_text_fails(tmp_path):
+    gds, path = write(tmp_path, pair_layout(), probed_intent())
+    assert geometry.check(gds, path) == ["pair: probe s: no probe text names the net"]
+
+
+@pytest.mark.parametrize("value", ["s", None, [1], [""], [["s"]]])
+def test_garbled_probes_fail(tmp_path, value):
+    intent = probed_intent()
+    intent["probes"] = value
+    gds, path = write(tmp_path, probed_pair(), intent)
+    with pytest.raises(geometry.GeometryError,
+                       match="probes of the intent file is not a list of net names"):
+        geometry.check(gds, path)

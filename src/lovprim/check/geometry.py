@@ -165,6 +165,13 @@ def check_capacitor_keys(intent, path):
                                 "above zero")
 
 
+def check_probe_key(intent, path):
+    probes = intent.get("probes", [])
+    if not isinstance(probes, list) or not all(isinstance(name, str) and name
+                                               for name in probes):
+        raise GeometryError(f"{path}: probes of the intent file is not a list of net names")
+
+
 def check_transistor_keys(intent, path):
     """Refuse rows, balanced lists or dummy widths that the check cannot read."""
     if "rows" not in intent and intent["groups"]:
@@ -259,6 +266,17 @@ class Extraction:
             if index is not None:
                 self.l2n.connect(self.layers[name],
                                  self.l2n.make_text_layer(index, f"{name}_label"))
+
+        # probe texts name inner nets, on met2 only
+        self.probe_texts = []
+        index = layout.find_layer(*tech.PROBE)
+        if index is not None:
+            self.l2n.connect(self.layers["met2"], self.l2n.make_text_layer(index, "probe"))
+            for iterator in cell.begin_shapes_rec(index).each():
+                shape = iterator.shape()
+                if shape.is_text():
+                    text = shape.text.transformed(iterator.trans())
+                    self.probe_texts.append((text.string, text.trans.disp.to_p()))
         self.l2n.extract_netlist()
 
     def net(self, layer, point):
@@ -266,6 +284,11 @@ class Extraction:
         if net is None:
             return None
         return net.name or f"unnamed {net.cluster_id}"
+
+    def probes(self):
+        """Every probe text as its string, its point and the net of the met2 under it."""
+        return [(string, point, self.net("met2", point))
+                for string, point in self.probe_texts]
 
     def rows(self):
         """Every merged diffusion, from the bottom up, then from the left."""
@@ -308,6 +331,25 @@ class Extraction:
             if net.name == net_name:
                 region += self.l2n.shapes_of_net(net, self.layers[layer], True)
         return region.merged()
+
+
+def check_probes(cell, intent, extraction, dbu):
+    """Nets of the intent's probes that no probe text on met2 names."""
+    problems = []
+    found = extraction.probes()
+    for name in intent.get("probes", []):
+        texts = [(point, net) for string, point, net in found if string == name]
+        if not texts:
+            problems.append(f"{cell}: probe {name}: no probe text names the net")
+            continue
+        if any(net == name for _, net in texts):
+            continue
+        for point, net in texts:
+            under = ("no met2, so it names no net" if net is None
+                     else f"met2 of net {net}, which another text also names")
+            problems.append(f"{cell}: probe {name}: the text at ({point.x * dbu:.3f}, "
+                            f"{point.y * dbu:.3f}) um lies on {under}")
+    return problems
 
 
 def classify(finger, devices, dummies, off_rail):
@@ -714,6 +756,7 @@ def check(gds, intent_path):
         fields = TRANSISTOR_FIELDS
     check_intent_fields(intent, intent_path, fields)
     check_names(intent, intent_path, capacitor)
+    check_probe_key(intent, intent_path)
     if capacitor:
         check_capacitor_keys(intent, intent_path)
     else:
@@ -740,7 +783,8 @@ def check(gds, intent_path):
                             f"{', '.join(missing)}")
 
     if capacitor:
-        return check_capacitors(intent, extraction, tech.GRID_UM, layout.dbu)
+        return (check_probes(intent["cell"], intent, extraction, layout.dbu)
+                + check_capacitors(intent, extraction, tech.GRID_UM, layout.dbu))
 
     devices = intent.get("devices", {})
     if intent["groups"] and not devices:
@@ -752,6 +796,8 @@ def check(gds, intent_path):
     # A missing end dummy shorts its strips and confuses every later message,
     # so report it first.
     problems = check_end_strips(intent["cell"], intent, fingers, extraction.rows(), layout.dbu)
+
+    problems += check_probes(intent["cell"], intent, extraction, layout.dbu)
 
     owned = []
     for finger in fingers:
