@@ -81,10 +81,10 @@ def test_dummies_are_written():
     lines = instances(Comparator().latch())
     dummies = [line for line in lines if line[2] == OFF_RAIL[line[5]]]
     assert all(line[0].startswith("Xdummy") for line in dummies)
-    # four at the ends of the input rows and four in the regenerative nfet row
-    assert sum(line[5] == NFET for line in dummies) == 8
-    # two in the regenerative pfet row and three in the reset row
-    assert sum(line[5] == PFET for line in dummies) == 5
+    # four at the ends of the input rows and three in each regenerative nfet row
+    assert sum(line[5] == NFET for line in dummies) == 10
+    # three in each regenerative pfet row and four in each reset row
+    assert sum(line[5] == PFET for line in dummies) == 14
 
 
 def texts(layout, number, datatype):
@@ -167,9 +167,7 @@ def test_lef_lists_every_port_as_a_pin(drawn):
 
 SIZES = [("input_w", 6.0), ("input_l", 2.0), ("input_fingers", 2), ("tail_w", 4.0),
          ("cross_nfet_w", 1.0), ("cross_pfet_w", 4.0), ("reset_w", 2.0), ("l", 1.0),
-         pytest.param("ring", 0.5, marks=pytest.mark.xfail(
-             strict=True, reason="the latch's name leaves out a ring width other than the "
-                                 "default, which the primitives' names carry"))]
+         ("ring", 0.5)]
 
 
 @pytest.mark.parametrize("field, value", SIZES)

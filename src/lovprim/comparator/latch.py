@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from lovprim import tech as technologies
 from lovprim.devices import MosRow
 from lovprim.geometry import Canvas, to_nm
-from lovprim.names import check_numbers, number_name
+from lovprim.names import check_numbers, number_name, variant_suffix
 from lovprim.primitives import DiffPair
 from lovprim.primitives.rings import RING_WIDTH, check_ring_width
 from lovprim.primitives.wells import SUPPLY, Region, draw_wells
@@ -70,7 +70,8 @@ class StrongArmLatch:
         return (f"strongarm_w{number_name(self.input_w)}_l{number_name(self.input_l)}"
                 f"_f{self.input_fingers}_t{number_name(self.tail_w)}"
                 f"_n{number_name(self.cross_nfet_w)}_p{number_name(self.cross_pfet_w)}"
-                f"_r{number_name(self.reset_w)}_l{number_name(self.l)}")
+                f"_r{number_name(self.reset_w)}_l{number_name(self.l)}"
+                + variant_suffix(1, self.ring, RING_WIDTH))
 
     def pair(self):
         return DiffPair("nfet", self.input_w, self.input_l, self.input_fingers, kit=self.kit)

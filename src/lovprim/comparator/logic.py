@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from lovprim import tech as technologies
 from lovprim.devices import MosRow
 from lovprim.geometry import Canvas
-from lovprim.names import check_numbers, number_name
+from lovprim.names import check_numbers, number_name, variant_suffix
 from lovprim.primitives.rings import RING_WIDTH, check_ring_width
 from lovprim.primitives.wells import SUPPLY, Region, draw_wells
 
@@ -189,7 +189,8 @@ class LogicCell:
         }
 
     def sizes(self):
-        return f"n{number_name(self.nfet_w)}_p{number_name(self.pfet_w)}_l{number_name(self.l)}"
+        return (f"n{number_name(self.nfet_w)}_p{number_name(self.pfet_w)}_l{number_name(self.l)}"
+                + variant_suffix(1, self.ring, RING_WIDTH))
 
 
 @dataclass(frozen=True)
