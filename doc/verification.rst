@@ -65,7 +65,7 @@ Checks
        rebuilt one
      -
    * - ``signoff run`` ``faults``
-     - the four planted faults below, each caught by the geometric check
+     - the five planted faults of the primitives and the latch below, each caught by the geometric check
      -
 
 Geometric check
@@ -189,6 +189,11 @@ to fail with the message given.
        the subcircuit and the intent file keep the plan
      - ``group 1: the centroid lies at (4.2750, 0.0000) um from the array's
        centre, the intent (0.0000, 0.0000) um`` for ``caparray_w6_h6_4to4``
+   * - ``one_row_latch``
+     - the latch's regenerative pfets share one ABBA row, as in the latch's
+       first drawing, so that both end dummies of that row meet ``oa``
+     - ``balanced cross_pa, cross_pb: the dummy junctions on the drain of
+       cross_pa total 1.4000 um2, those of cross_pb 0.8400 um2``
 
 The centroid error of ``shift_finger`` is the hand value. One of the four A
 fingers of ``diffpair_nfet_w2_l1_f4`` moves by one pitch of 1.28 um, so the
@@ -202,10 +207,17 @@ centroid moves by 4.275 um and that of group 2 by as much the other way. In
 ``caparray_w10_h10_1to1to2to4`` the single unit of group 1 moves one pitch of
 12.55 um, and group 4 moves a quarter of it, 3.1375 um.
 
+The junction difference of ``one_row_latch`` is the hand value. The two end
+strips of the row are 0.28 um wide and 1 um high, so ``oa`` gains 0.56 um2 of
+dummy junction over ``ob``. The same difference is reported for the other two
+pairs with a drain on ``oa``, the regenerative nfets and the output resets,
+since the check sums the junctions by net.
+
 Each faulted copy was built and run through
 ``signoff run signoff/primitives.toml --only drc,lvs``, so that the catch is
 seen to come from the rule that the fault is about and not from a broken
-connection.
+connection. The first four were run when the grid held 22 cells, and
+``one_row_latch`` with the 26 cells of the grid and the comparator.
 
 .. list-table::
    :header-rows: 1
@@ -226,6 +238,9 @@ connection.
    * - ``swap_unit``
      - 22 of 22 cells pass
      - 22 of 22 cells pass
+   * - ``one_row_latch``
+     - 26 of 26 cells pass
+     - 26 of 26 cells pass
 
 Comparator benches
 ==================
