@@ -6,6 +6,7 @@ GRID := tests/cases/primitives.toml
 all:
 	PYTHONPATH=src $(PYTHON) -m lovprim build $(GRID) --out build
 	PYTHONPATH=src $(PYTHON) -m lovprim.comparator build --out build
+	PYTHONPATH=src $(PYTHON) -m lovprim.comparator floorplan --out build
 
 lef: all
 	cp build/lef/*.lef lef/

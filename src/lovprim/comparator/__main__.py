@@ -3,7 +3,9 @@ import sys
 from pathlib import Path
 
 from lovprim import views
-from lovprim.comparator import sizing
+from lovprim.comparator import floorplan, sizing
+
+PICTURE_HEIGHT = 1600
 
 
 def main(argv=None):
@@ -13,6 +15,10 @@ def main(argv=None):
     command = commands.add_parser("build", help="size the comparator and write its netlists")
     command.add_argument("--out", default="build")
     commands.add_parser("cells", help="list the names of the comparator's own cells")
+    command = commands.add_parser("floorplan", help="place the comparator's cells and write "
+                                  "the floorplan's GDS")
+    command.add_argument("--out", default="build")
+    command.add_argument("--picture", help="render the floorplan to this PNG")
     arguments = parser.parse_args(argv)
     try:
         comparator, results = sizing.size()
@@ -25,6 +31,8 @@ def main(argv=None):
     if arguments.command == "cells":
         print("\n".join(cell.name for cell in comparator.cells()))
         return 0
+    if arguments.command == "floorplan":
+        return write_floorplan(comparator, Path(arguments.out), arguments.picture)
     out = Path(arguments.out)
     for cell in comparator.cells():
         canvas = cell.draw()
@@ -36,6 +44,28 @@ def main(argv=None):
     views.write_spice(comparator.spice(), out / "spice" / "comparator.spice")
     views.write_spice(comparator.core_spice(), out / "spice" / "comparator_core.spice")
     print("built comparator")
+    return 0
+
+
+def write_floorplan(comparator, out, picture):
+    try:
+        plan, canvas = floorplan.build(comparator)
+    except ValueError as error:
+        print(f"floorplan: error: {error}", file=sys.stderr)
+        return 2
+    path = out / "gds" / f"{floorplan.NAME}.gds"
+    views.write_gds(canvas, path)
+    figures = floorplan.summary(plan)
+    print(f"built {floorplan.NAME}")
+    print(f"outline {figures['width_um']:.3f} um by {figures['height_um']:.3f} um, "
+          f"area {figures['area_um2']:.1f} um2 of {plan.area_limit_um2:g} um2")
+    print(f"cells {figures['cells_um2']:.1f} um2, routing channels "
+          f"{100 * figures['channel_share']:.1f}% of the outline")
+    if picture:
+        height = PICTURE_HEIGHT
+        width = round(height * figures["width_um"] / figures["height_um"])
+        floorplan.picture(path, picture, width, height, canvas.tech)
+        print(f"wrote {picture}, {width} by {height} pixels")
     return 0
 
 
