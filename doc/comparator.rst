@@ -1,0 +1,205 @@
+==========
+Comparator
+==========
+
+This manual describes the auto-zeroed comparator of the 10-bit SAR ADC as it
+is drawn: its ports, the cells it is built from, the comparator's own cells
+and the floorplan that places them. The sizes come from the sizing manual,
+which also holds the figures measured on the schematic. The plan is the lovprim
+architecture, section "The comparator".
+
+Design
+======
+
+The comparator is a chopper comparator with a fully differential
+preamplifier. A sampling capacitor in series with each input stores the
+preamplifier's offset while ``az`` is high and each input device is joined
+gate to drain. During comparison the preamplifier amplifies the input step,
+and a StrongARM latch resolves it on the rise of ``clk``. Two inverters a side
+buffer the latch outputs into a NAND SR latch, which holds the decision until
+the next one.
+
+``src/lovprim/comparator/schematic.py`` writes the comparator from its
+description, and every instance in it is a cell that the library draws. The
+preamplifier's parts are primitives of the grid. The latch, the SR latch, the
+equalising pulse and the phase driver are the comparator's own cells, each a
+frozen dataclass that writes its SPICE, GDS, LEF and intent file from one
+description. The schematic and the layout therefore share one hierarchy, and
+each cell is signed off alone in ``signoff/primitives.toml``.
+
+Ports
+=====
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 52
+
+   * - Port
+     - Direction
+     - Description
+   * - ``vdd``
+     - supply
+     - 3.3 V
+   * - ``vss``
+     - ground
+     -
+   * - ``inp``, ``inn``
+     - input
+     - differential input, through the sampling capacitors
+   * - ``ibias``
+     - input
+     - 5 uA bias current sunk by the block
+   * - ``az``
+     - input
+     - auto-zero while asserted, with ``clk`` low and the inputs at the
+       common mode
+   * - ``clk``
+     - input
+     - the latch regenerates while ``clk`` is high and resets while it is low
+   * - ``outp``, ``outn``
+     - output
+     - the decision, held by the SR latch until the next rise of ``clk``
+
+Cells
+=====
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 34
+
+   * - Instance
+     - Cell
+     - Contents
+   * - ``Xcapacitors``
+     - ``caparray_w5p35_h5p35_4to4``
+     - the two sampling capacitors, four units a side about a common centroid
+   * - ``Xautozeroa``, ``Xautozerob``
+     - ``switch_pfet_w1_l0p5``
+     - the auto-zero switches, gate to drain of each input device
+   * - ``Xpair``
+     - ``diffpair_nfet_w2_l1_f8``
+     - the preamplifier pair
+   * - ``Xbias``
+     - ``mirror_nfet_w2_l1_1to4to1_u2``
+     - the bias input, the tail and the pfet bias leg
+   * - ``Xsources``
+     - ``mirror_pfet_w0p5_l2_4to7to7_u2``
+     - the load current sources
+   * - ``Xdiodes``
+     - ``diffpair_pfet_w0p5_l2_f2``
+     - the load diodes
+   * - ``Xequaliser``, ``Xclampa``, ``Xclampb``
+     - ``switch_pfet_w2_l0p5``
+     - the output equaliser and the clamps to the pfet bias node
+   * - ``Xlatch``
+     - ``strongarm_w8_l1_f4_t8_n2_p2_r1_l0p5``
+     - the StrongARM latch
+   * - ``Xoutput``
+     - ``srlatch_n1_p2_l0p5``
+     - the latch output buffers, the SR latch and the output inverters
+   * - ``Xpulse``
+     - ``pulse_w0p42_l4_c4_n1_p2_l0p5``
+     - the equalising pulse and its complement
+   * - ``Xphases``
+     - ``phasedriver_n1_p2_l0p5``
+     - ``azb``, the complement of ``az``, for the auto-zero switches
+
+Two wells in one cell
+=====================
+
+Each of the comparator's own cells holds nfets and pfets. It is drawn by
+``src/lovprim/primitives/wells.py`` as an nfet region inside a p+ tap ring on
+``vss`` with a pfet region inside an n-well ring on ``vdd`` above it, 1 um of
+substrate between the tap ring and the n-well. A region is a stack of
+``MosRow`` rows centred on one vertical axis. Each row has the met2 rails of
+its strip nets below it and those of its gate nets above it, as in the
+primitives. A net with rails in more than one place of a region is joined by
+a met1 strap beside the rows, and the supply's rails drop onto the ring. A net
+with rails in both regions is joined on met3, one line for each net, centred
+on the axis. The rails of the ports carry the pins.
+
+Inner nets carry no label, since sign-off reads every label as a port. Each
+inner net is named instead by a text on the kit's text layer (83/44) over one
+of its met2 rails. The geometric check reads those texts, and sign-off's
+extraction takes no port from them.
+
+StrongARM latch
+===============
+
+``StrongArmLatch`` in ``src/lovprim/comparator/latch.py`` draws the latch of
+the schematic. Its ports are ``ia ib clk oa ob vdd vss``, and its inner nets
+are the input pair's drains ``xa`` and ``xb`` and its source ``common``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 24 44
+
+   * - Rows
+     - Devices
+     - Arrangement
+   * - nfet, bottom
+     - clocked tail
+     - two fingers of w 4 l 0.5 on each side of ``common``
+   * - nfet, two rows
+     - input pair
+     - 4 fingers a side of w 8 l 1, ABBA over BAAB with a dummy at each row end
+   * - nfet, two rows
+     - regenerative nfets
+     - one finger a side of w 1 l 0.5 in each row
+   * - pfet, two rows
+     - regenerative pfets
+     - one finger a side of w 1 l 0.5 in each row
+   * - pfet, two rows
+     - resets of ``oa``, ``ob``, ``xa`` and ``xb``
+     - one finger each of w 0.5 l 0.5 in each row
+
+In the rows of the regenerative pairs and the resets, the two fingers of a
+pair face each other with their drains across a dummy, and the second row
+swaps the sides. Each device of a pair thus has one finger in each row at
+mirrored places, the pair shares one centroid, and both drains meet the same
+dummies. The geometric check holds the five pairs to one centroid, every row
+to its end dummies and the pairs' drains to equal dummy junction area.
+
+The first drawing put each pair in one ABBA row. Both end dummies of such a
+row meet the drain of side A, and the extra overlap on ``oa`` and ``xa`` moved
+the comparator's offset without mismatch from 0.148 mV to -1.430 mV, in
+``signoff sim signoff/comparator.toml offset --schematic --corner tt
+--samples 0`` before and after the cell replaced the flat devices. With the
+facing rows the same run gives 0.148 mV again. The ``one_row_latch`` fault
+plants that first drawing and the geometric check catches it.
+
+Logic cells
+===========
+
+``src/lovprim/comparator/logic.py`` draws the static gates of the comparator
+from the same devices as the schematic, nfets of w 1 and pfets of w 2, all of
+l 0.5. ``chain`` puts the gates of one cell into one nfet row and one pfet
+row. Two gates share a strip where their nets meet, and a dummy finger with
+its gate on the supply parts two gates whose strips cannot meet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 38
+
+   * - Cell
+     - Ports
+     - Gates
+   * - ``SrLatch``
+     - ``oa ob outp outn vdd vss``
+     - two inverters a side from ``oa`` and ``ob``, two NAND gates, two
+       output inverters
+   * - ``PhaseDriver``
+     - ``az azb vdd vss``
+     - one inverter
+   * - ``EqualisePulse``
+     - ``clk equalise equaliseb vdd vss``
+     - the slow inverter of w 0.42 l 4 with its gate load, two inverters, the
+       NOR of ``clk`` and the delayed copy, an inverter
+
+The equalising pulse's slow inverter and its load sit in rows of their own.
+The load is an nfet gate of 4 um by 4 um with its source and drain on
+``vss``. The cell refuses a load under 3.5 um a side, because the pulse must
+outlast the 5 ns after the fall of ``clk`` by which the input settles. In the
+recovery bench at ``ff_cold`` (``signoff sim signoff/comparator.toml recovery
+--schematic --corner ff_cold``) the pulse lasts 7.28 ns with the 4 um load,
+and 6.08 ns in a copy with a load of 3.5 um.
