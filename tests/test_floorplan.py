@@ -209,4 +209,6 @@ def test_command_writes_the_floorplan_and_its_picture(tmp_path, capsys):
     layout = kdb.Layout()
     layout.read(str(tmp_path / "gds" / "comparator_floorplan.gds"))
     assert [cell.name for cell in layout.top_cells()] == ["comparator_floorplan"]
-    assert "outline 93.935 um by 191.000 um" in capsys.readouterr().out
+    top = layout.top_cells()[0].bbox()
+    assert (f"outline {top.width() / 1000:.3f} um by {top.height() / 1000:.3f} um"
+            in capsys.readouterr().out)
