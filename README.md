@@ -4,7 +4,7 @@ lovprim is a Python library of typed layout primitives for SKY130 analog design 
 
 The primitives built so far are `DiffPair`, a common-centroid matched pair with dummy fingers, `Mirror`, a ratioed current mirror about a common centroid, `Switch`, a MOS switch with half-width dummies, `CapArray`, an array of MIM unit capacitors about a common centroid inside dummy units, `TapRing`, a substrate tap guard ring, and `NwellRing`, an n-well guard ring. The reference manual is `doc/primitives.rst`.
 
-The auto-zeroed comparator for a 10-bit SAR ADC is sized by code from gm/Id tables and mismatch coefficients generated from the kit's models (`studies/`). `python -m lovprim.comparator size` prints its budget terms, and `make` writes its schematic netlists. `signoff run signoff/comparator.toml` measures its offset, its offset without auto-zero, its supply current, its input-referred noise, its decision time and its kickback on the schematic, at three corners and with 40 mismatch samples for the offset rows, and runs its three planted faults. Its latch, SR latch, equalising pulse and phase driver are cells of their own, drawn and signed off with the primitives, and the comparator's schematic instantiates every cell that its layout places. `python -m lovprim.comparator floorplan` places them in a floorplan mirrored about one axis, without routing; the whole layout is not drawn yet. `doc/sizing.rst` describes the study, the sized schematic and the measured figures, and `doc/comparator.rst` the cells and the floorplan.
+The auto-zeroed comparator for a 10-bit SAR ADC is sized by code from gm/Id tables and mismatch coefficients generated from the kit's models (`studies/`). `python -m lovprim.comparator size` prints its budget terms, and `make` writes its schematic netlists. `signoff run signoff/comparator.toml` measures its offset, its offset without auto-zero, its supply current, its input-referred noise, its decision time and its kickback on the schematic, at three corners and with 40 mismatch samples for the offset rows, and runs its three planted faults. Its latch, SR latch, equalising pulse and phase driver are cells of their own, drawn and signed off with the primitives, and the comparator's schematic instantiates every cell that its layout places. `python -m lovprim.comparator floorplan` places them in a floorplan mirrored about one axis, without routing. The whole layout is not drawn yet. `doc/sizing.rst` describes the study, the sized schematic and the measured figures, and `doc/comparator.rst` the cells and the floorplan.
 
 ## Use
 
