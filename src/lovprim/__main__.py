@@ -1,18 +1,12 @@
 import argparse
 import sys
-from pathlib import Path
 
 from lovprim import grid, views
 
 
 def build(grid_path, out):
-    out = Path(out)
     for cell in grid.load(grid_path):
-        canvas = cell.draw()
-        views.write_gds(canvas, out / "gds" / f"{cell.name}.gds")
-        views.write_spice(cell.spice(), out / "spice" / f"{cell.name}.spice")
-        views.write_lef(canvas, cell.ports, out / "lef" / f"{cell.name}.lef", cell.uses)
-        views.write_intent(cell.intent(), out / "intent" / f"{cell.name}.json")
+        views.write_cell(cell, out)
         print(f"built {cell.name}")
 
 

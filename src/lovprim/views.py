@@ -103,3 +103,13 @@ def write_lef(canvas, order, path, uses=None):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(lef_text(canvas, order, uses))
+
+
+def write_cell(cell, out):
+    """Every view of a cell description under out: GDS, SPICE, LEF and intent file."""
+    out = Path(out)
+    canvas = cell.draw()
+    write_gds(canvas, out / "gds" / f"{cell.name}.gds")
+    write_spice(cell.spice(), out / "spice" / f"{cell.name}.spice")
+    write_lef(canvas, cell.ports, out / "lef" / f"{cell.name}.lef", cell.uses)
+    write_intent(cell.intent(), out / "intent" / f"{cell.name}.json")

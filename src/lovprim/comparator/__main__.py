@@ -35,11 +35,7 @@ def main(argv=None):
         return write_floorplan(comparator, Path(arguments.out), arguments.picture)
     out = Path(arguments.out)
     for cell in comparator.cells():
-        canvas = cell.draw()
-        views.write_gds(canvas, out / "gds" / f"{cell.name}.gds")
-        views.write_spice(cell.spice(), out / "spice" / f"{cell.name}.spice")
-        views.write_lef(canvas, cell.ports, out / "lef" / f"{cell.name}.lef", cell.uses)
-        views.write_intent(cell.intent(), out / "intent" / f"{cell.name}.json")
+        views.write_cell(cell, out)
         print(f"built {cell.name}")
     views.write_spice(comparator.spice(), out / "spice" / "comparator.spice")
     views.write_spice(comparator.core_spice(), out / "spice" / "comparator_core.spice")

@@ -6,12 +6,14 @@ from lovprim.geometry import Canvas, to_nm
 from lovprim.names import check_numbers, number_name, variant_suffix
 from lovprim.primitives import DiffPair
 from lovprim.primitives.rings import RING_WIDTH, check_ring_width
-from lovprim.primitives.wells import SUPPLY, Region, draw_wells
+from lovprim.primitives.wells import (SUPPLY, Region, draw_wells, intent, list_fingers,
+                                      subcircuit)
 
 PORTS = ("ia", "ib", "clk", "oa", "ob", "vdd", "vss")
 INNER = ("xa", "xb", "common")
 PAIR_NETS = {"da": "xa", "db": "xb", "s": "common", "ga": "ia", "gb": "ib", "body": "vss"}
 PAIR_DEVICES = {"A": "input_a", "B": "input_b", "dummy": "dummy"}
+GROUPS = ("input_", "cross_n", "cross_p", "reset_o", "reset_x")
 
 
 def facing(device, w, l, pairs):
@@ -144,29 +146,11 @@ class StrongArmLatch:
         return cross + resets
 
     def fingers(self):
-        """Every finger as name, drain, gate, source, kind, w and l, row by row."""
-        devices = self.devices()
-        found = []
-        for row in self.nfet_rows() + self.pfet_rows():
-            for finger in row.fingers():
-                if finger.device == "dummy":
-                    drain, gate, source = finger.left, finger.gate, finger.right
-                else:
-                    drain, gate, source, _ = devices[finger.device]
-                found.append((finger.device, drain, gate, source, row.device, row.w, row.l))
-        return found
+        return list_fingers(self.nfet_rows() + self.pfet_rows(), self.devices())
 
     def spice(self):
         tech = self.check()
-        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
-        counts = {}
-        for name, drain, gate, source, kind, w, l in self.fingers():
-            prefix = f"dummy{kind[0]}" if name == "dummy" else name
-            counts[prefix] = counts.get(prefix, 0) + 1
-            lines.append(f"X{prefix}{counts[prefix]} {drain} {gate} {source} {SUPPLY[kind]} "
-                         f"{tech.DEVICES[kind]} w={w:g} l={l:g}")
-        lines.append(f".ends {self.name}")
-        return lines
+        return subcircuit(tech, self.name, self.ports, self.fingers())
 
     def draw(self):
         tech = self.check()
@@ -179,42 +163,7 @@ class StrongArmLatch:
         return canvas
 
     def intent(self):
-        rows = [{"index": index, "fingers": list(row.devices)}
-                for index, row in enumerate(self.nfet_rows() + self.pfet_rows())]
-        devices = {}
-        for name, drain, gate, source, kind, w, l in self.fingers():
-            if name == "dummy":
-                continue
-            device = devices.setdefault(name, {
-                "drain": drain, "gate": gate, "source": source, "body": SUPPLY[kind],
-                "fingers": 0, "w": 0, "l": l})
-            device["fingers"] += 1
-            device["w"] += w
-        dummies = []
-        for name, drain, gate, source, kind, w, l in self.fingers():
-            entry = {"drain": drain, "gate": gate, "source": source}
-            if name == "dummy" and entry not in dummies:
-                dummies.append(entry)
-        kinds = {name: kind for name, (*_, kind) in self.devices().items()}
-        return {
-            "cell": self.name,
-            "primitive": "StrongArmLatch",
-            "ports": list(self.ports),
-            "probes": list(INNER),
-            "devices": devices,
-            "groups": [{"name": "input", "devices": ["input_a", "input_b"]},
-                       {"name": "cross_n", "devices": ["cross_na", "cross_nb"]},
-                       {"name": "cross_p", "devices": ["cross_pa", "cross_pb"]},
-                       {"name": "reset_o", "devices": ["reset_oa", "reset_ob"]},
-                       {"name": "reset_x", "devices": ["reset_xa", "reset_xb"]}],
-            "rows": rows,
-            "dummies": dummies,
-            "balanced": [[f"{group}a", f"{group}b"] for group in
-                         ("input_", "cross_n", "cross_p", "reset_o", "reset_x")],
-            "rings": [{"name": "nfet", "kind": "tap", "net": "vss",
-                       "layers": ["tap", "li1", "met1"],
-                       "guards": [name for name, kind in kinds.items() if kind == "nfet"]},
-                      {"name": "pfet", "kind": "nwell", "net": "vdd",
-                       "layers": ["tap", "li1", "met1"],
-                       "guards": [name for name, kind in kinds.items() if kind == "pfet"]}],
-        }
+        groups = [(name.rstrip("_"), (f"{name}a", f"{name}b")) for name in GROUPS]
+        return intent(self.name, "StrongArmLatch", self.ports, INNER,
+                      self.nfet_rows() + self.pfet_rows(), self.fingers(), groups,
+                      [members for _, members in groups])

@@ -5,7 +5,8 @@ from lovprim.devices import MosRow
 from lovprim.geometry import Canvas
 from lovprim.names import check_numbers, number_name, variant_suffix
 from lovprim.primitives.rings import RING_WIDTH, check_ring_width
-from lovprim.primitives.wells import SUPPLY, Region, draw_wells
+from lovprim.primitives.wells import (SUPPLY, Region, draw_wells, intent, list_fingers,
+                                      subcircuit)
 
 # Refuse a smaller load, since the pulse must outlast the 5 ns after the fall of
 # clk by which the input settles. In the recovery bench at ff_cold the pulse
@@ -113,17 +114,8 @@ class LogicCell:
         return tech
 
     def fingers(self):
-        """Every finger as name, drain, gate, source, kind, w and l, row by row."""
         nfet, pfet, terminals = self.rows()
-        found = []
-        for row in nfet + pfet:
-            for finger in row.fingers():
-                if finger.device == "dummy":
-                    drain, gate, source = finger.left, finger.gate, finger.right
-                else:
-                    drain, gate, source = terminals[finger.device]
-                found.append((finger.device, drain, gate, source, row.device, row.w, row.l))
-        return found
+        return list_fingers(nfet + pfet, terminals)
 
     def inner(self):
         """Nets of the cell that are no port, named by probe texts for the geometric check."""
@@ -136,16 +128,7 @@ class LogicCell:
 
     def spice(self):
         tech = self.check()
-        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
-        dummies = 0
-        for name, drain, gate, source, kind, w, l in self.fingers():
-            if name == "dummy":
-                dummies += 1
-                name = f"dummy{dummies}"
-            lines.append(f"X{name} {drain} {gate} {source} {SUPPLY[kind]} "
-                         f"{tech.DEVICES[kind]} w={w:g} l={l:g}")
-        lines.append(f".ends {self.name}")
-        return lines
+        return subcircuit(tech, self.name, self.ports, self.fingers())
 
     def draw(self):
         tech = self.check()
@@ -158,35 +141,8 @@ class LogicCell:
 
     def intent(self):
         nfet, pfet, _ = self.rows()
-        devices = {}
-        dummies = []
-        for name, drain, gate, source, kind, w, l in self.fingers():
-            if name == "dummy":
-                entry = {"drain": drain, "gate": gate, "source": source}
-                if entry not in dummies:
-                    dummies.append(entry)
-                continue
-            devices[name] = {"drain": drain, "gate": gate, "source": source,
-                             "body": SUPPLY[kind], "fingers": 1, "w": w, "l": l}
-        kinds = {name: kind for name, _, _, _, kind, _, _ in self.fingers()
-                 if name != "dummy"}
-        return {
-            "cell": self.name,
-            "primitive": type(self).__name__,
-            "ports": list(self.ports),
-            "probes": self.inner(),
-            "devices": devices,
-            "groups": [],
-            "rows": [{"index": index, "fingers": list(row.devices)}
-                     for index, row in enumerate(nfet + pfet)],
-            "dummies": dummies,
-            "rings": [{"name": "nfet", "kind": "tap", "net": "vss",
-                       "layers": ["tap", "li1", "met1"],
-                       "guards": [name for name, kind in kinds.items() if kind == "nfet"]},
-                      {"name": "pfet", "kind": "nwell", "net": "vdd",
-                       "layers": ["tap", "li1", "met1"],
-                       "guards": [name for name, kind in kinds.items() if kind == "pfet"]}],
-        }
+        return intent(self.name, type(self).__name__, self.ports, self.inner(), nfet + pfet,
+                      self.fingers())
 
     def sizes(self):
         return (f"n{number_name(self.nfet_w)}_p{number_name(self.pfet_w)}_l{number_name(self.l)}"

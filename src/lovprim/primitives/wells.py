@@ -167,3 +167,78 @@ def draw_wells(canvas, nfet, pfet, ports, ring_width_um, probes=()):
     canvas.box("hvi", canvas.bbox().grown(n("hvi.enclosure")))
     canvas.move_to_origin()
     return canvas, lower, upper
+
+
+def list_fingers(rows, terminals):
+    """Every finger as name, drain, gate, source, kind, w and l, row by row.
+
+    terminals gives each device's drain, gate and source; a dummy takes its
+    strips as they lie.
+    """
+    found = []
+    for row in rows:
+        for finger in row.fingers():
+            if finger.device == "dummy":
+                drain, gate, source = finger.left, finger.gate, finger.right
+            else:
+                drain, gate, source = terminals[finger.device][:3]
+            found.append((finger.device, drain, gate, source, row.device, row.w, row.l))
+    return found
+
+
+def subcircuit(tech, name, ports, fingers):
+    """One line per finger, a device of several fingers and the dummies numbered."""
+    counts = {}
+    for device, *_ in fingers:
+        counts[device] = counts.get(device, 0) + 1
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    seen = {}
+    for device, drain, gate, source, kind, w, l in fingers:
+        label = f"dummy{kind[0]}" if device == "dummy" else device
+        seen[label] = seen.get(label, 0) + 1
+        if device == "dummy" or counts[device] > 1:
+            label += str(seen[label])
+        lines.append(f"X{label} {drain} {gate} {source} {SUPPLY[kind]} {tech.DEVICES[kind]} "
+                     f"w={w:g} l={l:g}")
+    lines.append(f".ends {name}")
+    return lines
+
+
+def intent(cell, primitive, ports, probes, rows, fingers, groups=(), balanced=()):
+    """The intent file of a two-well cell, its dummies listed one by one."""
+    devices = {}
+    dummies = []
+    for name, drain, gate, source, kind, w, l in fingers:
+        if name == "dummy":
+            entry = {"drain": drain, "gate": gate, "source": source}
+            if entry not in dummies:
+                dummies.append(entry)
+            continue
+        device = devices.setdefault(name, {"drain": drain, "gate": gate, "source": source,
+                                           "body": SUPPLY[kind], "fingers": 0, "w": 0,
+                                           "l": l, "kind": kind})
+        device["fingers"] += 1
+        device["w"] += w
+    rings = []
+    for device, kind, net in (("nfet", "tap", "vss"), ("pfet", "nwell", "vdd")):
+        rings.append({"name": device, "kind": kind, "net": net,
+                      "layers": ["tap", "li1", "met1"],
+                      "guards": [name for name, entry in devices.items()
+                                 if entry["kind"] == device]})
+    for entry in devices.values():
+        del entry["kind"]
+    result = {
+        "cell": cell,
+        "primitive": primitive,
+        "ports": list(ports),
+        "probes": list(probes),
+        "devices": devices,
+        "groups": [{"name": name, "devices": list(members)} for name, members in groups],
+        "rows": [{"index": index, "fingers": list(row.devices)}
+                 for index, row in enumerate(rows)],
+        "dummies": dummies,
+        "rings": rings,
+    }
+    if balanced:
+        result["balanced"] = [list(names) for names in balanced]
+    return result
