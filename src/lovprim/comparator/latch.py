@@ -155,10 +155,9 @@ class StrongArmLatch:
     def draw(self):
         tech = self.check()
         canvas = Canvas(tech, self.name)
-        straps = (("xa", "left"), ("ia", "left"), ("oa", "left"), ("common", "left"),
-                  ("xb", "right"), ("ib", "right"), ("ob", "right"), ("clk", "right"))
-        nfet = Region("nfet", tuple(self.nfet_rows()), straps)
-        pfet = Region("pfet", tuple(self.pfet_rows()), straps)
+        twins = (("ia", "ib"), ("xa", "xb"), ("oa", "ob"))
+        nfet = Region("nfet", tuple(self.nfet_rows()), twins)
+        pfet = Region("pfet", tuple(self.pfet_rows()), twins)
         canvas, _, _ = draw_wells(canvas, nfet, pfet, self.ports, self.ring, INNER)
         return canvas
 

@@ -12,11 +12,17 @@ WELL_GAP_UM = 1.0
 
 @dataclass(frozen=True)
 class Region:
-    """The rows of one well, bottom up, and the side of the strap of each net."""
+    """The rows of one well, bottom up, and the twin nets of a mirrored cell.
+
+    twins pairs each net of side a with its net of side b. Rails and met3
+    lines of twins are then ordered as mirror images, side a's straps go
+    left, side b's right, and every other strapped net gets a strap on each
+    side.
+    """
 
     device: str
     rows: tuple
-    straps: tuple = ()
+    twins: tuple = ()
 
 
 @dataclass
@@ -31,12 +37,23 @@ def unique(nets):
     return list(dict.fromkeys(nets))
 
 
+def arrange(nets, twins):
+    """Nets of side a first, the rest, then side b's in the reverse order of their twins."""
+    nets = unique(nets)
+    first = [a for a, b in twins if a in nets or b in nets]
+    last = [b for a, b in reversed(twins) if a in nets or b in nets]
+    paired = {net for pair in twins for net in pair}
+    middle = [net for net in nets if net not in paired]
+    return ([net for net in first if net in nets] + middle
+            + [net for net in last if net in nets])
+
+
 def draw_region(canvas, router, region, start):
     """Draw the rows centred on x = 0 from start up, each with its rails, and strap them.
 
     Strip rails lie below a row and gate rails above it. A net with rails in
     more than one place is joined by a met1 strap left or right of the rows,
-    on the side that region.straps gives, or else on alternate sides.
+    on the side that region.twins gives, or else on alternate sides.
     """
     tech = canvas.tech
     n = canvas.nm
@@ -44,11 +61,14 @@ def draw_region(canvas, router, region, start):
     first_rail = len(router.rails)
     top = start
     diffusion = content = None
-    for row in region.rows:
-        strip_rails, edge = router.stack(list(reversed(unique(row.strips))), top, +1)
+    for index, row in enumerate(region.rows):
+        # Let the twins trade places in every second row, since a rail further from
+        # its row has longer drops crossing the rails between.
+        twins = region.twins if index % 2 else tuple((b, a) for a, b in region.twins)
+        strip_rails, edge = router.stack(list(reversed(arrange(row.strips, twins))), top, +1)
         x0 = -snap_down(tech, row.length(tech) // 2)
         geometry = row.draw(canvas, x0, edge + router.rail_gap + n("poly.8"))
-        gate_rails, top = router.stack(unique(row.gates), geometry.extent.y1, +1)
+        gate_rails, top = router.stack(arrange(row.gates, twins), geometry.extent.y1, +1)
         for column, net in zip(geometry.strip_metal, row.strips):
             router.drop(column, strip_rails[net])
         for pad, net in zip(geometry.gate_metal, row.gates):
@@ -59,21 +79,24 @@ def draw_region(canvas, router, region, start):
     rails = router.rails[first_rail:]
 
     # straps joining the rails of each net, the supply through the ring
-    sides = dict(region.straps)
     pitch = router.column_width + router.rail_gap
     start_x = router.column_width // 2 + 2 * router.rail_gap
-    placed = {-1: 0, +1: 0}
     strapped = [net for net in unique(rail.net for rail in rails)
                 if net != supply and sum(rail.net == net for rail in rails) > 1]
-    for index, net in enumerate(strapped):
-        side = {"left": -1, "right": +1}.get(sides.get(net), -1 if index % 2 == 0 else +1)
-        if side < 0:
-            x = diffusion.x0 - start_x - placed[side] * pitch
-        else:
-            x = diffusion.x1 + start_x + placed[side] * pitch
-        x = snap_down(tech, x)
-        placed[side] += 1
-        router.strap(x, [rail for rail in rails if rail.net == net])
+    if region.twins:
+        paired = {net for pair in region.twins for net in pair}
+        middle = [net for net in strapped if net not in paired]
+        left = [a for a, _ in region.twins if a in strapped] + middle
+        right = [b for _, b in region.twins if b in strapped] + middle
+    else:
+        left, right = strapped[0::2], strapped[1::2]
+    for side, nets in ((-1, left), (+1, right)):
+        for index, net in enumerate(nets):
+            if side < 0:
+                x = diffusion.x0 - start_x - index * pitch
+            else:
+                x = diffusion.x1 + start_x + index * pitch
+            router.strap(snap_down(tech, x), [rail for rail in rails if rail.net == net])
     for rail in rails:
         content = content.union(router.box(rail))
     return DrawnRegion(rails, diffusion, content)
@@ -153,7 +176,7 @@ def draw_wells(canvas, nfet, pfet, ports, ring_width_um, probes=()):
     floor = (low_ring.outer.y1 + to_nm(tech, WELL_GAP_UM) + n("diff/tap.19") + ring_width
              + n("li.3") - router.rail_gap)
     upper = draw_region(canvas, router, pfet, snap_up(tech, floor))
-    nets = [net for net in unique(rail.net for rail in lower.rails)
+    nets = [net for net in arrange((rail.net for rail in lower.rails), nfet.twins)
             if net in {rail.net for rail in upper.rails}]
     join_regions(canvas, router, lower, upper, nets)
     draw_ring(canvas, router, upper, "pfet", ring_width)
