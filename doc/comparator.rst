@@ -168,6 +168,44 @@ the comparator's offset without mismatch from 0.148 mV to -1.430 mV, in
 facing rows the same run gives 0.148 mV again. The ``one_row_latch`` fault
 plants that first drawing and the geometric check catches it.
 
+Wiring of the latch
+-------------------
+
+The latch's region description pairs the twin nets ``ia`` and ``ib``, ``xa``
+and ``xb``, ``oa`` and ``ob``. Their rails are stacked as mirror images, side
+A's nets first, the other nets between and side B's last, and the twins trade
+places in every second row, since a rail further from its row has longer
+drops crossing the rails between. Side A's straps lie left of the rows and
+side B's right, every other strapped net has a strap on each side, and the
+met3 lines between the wells are ordered as mirror images about the axis.
+
+Each wiring was judged by the offset of the extracted cell without mismatch,
+from ``signoff sim signoff/primitives.toml latch --corner tt --samples 0``.
+On its schematic the cell gives -0.016 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Wiring
+     - Offset (mV)
+   * - rails in the order of their nets' first strip, straps of side A and
+       of ``common`` left, of side B and of ``clk`` right
+     - 6.05
+   * - rails as mirror images, the same order in every row, straps as above
+     - -10.83
+   * - rails as mirror images, twins trading places in every second row,
+       neutral nets strapped on both sides, the wiring that is kept
+     - 1.42
+   * - as the last, with the met3 lines of twins given the same span
+     - 5.08
+
+With the kept wiring, the capacitors that Magic extracts
+(``signoff extract signoff/primitives.toml``) sum to 19.9 fF on ``oa`` and
+21.2 fF on ``ob``, and to 23.1 fF on ``xa`` and 22.2 fF on ``xb``. The pairs
+stay 6% and 4% apart, and the offset measured with mismatch is given in the
+sizing manual, section "Latch offset".
+
 Logic cells
 ===========
 

@@ -242,6 +242,25 @@ connection. The first four were run when the grid held 22 cells, and
      - 26 of 26 cells pass
      - 26 of 26 cells pass
 
+Latch bench
+===========
+
+``benches/latch.sp`` is a bench of ``signoff/primitives.toml``, so that it
+runs on the extracted latch cell. Its row ``latch_offset_sigma`` is the
+project's own, a stretch row with no limit, measured with 40 samples at each
+of the three corners. A 12-step successive-approximation search inside one
+transient finds the offset within plus and minus 128 mV, to 31 uV. A search
+that never turns from an edge of its window, a decision left undecided or a
+trial outside the bounds of the earlier decisions prints no figure, and the
+run fails.
+
+``tests/benches/latch_standin.sp`` ends with the bench's own lines and holds a
+behavioural latch with an offset planted by an ideal source in series with
+one input. ``tests/test_latch_bench.py`` finds planted offsets of 2.3, -7.1,
+127.9 and -127.9 mV within half the resolution, and holds that 128.5 mV of
+either sign, outputs that never part and outputs that both fall print
+nothing. The sizing manual gives the figures.
+
 Comparator benches
 ==================
 

@@ -120,8 +120,9 @@ OXIDE_FARAD_PER_UM2 = 3.9 * 8.854e-12 / 11.6e-9 * 1e-12
 OVERLAP_PER_UM = 0.32e-15
 # the switched capacitance of the plan's first cut: latch, SR latch and drivers
 SWITCHED = 210e-15
-# The plan's 3 mV for a 32 um2 latch pair is twice that pair's own Pelgrom term,
-# the rest standing for the regenerative pairs behind it.
+# Take the latch offset as twice its 32 um2 input pair's Pelgrom term, the rest
+# standing for the regenerative pairs behind it. The plan's 3 mV is the same
+# factor on the kit's single-device coefficient, without the pair's sqrt(2).
 LATCH_FACTOR = 2.0
 # The auto-zero loop leaves about 1.5 kT/C on each gate.
 SAMPLED_FACTOR = 1.5
