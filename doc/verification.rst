@@ -12,9 +12,11 @@ equal dummy junctions, that every capacitor unit has its size and its place in
 the map, and that every guard ring is closed around what it guards. Planted
 faults show that the geometric check catches several of these.
 
-The primitives are signed off. ``signoff run signoff/primitives.toml
---release`` ends ``SIGNOFF PASS`` on the twenty-two cells of the grid, as the
-section on run time records.
+The primitives and the comparator's own cells are signed off.
+``signoff run signoff/primitives.toml --release`` ends ``SIGNOFF PASS`` on the
+twenty-two cells of the grid and the four cells of the comparator, the latch,
+the SR latch, the equalising pulse and the phase driver, as the section on run
+time records.
 
 Checks
 ======
@@ -500,10 +502,12 @@ Run time
 
 ``signoff run signoff/primitives.toml --release``, bound to two cores by
 ``taskset -c 0,1``, ended ``SIGNOFF PASS primitives: 8 passed; not
-applicable: goals`` after 49 s of wall time. The goals group has no bound to
+applicable: goals`` after 583 s of wall time. The goals group has no bound to
 judge. ``make test`` runs the same command, so CI fails once a row of the
 primitives is missed. The groups took these times as the command reported
-them. The groups run side by side, so the times overlap.
+them. The groups run side by side, so the times overlap. The latch bench's
+120 runs, each 6 s to 9 s on the extracted cell, hold most of the ``spec``
+group.
 
 .. list-table::
    :header-rows: 1
@@ -516,17 +520,17 @@ them. The groups run side by side, so the times overlap.
    * - ``rebuilt``
      - 0
    * - ``lef``
-     - 1
-   * - ``lvs``
-     - 14
+     - 2
    * - ``drc``
-     - 15
+     - 18
+   * - ``lvs``
+     - 24
    * - ``pex``
-     - 19
+     - 30
    * - ``faults``
-     - 23
+     - 47
    * - ``spec``
-     - 25
+     - 536
 
 ``signoff run signoff/comparator.toml``, bound to the same two cores, took
 30 minutes of wall time for its 415 runs. The command reported 691 s for the
