@@ -30,7 +30,6 @@ class DrawnRegion:
     rails: list
     diffusion: Box
     content: Box
-    ring: object = None
 
 
 def unique(nets):
@@ -40,12 +39,9 @@ def unique(nets):
 def arrange(nets, twins):
     """Nets of side a first, the rest, then side b's in the reverse order of their twins."""
     nets = unique(nets)
-    first = [a for a, b in twins if a in nets or b in nets]
-    last = [b for a, b in reversed(twins) if a in nets or b in nets]
     paired = {net for pair in twins for net in pair}
-    middle = [net for net in nets if net not in paired]
-    return ([net for net in first if net in nets] + middle
-            + [net for net in last if net in nets])
+    return ([a for a, _ in twins if a in nets] + [net for net in nets if net not in paired]
+            + [b for _, b in reversed(twins) if b in nets])
 
 
 def draw_region(canvas, router, region, start):
@@ -121,7 +117,6 @@ def draw_ring(canvas, router, drawn, device, ring_width):
         if rail.net == net:
             for side in ring.sides[2:]:
                 router.via_at(side.cx, rail)
-    drawn.ring = ring
     return ring
 
 
