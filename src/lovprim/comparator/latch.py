@@ -49,8 +49,9 @@ class StrongArmLatch:
     """The StrongARM latch: input pair, clocked tail, regenerative pairs and resets.
 
     input_w is the width of one input finger. Every other width is a device's
-    total, drawn as two fingers of half of it, so that each matched pair of
-    the regenerative pairs and resets shares one centroid in a row of its own.
+    total, drawn as two fingers of half of it. The two fingers of each device
+    of the regenerative pairs and the resets sit at mirrored places of two
+    rows, so that each pair shares one centroid.
     """
 
     input_w: float = 8.0
