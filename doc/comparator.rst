@@ -63,46 +63,65 @@ Ports
 Cells
 =====
 
+The places are those of the floorplan below, from the bottom up along the
+axis of the differential path.
+
 .. list-table::
    :header-rows: 1
-   :widths: 22 34 34
+   :widths: 18 30 26 22
 
    * - Instance
      - Cell
      - Contents
+     - Place in the floorplan
    * - ``Xcapacitors``
      - ``caparray_w5p35_h5p35_4to4``
      - the two sampling capacitors, four units a side about a common centroid
+     - bottom, on the axis
    * - ``Xautozeroa``, ``Xautozerob``
      - ``switch_pfet_w1_l0p5``
      - the auto-zero switches, gate to drain of each input device
+     - either side of the pair, mirrored
    * - ``Xpair``
      - ``diffpair_nfet_w2_l1_f8``
      - the preamplifier pair
+     - above the capacitors, on the axis
    * - ``Xbias``
      - ``mirror_nfet_w2_l1_1to4to1_u2``
      - the bias input, the tail and the pfet bias leg
-   * - ``Xsources``
-     - ``mirror_pfet_w0p5_l2_4to7to7_u2``
-     - the load current sources
+     - above the pair, on the axis
    * - ``Xdiodes``
      - ``diffpair_pfet_w0p5_l2_f2``
      - the load diodes
-   * - ``Xequaliser``, ``Xclampa``, ``Xclampb``
+     - above the bias mirror, on the axis
+   * - ``Xsources``
+     - ``mirror_pfet_w0p5_l2_4to7to7_u2``
+     - the load current sources
+     - above the diodes, on the axis
+   * - ``Xequaliser``
      - ``switch_pfet_w2_l0p5``
-     - the output equaliser and the clamps to the pfet bias node
+     - the output equaliser
+     - above the sources, on the axis
+   * - ``Xclampa``, ``Xclampb``
+     - ``switch_pfet_w2_l0p5``
+     - the clamps to the pfet bias node
+     - either side of the equaliser, mirrored
    * - ``Xlatch``
      - ``strongarm_w8_l1_f4_t8_n2_p2_r1_l0p5``
      - the StrongARM latch
+     - top, on the axis
    * - ``Xoutput``
      - ``srlatch_n1_p2_l0p5``
      - the latch output buffers, the SR latch and the output inverters
+     - left of the latch, tops level
    * - ``Xpulse``
      - ``pulse_w0p42_l4_c4_n1_p2_l0p5``
      - the equalising pulse and its complement
+     - right of the latch, tops level
    * - ``Xphases``
      - ``phasedriver_n1_p2_l0p5``
      - ``azb``, the complement of ``az``, for the auto-zero switches
+     - left of the SR latch, level with the latch's foot
 
 Two wells in one cell
 =====================
