@@ -1,11 +1,15 @@
 PYTHON ?= python3
 GRID := tests/cases/primitives.toml
 
-.PHONY: all test lef geometry clean
+.PHONY: all test lef geometry floorplan clean
 
 all:
 	PYTHONPATH=src $(PYTHON) -m lovprim build $(GRID) --out build
 	PYTHONPATH=src $(PYTHON) -m lovprim.comparator build --out build
+
+# The floorplan places the drawn cells of the netlist, so it stays out of all,
+# which the comparator's faults rebuild with a netlist alone changed.
+floorplan: all
 	PYTHONPATH=src $(PYTHON) -m lovprim.comparator floorplan --out build
 
 lef: all
@@ -18,7 +22,7 @@ geometry: all
 	    --intent build/intent/$$cell.json || status=1; \
 	done; exit $$status
 
-test: all geometry
+test: all geometry floorplan
 	PYTHONPATH=src $(PYTHON) -m pytest -q
 	signoff run signoff/primitives.toml --release
 	signoff run signoff/comparator.toml

@@ -502,12 +502,13 @@ Run time
 
 ``signoff run signoff/primitives.toml --release``, bound to two cores by
 ``taskset -c 0,1``, ended ``SIGNOFF PASS primitives: 8 passed; not
-applicable: goals`` after 583 s of wall time. The goals group has no bound to
+applicable: goals`` after 147 s of wall time. The goals group has no bound to
 judge. ``make test`` runs the same command, so CI fails once a row of the
 primitives is missed. The groups took these times as the command reported
 them. The groups run side by side, so the times overlap. The latch bench's
-120 runs, each 6 s to 9 s on the extracted cell, hold most of the ``spec``
-group.
+120 runs hold most of the ``spec`` group. The latch is extracted without wire
+resistance, which made six samples of its bench at ``tt`` take 5 s in place
+of 27 s. In an earlier run with resistance the ``spec`` group took 536 s.
 
 .. list-table::
    :header-rows: 1
@@ -522,15 +523,15 @@ group.
    * - ``lef``
      - 2
    * - ``drc``
-     - 18
+     - 19
    * - ``lvs``
-     - 24
+     - 20
    * - ``pex``
-     - 30
+     - 25
    * - ``faults``
-     - 47
+     - 45
    * - ``spec``
-     - 536
+     - 101
 
 ``signoff run signoff/comparator.toml``, bound to the same two cores, took
 30 minutes of wall time for its 415 runs. The command reported 691 s for the

@@ -83,8 +83,9 @@ def test_dummies_are_written():
     assert all(line[0].startswith("Xdummy") for line in dummies)
     # four at the ends of the input rows and three in each regenerative nfet row
     assert sum(line[5] == NFET for line in dummies) == 10
-    # three in each regenerative pfet row and four in each reset row
-    assert sum(line[5] == PFET for line in dummies) == 14
+    # the middle one of each regenerative pfet row and each reset row's two middle
+    # ones, since those at the row ends have every terminal on vdd and are left out
+    assert sum(line[5] == PFET for line in dummies) == 6
 
 
 def texts(layout, number, datatype):

@@ -212,6 +212,10 @@ def subcircuit(tech, name, ports, fingers):
     lines = [f".subckt {name} {' '.join(ports)}"]
     seen = {}
     for device, drain, gate, source, kind, w, l in fingers:
+        # Leave out a dummy with every terminal on the supply. It does nothing in a
+        # simulation but cost time, and LVS drops it from the layout as shorted.
+        if device == "dummy" and drain == gate == source == SUPPLY[kind]:
+            continue
         label = f"dummy{kind[0]}" if device == "dummy" else device
         seen[label] = seen.get(label, 0) + 1
         if device == "dummy" or counts[device] > 1:

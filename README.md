@@ -25,9 +25,10 @@ On a fresh machine with the tools below, run from the repository root:
 
 | Command | Result |
 |---|---|
-| `make` | builds the GDS, SPICE, LEF and intent file of every cell in `tests/cases/primitives.toml` and of the comparator's own cells, and the comparator's netlists and floorplan, into `build/` |
+| `make` | builds the GDS, SPICE, LEF and intent file of every cell in `tests/cases/primitives.toml` and of the comparator's own cells, and the comparator's netlists, into `build/` |
+| `make floorplan` | builds and writes the comparator's floorplan, `build/gds/comparator_floorplan.gds` |
 | `make geometry` | builds and runs the geometric check on every cell |
-| `make test` | builds, runs the geometric check, the unit tests and the benches' stand-in decks, runs `signoff run signoff/primitives.toml --release` and `signoff run signoff/comparator.toml` and prints `signoff/pending` |
+| `make test` | builds, writes the floorplan, runs the geometric check, the unit tests and the benches' stand-in decks, runs `signoff run signoff/primitives.toml --release` and `signoff run signoff/comparator.toml` and prints `signoff/pending` |
 
 `.ci/run` makes a virtual environment with the Python packages and calls `make test`.
 
