@@ -142,6 +142,11 @@ inner net is named instead by a text on the kit's text layer (83/44) over one
 of its met2 rails. The geometric check reads those texts, and sign-off's
 extraction takes no port from them.
 
+The SPICE of every two-well cell leaves out a dummy whose gate and strips all
+lie on its supply, such as those at the ends of the latch's pfet rows. Such a
+dummy does nothing in a simulation, and LVS drops it from the layout as a
+shorted device.
+
 StrongARM latch
 ===============
 
@@ -221,7 +226,7 @@ gives 1.36 mV.
    * - as the last, with the met3 lines of twins given the same span
      - 5.08
 
-With the kept wiring, the capacitors that Magic extracts
+With the kept wiring, the capacitors that Magic extracted with wire resistance
 (``signoff extract signoff/primitives.toml``) sum to 19.9 fF on ``oa`` and
 21.2 fF on ``ob``, and to 23.1 fF on ``xa`` and 22.2 fF on ``xb``. The pairs
 stay 6% and 4% apart, and the offset measured with mismatch is given in the
@@ -235,11 +240,6 @@ from the same devices as the schematic, nfets of w 1 and pfets of w 2, all of
 l 0.5. ``chain`` puts the gates of one cell into one nfet row and one pfet
 row. Two gates share a strip where their nets meet, and a dummy finger with
 its gate on the supply parts two gates whose strips cannot meet.
-
-The SPICE of every two-well cell leaves out a dummy whose gate and strips all
-lie on its supply, such as those at the ends of the latch's pfet rows. Such a
-dummy does nothing in a simulation, and LVS drops it from the layout as a
-shorted device.
 
 .. list-table::
    :header-rows: 1

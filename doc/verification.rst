@@ -533,14 +533,14 @@ of 27 s. In an earlier run with resistance the ``spec`` group took 536 s.
    * - ``spec``
      - 101
 
-``signoff run signoff/comparator.toml``, bound to the same two cores, took
-30 minutes of wall time for its 415 runs. The command reported 691 s for the
-``spec`` group and 1128 s for the ``faults`` group.
-
 ``.ci/run`` on a clean clone, with an empty ``HOME`` and bound to the same two
-cores, took 1799 s, 30 minutes, of wall time, the installation of the Python
-packages included. The unit tests took 88 s of that run, most of it in the
-hand comparisons that run the noise and decision benches on the schematic. In
-it the comparator's sign-off reported 612 s for ``spec`` and 1029 s for
-``faults``, and the primitives' sign-off ended ``SIGNOFF PASS``. The rows of
-the comparator on its extracted netlist are not yet part of that time.
+cores, took 2805 s, 47 minutes, of wall time at the commit that drew the
+latch and the logic cells, the installation of the Python packages included.
+The unit tests took 139 s of it. The primitives' sign-off ended ``SIGNOFF
+PASS``, with 107 s for ``spec`` and 41 s for ``faults``. The comparator's
+sign-off, on its schematic, reported 948 s for ``spec`` and 1552 s for
+``faults``, against 603 s and 1020 s before the comparator instantiated its
+own cells. Those cells add dummies and split fingers to the netlist, 215
+device lines against 176, and an offset run at ``tt`` took 9.7 s against
+8.7 s. The rows of the comparator on its extracted netlist are not yet part
+of that time.
