@@ -1,0 +1,3 @@
+.subckt cell a b vss
+C0 a vss 1f
+C1 b vss 1f

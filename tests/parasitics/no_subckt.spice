@@ -1,0 +1,3 @@
+* elements without their .subckt
+C0 a vss 1f
+C1 b vss 1f
