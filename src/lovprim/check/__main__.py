@@ -1,17 +1,10 @@
 import argparse
 import sys
 
-from lovprim.check import geometry
+from lovprim.check import geometry, lef
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lovprim.check")
-    commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser(
-        "geometry", help="centroids, dummies, unit placement and rings of a cell")
-    command.add_argument("gds")
-    command.add_argument("--intent", required=True)
-    arguments = parser.parse_args(argv)
+def run_geometry(arguments):
     try:
         problems = geometry.check(arguments.gds, arguments.intent)
     except geometry.GeometryError as error:
@@ -23,6 +16,43 @@ def main(argv=None):
         return 1
     print(f"geometry: pass: {arguments.gds}")
     return 0
+
+
+def run_lef_cover(arguments):
+    try:
+        results = lef.check(arguments.lef, arguments.macro, arguments.kit)
+    except lef.LefError as error:
+        print(f"lef-cover: error: {error}", file=sys.stderr)
+        return 1
+    status = 0
+    for result in results:
+        opening = f"{result.clearance_um2:.6f} um2 open within the pin clearance"
+        if result.example is None:
+            print(f"lef-cover: pass: {result.layer}: no other area open, {opening}")
+            continue
+        status = 1
+        corners = " ".join(f"{value:.3f}" for value in result.example)
+        print(f"lef-cover: fail: {result.layer}: {result.open_um2:.6f} um2 of the outline "
+              f"under neither OBS nor a pin, the largest piece within {corners}, {opening}")
+    return status
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lovprim.check")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser(
+        "geometry", help="centroids, dummies, unit placement and rings of a cell")
+    command.add_argument("gds")
+    command.add_argument("--intent", required=True)
+    command = commands.add_parser(
+        "lef-cover", help="OBS and pins cover a macro's outline on met1 to met5")
+    command.add_argument("lef")
+    command.add_argument("--macro", help="the macro to read when the file holds several")
+    command.add_argument("--kit", default="sky130")
+    arguments = parser.parse_args(argv)
+    if arguments.command == "geometry":
+        return run_geometry(arguments)
+    return run_lef_cover(arguments)
 
 
 if __name__ == "__main__":
