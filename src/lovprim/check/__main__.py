@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from lovprim.check import geometry, parasitics
+from lovprim.check import geometry, lef, parasitics
 
 
 def run_geometry(arguments):
@@ -39,6 +39,25 @@ def run_parasitics(arguments):
     return 0
 
 
+def run_lef_cover(arguments):
+    try:
+        results = lef.check(arguments.lef, arguments.macro, arguments.kit)
+    except lef.LefError as error:
+        print(f"lef-cover: error: {error}", file=sys.stderr)
+        return 1
+    status = 0
+    for result in results:
+        opening = f"{result.clearance_um2:.6f} um2 open within the pin clearance"
+        if result.example is None:
+            print(f"lef-cover: pass: {result.layer}: no other area open, {opening}")
+            continue
+        status = 1
+        corners = " ".join(f"{value:.3f}" for value in result.example)
+        print(f"lef-cover: fail: {result.layer}: {result.open_um2:.6f} um2 of the outline "
+              f"under neither OBS nor a pin, the largest piece within {corners}, {opening}")
+    return status
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lovprim.check")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -55,6 +74,12 @@ def main(argv=None):
     command.add_argument("--limit", default=str(parasitics.LIMIT),
                          help="largest difference over the mean that passes")
     command.set_defaults(run=run_parasitics)
+    command = commands.add_parser(
+        "lef-cover", help="OBS and pins cover a macro's outline on met1 to met5")
+    command.add_argument("lef")
+    command.add_argument("--macro", help="the macro to read when the file holds several")
+    command.add_argument("--kit", default="sky130")
+    command.set_defaults(run=run_lef_cover)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 
