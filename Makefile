@@ -6,9 +6,8 @@ GRID := tests/cases/primitives.toml
 all:
 	PYTHONPATH=src $(PYTHON) -m lovprim build $(GRID) --out build
 	PYTHONPATH=src $(PYTHON) -m lovprim.comparator build --out build
+	PYTHONPATH=src $(PYTHON) -m lovprim.comparator layout --out build
 
-# The floorplan places the drawn cells of the netlist, so it stays out of all,
-# which the comparator's faults rebuild with a netlist alone changed.
 floorplan: all
 	PYTHONPATH=src $(PYTHON) -m lovprim.comparator floorplan --out build
 

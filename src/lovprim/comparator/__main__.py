@@ -3,7 +3,8 @@ import sys
 from pathlib import Path
 
 from lovprim import views
-from lovprim.comparator import floorplan, sizing
+from lovprim.comparator import floorplan, layout, sizing
+from lovprim.comparator.schematic import PORTS
 
 PICTURE_HEIGHT = 1600
 
@@ -19,6 +20,10 @@ def main(argv=None):
                                   "the floorplan's GDS")
     command.add_argument("--out", default="build")
     command.add_argument("--picture", help="render the floorplan to this PNG")
+    command = commands.add_parser("layout", help="place and route the comparator and write "
+                                  "its GDS and LEF")
+    command.add_argument("--out", default="build")
+    command.add_argument("--picture", help="render the layout to this PNG")
     arguments = parser.parse_args(argv)
     try:
         comparator, results = sizing.size()
@@ -33,6 +38,8 @@ def main(argv=None):
         return 0
     if arguments.command == "floorplan":
         return write_floorplan(comparator, Path(arguments.out), arguments.picture)
+    if arguments.command == "layout":
+        return write_layout(comparator, Path(arguments.out), arguments.picture)
     out = Path(arguments.out)
     for cell in comparator.cells():
         views.write_cell(cell, out)
@@ -61,6 +68,31 @@ def write_floorplan(comparator, out, picture):
         height = PICTURE_HEIGHT
         width = round(height * figures["width_um"] / figures["height_um"])
         floorplan.picture(path, picture, width, height, canvas.tech)
+        print(f"wrote {picture}, {width} by {height} pixels")
+    return 0
+
+
+def write_layout(comparator, out, picture):
+    try:
+        plan, router, canvas = layout.build(comparator)
+    except ValueError as error:
+        print(f"layout: error: {error}", file=sys.stderr)
+        return 2
+    gds = out / "gds" / f"{layout.NAME}.gds"
+    views.write_gds(canvas, gds)
+    views.write_lef(canvas, PORTS, out / "lef" / f"{layout.NAME}.lef", layout.USES, cover=True)
+    bbox = canvas.bbox()
+    print(f"built {layout.NAME}")
+    print(f"outline {bbox.width * canvas.tech.DBU_UM:.3f} um by "
+          f"{bbox.height * canvas.tech.DBU_UM:.3f} um")
+    for route in router.routes:
+        if route.unmirrored:
+            print(f"{route.net}: terminals {', '.join(str(n + 1) for n in route.unmirrored)} "
+                  f"joined apart from the mirror image")
+    if picture:
+        height = PICTURE_HEIGHT
+        width = round(height * bbox.width / bbox.height)
+        floorplan.picture(gds, picture, width, height, canvas.tech)
         print(f"wrote {picture}, {width} by {height} pixels")
     return 0
 
