@@ -11,7 +11,7 @@ MACRO mirror_pfet_w0p5_l2_4to7to7_u2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.840 2.340 72.470 2.660 ;
+        RECT 0.840 1.840 72.470 2.160 ;
         RECT 0.840 5.135 89.570 5.455 ;
     END
   END dref
@@ -20,7 +20,7 @@ MACRO mirror_pfet_w0p5_l2_4to7to7_u2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.750 1.840 90.710 2.160 ;
+        RECT 3.750 2.340 90.710 2.660 ;
     END
   END dout1
   PIN dout2
@@ -151,19 +151,19 @@ MACRO mirror_pfet_w0p5_l2_4to7to7_u2
       RECT 67.620 1.340 67.880 3.865 ;
       RECT 81.300 1.340 81.560 3.865 ;
       RECT 85.860 1.340 86.120 3.865 ;
-      RECT 3.780 1.840 4.040 3.865 ;
-      RECT 17.460 1.840 17.720 3.865 ;
-      RECT 31.140 1.840 31.400 3.865 ;
-      RECT 44.820 1.840 45.080 3.865 ;
-      RECT 49.380 1.840 49.640 3.865 ;
-      RECT 63.060 1.840 63.320 3.865 ;
-      RECT 76.740 1.840 77.000 3.865 ;
-      RECT 90.420 1.840 90.680 3.865 ;
-      RECT 0.870 2.340 1.130 5.455 ;
-      RECT 22.020 2.340 22.280 3.865 ;
-      RECT 35.700 2.340 35.960 3.865 ;
-      RECT 58.500 2.340 58.760 3.865 ;
-      RECT 72.180 2.340 72.440 3.865 ;
+      RECT 0.870 1.840 1.130 5.455 ;
+      RECT 22.020 1.840 22.280 3.865 ;
+      RECT 35.700 1.840 35.960 3.865 ;
+      RECT 58.500 1.840 58.760 3.865 ;
+      RECT 72.180 1.840 72.440 3.865 ;
+      RECT 3.780 2.340 4.040 3.865 ;
+      RECT 17.460 2.340 17.720 3.865 ;
+      RECT 31.140 2.340 31.400 3.865 ;
+      RECT 44.820 2.340 45.080 3.865 ;
+      RECT 49.380 2.340 49.640 3.865 ;
+      RECT 63.060 2.340 63.320 3.865 ;
+      RECT 76.740 2.340 77.000 3.865 ;
+      RECT 90.420 2.340 90.680 3.865 ;
       RECT 6.060 2.840 6.320 3.865 ;
       RECT 10.620 2.840 10.880 3.865 ;
       RECT 15.180 2.840 15.440 3.865 ;

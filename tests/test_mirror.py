@@ -149,3 +149,23 @@ def test_spread_and_palindrome():
     assert palindrome({"a": 1, "b": 2}) == ["b", "a", "b"]
     assert palindrome({"b": 2, "a": 1}) == ["b", "a", "b"]
     assert palindrome({"a": 1, "b": 1}) is None
+
+
+@pytest.mark.parametrize("ratio", ["4:7:7", "1:2:2"])
+def test_reference_rail_lies_between_outputs_of_equal_ratio(ratio):
+    canvas = Mirror("pfet", 0.5, 2, ratio, 2).draw()
+    rails = {}
+    for port in canvas.ports:
+        if port.layer == "met2" and port.name in ("dref", "dout1", "dout2"):
+            rails.setdefault(port.name, []).append(port.box.cy)
+    reference = [y for y in rails["dref"] if min(rails["dout1"]) < y < max(rails["dout2"])
+                 or max(rails["dout2"]) < y < min(rails["dout1"])]
+    assert len(reference) == 1
+    assert abs(rails["dout1"][0] - reference[0]) == abs(rails["dout2"][0] - reference[0])
+
+
+def test_outputs_of_unequal_ratio_keep_the_reference_rail_next_to_the_source():
+    canvas = Mirror("nfet", 2, 1, "1:4:1", 2).draw()
+    strips = [name for _, name in sorted((port.box.cy, port.name) for port in canvas.ports
+                                         if port.layer == "met2")][:5]
+    assert strips == ["body", "dout2", "dout1", "dref", "s"]

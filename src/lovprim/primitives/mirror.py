@@ -173,8 +173,18 @@ class Mirror:
     def draw_inside(self, canvas):
         """Draw the row and its rails without a ring; return the router and diffusion."""
         self.check()
-        strips = ("s", "dref", *[self.drain(name) for name in self.outputs()], "body")
-        return draw_rows(canvas, self.rows(), strips, ("body", "dref"), ("dref",), ())
+        drains = [self.drain(name) for name in self.outputs()]
+        strips = ["s", "dref", *drains, "body"]
+
+        # Put the reference rail between a pair of outputs of equal ratio, so that
+        # both meet it. Beside it on one side only, one output took 9 times the other's
+        # coupling to the reference, which moves whenever the outputs swing.
+        pairs = [names for names in self.balanced() if len(names) == 2]
+        if len(pairs) == 1:
+            first, second = (self.drain(name) for name in pairs[0])
+            rest = [drain for drain in drains if drain not in (first, second)]
+            strips = ["s", *rest, first, "dref", second, "body"]
+        return draw_rows(canvas, self.rows(), tuple(strips), ("body", "dref"), ("dref",), ())
 
     def draw(self):
         tech = self.check()
