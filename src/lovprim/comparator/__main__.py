@@ -87,7 +87,7 @@ def write_layout(comparator, out, picture):
           f"{bbox.height * canvas.tech.DBU_UM:.3f} um")
     for route in router.routes:
         if route.unmirrored:
-            print(f"{route.net}: terminals {', '.join(str(n + 1) for n in route.unmirrored)} "
+            print(f"{route.net}: {', '.join(route.names[n] for n in route.unmirrored)} "
                   f"joined apart from the mirror image")
     if picture:
         height = PICTURE_HEIGHT

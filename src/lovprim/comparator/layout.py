@@ -11,7 +11,7 @@ from lovprim.primitives.routing import Access, GridRouter, RoutingError, as_kdb
 NAME = "comparator"
 
 # Each pair is routed as mirror images about the axis, side A first.
-MIRRORED = (("ga", "gb"), ("inp", "inn"), ("da", "db"), ("oa", "ob"))
+MIRRORED = (("ga", "gb"), ("inp", "inn"), ("da", "db"))
 
 # The clock, the latch outputs and the logic outputs swing rail to rail, so they keep
 # clear of the cells on the floating gates by the floorplan's quiet distance, and every
@@ -19,7 +19,7 @@ MIRRORED = (("ga", "gb"), ("inp", "inn"), ("da", "db"), ("oa", "ob"))
 LOUD = ("clk", "oa", "ob", "outp", "outn", "equalise", "equaliseb")
 CLOCKED = (*LOUD, "az", "azb")
 SHIELDED = ("Xcapacitors", "Xpair")
-ORDER = ("ga", "inp", "da", "oa", "tail", "pbias", "equalise", "equaliseb", "az", "azb", "clk",
+ORDER = ("ga", "inp", "da", "oa", "ob", "tail", "pbias", "equalise", "equaliseb", "az", "azb", "clk",
          "ibias", "outp", "outn", "vss", "vdd")
 
 # ports of the block on the outline: side, layer and place along the side in um
@@ -200,6 +200,9 @@ def build(comparator):
             else:
                 partners.append(places.get((twins.get(pin.instance), pin.port)))
         router.route_symmetric(net, [options for _, options in items], partners)
+    for route in router.routes:
+        route.names = [f"{pin.instance}.{pin.port}" if pin else "the block's port"
+                       for pin, _ in terminals[route.net]]
     router.draw(canvas)
     for net, (layer, box) in edges.items():
         canvas.port(net, layer, box)

@@ -120,6 +120,7 @@ class Route:
     edges: set = field(default_factory=set)
     accesses: list = field(default_factory=list)
     unmirrored: list = field(default_factory=list)
+    names: list = field(default_factory=list)
 
 
 class RoutingError(ValueError):
