@@ -5,14 +5,14 @@ MACRO strongarm_w8_l1_f4_t8_n2_p2_r1_l0p5
   CLASS BLOCK ;
   FOREIGN strongarm_w8_l1_f4_t8_n2_p2_r1_l0p5 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 13.540 BY 65.265 ;
+  SIZE 13.040 BY 64.765 ;
   PIN ia
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 2.140 17.820 8.850 18.140 ;
-        RECT 2.140 31.070 7.570 31.390 ;
+        RECT 1.450 17.820 8.600 18.140 ;
+        RECT 1.450 19.820 7.320 20.140 ;
     END
   END ia
   PIN ib
@@ -20,8 +20,8 @@ MACRO strongarm_w8_l1_f4_t8_n2_p2_r1_l0p5
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 5.970 18.820 11.400 19.140 ;
-        RECT 4.690 30.070 11.400 30.390 ;
+        RECT 5.720 18.320 11.590 18.640 ;
+        RECT 4.440 20.320 11.590 20.640 ;
     END
   END ib
   PIN clk
@@ -29,9 +29,8 @@ MACRO strongarm_w8_l1_f4_t8_n2_p2_r1_l0p5
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 6.220 6.570 7.320 6.890 ;
-        RECT 1.980 59.125 11.560 59.445 ;
-        RECT 1.980 63.920 11.560 64.240 ;
+        RECT 5.970 6.570 7.070 6.890 ;
+        RECT 4.410 59.125 8.630 59.445 ;
     END
   END clk
   PIN oa
@@ -39,16 +38,16 @@ MACRO strongarm_w8_l1_f4_t8_n2_p2_r1_l0p5
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.260 33.070 6.540 33.390 ;
-        RECT 1.260 35.820 7.710 36.140 ;
-        RECT 1.260 37.820 7.320 38.140 ;
-        RECT 1.260 42.570 6.300 42.890 ;
-        RECT 2.420 45.240 6.540 45.560 ;
-        RECT 2.420 49.535 7.710 49.855 ;
-        RECT 2.420 51.035 7.320 51.355 ;
-        RECT 2.420 53.330 6.150 53.650 ;
-        RECT 2.420 55.330 5.370 55.650 ;
-        RECT 2.420 61.125 6.150 61.445 ;
+        RECT 1.890 33.070 6.290 33.390 ;
+        RECT 1.890 35.820 7.460 36.140 ;
+        RECT 1.890 37.820 5.900 38.140 ;
+        RECT 1.890 41.570 7.070 41.890 ;
+        RECT 2.610 46.240 6.290 46.560 ;
+        RECT 2.610 48.535 7.460 48.855 ;
+        RECT 2.610 50.535 5.900 50.855 ;
+        RECT 2.610 53.830 7.070 54.150 ;
+        RECT 4.800 56.330 10.870 56.650 ;
+        RECT 5.580 62.420 10.870 62.740 ;
     END
   END oa
   PIN ob
@@ -56,16 +55,16 @@ MACRO strongarm_w8_l1_f4_t8_n2_p2_r1_l0p5
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 7.000 32.070 12.280 32.390 ;
-        RECT 5.830 36.820 12.280 37.140 ;
-        RECT 6.220 38.820 12.280 39.140 ;
-        RECT 7.240 41.570 12.280 41.890 ;
-        RECT 7.000 46.240 11.120 46.560 ;
-        RECT 5.830 48.535 11.120 48.855 ;
-        RECT 6.220 50.035 11.120 50.355 ;
-        RECT 7.390 54.330 11.120 54.650 ;
-        RECT 5.830 56.330 11.120 56.650 ;
-        RECT 5.050 60.125 11.120 60.445 ;
+        RECT 6.750 32.570 11.150 32.890 ;
+        RECT 5.580 36.320 11.150 36.640 ;
+        RECT 7.140 38.320 11.150 38.640 ;
+        RECT 5.970 41.070 11.150 41.390 ;
+        RECT 6.750 45.740 10.430 46.060 ;
+        RECT 5.580 49.035 10.430 49.355 ;
+        RECT 7.140 51.035 10.430 51.355 ;
+        RECT 5.970 53.330 10.430 53.650 ;
+        RECT 5.580 55.830 10.430 56.150 ;
+        RECT 4.800 61.920 10.430 62.240 ;
     END
   END ob
   PIN vdd
@@ -73,19 +72,19 @@ MACRO strongarm_w8_l1_f4_t8_n2_p2_r1_l0p5
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 1.470 44.730 12.070 45.070 ;
-        RECT 1.470 45.070 1.810 64.410 ;
-        RECT 11.730 45.070 12.070 64.410 ;
-        RECT 1.470 64.410 12.070 64.750 ;
+        RECT 1.470 44.730 11.570 45.070 ;
+        RECT 1.470 45.070 1.810 63.910 ;
+        RECT 11.230 45.070 11.570 63.910 ;
+        RECT 1.470 63.910 11.570 64.250 ;
       LAYER met2 ;
-        RECT 1.480 45.740 12.060 46.060 ;
-        RECT 1.480 49.035 12.060 49.355 ;
-        RECT 1.480 50.535 12.060 50.855 ;
-        RECT 1.480 53.830 12.060 54.150 ;
-        RECT 1.480 55.830 12.060 56.150 ;
-        RECT 1.480 58.625 12.060 58.945 ;
-        RECT 1.480 60.625 12.060 60.945 ;
-        RECT 1.480 63.420 12.060 63.740 ;
+        RECT 1.480 45.240 11.560 45.560 ;
+        RECT 1.480 49.535 11.560 49.855 ;
+        RECT 1.480 50.035 11.560 50.355 ;
+        RECT 1.480 54.330 11.560 54.650 ;
+        RECT 1.480 54.830 11.560 55.150 ;
+        RECT 1.480 58.625 11.560 58.945 ;
+        RECT 1.480 59.625 11.560 59.945 ;
+        RECT 1.480 63.420 11.560 63.740 ;
     END
   END vdd
   PIN vss
@@ -93,301 +92,295 @@ MACRO strongarm_w8_l1_f4_t8_n2_p2_r1_l0p5
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.310 0.310 13.230 0.650 ;
+        RECT 0.310 0.310 12.730 0.650 ;
         RECT 0.310 0.650 0.650 43.060 ;
-        RECT 12.890 0.650 13.230 43.060 ;
-        RECT 0.310 43.060 13.230 43.400 ;
+        RECT 12.390 0.650 12.730 43.060 ;
+        RECT 0.310 43.060 12.730 43.400 ;
       LAYER met2 ;
-        RECT 0.320 1.320 13.220 1.640 ;
-        RECT 0.320 8.070 13.220 8.390 ;
-        RECT 0.320 18.320 13.220 18.640 ;
-        RECT 0.320 20.320 13.220 20.640 ;
-        RECT 0.320 30.570 13.220 30.890 ;
-        RECT 0.320 32.570 13.220 32.890 ;
-        RECT 0.320 36.320 13.220 36.640 ;
-        RECT 0.320 38.320 13.220 38.640 ;
-        RECT 0.320 42.070 13.220 42.390 ;
+        RECT 0.320 0.820 12.720 1.140 ;
+        RECT 0.320 7.070 12.720 7.390 ;
+        RECT 0.320 18.820 12.720 19.140 ;
+        RECT 0.320 19.320 12.720 19.640 ;
+        RECT 0.320 31.070 12.720 31.390 ;
+        RECT 0.320 31.570 12.720 31.890 ;
+        RECT 0.320 36.820 12.720 37.140 ;
+        RECT 0.320 37.320 12.720 37.640 ;
+        RECT 0.320 42.570 12.720 42.890 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      RECT 0.310 0.310 13.230 0.650 ;
+      RECT 0.310 0.310 12.730 0.650 ;
       RECT 0.310 0.650 0.650 43.060 ;
-      RECT 12.890 0.650 13.230 43.060 ;
-      RECT 5.905 2.085 6.075 5.815 ;
-      RECT 6.685 2.085 6.855 5.815 ;
-      RECT 7.465 2.085 7.635 5.815 ;
-      RECT 6.215 6.140 6.545 6.310 ;
-      RECT 6.995 6.140 7.325 6.310 ;
-      RECT 2.845 9.295 3.015 17.105 ;
-      RECT 4.125 9.295 4.295 17.105 ;
-      RECT 5.405 9.295 5.575 17.105 ;
-      RECT 6.685 9.295 6.855 17.105 ;
-      RECT 7.965 9.295 8.135 17.105 ;
-      RECT 9.245 9.295 9.415 17.105 ;
-      RECT 10.525 9.295 10.695 17.105 ;
-      RECT 3.065 17.390 4.075 17.560 ;
-      RECT 4.345 17.390 5.355 17.560 ;
-      RECT 5.625 17.390 6.635 17.560 ;
-      RECT 6.905 17.390 7.915 17.560 ;
-      RECT 8.185 17.390 9.195 17.560 ;
-      RECT 9.465 17.390 10.475 17.560 ;
-      RECT 2.845 21.545 3.015 29.355 ;
-      RECT 4.125 21.545 4.295 29.355 ;
-      RECT 5.405 21.545 5.575 29.355 ;
-      RECT 6.685 21.545 6.855 29.355 ;
-      RECT 7.965 21.545 8.135 29.355 ;
-      RECT 9.245 21.545 9.415 29.355 ;
-      RECT 10.525 21.545 10.695 29.355 ;
-      RECT 3.065 29.640 4.075 29.810 ;
-      RECT 4.345 29.640 5.355 29.810 ;
-      RECT 5.625 29.640 6.635 29.810 ;
-      RECT 6.905 29.640 7.915 29.810 ;
-      RECT 8.185 29.640 9.195 29.810 ;
-      RECT 9.465 29.640 10.475 29.810 ;
-      RECT 4.735 34.195 4.905 35.205 ;
-      RECT 5.515 34.195 5.685 35.205 ;
-      RECT 6.295 34.195 6.465 35.205 ;
-      RECT 7.075 34.195 7.245 35.205 ;
-      RECT 7.855 34.195 8.025 35.205 ;
-      RECT 8.635 34.195 8.805 35.205 ;
-      RECT 5.045 35.390 5.375 35.560 ;
-      RECT 5.825 35.390 6.155 35.560 ;
-      RECT 6.605 35.390 6.935 35.560 ;
-      RECT 7.385 35.390 7.715 35.560 ;
-      RECT 8.165 35.390 8.495 35.560 ;
-      RECT 4.735 39.945 4.905 40.955 ;
-      RECT 5.515 39.945 5.685 40.955 ;
-      RECT 6.295 39.945 6.465 40.955 ;
-      RECT 7.075 39.945 7.245 40.955 ;
-      RECT 7.855 39.945 8.025 40.955 ;
-      RECT 8.635 39.945 8.805 40.955 ;
-      RECT 5.045 41.140 5.375 41.310 ;
-      RECT 5.825 41.140 6.155 41.310 ;
-      RECT 6.605 41.140 6.935 41.310 ;
-      RECT 7.385 41.140 7.715 41.310 ;
-      RECT 8.165 41.140 8.495 41.310 ;
-      RECT 0.310 43.060 13.230 43.400 ;
-      RECT 1.470 44.730 12.070 45.070 ;
-      RECT 1.470 45.070 1.810 64.410 ;
-      RECT 11.730 45.070 12.070 64.410 ;
-      RECT 4.735 46.865 4.905 47.875 ;
-      RECT 5.515 46.865 5.685 47.875 ;
-      RECT 6.295 46.865 6.465 47.875 ;
-      RECT 7.075 46.865 7.245 47.875 ;
-      RECT 7.855 46.865 8.025 47.875 ;
-      RECT 8.635 46.865 8.805 47.875 ;
-      RECT 5.045 48.105 5.375 48.275 ;
-      RECT 5.825 48.105 6.155 48.275 ;
-      RECT 6.605 48.105 6.935 48.275 ;
-      RECT 7.385 48.105 7.715 48.275 ;
-      RECT 8.165 48.105 8.495 48.275 ;
-      RECT 4.735 51.660 4.905 52.670 ;
-      RECT 5.515 51.660 5.685 52.670 ;
-      RECT 6.295 51.660 6.465 52.670 ;
-      RECT 7.075 51.660 7.245 52.670 ;
-      RECT 7.855 51.660 8.025 52.670 ;
-      RECT 8.635 51.660 8.805 52.670 ;
-      RECT 5.045 52.900 5.375 53.070 ;
-      RECT 5.825 52.900 6.155 53.070 ;
-      RECT 6.605 52.900 6.935 53.070 ;
-      RECT 7.385 52.900 7.715 53.070 ;
-      RECT 8.165 52.900 8.495 53.070 ;
-      RECT 3.565 57.545 3.735 57.875 ;
-      RECT 4.345 57.545 4.515 57.875 ;
-      RECT 5.125 57.545 5.295 57.875 ;
-      RECT 5.905 57.545 6.075 57.875 ;
-      RECT 6.685 57.545 6.855 57.875 ;
-      RECT 7.465 57.545 7.635 57.875 ;
-      RECT 8.245 57.545 8.415 57.875 ;
-      RECT 9.025 57.545 9.195 57.875 ;
-      RECT 9.805 57.545 9.975 57.875 ;
-      RECT 3.875 58.195 4.205 58.365 ;
-      RECT 4.655 58.195 4.985 58.365 ;
-      RECT 5.435 58.195 5.765 58.365 ;
-      RECT 6.215 58.195 6.545 58.365 ;
-      RECT 6.995 58.195 7.325 58.365 ;
-      RECT 7.775 58.195 8.105 58.365 ;
-      RECT 8.555 58.195 8.885 58.365 ;
-      RECT 9.335 58.195 9.665 58.365 ;
-      RECT 3.565 62.340 3.735 62.670 ;
-      RECT 4.345 62.340 4.515 62.670 ;
-      RECT 5.125 62.340 5.295 62.670 ;
-      RECT 5.905 62.340 6.075 62.670 ;
-      RECT 6.685 62.340 6.855 62.670 ;
-      RECT 7.465 62.340 7.635 62.670 ;
-      RECT 8.245 62.340 8.415 62.670 ;
-      RECT 9.025 62.340 9.195 62.670 ;
-      RECT 9.805 62.340 9.975 62.670 ;
-      RECT 3.875 62.990 4.205 63.160 ;
-      RECT 4.655 62.990 4.985 63.160 ;
-      RECT 5.435 62.990 5.765 63.160 ;
-      RECT 6.215 62.990 6.545 63.160 ;
-      RECT 6.995 62.990 7.325 63.160 ;
-      RECT 7.775 62.990 8.105 63.160 ;
-      RECT 8.555 62.990 8.885 63.160 ;
-      RECT 9.335 62.990 9.665 63.160 ;
-      RECT 1.470 64.410 12.070 64.750 ;
+      RECT 12.390 0.650 12.730 43.060 ;
+      RECT 5.655 2.085 5.825 5.815 ;
+      RECT 6.435 2.085 6.605 5.815 ;
+      RECT 7.215 2.085 7.385 5.815 ;
+      RECT 5.965 6.140 6.295 6.310 ;
+      RECT 6.745 6.140 7.075 6.310 ;
+      RECT 2.595 9.295 2.765 17.105 ;
+      RECT 3.875 9.295 4.045 17.105 ;
+      RECT 5.155 9.295 5.325 17.105 ;
+      RECT 6.435 9.295 6.605 17.105 ;
+      RECT 7.715 9.295 7.885 17.105 ;
+      RECT 8.995 9.295 9.165 17.105 ;
+      RECT 10.275 9.295 10.445 17.105 ;
+      RECT 2.815 17.390 3.825 17.560 ;
+      RECT 4.095 17.390 5.105 17.560 ;
+      RECT 5.375 17.390 6.385 17.560 ;
+      RECT 6.655 17.390 7.665 17.560 ;
+      RECT 7.935 17.390 8.945 17.560 ;
+      RECT 9.215 17.390 10.225 17.560 ;
+      RECT 2.815 20.900 3.825 21.070 ;
+      RECT 4.095 20.900 5.105 21.070 ;
+      RECT 5.375 20.900 6.385 21.070 ;
+      RECT 6.655 20.900 7.665 21.070 ;
+      RECT 7.935 20.900 8.945 21.070 ;
+      RECT 9.215 20.900 10.225 21.070 ;
+      RECT 2.595 21.355 2.765 29.165 ;
+      RECT 3.875 21.355 4.045 29.165 ;
+      RECT 5.155 21.355 5.325 29.165 ;
+      RECT 6.435 21.355 6.605 29.165 ;
+      RECT 7.715 21.355 7.885 29.165 ;
+      RECT 8.995 21.355 9.165 29.165 ;
+      RECT 10.275 21.355 10.445 29.165 ;
+      RECT 4.485 34.195 4.655 35.205 ;
+      RECT 5.265 34.195 5.435 35.205 ;
+      RECT 6.045 34.195 6.215 35.205 ;
+      RECT 6.825 34.195 6.995 35.205 ;
+      RECT 7.605 34.195 7.775 35.205 ;
+      RECT 8.385 34.195 8.555 35.205 ;
+      RECT 4.795 35.390 5.125 35.560 ;
+      RECT 5.575 35.390 5.905 35.560 ;
+      RECT 6.355 35.390 6.685 35.560 ;
+      RECT 7.135 35.390 7.465 35.560 ;
+      RECT 7.915 35.390 8.245 35.560 ;
+      RECT 4.795 38.900 5.125 39.070 ;
+      RECT 5.575 38.900 5.905 39.070 ;
+      RECT 6.355 38.900 6.685 39.070 ;
+      RECT 7.135 38.900 7.465 39.070 ;
+      RECT 7.915 38.900 8.245 39.070 ;
+      RECT 4.485 39.255 4.655 40.265 ;
+      RECT 5.265 39.255 5.435 40.265 ;
+      RECT 6.045 39.255 6.215 40.265 ;
+      RECT 6.825 39.255 6.995 40.265 ;
+      RECT 7.605 39.255 7.775 40.265 ;
+      RECT 8.385 39.255 8.555 40.265 ;
+      RECT 0.310 43.060 12.730 43.400 ;
+      RECT 1.470 44.730 11.570 45.070 ;
+      RECT 1.470 45.070 1.810 63.910 ;
+      RECT 11.230 45.070 11.570 63.910 ;
+      RECT 4.485 46.865 4.655 47.875 ;
+      RECT 5.265 46.865 5.435 47.875 ;
+      RECT 6.045 46.865 6.215 47.875 ;
+      RECT 6.825 46.865 6.995 47.875 ;
+      RECT 7.605 46.865 7.775 47.875 ;
+      RECT 8.385 46.865 8.555 47.875 ;
+      RECT 4.795 48.105 5.125 48.275 ;
+      RECT 5.575 48.105 5.905 48.275 ;
+      RECT 6.355 48.105 6.685 48.275 ;
+      RECT 7.135 48.105 7.465 48.275 ;
+      RECT 7.915 48.105 8.245 48.275 ;
+      RECT 4.795 51.615 5.125 51.785 ;
+      RECT 5.575 51.615 5.905 51.785 ;
+      RECT 6.355 51.615 6.685 51.785 ;
+      RECT 7.135 51.615 7.465 51.785 ;
+      RECT 7.915 51.615 8.245 51.785 ;
+      RECT 4.485 52.015 4.655 53.025 ;
+      RECT 5.265 52.015 5.435 53.025 ;
+      RECT 6.045 52.015 6.215 53.025 ;
+      RECT 6.825 52.015 6.995 53.025 ;
+      RECT 7.605 52.015 7.775 53.025 ;
+      RECT 8.385 52.015 8.555 53.025 ;
+      RECT 3.315 57.545 3.485 57.875 ;
+      RECT 4.095 57.545 4.265 57.875 ;
+      RECT 4.875 57.545 5.045 57.875 ;
+      RECT 5.655 57.545 5.825 57.875 ;
+      RECT 6.435 57.545 6.605 57.875 ;
+      RECT 7.215 57.545 7.385 57.875 ;
+      RECT 7.995 57.545 8.165 57.875 ;
+      RECT 8.775 57.545 8.945 57.875 ;
+      RECT 9.555 57.545 9.725 57.875 ;
+      RECT 3.625 58.195 3.955 58.365 ;
+      RECT 4.405 58.195 4.735 58.365 ;
+      RECT 5.185 58.195 5.515 58.365 ;
+      RECT 5.965 58.195 6.295 58.365 ;
+      RECT 6.745 58.195 7.075 58.365 ;
+      RECT 7.525 58.195 7.855 58.365 ;
+      RECT 8.305 58.195 8.635 58.365 ;
+      RECT 9.085 58.195 9.415 58.365 ;
+      RECT 3.625 60.205 3.955 60.375 ;
+      RECT 4.405 60.205 4.735 60.375 ;
+      RECT 5.185 60.205 5.515 60.375 ;
+      RECT 5.965 60.205 6.295 60.375 ;
+      RECT 6.745 60.205 7.075 60.375 ;
+      RECT 7.525 60.205 7.855 60.375 ;
+      RECT 8.305 60.205 8.635 60.375 ;
+      RECT 9.085 60.205 9.415 60.375 ;
+      RECT 3.315 60.695 3.485 61.025 ;
+      RECT 4.095 60.695 4.265 61.025 ;
+      RECT 4.875 60.695 5.045 61.025 ;
+      RECT 5.655 60.695 5.825 61.025 ;
+      RECT 6.435 60.695 6.605 61.025 ;
+      RECT 7.215 60.695 7.385 61.025 ;
+      RECT 7.995 60.695 8.165 61.025 ;
+      RECT 8.775 60.695 8.945 61.025 ;
+      RECT 9.555 60.695 9.725 61.025 ;
+      RECT 1.470 63.910 11.570 64.250 ;
     LAYER met1 ;
-      RECT 0.850 0.820 1.110 20.140 ;
-      RECT 6.640 0.820 6.900 5.715 ;
-      RECT 12.430 0.820 12.690 20.140 ;
-      RECT 5.860 1.320 6.120 5.715 ;
-      RECT 7.420 1.320 7.680 5.715 ;
-      RECT 6.250 6.080 6.510 6.890 ;
-      RECT 7.030 6.080 7.290 6.890 ;
-      RECT 6.640 7.070 6.900 16.945 ;
-      RECT 11.550 7.070 11.810 39.640 ;
-      RECT 5.360 7.570 5.620 16.945 ;
-      RECT 7.920 7.570 8.180 16.945 ;
-      RECT 2.800 8.070 3.060 16.945 ;
-      RECT 10.480 8.070 10.740 16.945 ;
-      RECT 1.730 8.570 1.990 37.640 ;
-      RECT 4.080 8.570 4.340 16.945 ;
-      RECT 9.200 8.570 9.460 16.945 ;
-      RECT 3.275 17.330 3.865 17.620 ;
-      RECT 4.555 17.330 5.145 17.620 ;
-      RECT 5.835 17.330 6.425 17.620 ;
-      RECT 7.115 17.330 7.705 17.620 ;
-      RECT 8.395 17.330 8.985 17.620 ;
-      RECT 9.675 17.330 10.265 17.620 ;
-      RECT 3.440 17.620 3.700 18.640 ;
-      RECT 4.720 17.620 4.980 18.140 ;
-      RECT 6.000 17.620 6.260 19.140 ;
-      RECT 7.280 17.620 7.540 19.140 ;
-      RECT 8.560 17.620 8.820 18.140 ;
-      RECT 9.840 17.620 10.100 18.640 ;
-      RECT 2.170 17.820 2.430 31.390 ;
-      RECT 11.110 18.820 11.370 30.390 ;
-      RECT 6.640 19.320 6.900 29.195 ;
-      RECT 5.360 19.820 5.620 29.195 ;
-      RECT 7.920 19.820 8.180 29.195 ;
-      RECT 2.800 20.320 3.060 29.195 ;
-      RECT 10.480 20.320 10.740 29.195 ;
-      RECT 4.080 20.820 4.340 29.195 ;
-      RECT 9.200 20.820 9.460 29.195 ;
-      RECT 3.275 29.580 3.865 29.870 ;
-      RECT 4.555 29.580 5.145 29.870 ;
-      RECT 5.835 29.580 6.425 29.870 ;
-      RECT 7.115 29.580 7.705 29.870 ;
-      RECT 8.395 29.580 8.985 29.870 ;
-      RECT 9.675 29.580 10.265 29.870 ;
-      RECT 3.440 29.870 3.700 30.890 ;
-      RECT 4.720 29.870 4.980 30.390 ;
-      RECT 6.000 29.870 6.260 31.390 ;
-      RECT 7.280 29.870 7.540 31.390 ;
-      RECT 8.560 29.870 8.820 30.390 ;
-      RECT 9.840 29.870 10.100 30.890 ;
-      RECT 7.810 31.570 8.070 35.025 ;
-      RECT 7.030 32.070 7.290 35.025 ;
-      RECT 11.990 32.070 12.250 41.890 ;
-      RECT 4.690 32.570 4.950 35.025 ;
-      RECT 8.590 32.570 8.850 35.025 ;
-      RECT 1.290 33.070 1.550 42.890 ;
-      RECT 6.250 33.070 6.510 35.025 ;
-      RECT 5.470 33.570 5.730 35.025 ;
-      RECT 5.080 35.330 5.340 36.640 ;
-      RECT 5.860 35.330 6.120 37.140 ;
-      RECT 6.640 35.330 6.900 36.640 ;
-      RECT 7.420 35.330 7.680 36.140 ;
-      RECT 8.200 35.330 8.460 36.640 ;
-      RECT 7.810 37.320 8.070 40.775 ;
-      RECT 7.030 37.820 7.290 40.775 ;
-      RECT 4.690 38.320 4.950 40.775 ;
-      RECT 8.590 38.320 8.850 40.775 ;
-      RECT 6.250 38.820 6.510 40.775 ;
-      RECT 5.470 39.320 5.730 40.775 ;
-      RECT 5.080 41.080 5.340 42.390 ;
-      RECT 5.860 41.080 6.120 42.890 ;
-      RECT 6.640 41.080 6.900 42.390 ;
-      RECT 7.420 41.080 7.680 41.890 ;
-      RECT 8.200 41.080 8.460 42.390 ;
-      RECT 2.450 45.240 2.710 61.445 ;
-      RECT 6.250 45.240 6.510 47.695 ;
-      RECT 4.690 45.740 4.950 47.695 ;
-      RECT 5.470 45.740 5.730 47.695 ;
-      RECT 7.810 45.740 8.070 47.695 ;
-      RECT 8.590 45.740 8.850 47.695 ;
-      RECT 7.030 46.240 7.290 47.695 ;
-      RECT 10.830 46.240 11.090 60.445 ;
-      RECT 5.080 48.045 5.340 49.355 ;
-      RECT 5.860 48.045 6.120 48.855 ;
-      RECT 6.640 48.045 6.900 49.355 ;
-      RECT 7.420 48.045 7.680 49.855 ;
-      RECT 8.200 48.045 8.460 49.355 ;
-      RECT 6.250 50.035 6.510 52.490 ;
-      RECT 4.690 50.535 4.950 52.490 ;
-      RECT 5.470 50.535 5.730 52.490 ;
-      RECT 7.810 50.535 8.070 52.490 ;
-      RECT 8.590 50.535 8.850 52.490 ;
-      RECT 7.030 51.035 7.290 52.490 ;
-      RECT 5.080 52.840 5.340 54.150 ;
-      RECT 5.860 52.840 6.120 53.650 ;
-      RECT 6.640 52.840 6.900 54.150 ;
-      RECT 7.420 52.840 7.680 54.650 ;
-      RECT 8.200 52.840 8.460 54.150 ;
-      RECT 2.890 54.830 3.150 61.945 ;
-      RECT 7.420 54.830 7.680 57.855 ;
-      RECT 5.080 55.330 5.340 57.855 ;
-      RECT 3.520 55.830 3.780 57.855 ;
-      RECT 4.300 55.830 4.560 57.855 ;
-      RECT 6.640 55.830 6.900 57.855 ;
-      RECT 8.980 55.830 9.240 57.855 ;
-      RECT 9.760 55.830 10.020 57.855 ;
-      RECT 5.860 56.330 6.120 57.855 ;
-      RECT 8.200 56.830 8.460 57.855 ;
-      RECT 10.390 56.830 10.650 59.945 ;
-      RECT 3.910 58.135 4.170 58.945 ;
-      RECT 4.690 58.135 4.950 59.445 ;
-      RECT 5.470 58.135 5.730 58.945 ;
-      RECT 6.250 58.135 6.510 59.445 ;
-      RECT 7.030 58.135 7.290 59.445 ;
-      RECT 7.810 58.135 8.070 58.945 ;
-      RECT 8.590 58.135 8.850 59.445 ;
-      RECT 9.370 58.135 9.630 58.945 ;
-      RECT 2.010 59.125 2.270 64.240 ;
-      RECT 11.270 59.125 11.530 64.240 ;
-      RECT 7.420 59.625 7.680 62.650 ;
-      RECT 5.080 60.125 5.340 62.650 ;
-      RECT 3.520 60.625 3.780 62.650 ;
-      RECT 4.300 60.625 4.560 62.650 ;
-      RECT 6.640 60.625 6.900 62.650 ;
-      RECT 8.980 60.625 9.240 62.650 ;
-      RECT 9.760 60.625 10.020 62.650 ;
-      RECT 5.860 61.125 6.120 62.650 ;
-      RECT 8.200 61.625 8.460 62.650 ;
-      RECT 3.910 62.930 4.170 63.740 ;
-      RECT 4.690 62.930 4.950 64.240 ;
-      RECT 5.470 62.930 5.730 63.740 ;
-      RECT 6.250 62.930 6.510 64.240 ;
-      RECT 7.030 62.930 7.290 64.240 ;
-      RECT 7.810 62.930 8.070 63.740 ;
-      RECT 8.590 62.930 8.850 64.240 ;
-      RECT 9.370 62.930 9.630 63.740 ;
+      RECT 5.610 0.820 5.870 5.715 ;
+      RECT 7.170 0.820 7.430 5.715 ;
+      RECT 1.920 1.320 2.180 30.890 ;
+      RECT 6.390 1.320 6.650 5.715 ;
+      RECT 10.860 1.320 11.120 30.890 ;
+      RECT 6.000 6.080 6.260 6.890 ;
+      RECT 6.780 6.080 7.040 6.890 ;
+      RECT 2.550 7.070 2.810 16.945 ;
+      RECT 10.230 7.070 10.490 16.945 ;
+      RECT 5.110 7.570 5.370 16.945 ;
+      RECT 7.670 7.570 7.930 16.945 ;
+      RECT 6.390 8.070 6.650 16.945 ;
+      RECT 11.740 8.070 12.000 40.890 ;
+      RECT 1.040 8.570 1.300 42.390 ;
+      RECT 3.830 8.570 4.090 16.945 ;
+      RECT 8.950 8.570 9.210 16.945 ;
+      RECT 3.025 17.330 3.615 17.620 ;
+      RECT 4.305 17.330 4.895 17.620 ;
+      RECT 5.585 17.330 6.175 17.620 ;
+      RECT 6.865 17.330 7.455 17.620 ;
+      RECT 8.145 17.330 8.735 17.620 ;
+      RECT 9.425 17.330 10.015 17.620 ;
+      RECT 3.190 17.620 3.450 19.140 ;
+      RECT 4.470 17.620 4.730 18.140 ;
+      RECT 5.750 17.620 6.010 18.640 ;
+      RECT 7.030 17.620 7.290 18.640 ;
+      RECT 8.310 17.620 8.570 18.140 ;
+      RECT 9.590 17.620 9.850 19.140 ;
+      RECT 1.480 17.820 1.740 20.140 ;
+      RECT 11.300 18.320 11.560 20.640 ;
+      RECT 3.190 19.320 3.450 20.840 ;
+      RECT 9.590 19.320 9.850 20.840 ;
+      RECT 5.750 19.820 6.010 20.840 ;
+      RECT 7.030 19.820 7.290 20.840 ;
+      RECT 4.470 20.320 4.730 20.840 ;
+      RECT 8.310 20.320 8.570 20.840 ;
+      RECT 3.025 20.840 3.615 21.130 ;
+      RECT 4.305 20.840 4.895 21.130 ;
+      RECT 5.585 20.840 6.175 21.130 ;
+      RECT 6.865 20.840 7.455 21.130 ;
+      RECT 8.145 20.840 8.735 21.130 ;
+      RECT 9.425 20.840 10.015 21.130 ;
+      RECT 2.550 21.515 2.810 31.390 ;
+      RECT 3.830 21.515 4.090 29.890 ;
+      RECT 5.110 21.515 5.370 30.890 ;
+      RECT 6.390 21.515 6.650 30.390 ;
+      RECT 7.670 21.515 7.930 30.890 ;
+      RECT 8.950 21.515 9.210 29.890 ;
+      RECT 10.230 21.515 10.490 31.390 ;
+      RECT 4.440 31.570 4.700 35.025 ;
+      RECT 8.340 31.570 8.600 35.025 ;
+      RECT 7.560 32.070 7.820 35.025 ;
+      RECT 6.780 32.570 7.040 35.025 ;
+      RECT 10.860 32.570 11.120 41.390 ;
+      RECT 1.920 33.070 2.180 41.890 ;
+      RECT 6.000 33.070 6.260 35.025 ;
+      RECT 5.220 33.570 5.480 35.025 ;
+      RECT 4.830 35.330 5.090 37.140 ;
+      RECT 5.610 35.330 5.870 36.640 ;
+      RECT 6.390 35.330 6.650 37.140 ;
+      RECT 7.170 35.330 7.430 36.140 ;
+      RECT 7.950 35.330 8.210 37.140 ;
+      RECT 4.830 37.320 5.090 39.130 ;
+      RECT 6.390 37.320 6.650 39.130 ;
+      RECT 7.950 37.320 8.210 39.130 ;
+      RECT 5.610 37.820 5.870 39.130 ;
+      RECT 7.170 38.320 7.430 39.130 ;
+      RECT 4.440 39.435 4.700 42.890 ;
+      RECT 5.220 39.435 5.480 40.890 ;
+      RECT 6.000 39.435 6.260 41.390 ;
+      RECT 6.780 39.435 7.040 41.890 ;
+      RECT 7.560 39.435 7.820 42.390 ;
+      RECT 8.340 39.435 8.600 42.890 ;
+      RECT 4.440 45.240 4.700 47.695 ;
+      RECT 5.220 45.240 5.480 47.695 ;
+      RECT 7.560 45.240 7.820 47.695 ;
+      RECT 8.340 45.240 8.600 47.695 ;
+      RECT 6.780 45.740 7.040 47.695 ;
+      RECT 10.140 45.740 10.400 53.650 ;
+      RECT 2.640 46.240 2.900 54.150 ;
+      RECT 6.000 46.240 6.260 47.695 ;
+      RECT 4.830 48.045 5.090 49.855 ;
+      RECT 5.610 48.045 5.870 49.355 ;
+      RECT 6.390 48.045 6.650 49.855 ;
+      RECT 7.170 48.045 7.430 48.855 ;
+      RECT 7.950 48.045 8.210 49.855 ;
+      RECT 4.830 50.035 5.090 51.845 ;
+      RECT 6.390 50.035 6.650 51.845 ;
+      RECT 7.950 50.035 8.210 51.845 ;
+      RECT 5.610 50.535 5.870 51.845 ;
+      RECT 7.170 51.035 7.430 51.845 ;
+      RECT 4.440 52.195 4.700 54.650 ;
+      RECT 5.220 52.195 5.480 54.650 ;
+      RECT 6.000 52.195 6.260 53.650 ;
+      RECT 6.780 52.195 7.040 54.150 ;
+      RECT 7.560 52.195 7.820 54.650 ;
+      RECT 8.340 52.195 8.600 54.650 ;
+      RECT 3.270 54.830 3.530 57.855 ;
+      RECT 4.050 54.830 4.310 57.855 ;
+      RECT 6.390 54.830 6.650 57.855 ;
+      RECT 8.730 54.830 8.990 57.855 ;
+      RECT 9.510 54.830 9.770 57.855 ;
+      RECT 2.200 55.330 2.460 61.740 ;
+      RECT 7.950 55.330 8.210 57.855 ;
+      RECT 5.610 55.830 5.870 57.855 ;
+      RECT 10.140 55.830 10.400 62.240 ;
+      RECT 4.830 56.330 5.090 57.855 ;
+      RECT 10.580 56.330 10.840 62.740 ;
+      RECT 2.640 56.830 2.900 63.240 ;
+      RECT 7.170 56.830 7.430 57.855 ;
+      RECT 3.660 58.135 3.920 58.945 ;
+      RECT 4.440 58.135 4.700 60.435 ;
+      RECT 5.220 58.135 5.480 58.945 ;
+      RECT 6.000 58.135 6.260 60.435 ;
+      RECT 6.780 58.135 7.040 60.435 ;
+      RECT 7.560 58.135 7.820 58.945 ;
+      RECT 8.340 58.135 8.600 60.435 ;
+      RECT 9.120 58.135 9.380 58.945 ;
+      RECT 3.660 59.625 3.920 60.435 ;
+      RECT 5.220 59.625 5.480 60.435 ;
+      RECT 7.560 59.625 7.820 60.435 ;
+      RECT 9.120 59.625 9.380 60.435 ;
+      RECT 3.270 60.715 3.530 63.740 ;
+      RECT 4.050 60.715 4.310 63.740 ;
+      RECT 4.830 60.715 5.090 62.240 ;
+      RECT 5.610 60.715 5.870 62.740 ;
+      RECT 6.390 60.715 6.650 63.740 ;
+      RECT 7.170 60.715 7.430 61.740 ;
+      RECT 7.950 60.715 8.210 63.240 ;
+      RECT 8.730 60.715 8.990 63.740 ;
+      RECT 9.510 60.715 9.770 63.740 ;
     LAYER met2 ;
-      RECT 0.820 0.820 12.720 1.140 ;
-      RECT 6.610 7.070 11.840 7.390 ;
-      RECT 0.820 7.570 12.720 7.890 ;
-      RECT 1.700 8.570 9.490 8.890 ;
-      RECT 1.700 19.320 6.930 19.640 ;
-      RECT 0.820 19.820 12.720 20.140 ;
-      RECT 4.050 20.820 11.840 21.140 ;
-      RECT 7.780 31.570 11.840 31.890 ;
-      RECT 1.700 33.570 5.760 33.890 ;
-      RECT 1.700 37.320 8.100 37.640 ;
-      RECT 5.440 39.320 11.840 39.640 ;
-      RECT 7.215 41.570 7.240 41.890 ;
-      RECT 6.300 42.570 6.325 42.890 ;
-      RECT 2.860 54.830 7.710 55.150 ;
-      RECT 7.845 56.830 10.680 57.150 ;
-      RECT 7.390 59.625 10.680 59.945 ;
-      RECT 2.860 61.625 8.490 61.945 ;
+      RECT 1.890 1.320 11.150 1.640 ;
+      RECT 1.890 7.570 11.150 7.890 ;
+      RECT 6.360 8.070 12.030 8.390 ;
+      RECT 1.010 8.570 9.240 8.890 ;
+      RECT 3.800 29.570 12.030 29.890 ;
+      RECT 1.010 30.070 6.680 30.390 ;
+      RECT 1.890 30.570 11.150 30.890 ;
+      RECT 7.530 32.070 12.030 32.390 ;
+      RECT 1.010 33.570 5.510 33.890 ;
+      RECT 5.190 40.570 12.030 40.890 ;
+      RECT 1.010 42.070 7.850 42.390 ;
+      RECT 2.170 55.330 8.240 55.650 ;
+      RECT 2.610 56.830 7.460 57.150 ;
+      RECT 2.170 61.420 7.460 61.740 ;
+      RECT 2.610 62.920 8.240 63.240 ;
     LAYER met3 ;
-      RECT 6.605 6.565 6.935 59.450 ;
-      RECT 5.345 37.315 5.675 55.155 ;
-      RECT 7.865 39.315 8.195 57.155 ;
-      RECT 7.235 41.565 7.565 46.565 ;
-      RECT 5.975 42.565 6.305 45.565 ;
+      RECT 6.355 6.565 6.685 59.450 ;
+      RECT 7.615 40.565 7.945 55.655 ;
+      RECT 6.985 41.065 7.315 56.155 ;
+      RECT 5.725 41.565 6.055 56.655 ;
+      RECT 5.095 42.065 5.425 57.155 ;
   END
 END strongarm_w8_l1_f4_t8_n2_p2_r1_l0p5
 

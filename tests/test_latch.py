@@ -7,9 +7,11 @@ import pytest
 
 from lovprim import views
 from lovprim.check import geometry
-from lovprim.comparator.latch import StrongArmLatch
+from lovprim.comparator.latch import INNER, TWINS, StrongArmLatch
 from lovprim.comparator.schematic import Comparator
-from lovprim.geometry import OffGrid
+from lovprim.devices import MosRow
+from lovprim.geometry import Canvas, OffGrid
+from lovprim.primitives.wells import Region, draw_wells, twin_of
 from lovprim.tech import sky130
 
 NFET = sky130.DEVICES["nfet"]
@@ -176,3 +178,67 @@ def test_name_follows_each_size(field, value):
     latch = StrongArmLatch()
     assert getattr(latch, field) != value
     assert dataclasses.replace(latch, **{field: value}).name != latch.name
+
+
+def drawn_regions(latch):
+    canvas = Canvas(latch.check(), latch.name)
+    _, lower, upper = draw_wells(canvas, *latch.regions(), latch.ports, latch.ring, INNER)
+    return lower, upper
+
+
+def test_twin_rows_face_each_other_as_mirror_images():
+    lower, upper = drawn_regions(StrongArmLatch())
+    # the tail alone, then the input rows and the regenerative rows, each with its twin
+    assert (len(lower.groups), len(upper.groups)) == (3, 2)
+    for rails in lower.groups[1:] + upper.groups:
+        middle = min(rail.cy for rail in rails) + max(rail.cy for rail in rails)
+        places = {(rail.net, rail.cy) for rail in rails}
+        assert len(places) == len(rails)
+        assert {(twin_of(net, TWINS), middle - y) for net, y in places} == places
+
+
+def test_rails_of_resets_cross_the_axis():
+    _, upper = drawn_regions(StrongArmLatch())
+    resets = [rail for rail in upper.groups[1] if rail.net in {"oa", "ob", "xa", "xb"}]
+    assert len(resets) == 8
+    assert all(min(rail.xs) < 0 < max(rail.xs) for rail in resets)
+
+
+def test_met3_lines_of_twins_are_mirror_images(drawn):
+    _, _, layout = drawn
+    cell = layout.top_cell()
+    lines = sorted((shape.bbox() for shape in
+                    cell.shapes(layout.find_layer(*sky130.LAYERS["met3"])).each()),
+                   key=lambda box: box.center().x)
+    assert len(lines) == 5
+    axis = lines[2].center().x
+    for left, right in zip(lines[:2], reversed(lines[3:])):
+        assert axis - left.center().x == right.center().x - axis
+        assert left.height() == right.height()
+
+
+def apart(device, supply):
+    """Rows whose pair p, q lies about the axis in one group and left of it in the next."""
+    about = MosRow(device, 1.0, 0.5, (supply, "p", "q", supply), ("q", supply, "p"),
+                   ("one", "dummy", "two"))
+    left = MosRow(device, 1.0, 0.5, (supply, "p", "q", supply, supply, supply),
+                  ("q", "p", supply, supply, supply), ("one", "two", "dummy", "dummy", "dummy"))
+    return tuple(MosRow(device, row.w, row.l, strips, gates, row.devices)
+                 for row in (about, left)
+                 for strips, gates in ((row.strips, row.gates),
+                                       (tuple(twin_of(net, (("p", "q"),)) for net in row.strips),
+                                        tuple(twin_of(net, (("p", "q"),)) for net in row.gates))))
+
+
+def plain(device, supply):
+    return (MosRow(device, 1.0, 0.5, (supply, "n", supply), ("n", "n"), ("one", "one")),)
+
+
+@pytest.mark.parametrize("lower, upper", [
+    (Region("nfet", apart("nfet", "vss"), (("p", "q"),)), Region("pfet", plain("pfet", "vdd"))),
+    (Region("nfet", plain("nfet", "vss")), Region("pfet", apart("pfet", "vdd"), (("p", "q"),))),
+])
+def test_twins_strapped_apart_with_no_met3_line_fail(lower, upper):
+    canvas = Canvas(sky130, "apart")
+    with pytest.raises(ValueError, match="apart: the straps leave the rails of p, q apart"):
+        draw_wells(canvas, lower, upper, ("n", "vdd", "vss"), 0.34)

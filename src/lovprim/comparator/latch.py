@@ -14,6 +14,7 @@ INNER = ("xa", "xb", "common")
 PAIR_NETS = {"da": "xa", "db": "xb", "s": "common", "ga": "ia", "gb": "ib", "body": "vss"}
 PAIR_DEVICES = {"A": "input_a", "B": "input_b", "dummy": "dummy"}
 GROUPS = ("input_", "cross_n", "cross_p", "reset_o", "reset_x")
+TWINS = (("ia", "ib"), ("xa", "xb"), ("oa", "ob"))
 
 
 def facing(device, w, l, pairs):
@@ -153,13 +154,15 @@ class StrongArmLatch:
         tech = self.check()
         return subcircuit(tech, self.name, self.ports, self.fingers())
 
+    def regions(self):
+        """The nfet and pfet regions with the twin nets that mirror them."""
+        return (Region("nfet", tuple(self.nfet_rows()), TWINS),
+                Region("pfet", tuple(self.pfet_rows()), TWINS))
+
     def draw(self):
         tech = self.check()
         canvas = Canvas(tech, self.name)
-        twins = (("ia", "ib"), ("xa", "xb"), ("oa", "ob"))
-        nfet = Region("nfet", tuple(self.nfet_rows()), twins)
-        pfet = Region("pfet", tuple(self.pfet_rows()), twins)
-        canvas, _, _ = draw_wells(canvas, nfet, pfet, self.ports, self.ring, INNER)
+        canvas, _, _ = draw_wells(canvas, *self.regions(), self.ports, self.ring, INNER)
         return canvas
 
     def intent(self):

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from lovprim.geometry import Box, snap_down, snap_up, to_nm
 from lovprim.primitives.rings import draw_nwell_ring, draw_tap_ring, inner_clearance
@@ -14,10 +14,11 @@ WELL_GAP_UM = 1.0
 class Region:
     """The rows of one well, bottom up, and the twin nets of a mirrored cell.
 
-    twins pairs each net of side a with its net of side b. Rails and met3
-    lines of twins are then ordered as mirror images, side a's straps go
-    left, side b's right, and every other strapped net gets a strap on each
-    side.
+    twins pairs each net of side a with its net of side b. A row followed by
+    its twin, the same row with each twin net swapped, is drawn upside down
+    above it, so that the two face each other across their gate rails and
+    the rails of twin nets lie as mirror images. Without twins every row
+    keeps its gate contacts above it and strapped nets take alternate sides.
     """
 
     device: str
@@ -30,6 +31,8 @@ class DrawnRegion:
     rails: list
     diffusion: Box
     content: Box
+    groups: list = field(default_factory=list)
+    split: set = field(default_factory=set)
 
 
 def unique(nets):
@@ -44,58 +47,211 @@ def arrange(nets, twins):
             + [b for _, b in reversed(twins) if b in nets])
 
 
-def draw_region(canvas, router, region, start):
-    """Draw the rows centred on x = 0 from start up, each with its rails, and strap them.
+def twin_of(net, twins):
+    for a, b in twins:
+        if net == a:
+            return b
+        if net == b:
+            return a
+    return net
 
-    Strip rails lie below a row and gate rails above it. A net with rails in
-    more than one place is joined by a met1 strap left or right of the rows,
-    on the side that region.twins gives, or else on alternate sides.
+
+def outward(nets, twins, supply):
+    """Rails of a row from the row outward: its twin nets, the other nets, the supply.
+
+    The twin nets nest as arrange() orders them, so that the rails beside
+    each twin's are the mirror images of those beside its twin's. The
+    supply outermost parts the rails of neighbouring groups.
+    """
+    nets = unique(nets)
+    paired = {net for pair in twins for net in pair}
+    order = arrange([net for net in nets if net in paired], twins)
+    order += [net for net in nets if net not in paired and net != supply]
+    return order + [net for net in nets if net == supply]
+
+
+def mirrors(row, twin, twins):
+    """Whether twin is row with each twin net swapped."""
+    return (twin is not None and (twin.device, twin.w, twin.l) == (row.device, row.w, row.l)
+            and twin.strips == tuple(twin_of(net, twins) for net in row.strips)
+            and twin.gates == tuple(twin_of(net, twins) for net in row.gates))
+
+
+def connect(router, geometry, row, strip_rails, gate_rails, xs):
+    """Drop each strip and gate of a drawn row onto its rail, noting the x of each drop."""
+    for column, net in zip(geometry.strip_metal, row.strips):
+        router.drop(column, strip_rails[net])
+        xs.setdefault(net, []).append(column.cx)
+    for pad, net in zip(geometry.gate_metal, row.gates):
+        router.drop(pad, gate_rails[net])
+        xs.setdefault(net, []).append(pad.cx)
+
+
+def place_rows(canvas, router, region, start):
+    """Draw the rows from start up with their rails, a row and its facing twin as one group.
+
+    Strip rails lie beyond a row's diffusion and gate rails beyond its gate
+    contacts. Returns each group as its rails and the x of every drop by
+    net, then the diffusion and the content.
     """
     tech = canvas.tech
     n = canvas.nm
     supply = SUPPLY[region.device]
-    first_rail = len(router.rails)
-    top = start
+    twins = region.twins
+    rows = list(region.rows)
+    groups = []
     diffusion = content = None
-    for index, row in enumerate(region.rows):
-        # Let the twins trade places in every second row, since a rail further from
-        # its row has longer drops crossing the rails between.
-        twins = region.twins if index % 2 else tuple((b, a) for a, b in region.twins)
-        strip_rails, edge = router.stack(list(reversed(arrange(row.strips, twins))), top, +1)
+    top = start
+    index = 0
+    while index < len(rows):
+        row = rows[index]
+        twin = rows[index + 1] if index + 1 < len(rows) else None
+        paired = bool(twins) and mirrors(row, twin, twins)
+        first = len(router.rails)
+        xs = {}
+        if twins:
+            strips = outward(row.strips, twins, supply)
+            gates = outward(row.gates, twins, supply)
+        else:
+            strips, gates = unique(row.strips), unique(row.gates)
+        own = [net for net in gates
+               if not paired or twin_of(net, twins) != net or net == supply]
+
         x0 = -snap_down(tech, row.length(tech) // 2)
+        strip_rails, edge = router.stack(list(reversed(strips)), top, +1)
         geometry = row.draw(canvas, x0, edge + router.rail_gap + n("poly.8"))
-        gate_rails, top = router.stack(arrange(row.gates, twins), geometry.extent.y1, +1)
-        for column, net in zip(geometry.strip_metal, row.strips):
-            router.drop(column, strip_rails[net])
-        for pad, net in zip(geometry.gate_metal, row.gates):
-            router.drop(pad, gate_rails[net])
-        diffusion = geometry.diffusion if diffusion is None else diffusion.union(
-            geometry.diffusion)
-        content = geometry.extent if content is None else content.union(geometry.extent)
-    rails = router.rails[first_rail:]
+        gate_rails, top = router.stack(own, geometry.extent.y1, +1)
+        drawn = [geometry]
+
+        # The twin lies upside down above. Between their supply rails the two rows share
+        # the gate rails of the other nets that are their own twins, since at such a gate
+        # both hold the same net and their drops meet on one rail. A shared rail then lies
+        # as far from either row, as a clock's must for its coupling to twin nets to match.
+        if paired:
+            shared, top = router.stack([net for net in gates if net not in own], top, +1)
+            gate_rails.update(shared)
+            twin_gate_rails, edge = router.stack(
+                [twin_of(net, twins) for net in reversed(own)], top, +1)
+            twin_gate_rails.update(shared)
+            reach = geometry.extent.y1 - geometry.diffusion.y1
+            flipped = twin.draw(canvas, x0, edge + router.rail_gap + reach, flip=True)
+            twin_strip_rails, top = router.stack(
+                [twin_of(net, twins) for net in strips], flipped.extent.y1, +1)
+            connect(router, flipped, twin, twin_strip_rails, twin_gate_rails, xs)
+            drawn.append(flipped)
+        connect(router, geometry, row, strip_rails, gate_rails, xs)
+
+        for each in drawn:
+            diffusion = each.diffusion if diffusion is None else diffusion.union(each.diffusion)
+            content = each.extent if content is None else content.union(each.extent)
+        groups.append((router.rails[first:], xs))
+        index += 2 if paired else 1
+    return groups, diffusion, content
+
+
+def twin_straps(groups, twins, supply):
+    """The straps of a region with twins, each as its side, net and rails, nearest first.
+
+    Also returns the twin nets whose rails the straps leave in more than one
+    set. A twin of side a goes left and its twin right, unless every drop of the
+    pair in a group lies on one side of the axis. The pair's rails in that
+    group then go to the other side, so that each crosses the axis where the
+    pair's met3 lines land as mirror images, and the rails of the two twins
+    have one length. Where the sides of a pair change from one group to the
+    next, each twin starts a new strap. Every other net gets a strap on each
+    side, nearest the rows, so that its long straps lie beside those of the
+    twins as little as they can. The twins follow, the twin of each side
+    first.
+    """
+    found = {}
+    runs = {}
+    last = {}
+    for rails, xs in groups:
+        for rail in rails:
+            net = rail.net
+            if net == supply:
+                continue
+            twin = twin_of(net, twins)
+            if twin == net:
+                sides = (-1, +1)
+            else:
+                drops = xs.get(net, []) + xs.get(twin, [])
+                if all(x < 0 for x in drops):
+                    rule = sides = (+1,)
+                elif all(x > 0 for x in drops):
+                    rule = sides = (-1,)
+                else:
+                    rule = (-1, +1)
+                    sides = (-1,) if any(net == a for a, _ in twins) else (+1,)
+                if last.get(net, rule) != rule:
+                    runs[net] = runs.get(net, 0) + 1
+                last[net] = rule
+            for side in sides:
+                found.setdefault((side, net, runs.get(net, 0)), []).append(rail)
+    keys = [net for _, net, _ in found if twin_of(net, twins) != net]
+    split = {net for net in keys if keys.count(net) > 1}
+
+    straps = []
+    for side in (-1, +1):
+        order = [net for pair in twins for net in (pair if side < 0 else reversed(pair))]
+        order = [net for net in unique(net for each, net, _ in found if each == side)
+                 if net not in order] + order
+        straps += [(side, net, found[key]) for net in order for key in found
+                   if key[:2] == (side, net) and len(found[key]) > 1]
+    return straps, split
+
+
+def draw_region(canvas, router, region, start):
+    """Draw the rows centred on x = 0 from start up, each with its rails, and strap them.
+
+    A net with rails in more than one place is joined by a met1 strap left
+    or right of the rows, on alternate sides, or as twin_straps places them
+    in a region with twins. There a strap takes the column nearest the rows
+    that no other strap holds over its height.
+    """
+    tech = canvas.tech
+    supply = SUPPLY[region.device]
+    groups, diffusion, content = place_rows(canvas, router, region, start)
+    rails = [rail for group, _ in groups for rail in group]
 
     # straps joining the rails of each net, the supply through the ring
+    split = set()
+    if region.twins:
+        straps, split = twin_straps(groups, region.twins, supply)
+    else:
+        strapped = [net for net in unique(rail.net for rail in rails)
+                    if net != supply and sum(rail.net == net for rail in rails) > 1]
+        straps = [(-1 if index % 2 == 0 else +1, net, [rail for rail in rails if rail.net == net])
+                  for index, net in enumerate(strapped)]
     pitch = router.column_width + router.rail_gap
     start_x = router.column_width // 2 + 2 * router.rail_gap
-    strapped = [net for net in unique(rail.net for rail in rails)
-                if net != supply and sum(rail.net == net for rail in rails) > 1]
-    if region.twins:
-        paired = {net for pair in region.twins for net in pair}
-        middle = [net for net in strapped if net not in paired]
-        left = [a for a, _ in region.twins if a in strapped] + middle
-        right = [b for _, b in region.twins if b in strapped] + middle
-    else:
-        left, right = strapped[0::2], strapped[1::2]
-    for side, nets in ((-1, left), (+1, right)):
-        for index, net in enumerate(nets):
-            if side < 0:
-                x = diffusion.x0 - start_x - index * pitch
-            else:
-                x = diffusion.x1 + start_x + index * pitch
-            router.strap(snap_down(tech, x), [rail for rail in rails if rail.net == net])
+    clearance = router.via // 2 + router.m1_end + canvas.nm("m1.2")
+    columns = {-1: [], +1: []}
+    for side, net, joined in straps:
+        span = (min(rail.cy for rail in joined) - clearance,
+                max(rail.cy for rail in joined) + clearance)
+        held = columns[side]
+        index = len(held)
+        if region.twins:
+            index = next((index for index, spans in enumerate(held)
+                          if all(span[1] <= low or high <= span[0] for low, high in spans)),
+                         len(held))
+        if index == len(held):
+            held.append([])
+        held[index].append(span)
+        if side < 0:
+            x = diffusion.x0 - start_x - index * pitch
+        else:
+            x = diffusion.x1 + start_x + index * pitch
+        router.strap(snap_down(tech, x), joined)
     for rail in rails:
         content = content.union(router.box(rail))
-    return DrawnRegion(rails, diffusion, content)
+    if region.twins:
+        # Keep the ring as far from the outer straps as the inner straps are from the
+        # rows, since the outer twin of a pair strapped on one side would otherwise
+        # take more of the ring's capacitance.
+        content = content.grown(2 * router.rail_gap - canvas.nm("li.3"), 0)
+    return DrawnRegion(rails, diffusion, content, [group for group, _ in groups], split)
 
 
 def ring_inner(canvas, drawn, device):
@@ -128,8 +284,13 @@ def crossing_xs(tech, canvas, count):
     return [snap_down(tech, (2 * index - count + 1) * pitch // 2) for index in range(count)]
 
 
-def join_regions(canvas, router, lower, upper, nets):
-    """A met3 line for each net from its top rail in lower to its bottom rail in upper."""
+def join_regions(canvas, router, lower, upper, nets, climb=False):
+    """A met3 line for each net from its top rail in lower to its bottom rail in upper.
+
+    With climb the line goes on up to the net's lowest rail in each row group
+    of upper. That joins the sets of rails that twin_straps leaves apart, and
+    takes the lines of two twins up to the same rows.
+    """
     tech = canvas.tech
     n = canvas.nm
     via = n("via2.1a")
@@ -140,14 +301,21 @@ def join_regions(canvas, router, lower, upper, nets):
         high = [rail for rail in upper.rails if rail.net == net]
         if not low or not high:
             raise ValueError(f"{canvas.name}: net {net} has no rail in both wells")
-        ends = (max(low, key=lambda rail: rail.cy), min(high, key=lambda rail: rail.cy))
+        ends = [max(low, key=lambda rail: rail.cy)]
+        if climb:
+            for group in upper.groups:
+                found = [rail for rail in group if rail.net == net]
+                if found:
+                    ends.append(min(found, key=lambda rail: rail.cy))
+        else:
+            ends.append(min(high, key=lambda rail: rail.cy))
         for rail in ends:
             rail.xs.append(x)
             canvas.box("met2", Box(x - reach, rail.y0, x + reach, rail.y1))
             canvas.box("via2", Box(x - via // 2, rail.cy - via // 2,
                                    x + via // 2, rail.cy + via // 2))
         y0 = ends[0].cy - via // 2 - n("m3.4")
-        y1 = ends[1].cy + via // 2 + n("m3.4")
+        y1 = max(rail.cy for rail in ends) + via // 2 + n("m3.4")
         canvas.box("met3", Box(x - half, y0, x + half, y1))
 
 
@@ -173,7 +341,12 @@ def draw_wells(canvas, nfet, pfet, ports, ring_width_um, probes=()):
     upper = draw_region(canvas, router, pfet, snap_up(tech, floor))
     nets = [net for net in arrange((rail.net for rail in lower.rails), nfet.twins)
             if net in {rail.net for rail in upper.rails}]
-    join_regions(canvas, router, lower, upper, nets)
+    # Only the met3 lines join rails that the straps leave apart, and only in the upper well.
+    apart = sorted(lower.split | (upper.split - set(nets)))
+    if apart:
+        raise ValueError(f"{canvas.name}: the straps leave the rails of {', '.join(apart)} "
+                         "apart where no met3 line joins them")
+    join_regions(canvas, router, lower, upper, nets, climb=bool(pfet.twins))
     draw_ring(canvas, router, upper, "pfet", ring_width)
 
     router.draw(ports)
