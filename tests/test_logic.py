@@ -279,3 +279,16 @@ def test_lef_lists_every_port_as_a_pin(drawn):
         assert "RECT" in block
         use = {"vdd": "POWER", "vss": "GROUND"}.get(port, "SIGNAL")
         assert f"USE {use} ;" in block
+
+
+def test_sr_latch_rails_of_twin_nets_are_mirror_images():
+    cell = SrLatch()
+    canvas = cell.draw()
+    box = canvas.bbox()
+    spans = {}
+    for port in canvas.ports:
+        if port.layer == "met2":
+            spans.setdefault(port.name, []).append((port.box.x0, port.box.x1))
+    for a, b in (("oa", "ob"), ("outp", "outn")):
+        mirrored = sorted((box.x0 + box.x1 - x1, box.x0 + box.x1 - x0) for x0, x1 in spans[a])
+        assert mirrored == sorted(spans[b])

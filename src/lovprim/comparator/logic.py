@@ -88,6 +88,7 @@ class LogicCell:
     kit: str = "sky130"
 
     uses = {"vdd": "POWER", "vss": "GROUND"}
+    twins = ()
 
     def extra_rows(self):
         """Rows of other sizes: nfet rows under the gates and pfet rows over them."""
@@ -134,8 +135,8 @@ class LogicCell:
         tech = self.check()
         canvas = Canvas(tech, self.name)
         nfet, pfet, _ = self.rows()
-        canvas, _, _ = draw_wells(canvas, Region("nfet", tuple(nfet)),
-                                  Region("pfet", tuple(pfet)), self.ports, self.ring,
+        canvas, _, _ = draw_wells(canvas, Region("nfet", tuple(nfet), self.twins),
+                                  Region("pfet", tuple(pfet), self.twins), self.ports, self.ring,
                                   self.inner())
         return canvas
 
@@ -154,6 +155,11 @@ class SrLatch(LogicCell):
     """Two inverters buffering each latch output, the NAND SR latch and its output inverters."""
 
     ports = ("oa", "ob", "outp", "outn", "vdd", "vss")
+
+    # The latch outputs load the StrongARM latch, which resolves an imbalance of a
+    # tenth of a femtofarad as millivolts of offset, so both sides' rails are drawn
+    # as mirror images.
+    twins = (("oa", "ob"), ("oa1", "ob1"), ("oa2", "ob2"), ("q", "qb"), ("outp", "outn"))
 
     @property
     def name(self):
