@@ -5,13 +5,13 @@ MACRO comparator
   CLASS BLOCK ;
   FOREIGN comparator 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 93.935 BY 206.340 ;
+  SIZE 93.935 BY 205.840 ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 81.815 205.340 82.115 206.340 ;
+        RECT 81.815 204.840 82.115 205.840 ;
     END
   END vdd
   PIN vss
@@ -19,7 +19,7 @@ MACRO comparator
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 11.815 205.340 12.115 206.340 ;
+        RECT 11.815 204.840 12.115 205.840 ;
     END
   END vss
   PIN inp
@@ -67,7 +67,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 22.315 205.340 22.615 206.340 ;
+        RECT 22.315 204.840 22.615 205.840 ;
     END
   END outp
   PIN outn
@@ -75,7 +75,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 25.815 205.340 26.115 206.340 ;
+        RECT 25.815 204.840 26.115 205.840 ;
     END
   END outn
   OBS
@@ -340,26 +340,26 @@ MACRO comparator
       RECT 31.230 132.905 36.280 133.245 ;
       RECT 44.440 132.905 49.490 133.245 ;
       RECT 57.650 132.905 62.700 133.245 ;
-      RECT 5.990 141.385 8.470 141.725 ;
-      RECT 40.505 141.385 53.425 141.725 ;
-      RECT 5.990 141.725 6.330 145.135 ;
-      RECT 8.130 141.725 8.470 145.135 ;
-      RECT 40.505 141.725 40.845 184.135 ;
-      RECT 53.085 141.725 53.425 184.135 ;
-      RECT 6.755 143.020 6.925 144.030 ;
-      RECT 7.535 143.020 7.705 144.030 ;
+      RECT 5.860 141.385 8.340 141.725 ;
+      RECT 40.755 141.385 53.175 141.725 ;
+      RECT 5.860 141.725 6.200 145.135 ;
+      RECT 8.000 141.725 8.340 145.135 ;
+      RECT 40.755 141.725 41.095 184.135 ;
+      RECT 52.835 141.725 53.175 184.135 ;
+      RECT 6.625 143.020 6.795 144.030 ;
+      RECT 7.405 143.020 7.575 144.030 ;
       RECT 46.100 143.160 46.270 146.890 ;
       RECT 46.880 143.160 47.050 146.890 ;
       RECT 47.660 143.160 47.830 146.890 ;
-      RECT 7.065 144.215 7.395 144.385 ;
-      RECT 5.990 145.135 8.470 145.475 ;
-      RECT 6.090 146.805 8.370 147.145 ;
-      RECT 6.090 147.145 6.430 151.600 ;
-      RECT 8.030 147.145 8.370 151.600 ;
+      RECT 6.935 144.215 7.265 144.385 ;
+      RECT 5.860 145.135 8.340 145.475 ;
+      RECT 5.960 146.805 8.240 147.145 ;
+      RECT 5.960 147.145 6.300 151.600 ;
+      RECT 7.900 147.145 8.240 151.600 ;
       RECT 46.410 147.215 46.740 147.385 ;
       RECT 47.190 147.215 47.520 147.385 ;
-      RECT 6.755 148.430 6.925 150.460 ;
-      RECT 7.535 148.430 7.705 150.460 ;
+      RECT 6.625 148.430 6.795 150.460 ;
+      RECT 7.405 148.430 7.575 150.460 ;
       RECT 43.040 150.370 43.210 158.180 ;
       RECT 44.320 150.370 44.490 158.180 ;
       RECT 45.600 150.370 45.770 158.180 ;
@@ -367,159 +367,159 @@ MACRO comparator
       RECT 48.160 150.370 48.330 158.180 ;
       RECT 49.440 150.370 49.610 158.180 ;
       RECT 50.720 150.370 50.890 158.180 ;
-      RECT 7.065 150.680 7.395 150.850 ;
-      RECT 6.090 151.600 8.370 151.940 ;
+      RECT 6.935 150.680 7.265 150.850 ;
+      RECT 5.960 151.600 8.240 151.940 ;
       RECT 43.260 158.465 44.270 158.635 ;
       RECT 44.540 158.465 45.550 158.635 ;
       RECT 45.820 158.465 46.830 158.635 ;
       RECT 47.100 158.465 48.110 158.635 ;
       RECT 48.380 158.465 49.390 158.635 ;
       RECT 49.660 158.465 50.670 158.635 ;
-      RECT 43.040 162.620 43.210 170.430 ;
-      RECT 44.320 162.620 44.490 170.430 ;
-      RECT 45.600 162.620 45.770 170.430 ;
-      RECT 46.880 162.620 47.050 170.430 ;
-      RECT 48.160 162.620 48.330 170.430 ;
-      RECT 49.440 162.620 49.610 170.430 ;
-      RECT 50.720 162.620 50.890 170.430 ;
-      RECT 43.260 170.715 44.270 170.885 ;
-      RECT 44.540 170.715 45.550 170.885 ;
-      RECT 45.820 170.715 46.830 170.885 ;
-      RECT 47.100 170.715 48.110 170.885 ;
-      RECT 48.380 170.715 49.390 170.885 ;
-      RECT 49.660 170.715 50.670 170.885 ;
+      RECT 43.260 161.975 44.270 162.145 ;
+      RECT 44.540 161.975 45.550 162.145 ;
+      RECT 45.820 161.975 46.830 162.145 ;
+      RECT 47.100 161.975 48.110 162.145 ;
+      RECT 48.380 161.975 49.390 162.145 ;
+      RECT 49.660 161.975 50.670 162.145 ;
+      RECT 43.040 162.430 43.210 170.240 ;
+      RECT 44.320 162.430 44.490 170.240 ;
+      RECT 45.600 162.430 45.770 170.240 ;
+      RECT 46.880 162.430 47.050 170.240 ;
+      RECT 48.160 162.430 48.330 170.240 ;
+      RECT 49.440 162.430 49.610 170.240 ;
+      RECT 50.720 162.430 50.890 170.240 ;
+      RECT 61.295 175.135 70.675 175.475 ;
       RECT 44.930 175.270 45.100 176.280 ;
       RECT 45.710 175.270 45.880 176.280 ;
       RECT 46.490 175.270 46.660 176.280 ;
       RECT 47.270 175.270 47.440 176.280 ;
       RECT 48.050 175.270 48.220 176.280 ;
       RECT 48.830 175.270 49.000 176.280 ;
-      RECT 61.545 175.635 70.925 175.975 ;
-      RECT 61.545 175.975 61.885 191.805 ;
-      RECT 70.585 175.975 70.925 191.805 ;
+      RECT 61.295 175.475 61.635 191.305 ;
+      RECT 70.335 175.475 70.675 191.305 ;
+      RECT 63.980 176.410 64.150 180.140 ;
+      RECT 68.260 176.410 68.430 180.140 ;
       RECT 45.240 176.465 45.570 176.635 ;
       RECT 46.020 176.465 46.350 176.635 ;
       RECT 46.800 176.465 47.130 176.635 ;
       RECT 47.580 176.465 47.910 176.635 ;
       RECT 48.360 176.465 48.690 176.635 ;
-      RECT 64.230 176.910 64.400 180.640 ;
-      RECT 68.510 176.910 68.680 180.640 ;
-      RECT 17.290 179.270 31.790 179.610 ;
-      RECT 17.290 179.610 17.630 191.520 ;
-      RECT 31.450 179.610 31.790 191.860 ;
-      RECT 64.590 180.965 68.320 181.135 ;
-      RECT 44.930 181.020 45.100 182.030 ;
-      RECT 45.710 181.020 45.880 182.030 ;
-      RECT 46.490 181.020 46.660 182.030 ;
-      RECT 47.270 181.020 47.440 182.030 ;
-      RECT 48.050 181.020 48.220 182.030 ;
-      RECT 48.830 181.020 49.000 182.030 ;
-      RECT 45.240 182.215 45.570 182.385 ;
-      RECT 46.020 182.215 46.350 182.385 ;
-      RECT 46.800 182.215 47.130 182.385 ;
-      RECT 47.580 182.215 47.910 182.385 ;
-      RECT 48.360 182.215 48.690 182.385 ;
-      RECT 64.230 183.070 64.400 183.400 ;
-      RECT 68.510 183.070 68.680 183.400 ;
-      RECT 64.590 183.635 68.320 183.805 ;
-      RECT 40.505 184.135 53.425 184.475 ;
-      RECT 19.385 185.405 19.555 186.415 ;
-      RECT 20.165 185.405 20.335 186.415 ;
-      RECT 20.945 185.405 21.115 186.415 ;
-      RECT 21.725 185.405 21.895 186.415 ;
-      RECT 22.505 185.405 22.675 186.415 ;
-      RECT 23.285 185.405 23.455 186.415 ;
-      RECT 24.065 185.405 24.235 186.415 ;
-      RECT 24.845 185.405 25.015 186.415 ;
-      RECT 25.625 185.405 25.795 186.415 ;
-      RECT 26.405 185.405 26.575 186.415 ;
-      RECT 27.185 185.405 27.355 186.415 ;
-      RECT 27.965 185.405 28.135 186.415 ;
-      RECT 28.745 185.405 28.915 186.415 ;
-      RECT 29.525 185.405 29.695 186.415 ;
-      RECT 41.665 185.805 52.265 186.145 ;
-      RECT 41.665 186.145 42.005 205.485 ;
-      RECT 51.925 186.145 52.265 205.485 ;
-      RECT 19.695 186.600 20.025 186.770 ;
-      RECT 20.475 186.600 20.805 186.770 ;
-      RECT 21.255 186.600 21.585 186.770 ;
-      RECT 22.035 186.600 22.365 186.770 ;
-      RECT 22.815 186.600 23.145 186.770 ;
-      RECT 23.595 186.600 23.925 186.770 ;
-      RECT 24.375 186.600 24.705 186.770 ;
-      RECT 25.155 186.600 25.485 186.770 ;
-      RECT 25.935 186.600 26.265 186.770 ;
-      RECT 26.715 186.600 27.045 186.770 ;
-      RECT 27.495 186.600 27.825 186.770 ;
-      RECT 28.275 186.600 28.605 186.770 ;
-      RECT 29.055 186.600 29.385 186.770 ;
-      RECT 63.640 187.190 63.810 188.200 ;
-      RECT 64.420 187.190 64.590 188.200 ;
-      RECT 65.200 187.190 65.370 188.200 ;
-      RECT 65.980 187.190 66.150 188.200 ;
-      RECT 66.760 187.190 66.930 188.200 ;
-      RECT 67.540 187.190 67.710 188.200 ;
-      RECT 68.320 187.190 68.490 188.200 ;
-      RECT 69.100 187.190 69.270 188.200 ;
+      RECT 17.160 178.770 32.040 179.110 ;
+      RECT 17.160 179.110 17.500 191.020 ;
+      RECT 31.700 179.110 32.040 191.360 ;
+      RECT 45.240 179.975 45.570 180.145 ;
+      RECT 46.020 179.975 46.350 180.145 ;
+      RECT 46.800 179.975 47.130 180.145 ;
+      RECT 47.580 179.975 47.910 180.145 ;
+      RECT 48.360 179.975 48.690 180.145 ;
+      RECT 44.930 180.330 45.100 181.340 ;
+      RECT 45.710 180.330 45.880 181.340 ;
+      RECT 46.490 180.330 46.660 181.340 ;
+      RECT 47.270 180.330 47.440 181.340 ;
+      RECT 48.050 180.330 48.220 181.340 ;
+      RECT 48.830 180.330 49.000 181.340 ;
+      RECT 64.340 180.465 68.070 180.635 ;
+      RECT 63.980 182.570 64.150 182.900 ;
+      RECT 68.260 182.570 68.430 182.900 ;
+      RECT 64.340 183.135 68.070 183.305 ;
+      RECT 40.755 184.135 53.175 184.475 ;
+      RECT 19.445 184.905 19.615 185.915 ;
+      RECT 20.225 184.905 20.395 185.915 ;
+      RECT 21.005 184.905 21.175 185.915 ;
+      RECT 21.785 184.905 21.955 185.915 ;
+      RECT 22.565 184.905 22.735 185.915 ;
+      RECT 23.345 184.905 23.515 185.915 ;
+      RECT 24.125 184.905 24.295 185.915 ;
+      RECT 24.905 184.905 25.075 185.915 ;
+      RECT 25.685 184.905 25.855 185.915 ;
+      RECT 26.465 184.905 26.635 185.915 ;
+      RECT 27.245 184.905 27.415 185.915 ;
+      RECT 28.025 184.905 28.195 185.915 ;
+      RECT 28.805 184.905 28.975 185.915 ;
+      RECT 29.585 184.905 29.755 185.915 ;
+      RECT 41.915 185.805 52.015 186.145 ;
+      RECT 19.755 186.100 20.085 186.270 ;
+      RECT 20.535 186.100 20.865 186.270 ;
+      RECT 21.315 186.100 21.645 186.270 ;
+      RECT 22.095 186.100 22.425 186.270 ;
+      RECT 22.875 186.100 23.205 186.270 ;
+      RECT 23.655 186.100 23.985 186.270 ;
+      RECT 24.435 186.100 24.765 186.270 ;
+      RECT 25.215 186.100 25.545 186.270 ;
+      RECT 25.995 186.100 26.325 186.270 ;
+      RECT 26.775 186.100 27.105 186.270 ;
+      RECT 27.555 186.100 27.885 186.270 ;
+      RECT 28.335 186.100 28.665 186.270 ;
+      RECT 29.115 186.100 29.445 186.270 ;
+      RECT 41.915 186.145 42.255 204.985 ;
+      RECT 51.675 186.145 52.015 204.985 ;
+      RECT 63.390 186.690 63.560 187.700 ;
+      RECT 64.170 186.690 64.340 187.700 ;
+      RECT 64.950 186.690 65.120 187.700 ;
+      RECT 65.730 186.690 65.900 187.700 ;
+      RECT 66.510 186.690 66.680 187.700 ;
+      RECT 67.290 186.690 67.460 187.700 ;
+      RECT 68.070 186.690 68.240 187.700 ;
+      RECT 68.850 186.690 69.020 187.700 ;
+      RECT 63.700 187.885 64.030 188.055 ;
+      RECT 64.480 187.885 64.810 188.055 ;
+      RECT 65.260 187.885 65.590 188.055 ;
+      RECT 66.040 187.885 66.370 188.055 ;
+      RECT 66.820 187.885 67.150 188.055 ;
+      RECT 67.600 187.885 67.930 188.055 ;
+      RECT 68.380 187.885 68.710 188.055 ;
       RECT 44.930 187.940 45.100 188.950 ;
       RECT 45.710 187.940 45.880 188.950 ;
       RECT 46.490 187.940 46.660 188.950 ;
       RECT 47.270 187.940 47.440 188.950 ;
       RECT 48.050 187.940 48.220 188.950 ;
       RECT 48.830 187.940 49.000 188.950 ;
-      RECT 63.950 188.385 64.280 188.555 ;
-      RECT 64.730 188.385 65.060 188.555 ;
-      RECT 65.510 188.385 65.840 188.555 ;
-      RECT 66.290 188.385 66.620 188.555 ;
-      RECT 67.070 188.385 67.400 188.555 ;
-      RECT 67.850 188.385 68.180 188.555 ;
-      RECT 68.630 188.385 68.960 188.555 ;
       RECT 45.240 189.180 45.570 189.350 ;
       RECT 46.020 189.180 46.350 189.350 ;
       RECT 46.800 189.180 47.130 189.350 ;
       RECT 47.580 189.180 47.910 189.350 ;
       RECT 48.360 189.180 48.690 189.350 ;
-      RECT 17.290 191.520 31.450 191.860 ;
-      RECT 61.545 191.805 70.925 192.145 ;
-      RECT 44.930 192.735 45.100 193.745 ;
-      RECT 45.710 192.735 45.880 193.745 ;
-      RECT 46.490 192.735 46.660 193.745 ;
-      RECT 47.270 192.735 47.440 193.745 ;
-      RECT 48.050 192.735 48.220 193.745 ;
-      RECT 48.830 192.735 49.000 193.745 ;
-      RECT 16.900 193.190 32.180 193.530 ;
-      RECT 61.935 193.475 70.535 193.815 ;
-      RECT 16.900 193.530 17.240 205.485 ;
-      RECT 31.840 193.530 32.180 205.825 ;
-      RECT 61.935 193.815 62.275 205.485 ;
-      RECT 70.195 193.815 70.535 205.485 ;
-      RECT 45.240 193.975 45.570 194.145 ;
-      RECT 46.020 193.975 46.350 194.145 ;
-      RECT 46.800 193.975 47.130 194.145 ;
-      RECT 47.580 193.975 47.910 194.145 ;
-      RECT 48.360 193.975 48.690 194.145 ;
-      RECT 64.030 197.100 64.200 199.130 ;
-      RECT 64.810 197.100 64.980 199.130 ;
-      RECT 65.590 197.100 65.760 199.130 ;
-      RECT 66.370 197.100 66.540 199.130 ;
-      RECT 67.150 197.100 67.320 199.130 ;
-      RECT 67.930 197.100 68.100 199.130 ;
-      RECT 68.710 197.100 68.880 199.130 ;
-      RECT 18.995 198.315 19.165 200.345 ;
-      RECT 19.775 198.315 19.945 200.345 ;
-      RECT 20.555 198.315 20.725 200.345 ;
-      RECT 21.335 198.315 21.505 200.345 ;
-      RECT 22.115 198.315 22.285 200.345 ;
-      RECT 22.895 198.315 23.065 200.345 ;
-      RECT 23.675 198.315 23.845 200.345 ;
-      RECT 24.455 198.315 24.625 200.345 ;
-      RECT 25.235 198.315 25.405 200.345 ;
-      RECT 26.015 198.315 26.185 200.345 ;
-      RECT 26.795 198.315 26.965 200.345 ;
-      RECT 27.575 198.315 27.745 200.345 ;
-      RECT 28.355 198.315 28.525 200.345 ;
-      RECT 29.135 198.315 29.305 200.345 ;
-      RECT 29.915 198.315 30.085 200.345 ;
+      RECT 17.160 191.020 31.700 191.360 ;
+      RECT 61.295 191.305 70.675 191.645 ;
+      RECT 16.770 192.690 32.430 193.030 ;
+      RECT 45.240 192.690 45.570 192.860 ;
+      RECT 46.020 192.690 46.350 192.860 ;
+      RECT 46.800 192.690 47.130 192.860 ;
+      RECT 47.580 192.690 47.910 192.860 ;
+      RECT 48.360 192.690 48.690 192.860 ;
+      RECT 61.685 192.975 70.285 193.315 ;
+      RECT 16.770 193.030 17.110 204.985 ;
+      RECT 32.090 193.030 32.430 205.325 ;
+      RECT 44.930 193.090 45.100 194.100 ;
+      RECT 45.710 193.090 45.880 194.100 ;
+      RECT 46.490 193.090 46.660 194.100 ;
+      RECT 47.270 193.090 47.440 194.100 ;
+      RECT 48.050 193.090 48.220 194.100 ;
+      RECT 48.830 193.090 49.000 194.100 ;
+      RECT 61.685 193.315 62.025 204.985 ;
+      RECT 69.945 193.315 70.285 204.985 ;
+      RECT 63.780 196.600 63.950 198.630 ;
+      RECT 64.560 196.600 64.730 198.630 ;
+      RECT 65.340 196.600 65.510 198.630 ;
+      RECT 66.120 196.600 66.290 198.630 ;
+      RECT 66.900 196.600 67.070 198.630 ;
+      RECT 67.680 196.600 67.850 198.630 ;
+      RECT 68.460 196.600 68.630 198.630 ;
+      RECT 19.055 197.815 19.225 199.845 ;
+      RECT 19.835 197.815 20.005 199.845 ;
+      RECT 20.615 197.815 20.785 199.845 ;
+      RECT 21.395 197.815 21.565 199.845 ;
+      RECT 22.175 197.815 22.345 199.845 ;
+      RECT 22.955 197.815 23.125 199.845 ;
+      RECT 23.735 197.815 23.905 199.845 ;
+      RECT 24.515 197.815 24.685 199.845 ;
+      RECT 25.295 197.815 25.465 199.845 ;
+      RECT 26.075 197.815 26.245 199.845 ;
+      RECT 26.855 197.815 27.025 199.845 ;
+      RECT 27.635 197.815 27.805 199.845 ;
+      RECT 28.415 197.815 28.585 199.845 ;
+      RECT 29.195 197.815 29.365 199.845 ;
+      RECT 29.975 197.815 30.145 199.845 ;
       RECT 43.760 198.620 43.930 198.950 ;
       RECT 44.540 198.620 44.710 198.950 ;
       RECT 45.320 198.620 45.490 198.950 ;
@@ -529,6 +529,12 @@ MACRO comparator
       RECT 48.440 198.620 48.610 198.950 ;
       RECT 49.220 198.620 49.390 198.950 ;
       RECT 50.000 198.620 50.170 198.950 ;
+      RECT 64.090 198.850 64.420 199.020 ;
+      RECT 64.870 198.850 65.200 199.020 ;
+      RECT 65.650 198.850 65.980 199.020 ;
+      RECT 66.430 198.850 66.760 199.020 ;
+      RECT 67.210 198.850 67.540 199.020 ;
+      RECT 67.990 198.850 68.320 199.020 ;
       RECT 44.070 199.270 44.400 199.440 ;
       RECT 44.850 199.270 45.180 199.440 ;
       RECT 45.630 199.270 45.960 199.440 ;
@@ -537,72 +543,66 @@ MACRO comparator
       RECT 47.970 199.270 48.300 199.440 ;
       RECT 48.750 199.270 49.080 199.440 ;
       RECT 49.530 199.270 49.860 199.440 ;
-      RECT 64.340 199.350 64.670 199.520 ;
-      RECT 65.120 199.350 65.450 199.520 ;
-      RECT 65.900 199.350 66.230 199.520 ;
-      RECT 66.680 199.350 67.010 199.520 ;
-      RECT 67.460 199.350 67.790 199.520 ;
-      RECT 68.240 199.350 68.570 199.520 ;
-      RECT 19.305 200.565 19.635 200.735 ;
-      RECT 20.085 200.565 20.415 200.735 ;
-      RECT 20.865 200.565 21.195 200.735 ;
-      RECT 21.645 200.565 21.975 200.735 ;
-      RECT 22.425 200.565 22.755 200.735 ;
-      RECT 23.205 200.565 23.535 200.735 ;
-      RECT 23.985 200.565 24.315 200.735 ;
-      RECT 24.765 200.565 25.095 200.735 ;
-      RECT 25.545 200.565 25.875 200.735 ;
-      RECT 26.325 200.565 26.655 200.735 ;
-      RECT 27.105 200.565 27.435 200.735 ;
-      RECT 27.885 200.565 28.215 200.735 ;
-      RECT 28.665 200.565 28.995 200.735 ;
-      RECT 29.445 200.565 29.775 200.735 ;
-      RECT 43.760 203.415 43.930 203.745 ;
-      RECT 44.540 203.415 44.710 203.745 ;
-      RECT 45.320 203.415 45.490 203.745 ;
-      RECT 46.100 203.415 46.270 203.745 ;
-      RECT 46.880 203.415 47.050 203.745 ;
-      RECT 47.660 203.415 47.830 203.745 ;
-      RECT 48.440 203.415 48.610 203.745 ;
-      RECT 49.220 203.415 49.390 203.745 ;
-      RECT 50.000 203.415 50.170 203.745 ;
-      RECT 64.230 203.955 64.400 204.285 ;
-      RECT 68.510 203.955 68.680 204.285 ;
-      RECT 44.070 204.065 44.400 204.235 ;
-      RECT 44.850 204.065 45.180 204.235 ;
-      RECT 45.630 204.065 45.960 204.235 ;
-      RECT 46.410 204.065 46.740 204.235 ;
-      RECT 47.190 204.065 47.520 204.235 ;
-      RECT 47.970 204.065 48.300 204.235 ;
-      RECT 48.750 204.065 49.080 204.235 ;
-      RECT 49.530 204.065 49.860 204.235 ;
-      RECT 64.590 204.565 68.320 204.735 ;
-      RECT 16.900 205.485 31.840 205.825 ;
-      RECT 41.665 205.485 52.265 205.825 ;
-      RECT 61.935 205.485 70.535 205.825 ;
+      RECT 19.365 200.065 19.695 200.235 ;
+      RECT 20.145 200.065 20.475 200.235 ;
+      RECT 20.925 200.065 21.255 200.235 ;
+      RECT 21.705 200.065 22.035 200.235 ;
+      RECT 22.485 200.065 22.815 200.235 ;
+      RECT 23.265 200.065 23.595 200.235 ;
+      RECT 24.045 200.065 24.375 200.235 ;
+      RECT 24.825 200.065 25.155 200.235 ;
+      RECT 25.605 200.065 25.935 200.235 ;
+      RECT 26.385 200.065 26.715 200.235 ;
+      RECT 27.165 200.065 27.495 200.235 ;
+      RECT 27.945 200.065 28.275 200.235 ;
+      RECT 28.725 200.065 29.055 200.235 ;
+      RECT 29.505 200.065 29.835 200.235 ;
+      RECT 44.070 201.280 44.400 201.450 ;
+      RECT 44.850 201.280 45.180 201.450 ;
+      RECT 45.630 201.280 45.960 201.450 ;
+      RECT 46.410 201.280 46.740 201.450 ;
+      RECT 47.190 201.280 47.520 201.450 ;
+      RECT 47.970 201.280 48.300 201.450 ;
+      RECT 48.750 201.280 49.080 201.450 ;
+      RECT 49.530 201.280 49.860 201.450 ;
+      RECT 43.760 201.770 43.930 202.100 ;
+      RECT 44.540 201.770 44.710 202.100 ;
+      RECT 45.320 201.770 45.490 202.100 ;
+      RECT 46.100 201.770 46.270 202.100 ;
+      RECT 46.880 201.770 47.050 202.100 ;
+      RECT 47.660 201.770 47.830 202.100 ;
+      RECT 48.440 201.770 48.610 202.100 ;
+      RECT 49.220 201.770 49.390 202.100 ;
+      RECT 50.000 201.770 50.170 202.100 ;
+      RECT 63.980 203.455 64.150 203.785 ;
+      RECT 68.260 203.455 68.430 203.785 ;
+      RECT 64.340 204.065 68.070 204.235 ;
+      RECT 16.770 204.985 32.090 205.325 ;
+      RECT 41.915 204.985 52.015 205.325 ;
+      RECT 61.685 204.985 70.285 205.325 ;
     LAYER met1 ;
-      RECT 0.000 0.000 93.935 206.340 ;
+      RECT 0.000 0.000 93.935 205.840 ;
     LAYER met2 ;
-      RECT 0.000 0.000 93.935 206.340 ;
+      RECT 0.000 0.000 93.935 205.840 ;
     LAYER met3 ;
       RECT 0.000 0.000 15.015 1.300 ;
       RECT 15.915 0.000 78.015 1.300 ;
-      RECT 78.915 0.000 82.415 205.040 ;
-      RECT 82.415 0.000 93.935 206.340 ;
+      RECT 78.915 0.000 82.415 204.540 ;
+      RECT 82.415 0.000 93.935 205.840 ;
       RECT 15.315 1.000 15.615 1.300 ;
       RECT 78.315 1.000 78.615 1.300 ;
-      RECT 0.000 1.300 78.915 205.040 ;
-      RECT 0.000 205.040 11.515 206.340 ;
-      RECT 11.815 205.040 12.115 205.340 ;
-      RECT 12.415 205.040 22.015 206.340 ;
-      RECT 22.915 205.040 25.515 206.340 ;
-      RECT 25.775 205.040 26.155 205.290 ;
-      RECT 26.415 205.040 81.515 206.340 ;
-      RECT 25.815 205.290 26.115 205.340 ;
-      RECT 22.275 205.610 22.315 205.990 ;
-      RECT 22.615 205.610 22.655 205.990 ;
-      RECT 81.775 205.610 81.815 205.990 ;
-      RECT 82.115 205.610 82.155 205.990 ;
+      RECT 0.000 1.300 78.915 204.540 ;
+      RECT 0.000 204.540 11.515 205.840 ;
+      RECT 11.815 204.540 12.115 204.840 ;
+      RECT 12.415 204.540 22.015 205.840 ;
+      RECT 22.915 204.540 25.515 205.840 ;
+      RECT 26.415 204.540 81.515 205.840 ;
+      RECT 22.275 204.910 22.315 205.290 ;
+      RECT 22.615 204.910 22.655 205.290 ;
+      RECT 25.775 204.910 25.815 205.290 ;
+      RECT 26.115 204.910 26.155 205.290 ;
+      RECT 81.775 204.910 81.815 205.290 ;
+      RECT 82.115 204.910 82.155 205.290 ;
     LAYER met4 ;
       RECT 0.000 0.000 93.935 87.750 ;
       RECT 0.615 87.750 0.915 88.050 ;
@@ -613,9 +613,9 @@ MACRO comparator
       RECT 0.000 169.650 92.635 170.550 ;
       RECT 93.000 169.935 93.330 169.950 ;
       RECT 93.000 170.250 93.330 170.265 ;
-      RECT 0.000 170.550 93.935 206.340 ;
+      RECT 0.000 170.550 93.935 205.840 ;
     LAYER met5 ;
-      RECT 0.000 0.000 93.935 206.340 ;
+      RECT 0.000 0.000 93.935 205.840 ;
   END
 END comparator
 

@@ -86,9 +86,10 @@ def test_lef_covers_the_outline_on_every_layer():
 
 def test_lef_outline_is_the_floorplan_outline(built):
     plan, _, canvas, _ = built
-    text = (ROOT / "lef" / "comparator.lef").read_text()
-    assert "SIZE 93.935 BY 206.340 ;" in text
-    assert canvas.bbox().width == 93935
+    outline = layout.floorplans.outline(plan)
+    size = f"SIZE {outline.width / 1000:.3f} BY {outline.height / 1000:.3f} ;"
+    assert size in (ROOT / "lef" / "comparator.lef").read_text()
+    assert (canvas.bbox().width, canvas.bbox().height) == (outline.width, outline.height)
 
 
 @pytest.mark.parametrize("a, b", [("ga", "gb"), ("inp", "inn")])
@@ -132,11 +133,7 @@ def test_loud_nets_keep_the_quiet_distance_from_the_floating_gates(built):
                     assert dx * dx + dy * dy >= plan.quiet ** 2, (net, x, y)
 
 
-BALANCED = [("ga", "gb"), ("da", "db")]
-UNBALANCED = [
-    ("oa", "ob", "the latch cell's own wiring and the one-sided SR latch leave ob heavier"),
-    ("xlatch_xa", "xlatch_xb", "the latch cell's own wiring leaves xa heavier"),
-]
+BALANCED = [("ga", "gb"), ("da", "db"), ("oa", "ob"), ("xlatch_xa", "xlatch_xb")]
 
 
 @pytest.fixture(scope="module")
@@ -163,14 +160,6 @@ def test_matched_nets_carry_equal_capacitance(extracted, a, b):
     print(f"{a} {balance.first_farads / parasitics.FEMTO:.2f} fF, "
           f"{b} {balance.second_farads / parasitics.FEMTO:.2f} fF, "
           f"{100 * balance.difference:.2f}%")
-    assert parasitics.problems([balance], parasitics.LIMIT) == []
-
-
-@pytest.mark.parametrize("a, b, reason", [
-    pytest.param(a, b, reason, marks=pytest.mark.xfail(strict=True, reason=reason))
-    for a, b, reason in UNBALANCED])
-def test_latch_nets_carry_equal_capacitance(extracted, a, b, reason):
-    (balance,) = parasitics.measure(extracted, [(a, b)])
     assert parasitics.problems([balance], parasitics.LIMIT) == []
 
 

@@ -149,3 +149,22 @@ def test_short_pin_gets_a_pad_that_holds_the_via():
     assert found
     pads = [box for layer, box in found[0].shapes if layer == "met2"]
     assert pads and pads[0].width >= router.cut["via2"] + 2 * router.below["via2"][1]
+
+
+def test_lengthened_net_gains_an_open_stub_of_that_many_steps():
+    router = GridRouter(TECH, AREA)
+    route = router.route("a", [terminal(router, "a", rail(-15000, 2000)),
+                               terminal(router, "a", rail(10000, 17000))])
+    before = len(route.edges)
+    run = router.lengthen("a", 5)
+    assert len(run) == 5 and len(route.edges) == before + 5
+    assert all(router.owner[index][(i, j)] == "a" for index, i, j in run)
+    assert len({index for index, _, _ in run}) == 1
+
+
+def test_stub_longer_than_any_free_run_fails():
+    router = GridRouter(TECH, AREA)
+    router.route("a", [terminal(router, "a", rail(-15000, 2000)),
+                       terminal(router, "a", rail(10000, 17000))])
+    with pytest.raises(RoutingError, match="no free straight run of 100 steps"):
+        router.lengthen("a", 100)

@@ -34,6 +34,11 @@ EDGES = {
     "vdd": ("top", "met3", 35.0),
     "vss": ("top", "met3", -35.0),
 }
+# The latch outputs reach the SR latch on one side of the axis, and ob's route and
+# the SR latch's own wiring leave it 1.4 fF lighter than oa. The StrongARM latch
+# turns such an imbalance into offset, so an open stub of this many grid steps on
+# met4 trims ob to oa's capacitance.
+TRIM = {"ob": 22}
 PIN_LENGTH_UM = 1.0
 USES = {"vdd": "POWER", "vss": "GROUND"}
 ROUTING_MARGIN_NM = 190
@@ -200,6 +205,8 @@ def build(comparator):
             else:
                 partners.append(places.get((twins.get(pin.instance), pin.port)))
         router.route_symmetric(net, [options for _, options in items], partners)
+    for net, steps in TRIM.items():
+        router.lengthen(net, steps)
     for route in router.routes:
         route.names = [f"{pin.instance}.{pin.port}" if pin else "the block's port"
                        for pin, _ in terminals[route.net]]

@@ -439,6 +439,31 @@ class GridRouter:
         self.routes.append(route)
         return route
 
+    def lengthen(self, net, steps, layer="met4"):
+        """Add an open stub of steps grid steps on layer to net's route, to trim its capacitance.
+
+        The stub leaves the first node of the route, in sorted order, from which a
+        straight run of free nodes goes that far, trying right, left, up and down.
+        """
+        (route,) = [route for route in self.routes if route.net == net]
+        index = self.LAYERS.index(layer)
+        for node in sorted(route.nodes):
+            if node[0] != index:
+                continue
+            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                run = [(index, node[1] + di * step, node[2] + dj * step)
+                       for step in range(1, steps + 1)]
+                # keep one free node beyond the end, so that no other net ends against it
+                beyond = (node[1] + di * (steps + 1), node[2] + dj * (steps + 1))
+                if all(self.free(net, index, (i, j)) and (index, i, j) not in route.nodes
+                       for _, i, j in run) and self.free(net, index, beyond):
+                    path = [node, *run]
+                    route.nodes.update(run)
+                    route.edges.update(zip(path, path[1:]))
+                    self.own(net, route)
+                    return run
+        raise RoutingError(f"{net}: no free straight run of {steps} steps on {layer}")
+
     def prune(self, route):
         """Drop vias that end a route at a node with no access, which leave a lone pad."""
         ends = {access.node for access, _ in route.accesses}
