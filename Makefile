@@ -1,12 +1,14 @@
 PYTHON ?= python3
 GRID := tests/cases/primitives.toml
 
-.PHONY: all test lef geometry floorplan clean
+.PHONY: all cells test lef geometry floorplan clean
 
-all:
+all: cells
+	PYTHONPATH=src $(PYTHON) -m lovprim.comparator layout --out build
+
+cells:
 	PYTHONPATH=src $(PYTHON) -m lovprim build $(GRID) --out build
 	PYTHONPATH=src $(PYTHON) -m lovprim.comparator build --out build
-	PYTHONPATH=src $(PYTHON) -m lovprim.comparator layout --out build
 
 floorplan: all
 	PYTHONPATH=src $(PYTHON) -m lovprim.comparator floorplan --out build
@@ -14,7 +16,7 @@ floorplan: all
 lef: all
 	cp build/lef/*.lef lef/
 
-geometry: all
+geometry: cells
 	@status=0; for cell in $$(PYTHONPATH=src $(PYTHON) -m lovprim cells $(GRID)) \
 	    $$(PYTHONPATH=src $(PYTHON) -m lovprim.comparator cells); do \
 	  PYTHONPATH=src $(PYTHON) -m lovprim.check geometry build/gds/$$cell.gds \
