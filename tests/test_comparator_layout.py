@@ -163,6 +163,13 @@ def test_matched_nets_carry_equal_capacitance(extracted, a, b):
     assert parasitics.problems([balance], parasitics.LIMIT) == []
 
 
+@pytest.mark.xfail(strict=True, reason="the capacitor array's bottom plates differ by 8.8% "
+                   "as the array is extracted alone")
+def test_inputs_carry_equal_capacitance(extracted):
+    (balance,) = parasitics.measure(extracted, [("inp", "inn")])
+    assert parasitics.problems([balance], parasitics.LIMIT) == []
+
+
 def net_metal(router, tech):
     metal = {}
     for route in router.routes:

@@ -202,3 +202,11 @@ def test_noise_against_the_kt_over_c_terms_at_tt(folder):  # noqa: F811
     hand = math.sqrt(2 * 1.5 * BOLTZMANN * KELVIN / total) / result["share"] * 1e3
     assert figures["sampled_hand_mv"] == [pytest.approx(hand, rel=0.1)]
     assert 0.8 * hand <= fit["noise_mv"] <= 1.5 * hand
+
+
+def test_trials_find_a_trip_point_far_from_zero(tmp_path):
+    code, log, _ = run(tmp_path, [(".param planted=0.15m", ".param planted=5m")])
+    assert code == 0 and not TROUBLE.search(log), log
+    code, output, fit = fitted(tmp_path / "run.log")
+    assert code == 0, output
+    assert fit["trip_mv"] == pytest.approx(5, abs=4 * fit["trip_error_mv"] + 0.05)

@@ -66,13 +66,18 @@ vunit unit 0 dc 0 trnoise(1 0.9999n 0 0)
 vscale scale 0 dc 0
 bnoisy noisy 0 v = v(unit) * v(scale) * (v(mode) + (1 - v(mode)) * (1 - v(autozeroing)))
 
-* Move the input by 25 uV against each decision, late in clk high, so that the
-* trials follow the trip point, and offset each trial from it by 30, 80 and
-* 150 uV of alternating sign, which spans a comparison noise of 0.07 to 0.14 mV.
+* Move the input against each decision, late in clk high, so that the trials
+* follow the trip point, and offset each trial from it by 30, 80 and 150 uV of
+* alternating sign, which spans a comparison noise of 0.07 to 0.14 mV. The step
+* halves from 8 mV over the first conversion's comparisons and stays at 25 uV
+* from the tenth, so that the trials reach a trip point up to 16 mV away. With
+* 25 uV alone they reached 2 mV, and a layout with a larger offset decided
+* every trial alike.
 .param step = 25u
 .param open = 70n
 vwindow window 0 pulse(0 1 {period + open} 0.5n 0.5n 10n {period})
-blevel 0 level i = 1p * {step} / 10.5n * v(window) * (1 - v(mode)) * (1 - v(autozeroing))
+bstep stepsize 0 v = max({step}, 16m / pow(2, floor(time / {period})))
+blevel 0 level i = 1p * v(stepsize) / 10.5n * v(window) * (1 - v(mode)) * (1 - v(autozeroing))
 + * (1 - 2 * v(outp) / {vdd})
 clevel level 0 1p
 rlevel level 0 1e15
