@@ -3,9 +3,9 @@ Comparator
 ==========
 
 This manual describes the auto-zeroed comparator of the 10-bit SAR ADC as it
-is drawn: its ports, the cells it is built from, the comparator's own cells
-and the floorplan that places them. The sizes come from the sizing manual,
-which also holds the figures measured on the schematic. The plan is the lovprim
+is drawn: its ports, the cells it is built from, the comparator's own cells,
+the floorplan that places them and the routed layout. The sizes come from the
+sizing manual, which also holds the figures measured on the schematic. The plan is the lovprim
 architecture, section "The comparator".
 
 Design
@@ -196,18 +196,22 @@ Wiring of the latch
 -------------------
 
 The latch's region description pairs the twin nets ``ia`` and ``ib``, ``xa``
-and ``xb``, ``oa`` and ``ob``. Their rails are stacked as mirror images, side
-A's nets first, the other nets between and side B's last, and the twins trade
-places in every second row, since a rail further from its row has longer
-drops crossing the rails between. Side A's straps lie left of the rows and
-side B's right, every other strapped net has a strap on each side, and the
-met3 lines between the wells are ordered as mirror images about the axis.
+and ``xb``, ``oa`` and ``ob``. A row followed by its twin, the same row with
+each twin net swapped, is drawn upside down above it, so that the two face
+each other across their gate rails and the rails of twin nets lie as mirror
+images. Within each row the twin nets sit nearest the row and the supply rail
+outermost, and the ``clk`` gate rail of the two reset rows lies midway
+between them, so that it meets ``oa`` and ``ob`` alike. The reset rows hold
+the fingers of ``oa`` and ``ob`` on one side and those of ``xa`` and ``xb`` on
+the other, so the straps of such a pair go to the side opposite its own,
+which gives both twins' rails the same length. The met3 lines between the
+wells come in mirror pairs of equal length.
 
 Each wiring was judged by the offset of the cell without mismatch, extracted
 with wire resistance, from ``signoff sim signoff/primitives.toml latch
 --corner tt --samples 0``. On its schematic the cell gives -0.016 mV. The
-sign-off extracts the latch without wire resistance, and the kept wiring then
-gives 1.36 mV.
+sign-off extracts the latch without wire resistance, and the kept wiring of
+the first drawing then gave 1.36 mV.
 
 .. list-table::
    :header-rows: 1
@@ -226,10 +230,36 @@ gives 1.36 mV.
    * - as the last, with the met3 lines of twins given the same span
      - 5.08
 
-With the kept wiring, the capacitors that Magic extracted with wire resistance
-(``signoff extract signoff/primitives.toml``) sum to 19.9 fF on ``oa`` and
-21.2 fF on ``ob``, and to 23.1 fF on ``xa`` and 22.2 fF on ``xb``. The pairs
-stay 6% and 4% apart, and the offset measured with mismatch is given in the
+The table records the wirings of the first drawing, in which twins traded
+places in every second row. Its kept wiring left the capacitors that Magic
+extracted (``signoff extract signoff/primitives.toml``) at 19.9 fF on ``oa``
+and 21.2 fF on ``ob``, and at 23.1 fF on ``xa`` and 22.2 fF on ``xb``, 6% and
+4% apart. The facing rows bring the pairs within 1%, as the same extraction
+and ``python -m lovprim.check parasitics`` give them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Pair
+     - Side A (fF)
+     - Side B (fF)
+     - Difference
+   * - ``oa``, ``ob``
+     - 20.22
+     - 20.38
+     - 0.77%
+   * - ``xa``, ``xb``
+     - 24.08
+     - 23.97
+     - 0.46%
+   * - ``ia``, ``ib``
+     - 8.96
+     - 8.97
+     - 0.16%
+
+Without mismatch the facing rows give 1.39 mV, against 1.36 mV for the first
+drawing's kept wiring. The offset measured with mismatch is given in the
 sizing manual, section "Latch offset".
 
 Logic cells
@@ -239,7 +269,12 @@ Logic cells
 from the same devices as the schematic, nfets of w 1 and pfets of w 2, all of
 l 0.5. ``chain`` puts the gates of one cell into one nfet row and one pfet
 row. Two gates share a strip where their nets meet, and a dummy finger with
-its gate on the supply parts two gates whose strips cannot meet.
+its gate on the supply parts two gates whose strips cannot meet. The SR latch
+pairs its twin nets, ``oa`` with ``ob``, the buffers' outputs, ``q`` with
+``qb`` and ``outp`` with ``outn``, so that their rails are drawn as mirror
+images, since the StrongARM latch sees its load through them. Its own wiring
+still leaves ``ob`` 0.96 fF heavier than ``oa``. The layout balances the two
+nets as a whole, cells and routes together, as its section describes.
 
 .. list-table::
    :header-rows: 1
@@ -317,14 +352,284 @@ and a clocked cell nearer the floating nodes than 20 um.
    * - Figure
      - Value
    * - outline
-     - 93.935 um by 206.340 um
+     - 93.935 um by 205.840 um
    * - area of the outline
-     - 19382.5 um2, against 30000 um2
+     - 19335.6 um2, against 30000 um2
    * - area of the cells
      - 5406.9 um2
    * - share of the outline left for routing
-     - 72.1%
+     - 72.0%
 
+These are the figures that ``python -m lovprim.comparator floorplan`` prints.
 The load sources' mirror is a single row 94 um wide and sets the outline's
-width, which leaves most of the channel share beside the narrower cells. No
-wire is drawn yet, so the share counts all space between the cells.
+width, which leaves most of the channel share beside the narrower cells. The
+share counts all space between the cells, whether a wire crosses it or not.
+
+Layout
+======
+
+``src/lovprim/comparator/layout.py`` places the cells as the floorplan does and
+routes every net of the netlist with the library's grid router,
+``GridRouter`` in ``src/lovprim/primitives/routing.py``. ``make`` writes the
+result as ``build/gds/comparator.gds`` and its LEF as
+``build/lef/comparator.lef``, and ``python -m lovprim.comparator layout --out
+build --picture doc/images/comparator_layout.png`` renders the picture below.
+The picture is generated by that command.
+
+.. image:: images/comparator_layout.png
+   :width: 50%
+
+The router runs met3 vertically and met4 horizontally on one grid of 0.7 um
+whose columns are mirror images about the axis. At that pitch the pads of two
+nets on neighbouring nodes keep their spacing, so each net only has to own its
+nodes. A pin on met2 is reached by a via2 at a grid column, or at the pin's
+centre with a short stub, and a pin on met1 by stacked vias. The latch and the
+logic cells join their twin nets with met3 lines, which count as part of the
+pin and are reached by via3. Every shape keeps its spacing from the cells'
+own metal, and met3 keeps Magic's 1.34 um from the capacitors' capm.
+
+Symmetry
+--------
+
+Each matched pair of the preamplifier, ``ga`` and ``gb``, ``inp`` and
+``inn``, and ``da`` and ``db``, is routed as two mirror images. Every node of
+side A has its reflection free for side B, and side B is drawn as that
+reflection. Every other net is routed as its own mirror image where its
+terminals allow, the twins' terminals joined by a path and its reflection and
+the path carried to the axis, so that both nets of a pair meet the same
+neighbours. A terminal with no mirrored place is joined apart, after the
+mirrored part. The latch outputs ``oa`` and ``ob`` both go to the SR latch on
+the left. Routed as mirror images, ``ob`` crossed over the latch to reach it,
+so each is routed on its own, and a trim balances them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 50
+
+   * - Net
+     - Terminals joined apart from the mirror image
+   * - ``da``, ``db``
+     - the diodes' own drains, ``Xdiodes.da`` and ``Xdiodes.db``, whose rails
+       are not mirror images
+   * - ``oa``, ``ob``, each routed on its own
+     - ``Xoutput``, left of the latch
+   * - ``equalise``, ``equaliseb``, ``clk``
+     - ``Xpulse``, right of the latch, and for ``clk`` the port
+   * - ``az``, ``azb``
+     - ``Xphases``, left of the latch, and for ``az`` the port
+   * - ``outp``, ``outn``
+     - ``Xoutput`` and the ports
+   * - ``vss``, ``vdd``
+     - ``Xoutput``, ``Xpulse``, ``Xphases`` and the port
+   * - ``ibias``
+     - the port
+
+Keep-outs
+---------
+
+``clk``, ``oa``, ``ob``, ``outp``, ``outn``, ``equalise`` and ``equaliseb``
+swing rail to rail at every comparison. They keep the floorplan's 20 um from
+the cells on the floating gates, the capacitor array, the pair and the
+auto-zero switches. These nets and ``az`` and ``azb`` also stay off the
+capacitor array and the pair. No grounded shield wire is drawn beside ``ga``
+and ``gb``. Distance alone parts them from the clock and the outputs.
+
+Ports
+-----
+
+Each port is a wire from a grid node to the edge of the outline, 1 um long
+and of the least width, with its label. The outline is the floorplan's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 30
+
+   * - Port
+     - Edge
+     - Layer
+     - Place along the edge, from the axis or the foot
+   * - ``inp``
+     - bottom
+     - met3
+     - 31.5 um left
+   * - ``inn``
+     - bottom
+     - met3
+     - 31.5 um right
+   * - ``ibias``
+     - left
+     - met4
+     - 88.2 um up
+   * - ``az``
+     - left
+     - met4
+     - 146.3 um up
+   * - ``clk``
+     - right
+     - met4
+     - 170.1 um up
+   * - ``outp``
+     - top
+     - met3
+     - 24.5 um left
+   * - ``outn``
+     - top
+     - met3
+     - 21.0 um left
+   * - ``vss``
+     - top
+     - met3
+     - 35.0 um left
+   * - ``vdd``
+     - top
+     - met3
+     - 35.0 um right
+
+LEF
+---
+
+The comparator's LEF is written with ``cover`` set. Its ``OBS`` covers the
+whole outline on met1 to met5 except each pin and a clearance of the layer's
+least spacing around it, as the design review's case 2 asks for a cell with
+floating nodes. ``python -m lovprim.check lef-cover lef/comparator.lef`` reads
+the LEF and fails on any area of the outline that neither a pin nor ``OBS``
+covers, outside the pins' clearance. ``lef/comparator.lef`` is committed and
+compared with the built one by sign-off.
+
+Extracted balance
+-----------------
+
+``python -m lovprim.check parasitics`` sums the extracted capacitors on each
+net of a pair and compares the two. The test of the layout extracts the
+comparator with ``signoff extract`` and holds the gates, the preamplifier
+outputs, the latch outputs and the latch's inner nodes each within 2% of
+their mean. The inputs are not held. The capacitor array's own bottom plates
+differ by 8.8% as extracted alone, and the test keeps that pair as a listed
+miss. The figures below come from ``signoff extract signoff/comparator.toml
+comparator`` and the check at the commit that added the trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 14
+
+   * - Pair
+     - Side A (fF)
+     - Side B (fF)
+     - Difference
+   * - ``ga``, ``gb``, the floating gates
+     - 55.52
+     - 55.19
+     - 0.60%
+   * - ``da``, ``db``, the preamplifier outputs
+     - 71.64
+     - 71.21
+     - 0.61%
+   * - ``oa``, ``ob``, the latch outputs
+     - 29.23
+     - 29.26
+     - 0.10%
+   * - ``xa``, ``xb``, the latch's inner nodes
+     - 24.57
+     - 24.41
+     - 0.64%
+   * - ``inp``, ``inn``, the bottom plates, not held
+     - 39.68
+     - 43.34
+     - 8.82%
+
+The ``ob`` stub is the trim that ``TRIM`` in ``layout.py`` sets, 22 grid steps
+of met4. Without it ``oa`` carried 29.23 fF and ``ob`` 27.82 fF, 4.9% apart,
+and the comparator's offset without mismatch was -0.87, -0.52 and -1.12 mV at
+``tt``, ``ss_hot`` and ``ff_cold``. With it the same runs gave -0.01, -0.01
+and -0.37 mV. Those runs simulated the offset bench without mismatch on
+extractions of layouts built with and without the stub, outside sign-off.
+The trim balances the total capacitance of each latch output. A single
+coupling, such as that of one output to ``clk``, still moves the latch's
+offset by millivolts for a tenth of a femtofarad, which a total does not
+weigh.
+
+Figures after extraction
+========================
+
+``signoff run signoff/comparator.toml`` extracts the routed layout with
+Magic, without wire resistance, and runs every row on the extracted netlist
+at the three corners, the offset rows with 40 mismatch samples. The figures
+come from that run at the commit that let the noise bench search for its trip
+point, which ended ``SIGNOFF PASS``. The schematic figures come from the same
+command at the commit that drew the latch and the logic cells, when the rows
+still ran on the schematic. The noise figures vary from run to run by about
+their standard error, since a ``trnoise`` source draws anew in every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Row
+     - ``tt``
+     - ``tt`` schematic
+     - ``ss_hot``
+     - ``ss_hot`` schematic
+     - ``ff_cold``
+     - ``ff_cold`` schematic
+   * - offset sigma (mV), at most 1
+     - 0.411
+     - 0.291
+     - 0.619
+     - 0.310
+     - 0.445
+     - 0.322
+   * - offset mean and three sigma (mV), within plus and minus 3
+     - -1.28 to 1.18
+     -
+     - -1.63 to 2.09
+     -
+     - -1.67 to 1.00
+     -
+   * - noise (mV), at most 0.6
+     - 0.395
+     - 0.349
+     - 0.446
+     - 0.344
+     - 0.406
+     - 0.354
+   * - noise agreement, 0.8 to 1.25
+     - 0.954
+     -
+     - 1.023
+     -
+     - 0.982
+     -
+   * - decision time (ns), at most 25
+     - 2.00
+     - 0.80
+     - 2.84
+     - 1.03
+     - 1.61
+     - 0.64
+   * - supply current (uA), at most 60
+     - 55.7
+     - 45.1
+     - 58.2
+     - 46.9
+     - 53.7
+     - 43.5
+   * - kickback (mV), stretch, at most 2
+     - 157.6
+     - 414.9
+     - 129.3
+     - 338.5
+     - 191.1
+     - 497.8
+
+The area row gives 19335.6 um2 against 30000 um2. Every binding row is met.
+The stretch row of 0.44 mV on the offset sigma is missed at ``ss_hot`` and
+``ff_cold``, and the kickback row at every corner.
+
+The extraction raises the offset sigma by 38% to 100%. The auto-zero loop
+overshoots more on the extracted netlist, by 34% to 47% of the gates' step
+against 14% to 19% on the schematic, and the mean offset of the 40 samples is
+-0.05, 0.23 and -0.34 mV. The wiring adds about 10 uA of supply current, as
+the clocked nets now carry their routes, and the current lies within 3% of
+its limit at ``ss_hot``. The decision time grows by about 2.5 times with the
+latch's extracted node capacitance and stays a tenth of its limit. The
+kickback falls to less than half.

@@ -200,8 +200,11 @@ The column "State" says whether the covering test or run exists now.
        offset bench prints the overshoot of the gate node so that a change
        that makes it ring is seen.
      - ``offset.overshoot_pct`` at three corners.
-     - Not built yet. The offset bench has no open item for this figure, and
-       the rows of the comparator stay under the ``comparator:*`` row.
+     - The offset bench prints it. On the schematic the gates' difference
+       passes its final value by 14% to 19%, and on the extracted layout by
+       34% to 47%, so the loop is less damped than the estimate. It still
+       settles within the auto-zero cycle, and the offset rows pass on the
+       extracted layout. No row bounds the figure.
 
 Later review of the plan
 ========================
@@ -210,9 +213,9 @@ A later review of the lovprim architecture found four more cases. They were
 found by reading the plan alone, before the comparator was built. Each case
 holds for the plan as written, and its rule is one that the comparator's
 description must carry. The rules of cases 1, 3 and 4 are built into the
-decision and noise testbenches, whose schematic items pass, and each stays
-open under the locked row of its layout item in ``signoff/pending``. Case 2
-waits for the comparator's LEF.
+decision and noise testbenches, whose rows pass on the extracted layout. The
+rule of case 2 is built into the comparator's LEF, whose ``OBS`` covers the
+whole outline, and a test reads the LEF and fails on any open area.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +224,7 @@ waits for the comparator's LEF.
    * - Case
      - Subject
      - Where the rule applies
-     - Open item
+     - Row or test that holds it
    * - 1
      - Input settling after a late DAC step
      - datasheet, ``decision`` bench
@@ -229,7 +232,7 @@ waits for the comparator's LEF.
    * - 2
      - Routing over floating gate nodes
      - comparator LEF
-     - ``release2:view:lef``
+     - ``tests/test_comparator_layout.py``, the LEF's cover
    * - 3
      - Sampled noise sized from a low reading
      - ``noise`` bench
@@ -284,8 +287,11 @@ documents" ships the comparator's LEF from the same writer.
 
 The rule is that for the comparator, and for any cell with floating or
 high-impedance nodes, ``OBS`` covers the whole cell outline on every routing
-layer up to met5, except at the pins. The open item is
-``release2:view:lef``.
+layer up to met5, except at the pins. The LEF writer's ``cover`` does so,
+leaving open only a clearance of the layer's least spacing around each pin,
+and ``python -m lovprim.check lef-cover`` reads a LEF and fails on any other
+open area. ``lef/comparator.lef`` is written that way, so the open item
+``release2:view:lef`` is dropped.
 
 Case 3. Sampled noise sized from a low reading
 ----------------------------------------------

@@ -2,21 +2,25 @@
 Verification
 ============
 
-This manual describes how the lovprim primitives and the comparator's
-schematic are checked. The sign-off
-command judges the kit's rules and the specification. The project's own
-geometric check judges what the kit's rules cannot see, namely that matched
-devices share a centroid, that every row of a matched group ends in dummies,
-that a switch has both its half-width dummies, that outputs of equal ratio see
-equal dummy junctions, that every capacitor unit has its size and its place in
-the map, and that every guard ring is closed around what it guards. Planted
-faults show that the geometric check catches several of these.
+This manual describes how the lovprim primitives and the comparator are
+checked. The sign-off command judges the kit's rules and the specification.
+The project's own geometric check judges what the kit's rules cannot see,
+namely that matched devices share a centroid, that every row of a matched
+group ends in dummies, that a switch has both its half-width dummies, that
+outputs of equal ratio see equal dummy junctions, that every capacitor unit
+has its size and its place in the map, and that every guard ring is closed
+around what it guards. Planted faults show that the geometric check catches
+several of these. The tests of the comparator's layout judge its pins, the
+cover of its LEF and the balance of the extracted capacitance of its matched
+nets.
 
 The primitives and the comparator's own cells are signed off.
 ``signoff run signoff/primitives.toml --release`` ends ``SIGNOFF PASS`` on the
 twenty-two cells of the grid and the four cells of the comparator, the latch,
 the SR latch, the equalising pulse and the phase driver, as the section on run
-time records.
+time records. ``signoff run signoff/comparator.toml`` signs off the routed
+comparator in DRC, LVS, extraction and LEF, and runs every row of its
+specification on the extracted netlist.
 
 Checks
 ======
@@ -67,7 +71,23 @@ Checks
        rebuilt one
      -
    * - ``signoff run`` ``faults``
-     - the five planted faults of the primitives and the latch below, each caught by the geometric check
+     - the five planted faults of the primitives and the latch below, each
+       caught by the geometric check, and the comparator's three, each caught
+       by a row on the extracted netlist of the faulted copy
+     -
+   * - layout tests (``tests/test_comparator_layout.py``)
+     - the comparator's pins against its subcircuit's ports, a missing or an
+       extra label, the committed LEF equal to the built one and covering
+       the outline on met1 to met5 outside its pins' clearance, matched nets
+       routed as mirror images, the clocked nets' keep-outs, no two nets'
+       routes within a spacing, also with capacitors of a quarter of the
+       size, and the extracted capacitance of the gates, the preamplifier
+       outputs, the latch outputs and the latch's inner nodes within 2%
+     - the inputs' capacitance, which the capacitor array leaves 8.8% apart,
+       listed as a miss; single couplings, which a net's total does not weigh
+   * - ``python -m lovprim.check lef-cover``, ``parasitics``
+     - a LEF's cover of its outline, and the balance of extracted pairs, each
+       with its own unit tests
      -
 
 Geometric check
@@ -266,11 +286,13 @@ nothing. The sizing manual gives the figures.
 Comparator benches
 ==================
 
-``signoff/comparator.toml`` holds the comparator's benches and the rows that
-they measure. Until the comparator's layout is drawn, each row runs on the
-schematic as its item ``ROW/schematic``, at the three corners of the
-specification, and the mismatch rows with 40 samples at each corner. Each
-bench is one ngspice run for each corner and sample.
+``signoff/comparator.toml`` holds the comparator's layout, its benches and
+the rows that they measure. Each row runs on the netlist that Magic extracts
+from the routed layout, without wire resistance, at the three corners of the
+specification, and the mismatch rows with 40 samples at each corner. The
+``noaz`` bench runs on ``comparator_core``, which has no layout, so its
+stretch row is measured on the schematic. Each bench is one ngspice run for
+each corner and sample.
 
 .. list-table::
    :header-rows: 1
@@ -471,7 +493,11 @@ the sizing manual records.
 The comparator's faults are the three of the specification. Each is a patch
 under ``tests/faults`` and a ``[[fault]]`` entry of ``signoff/comparator.toml``
 that must turn its row from met to missed, ``spec:offset_3sigma`` for the two
-offset faults and ``spec:noise`` for ``quarter_caps``.
+offset faults and ``spec:noise`` for ``quarter_caps``. Each faulted copy is
+rebuilt with ``make``, which routes its layout again, and its row runs on the
+copy's extracted layout. The results come from ``signoff run
+signoff/comparator.toml`` at the commit that let the noise bench search for its
+trip point.
 
 .. list-table::
    :header-rows: 1
@@ -484,18 +510,27 @@ offset faults and ``spec:noise`` for ``quarter_caps``.
      - the offset bench holds ``az`` high for 15 ns of its auto-zero cycle,
        the width at which the auto-zero width study moves the mean offset at
        ``ss_hot`` by 10.4 mV
-     - caught: ``offset_3sigma/schematic`` missed at ``ss_hot``, mean and
-       three sigma 19.35 mV, the other corners within plus and minus 3 mV
+     - caught: ``offset_3sigma`` missed at ``ss_hot``, mean and three sigma
+       68.72 mV, four of the six values outside plus and minus 3 mV
    * - ``switch_dummy``
-     - the auto-zero switch on ``ga`` is written without its half-width dummy
-       on ``ga``, the gate side
-     - caught: ``offset_3sigma/schematic`` missed at ``ff_cold``, all six
-       values from -7.79 mV to -3.73 mV outside plus and minus 3 mV
+     - the dummies of the auto-zero switch on ``ga`` take ``vdd`` on their
+       gate in place of ``az``, so they never conduct and take back no
+       channel charge, while the switch on ``gb`` keeps its dummies
+     - caught: ``offset_3sigma`` missed at every corner, all six values from
+       -9.50 mV to -3.80 mV outside plus and minus 3 mV
    * - ``quarter_caps``
      - the sizing returns its description with sampling units whose side,
        with the model's edge term, is halved, a quarter of the capacitance
-     - caught: ``noise/schematic`` missed at every corner, 1.158 mV at
-       ``tt``, 1.031 mV at ``ss_hot`` and 1.332 mV at ``ff_cold``
+     - caught: ``noise`` missed at every corner, from 1.293 mV to 1.624 mV
+
+Until the layout was drawn, ``switch_dummy`` wrote the switch on ``ga``
+without its gate-side dummy. A layout of that netlist would need a drawn
+switch of its own, and the twins of the floorplan must be one cell, so the
+patch now miswires the dummies' gates, which the netlist, the layout and LVS
+all follow. ``quarter_caps`` first gave no noise figure on the layout. All 80
+trials of its copy at ``tt`` were decided alike, so its trip point lay beyond
+the 2 mV that the noise bench's trials then reached, and no figure is no
+catch. The trials now search up to 16 mV away first.
 
 Run time
 ========
@@ -542,5 +577,13 @@ sign-off, on its schematic, reported 948 s for ``spec`` and 1552 s for
 ``faults``, against 603 s and 1020 s before the comparator instantiated its
 own cells. Those cells add dummies and split fingers to the netlist, 215
 device lines against 176, and an offset run at ``tt`` took 9.7 s against
-8.7 s. The rows of the comparator on its extracted netlist are not yet part
+8.7 s. The rows of the comparator on its extracted netlist were not yet part
 of that time.
+
+``signoff run signoff/comparator.toml`` on the routed layout, at the commit
+that let the noise bench search for its trip point, took 779 s of wall time
+on eight cores. It reported 6 s for ``drc``, 2 s each for ``lvs`` and
+``pex``, 232 s for ``spec`` and 546 s for ``faults``, whose copies each route
+their layout again. One offset run at ``tt`` on the extracted netlist took
+about 9.8 s against 8.8 s on the schematic, two samples of each side by side
+on one core each.

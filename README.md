@@ -4,7 +4,7 @@ lovprim is a Python library of typed layout primitives for SKY130 analog design 
 
 The primitives built so far are `DiffPair`, a common-centroid matched pair with dummy fingers, `Mirror`, a ratioed current mirror about a common centroid, `Switch`, a MOS switch with half-width dummies, `CapArray`, an array of MIM unit capacitors about a common centroid inside dummy units, `TapRing`, a substrate tap guard ring, and `NwellRing`, an n-well guard ring. The reference manual is `doc/primitives.rst`.
 
-The auto-zeroed comparator for a 10-bit SAR ADC is sized by code from gm/Id tables and mismatch coefficients generated from the kit's models (`studies/`). `python -m lovprim.comparator size` prints its budget terms, and `make` writes its schematic netlists. `signoff run signoff/comparator.toml` measures its offset, its offset without auto-zero, its supply current, its input-referred noise, its decision time and its kickback on the schematic, at three corners and with 40 mismatch samples for the offset rows, and runs its three planted faults. Its latch, SR latch, equalising pulse and phase driver are cells of their own, drawn and signed off with the primitives, and the comparator's schematic instantiates every cell that its layout places. `python -m lovprim.comparator floorplan` places them in a floorplan mirrored about one axis, without routing. The whole layout is not drawn yet. `doc/sizing.rst` describes the study, the sized schematic and the measured figures, and `doc/comparator.rst` the cells and the floorplan.
+The auto-zeroed comparator for a 10-bit SAR ADC is sized by code from gm/Id tables and mismatch coefficients generated from the kit's models (`studies/`). `python -m lovprim.comparator size` prints its budget terms, and `make` writes its schematic netlists. Its latch, SR latch, equalising pulse and phase driver are cells of their own, drawn and signed off with the primitives, and the comparator's schematic instantiates every cell that its layout places. `python -m lovprim.comparator floorplan` places them in a floorplan mirrored about one axis, and `python -m lovprim.comparator layout` routes that floorplan into the whole layout with the library's grid router and writes its GDS and LEF. `signoff run signoff/comparator.toml` signs off the layout in DRC, LVS, extraction and LEF, and measures on the extracted netlist its offset, its supply current, its input-referred noise, its decision time and its kickback at three corners, with 40 mismatch samples for the offset rows, and runs its three planted faults. `doc/sizing.rst` describes the study, the sized schematic and the figures measured on it, and `doc/comparator.rst` the cells, the floorplan, the layout and the figures after extraction.
 
 ## Use
 
@@ -25,7 +25,7 @@ On a fresh machine with the tools below, run from the repository root:
 
 | Command | Result |
 |---|---|
-| `make` | builds the GDS, SPICE, LEF and intent file of every cell in `tests/cases/primitives.toml` and of the comparator's own cells, and the comparator's netlists, into `build/` |
+| `make` | builds the GDS, SPICE, LEF and intent file of every cell in `tests/cases/primitives.toml` and of the comparator's own cells, the comparator's netlists, and the comparator's routed GDS and LEF, into `build/` |
 | `make floorplan` | builds and writes the comparator's floorplan, `build/gds/comparator_floorplan.gds` |
 | `make geometry` | builds and runs the geometric check on every cell |
 | `make test` | builds, writes the floorplan, runs the geometric check, the unit tests and the benches' stand-in decks, runs `signoff run signoff/primitives.toml --release` and `signoff run signoff/comparator.toml` and prints `signoff/pending` |
@@ -41,4 +41,4 @@ On a fresh machine with the tools below, run from the repository root:
 | ngspice | the stand-in decks of the benches in the unit tests |
 | Magic, Netgen, KLayout and the SKY130 PDK under `PDK_ROOT` | run by `signoff` |
 
-Only the last line `SIGNOFF PASS` of `signoff run` is signed off. The primitives are signed off, and `make test` runs their sign-off with `--release`, which fails on any open item of theirs. `SIGNOFF OPEN` means that every failure stands on the pending list `signoff/pending`, which holds every item that is not met or not built yet.
+Only the last line `SIGNOFF PASS` of `signoff run` is signed off. The primitives and the comparator are signed off. `make test` runs the primitives' sign-off with `--release`, which fails on any open item of theirs, and the comparator's, which fails on any missed row or uncaught fault. `SIGNOFF OPEN` means that every failure stands on the pending list `signoff/pending`, which holds every item that is not met or not built yet.
