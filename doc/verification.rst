@@ -584,6 +584,6 @@ of that time.
 that let the noise bench search for its trip point, took 779 s of wall time
 on eight cores. It reported 6 s for ``drc``, 2 s each for ``lvs`` and
 ``pex``, 232 s for ``spec`` and 546 s for ``faults``, whose copies each route
-their layout again. One offset run at ``tt`` on the extracted netlist took
-about 9.8 s against 8.8 s on the schematic, two samples of each side by side
-on one core each.
+their layout again. On the first routing of the layout, ``signoff sim
+signoff/comparator.toml offset --corner tt --samples 2``, bound to one core,
+took 19.5 s on the extracted netlist and 17.5 s on the schematic.
