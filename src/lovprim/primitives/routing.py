@@ -243,8 +243,8 @@ class GridRouter:
         """Every via stack onto the pin box of layer at a grid column or row.
 
         A horizontal pin takes vias on the grid's columns at its centre line and
-        a vertical one on the rows. own is the pin's own metal on its layer,
-        which a lengthened pin may touch.
+        a vertical one on the rows, and each also one at its centre. own is the
+        pin's own metal on its layer, which a pad on the pin may touch.
         """
         horizontal = box.width >= box.height
         centre = (snap_down(self.tech, box.cx), snap_down(self.tech, box.cy))
@@ -269,7 +269,7 @@ class GridRouter:
         stack = ["via1", "via2"] if layer == "met1" else [UP[layer]]
         shapes = []
 
-        # pin, lengthened by at most 0.1 um to hold the first via
+        # a pad on the pin where it is too narrow or short for the first via
         cut = self.cut[stack[0]]
         via = Box(x - cut // 2, y - cut // 2, x + cut // 2, y + cut // 2)
         metal = self.enclosed(box, via, *self.below[stack[0]], horizontal)
