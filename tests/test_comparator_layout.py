@@ -62,8 +62,8 @@ def test_extra_pin_fails(built, tmp_path):
 def test_garbled_or_missing_layout_fails(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a layout")
-    for path in (garbled, tmp_path / "absent.gds"):
-        with pytest.raises(ValueError, match="cannot read"):
+    for path, message in ((garbled, "cannot read"), (tmp_path / "absent.gds", "no such")):
+        with pytest.raises(ValueError, match=message):
             layout.pin_problems(path, PORTS, "sky130")
 
 

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from lovprim import tech as technologies
+from lovprim.check import geometry
 from lovprim.comparator import floorplan as floorplans
 from lovprim.comparator.schematic import PORTS
 from lovprim.geometry import Box, Canvas, rule_nm
@@ -219,14 +220,10 @@ def build(comparator):
 
 def pin_problems(gds, ports, kit, name=NAME):
     """Ports of the subcircuit with no label in the top cell of gds, and labels of no port."""
-    layout = kdb.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise ValueError(f"{gds}: cannot read the layout: {error}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise ValueError(f"{gds}: no cell {name}")
+        layout, cell = geometry.load_layout(gds, name)
+    except geometry.GeometryError as error:
+        raise ValueError(str(error)) from None
     tech = technologies.load(kit)
     labels = set()
     for number, datatype in tech.LABELS.values():
