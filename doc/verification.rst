@@ -587,3 +587,11 @@ on eight cores. It reported 6 s for ``drc``, 2 s each for ``lvs`` and
 their layout again. On the first routing of the layout, ``signoff sim
 signoff/comparator.toml offset --corner tt --samples 2``, bound to one core,
 took 19.5 s on the extracted netlist and 17.5 s on the schematic.
+
+``.ci/run`` on a clean clone, with an empty ``HOME`` and bound to two cores by
+``taskset -c 0,1``, took 2422 s, 40 minutes, of wall time at the commit that
+described the routed comparator's offset bench time, against the limit of 60
+minutes. The unit tests took 94 s of it. The primitives' sign-off ended
+``SIGNOFF PASS`` with 76 s for ``spec`` and 35 s for ``faults``, and the
+comparator's ended ``SIGNOFF PASS`` with 786 s for ``spec`` and 1414 s for
+``faults``, every row on the extracted layout with its corners and samples.
