@@ -354,6 +354,18 @@ def build(comparator, floorplan=None):
         raise ValueError("the comparator floorplan fails its check: " + "; ".join(problems))
     canvas = Canvas(tech, NAME)
     names = canvas.layout.layer(*NAMES_LAYER)
+    place_cells(canvas, floorplan, drawn)
+    for placement in floorplan.placements:
+        box = placement.outline
+        label = kdb.Text(placement.instance[1:], kdb.Trans(box.cx, box.cy), NAME_HEIGHT, 0)
+        label.halign = kdb.Text.HAlignCenter
+        label.valign = kdb.Text.VAlignCenter
+        canvas.cell.shapes(names).insert(label)
+    return floorplan, canvas
+
+
+def place_cells(canvas, floorplan, drawn):
+    """Copy each drawn cell into the canvas once and place an instance of it for each placement."""
     copies = {}
     for placement in floorplan.placements:
         if placement.cell not in copies:
@@ -365,12 +377,6 @@ def build(comparator, floorplan=None):
             copies[placement.cell].copy_tree(source.cell)
         canvas.cell.insert(kdb.CellInstArray(copies[placement.cell].cell_index(),
                                              placement.trans))
-        box = placement.outline
-        label = kdb.Text(placement.instance[1:], kdb.Trans(box.cx, box.cy), NAME_HEIGHT, 0)
-        label.halign = kdb.Text.HAlignCenter
-        label.valign = kdb.Text.VAlignCenter
-        canvas.cell.shapes(names).insert(label)
-    return floorplan, canvas
 
 
 def picture(gds, png, width, height, tech):

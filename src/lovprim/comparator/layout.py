@@ -127,13 +127,7 @@ def build(comparator):
     outline = floorplans.outline(plan)
 
     canvas = Canvas(tech, NAME)
-    copies = {}
-    for placement in plan.placements:
-        if placement.cell not in copies:
-            copies[placement.cell] = canvas.layout.create_cell(placement.cell)
-            copies[placement.cell].copy_tree(drawn[placement.cell].cell)
-        canvas.cell.insert(kdb.CellInstArray(copies[placement.cell].cell_index(),
-                                             placement.trans))
+    floorplans.place_cells(canvas, plan, drawn)
 
     # keep every pad inside the floorplan's outline, so that the ports lie on its edge
     router = GridRouter(tech, outline.grown(-ROUTING_MARGIN_NM))
