@@ -1,4 +1,4 @@
-comparator residual offset after auto-zero, found by a successive-approximation search
+comparator residual offset after auto-zero, found by successive-approximation searches
 xdut vdd 0 inp inn ibias az clk outp outn comparator
 vvdd vdd 0 {vdd}
 ibias vdd ibias 5u
@@ -6,47 +6,95 @@ ibias vdd ibias 5u
 .param period = 83.33n
 .param autozero = {period}
 
-* one cycle at full scale, auto-zero, 11 comparisons, auto-zero, 11 comparisons
-vcycle autozeroing 0 pwl(0 0 {period} 0 {period + 0.2n} 1 {2 * period} 1 {2 * period + 0.2n} 0
-+ {13 * period} 0 {13 * period + 0.2n} 1 {14 * period} 1 {14 * period + 0.2n} 0)
-vaz az 0 pwl(0 {vdd} 0.2n 0 {period} 0 {period + 0.2n} {vdd} {period + autozero} {vdd}
-+ {period + autozero + 0.2n} 0 {13 * period} 0 {13 * period + 0.2n} {vdd}
-+ {13 * period + autozero} {vdd} {13 * period + autozero + 0.2n} 0)
+* The operating point is taken with az high, so periods 0 to 5 follow a settled
+* auto-zero. Period 6 is at full scale, and the auto-zero periods are 7, 19, 21, 23,
+* 25, 27 and 29.
+vcycle autozeroing 0 pwl(0 0
++ {7 * period} 0 {7 * period + 0.2n} 1 {8 * period} 1 {8 * period + 0.2n} 0
++ {19 * period} 0 {19 * period + 0.2n} 1 {20 * period} 1 {20 * period + 0.2n} 0
++ {21 * period} 0 {21 * period + 0.2n} 1 {22 * period} 1 {22 * period + 0.2n} 0
++ {23 * period} 0 {23 * period + 0.2n} 1 {24 * period} 1 {24 * period + 0.2n} 0
++ {25 * period} 0 {25 * period + 0.2n} 1 {26 * period} 1 {26 * period + 0.2n} 0
++ {27 * period} 0 {27 * period + 0.2n} 1 {28 * period} 1 {28 * period + 0.2n} 0
++ {29 * period} 0 {29 * period + 0.2n} 1 {30 * period} 1 {30 * period + 0.2n} 0)
+vaz az 0 pwl(0 {vdd} 0.2n 0
++ {7 * period} 0 {7 * period + 0.2n} {vdd} {7 * period + autozero} {vdd}
++ {7 * period + autozero + 0.2n} 0
++ {19 * period} 0 {19 * period + 0.2n} {vdd} {19 * period + autozero} {vdd}
++ {19 * period + autozero + 0.2n} 0
++ {21 * period} 0 {21 * period + 0.2n} {vdd} {21 * period + autozero} {vdd}
++ {21 * period + autozero + 0.2n} 0
++ {23 * period} 0 {23 * period + 0.2n} {vdd} {23 * period + autozero} {vdd}
++ {23 * period + autozero + 0.2n} 0
++ {25 * period} 0 {25 * period + 0.2n} {vdd} {25 * period + autozero} {vdd}
++ {25 * period + autozero + 0.2n} 0
++ {27 * period} 0 {27 * period + 0.2n} {vdd} {27 * period + autozero} {vdd}
++ {27 * period + autozero + 0.2n} 0
++ {29 * period} 0 {29 * period + 0.2n} {vdd} {29 * period + autozero} {vdd}
++ {29 * period + autozero + 0.2n} 0)
 vclock clock 0 pulse(0 {vdd} {period / 2 - 0.1n} 0.2n 0.2n {period / 2 - 0.2n} {period})
 bclk clk 0 v = v(clock) * (1 - v(autozeroing))
 
-* Drive the inputs from the bench's own register, the full-scale difference first,
-* then the common mode during each auto-zero and the search's trial input after it.
-vfull full 0 pwl(0 0 0.2n 1.5 {period} 1.5 {period + 0.2n} 0)
-vsearching searching 0 pwl(0 0 {2 * period} 0 {2 * period + 0.2n} 1 {13 * period} 1
-+ {13 * period + 0.2n} 0 {14 * period} 0 {14 * period + 0.2n} 1)
+* Drive the inputs from the bench's own register, at the common mode during each
+* auto-zero and with a trial input in every other period. Apply each trial 5 ns after
+* az has fallen and remove it 1 ns before the period that follows, so that the
+* inputs stand still while az switches.
+vfull full 0 pwl(0 0 {6 * period} 0 {6 * period + 0.2n} 1.5 {7 * period} 1.5
++ {7 * period + 0.2n} 0)
+vsearching searching 0 pwl(0 0 5n 0 5.2n 1 {6 * period - 1n} 1 {6 * period - 0.8n} 0
++ {8 * period + 5n} 0 {8 * period + 5.2n} 1 {19 * period - 1n} 1 {19 * period - 0.8n} 0
++ {20 * period + 5n} 0 {20 * period + 5.2n} 1 {21 * period - 1n} 1 {21 * period - 0.8n} 0
++ {22 * period + 5n} 0 {22 * period + 5.2n} 1 {23 * period - 1n} 1 {23 * period - 0.8n} 0
++ {24 * period + 5n} 0 {24 * period + 5.2n} 1 {25 * period - 1n} 1 {25 * period - 0.8n} 0
++ {26 * period + 5n} 0 {26 * period + 5.2n} 1 {27 * period - 1n} 1 {27 * period - 0.8n} 0
++ {28 * period + 5n} 0 {28 * period + 5.2n} 1 {29 * period - 1n} 1 {29 * period - 0.8n} 0
++ {30 * period + 5n} 0 {30 * period + 5.2n} 1)
+vcheck check 0 pwl(0 0 {17 * period - 1n} 0 {17 * period - 0.8n} -1 {18 * period - 1n} -1
++ {18 * period - 0.8n} 1 {19 * period - 1n} 1 {19 * period - 0.8n} 0)
+vcheckfirst checkfirst 0 pwl(0 0 {27 * period} 0 {27 * period + 0.2n} -1 {29 * period} -1
++ {29 * period + 0.2n} 1)
 bdiff diff 0 v = v(full) + v(searching) * (32m * (1 - 2 * v(b1)) + 16m * (1 - 2 * v(b2))
 + + 8m * (1 - 2 * v(b3)) + 4m * (1 - 2 * v(b4)) + 2m * (1 - 2 * v(b5))
 + + 1m * (1 - 2 * v(b6)) + 500u * (1 - 2 * v(b7)) + 250u * (1 - 2 * v(b8))
 + + 125u * (1 - 2 * v(b9)) + 62.5u * (1 - 2 * v(b10)) + 31.25u * (1 - 2 * v(b11))
-+ + 15.625u * (1 - 2 * v(b12)) + 7.8125u * (1 - 2 * v(b13)))
++ + 15.625u * (1 - 2 * v(b12)) + 7.8125u * (1 - 2 * v(b13)) + 15.625u * v(check)
++ + 80u * (1 - 2 * v(first1)) + 40u * (1 - 2 * v(first2)) + 20u * (1 - 2 * v(first3))
++ + 10u * (1 - 2 * v(first4)) + 18.75u * v(checkfirst))
 binp inp 0 v = {vdd / 2} + v(diff) / 2
 binn inn 0 v = {vdd / 2} - v(diff) / 2
 
 * Each bit tracks outp over vdd in a window late in its comparison's clk high and
-* holds it after; it rests at 0.5, which adds nothing to the trial input, until
-* then. Steps 1 to 11 take the first conversion's comparisons and steps 12 and 13
-* the second conversion's last two, the furthest from its auto-zero.
+* holds it after; it rests at 0.5, which adds nothing to the trial input, until then.
+* Bits 1 to 5 take periods 1 to 5 and bits 6 to 13 periods 9 to 16. Bits 14 and 15
+* take periods 17 and 18, the last two of the conversion after the full-scale
+* period, where vcheck puts the trial 7.8 uV outside either edge of the bracket
+* that bits 1 to 13 leave. Bits first1 to first4 take the first comparison after
+* each of the auto-zero periods 19 to 25, about that bracket's midpoint, and first5
+* and first6 the checks after periods 27 and 29, 8.75 uV outside the bracket that
+* first1 to first4 leave. The first comparisons of periods 0 and 8 feed no bit.
 vhalf half 0 0.5
 .param open = 70n
-vw1 w1 0 pulse(0 1 {2 * period + open} 0.5n 0.5n 11n 1)
-vw2 w2 0 pulse(0 1 {3 * period + open} 0.5n 0.5n 11n 1)
-vw3 w3 0 pulse(0 1 {4 * period + open} 0.5n 0.5n 11n 1)
-vw4 w4 0 pulse(0 1 {5 * period + open} 0.5n 0.5n 11n 1)
-vw5 w5 0 pulse(0 1 {6 * period + open} 0.5n 0.5n 11n 1)
-vw6 w6 0 pulse(0 1 {7 * period + open} 0.5n 0.5n 11n 1)
-vw7 w7 0 pulse(0 1 {8 * period + open} 0.5n 0.5n 11n 1)
-vw8 w8 0 pulse(0 1 {9 * period + open} 0.5n 0.5n 11n 1)
-vw9 w9 0 pulse(0 1 {10 * period + open} 0.5n 0.5n 11n 1)
-vw10 w10 0 pulse(0 1 {11 * period + open} 0.5n 0.5n 11n 1)
-vw11 w11 0 pulse(0 1 {12 * period + open} 0.5n 0.5n 11n 1)
-vw12 w12 0 pulse(0 1 {23 * period + open} 0.5n 0.5n 11n 1)
-vw13 w13 0 pulse(0 1 {24 * period + open} 0.5n 0.5n 11n 1)
+vw1 w1 0 pulse(0 1 {1 * period + open} 0.5n 0.5n 11n 1)
+vw2 w2 0 pulse(0 1 {2 * period + open} 0.5n 0.5n 11n 1)
+vw3 w3 0 pulse(0 1 {3 * period + open} 0.5n 0.5n 11n 1)
+vw4 w4 0 pulse(0 1 {4 * period + open} 0.5n 0.5n 11n 1)
+vw5 w5 0 pulse(0 1 {5 * period + open} 0.5n 0.5n 11n 1)
+vw6 w6 0 pulse(0 1 {9 * period + open} 0.5n 0.5n 11n 1)
+vw7 w7 0 pulse(0 1 {10 * period + open} 0.5n 0.5n 11n 1)
+vw8 w8 0 pulse(0 1 {11 * period + open} 0.5n 0.5n 11n 1)
+vw9 w9 0 pulse(0 1 {12 * period + open} 0.5n 0.5n 11n 1)
+vw10 w10 0 pulse(0 1 {13 * period + open} 0.5n 0.5n 11n 1)
+vw11 w11 0 pulse(0 1 {14 * period + open} 0.5n 0.5n 11n 1)
+vw12 w12 0 pulse(0 1 {15 * period + open} 0.5n 0.5n 11n 1)
+vw13 w13 0 pulse(0 1 {16 * period + open} 0.5n 0.5n 11n 1)
+vw14 w14 0 pulse(0 1 {17 * period + open} 0.5n 0.5n 11n 1)
+vw15 w15 0 pulse(0 1 {18 * period + open} 0.5n 0.5n 11n 1)
+vwfirst1 wfirst1 0 pulse(0 1 {20 * period + open} 0.5n 0.5n 11n 1)
+vwfirst2 wfirst2 0 pulse(0 1 {22 * period + open} 0.5n 0.5n 11n 1)
+vwfirst3 wfirst3 0 pulse(0 1 {24 * period + open} 0.5n 0.5n 11n 1)
+vwfirst4 wfirst4 0 pulse(0 1 {26 * period + open} 0.5n 0.5n 11n 1)
+vwfirst5 wfirst5 0 pulse(0 1 {28 * period + open} 0.5n 0.5n 11n 1)
+vwfirst6 wfirst6 0 pulse(0 1 {30 * period + open} 0.5n 0.5n 11n 1)
 .param track = 1m
 bb1 0 b1 i = {track} * v(w1) * (v(outp) / {vdd} - v(b1))
 bb2 0 b2 i = {track} * v(w2) * (v(outp) / {vdd} - v(b2))
@@ -61,6 +109,14 @@ bb10 0 b10 i = {track} * v(w10) * (v(outp) / {vdd} - v(b10))
 bb11 0 b11 i = {track} * v(w11) * (v(outp) / {vdd} - v(b11))
 bb12 0 b12 i = {track} * v(w12) * (v(outp) / {vdd} - v(b12))
 bb13 0 b13 i = {track} * v(w13) * (v(outp) / {vdd} - v(b13))
+bb14 0 b14 i = {track} * v(w14) * (v(outp) / {vdd} - v(b14))
+bb15 0 b15 i = {track} * v(w15) * (v(outp) / {vdd} - v(b15))
+bfirst1 0 first1 i = {track} * v(wfirst1) * (v(outp) / {vdd} - v(first1))
+bfirst2 0 first2 i = {track} * v(wfirst2) * (v(outp) / {vdd} - v(first2))
+bfirst3 0 first3 i = {track} * v(wfirst3) * (v(outp) / {vdd} - v(first3))
+bfirst4 0 first4 i = {track} * v(wfirst4) * (v(outp) / {vdd} - v(first4))
+bfirst5 0 first5 i = {track} * v(wfirst5) * (v(outp) / {vdd} - v(first5))
+bfirst6 0 first6 i = {track} * v(wfirst6) * (v(outp) / {vdd} - v(first6))
 cb1 b1 half 1p
 cb2 b2 half 1p
 cb3 b3 half 1p
@@ -74,6 +130,14 @@ cb10 b10 half 1p
 cb11 b11 half 1p
 cb12 b12 half 1p
 cb13 b13 half 1p
+cb14 b14 half 1p
+cb15 b15 half 1p
+cfirst1 first1 half 1p
+cfirst2 first2 half 1p
+cfirst3 first3 half 1p
+cfirst4 first4 half 1p
+cfirst5 first5 half 1p
+cfirst6 first6 half 1p
 rb1 b1 half 1e15
 rb2 b2 half 1e15
 rb3 b3 half 1e15
@@ -87,6 +151,14 @@ rb10 b10 half 1e15
 rb11 b11 half 1e15
 rb12 b12 half 1e15
 rb13 b13 half 1e15
+rb14 b14 half 1e15
+rb15 b15 half 1e15
+rfirst1 first1 half 1e15
+rfirst2 first2 half 1e15
+rfirst3 first3 half 1e15
+rfirst4 first4 half 1e15
+rfirst5 first5 half 1e15
+rfirst6 first6 half 1e15
 
 * Tighten reltol: at 1e-3 and at 3e-4 one decision of a search went the wrong way
 * and moved the result by about 60 uV, while at 1e-4 steps of 2 ns agreed with
@@ -95,19 +167,37 @@ rb13 b13 half 1e15
 
 .control
 save v(diff) v(xdut.ga) v(xdut.gb) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9)
-+ v(b10) v(b11) v(b12) v(b13)
-tran 2n 2080n
++ v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(first1) v(first2) v(first3) v(first4)
++ v(first5) v(first6)
+tran 2n 2582n
 let period = 83.33n
 let last = length(time) - 1
-let cycles = vector(13) + 2
-let cycles[11] = 23
-let cycles[12] = 24
 
-* trial input at each search edge, bounded by the decisions that followed
+* overshoot of the gates' difference past its final value during the first auto-zero
+let gates = v(xdut.ga) - v(xdut.gb)
+let begun = 7 * period
+let settled = 8 * period
+meas tran start find gates at=$&begun
+meas tran final find gates at=$&settled
+meas tran highest max gates from=$&begun to=$&settled
+meas tran lowest min gates from=$&begun to=$&settled
+let rising = final gt start
+let overshoot_pct = 100 * (rising * (highest - final) + (1 - rising) * (final - lowest))
++ / abs(final - start)
+print overshoot_pct
+
+* A search's trip point lies above every trial decided below it and below every
+* trial decided above it. Its two checks sit just outside the bracket that its steps
+* leave, so one wrong decision anywhere either sets two decisions against each other
+* or leaves the midpoint within 20 uV of the trip point. A search that never turned,
+* a decision not taken or two decisions set against each other give no figure.
+
+* offset_mv: steps 1 to 13, then the checks below and above
+compose cycles values 1 2 3 4 5 9 10 11 12 13 14 15 16 17 18
 let below = -1
 let above = 1
 let undecided = 0
-foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13
+foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let at = cycles[$step - 1] * period + period / 2 + 2n
   meas tran trial find v(diff) at=$&at
   let bit = v(b$step)[last]
@@ -117,25 +207,40 @@ foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13
   else
     let below = max(below, trial)
   end
+  if $step eq 13
+    let turned = (below gt -1) and (above lt 1)
+  end
 end
-
-* overshoot of the gates' difference past its final value during the first auto-zero
-let gates = v(xdut.ga) - v(xdut.gb)
-let settled = 2 * period
-meas tran start find gates at=$&period
-meas tran final find gates at=$&settled
-meas tran highest max gates from=$&period to=$&settled
-meas tran lowest min gates from=$&period to=$&settled
-let rising = final gt start
-let overshoot_pct = 100 * (rising * (highest - final) + (1 - rising) * (final - lowest))
-+ / abs(final - start)
-print overshoot_pct
-
-* A search that never turned, or a decision not taken, gives no figure.
-if (undecided eq 0) and (below gt -1) and (above lt 1) and (below lt above)
+if (undecided eq 0) and turned and (below lt above)
   let offset_mv = 1000 * (below + above) / 2
   let resolution_mv = 1000 * (above - below)
   print offset_mv resolution_mv
+end
+
+* offset_first_mv: steps 1 to 4 about offset_mv's midpoint, then the checks below
+* and above
+compose cycles values 20 22 24 26 28 30
+let below = -1
+let above = 1
+let undecided = 0
+foreach step 1 2 3 4 5 6
+  let at = cycles[$step - 1] * period + period / 2 + 2n
+  meas tran trial find v(diff) at=$&at
+  let bit = v(first$step)[last]
+  let undecided = undecided + (bit gt 0.1) * (bit lt 0.9)
+  if bit gt 0.5
+    let above = min(above, trial)
+  else
+    let below = max(below, trial)
+  end
+  if $step eq 4
+    let turned = (below gt -1) and (above lt 1)
+  end
+end
+if (undecided eq 0) and turned and (below lt above)
+  let offset_first_mv = 1000 * (below + above) / 2
+  let resolution_first_mv = 1000 * (above - below)
+  print offset_first_mv resolution_first_mv
 end
 .endc
 .end

@@ -4,6 +4,46 @@ from test_benches import BENCHES, STANDINS, TROUBLE, body, run_standin as run
 
 PERIOD = 83.33e-9
 RESOLUTION_MV = 0.44 / 20
+BRACKET_MV = 0.04
+CLOSE_MV = 0.02
+PLANTED = ".param planted=0.7m"
+PLANTED_FIRST = ".param planted_first={planted}"
+WRONG = ".param wrong=-1"
+OUTPUT = "boutp outp vss v = {vdd} / 2 * (1 + v(invert) * tanh(1e9 * v(held)))"
+FIGURES = ("offset_mv", "resolution_mv", "offset_first_mv", "resolution_first_mv")
+
+# The offset bench's 31 periods, and those that hold the first comparison after an
+# auto-zero: period 0 follows the operating point, taken with az high.
+PERIODS = range(31)
+FIRST_PERIODS = (0, 8, 20, 22, 24, 26, 28, 30)
+
+
+def offsets(tmp_path, planted, planted_first=None, wrong=None):
+    """Run the offset stand-in and return its figures; fail on a run that broke off."""
+    changes = [(PLANTED, f".param planted={planted}m")]
+    if planted_first is not None:
+        changes.append((PLANTED_FIRST, f".param planted_first={planted_first}m"))
+    if wrong is not None:
+        changes.append((WRONG, f".param wrong={wrong}"))
+    code, log, figures = run(tmp_path, "offset", changes)
+    assert code == 0 and not TROUBLE.search(log), log
+    assert len(figures.get("overshoot_pct", [])) == 1, log
+    assert all(len(figures.get(name, [])) <= 1 for name in FIGURES), log
+    assert ("offset_mv" in figures) == ("resolution_mv" in figures), log
+    assert ("offset_first_mv" in figures) == ("resolution_first_mv" in figures), log
+    return figures, log
+
+
+def assert_close(figures, log, name, resolution, planted):
+    found, = figures[name]
+    bracket, = figures[resolution]
+    assert 0 < bracket <= BRACKET_MV, log
+    assert abs(found - planted) <= CLOSE_MV, log
+
+
+def assert_close_or_absent(figures, log, name, resolution, planted):
+    if name in figures:
+        assert_close(figures, log, name, resolution, planted)
 
 
 @pytest.mark.parametrize("name", ["offset", "noaz", "power", "decision", "kickback", "noise"])
@@ -12,11 +52,61 @@ def test_standin_ends_with_the_bench(name):
     assert body(STANDINS / f"{name}_standin.sp")[-len(bench):] == bench
 
 
-@pytest.mark.parametrize("name", ["offset", "noaz"])
+@pytest.mark.parametrize("planted", [0.3, -0.3, 0.8, -0.8, 63.9, -63.9])
+def test_offset_searches_find_a_planted_offset(tmp_path, planted):
+    figures, log = offsets(tmp_path, planted)
+    assert_close(figures, log, "offset_mv", "resolution_mv", planted)
+    assert_close(figures, log, "offset_first_mv", "resolution_first_mv", planted)
+
+
+@pytest.mark.parametrize("planted", [0.3, -0.3])
+@pytest.mark.parametrize("difference", [0.1, -0.1, 0.12, -0.12])
+def test_first_search_finds_a_first_offset_inside_its_window(tmp_path, planted, difference):
+    figures, log = offsets(tmp_path, planted, planted_first=planted + difference)
+    assert_close(figures, log, "offset_mv", "resolution_mv", planted)
+    assert_close(figures, log, "offset_first_mv", "resolution_first_mv", planted + difference)
+
+
+@pytest.mark.parametrize("planted", [0.3, -0.3])
+@pytest.mark.parametrize("difference", [0.2, -0.2, 1.0, -1.0])
+def test_first_offset_beyond_the_first_window_prints_no_first_offset(tmp_path, planted, difference):
+    figures, log = offsets(tmp_path, planted, planted_first=planted + difference)
+    assert_close(figures, log, "offset_mv", "resolution_mv", planted)
+    assert "offset_first_mv" not in figures, log
+
+
+@pytest.mark.parametrize("planted", [0.3, -0.3, 0.8, -0.8])
+@pytest.mark.parametrize("wrong", FIRST_PERIODS)
+def test_a_wrong_first_decision_leaves_each_figure_close_or_absent(tmp_path, planted, wrong):
+    figures, log = offsets(tmp_path, planted, wrong=wrong)
+    assert_close(figures, log, "offset_mv", "resolution_mv", planted)
+    assert_close_or_absent(figures, log, "offset_first_mv", "resolution_first_mv", planted)
+
+
+@pytest.mark.parametrize("planted", [0.3, -0.3, 0.8, -0.8])
+@pytest.mark.parametrize("wrong", [period for period in PERIODS if period not in FIRST_PERIODS])
+def test_a_wrong_later_decision_leaves_each_figure_close_or_absent(tmp_path, planted, wrong):
+    figures, log = offsets(tmp_path, planted, wrong=wrong)
+    assert_close_or_absent(figures, log, "offset_mv", "resolution_mv", planted)
+    assert_close_or_absent(figures, log, "offset_first_mv", "resolution_first_mv", planted)
+
+
+@pytest.mark.parametrize("planted", [64.5, -64.5])
+def test_offset_search_beyond_its_window_prints_no_offset(tmp_path, planted):
+    figures, log = offsets(tmp_path, planted)
+    assert "offset_mv" not in figures, log
+
+
+def test_offset_search_without_a_decision_prints_no_offset(tmp_path):
+    code, log, figures = run(tmp_path, "offset", [(OUTPUT, "boutp outp vss v = {vdd} / 2")])
+    assert code == 0 and not TROUBLE.search(log), log
+    assert len(figures.get("overshoot_pct", [])) == 1, log
+    assert not set(FIGURES) & set(figures), log
+
+
 @pytest.mark.parametrize("planted", [0.7, -0.7, 63.9, -63.9])
-def test_search_finds_a_planted_offset(tmp_path, name, planted):
-    code, log, figures = run(tmp_path, name, [(".param planted=0.7m",
-                                               f".param planted={planted}m")])
+def test_noaz_search_finds_a_planted_offset(tmp_path, planted):
+    code, log, figures = run(tmp_path, "noaz", [(PLANTED, f".param planted={planted}m")])
     assert code == 0 and not TROUBLE.search(log), log
     found, = figures["offset_mv"]
     resolution, = figures["resolution_mv"]
@@ -24,24 +114,17 @@ def test_search_finds_a_planted_offset(tmp_path, name, planted):
     assert abs(found - planted) <= resolution / 2
 
 
-@pytest.mark.parametrize("name", ["offset", "noaz"])
 @pytest.mark.parametrize("planted", [64.5, -64.5])
-def test_search_beyond_its_window_prints_no_offset(tmp_path, name, planted):
-    _, log, figures = run(tmp_path, name, [(".param planted=0.7m",
-                                            f".param planted={planted}m")])
-    assert "offset_mv" not in figures, log
-
-
-def test_search_without_a_decision_prints_no_offset(tmp_path):
-    _, log, figures = run(tmp_path, "offset", [
-        ("boutp outp vss v = {vdd} / 2 * (1 + tanh(1e6 * v(held)))", "boutp outp vss v = {vdd} / 2")])
+def test_noaz_search_beyond_its_window_prints_no_offset(tmp_path, planted):
+    code, log, figures = run(tmp_path, "noaz", [(PLANTED, f".param planted={planted}m")])
+    assert code == 0 and not TROUBLE.search(log), log
     assert "offset_mv" not in figures, log
 
 
 @pytest.mark.parametrize("changes, overshoot", [
     ((), 5),
-    ((("vga ga vss pwl(0 2.1 83.33n 2.7 90n 2.07 120n 2.1)", "vga ga vss 2.1"),
-      ("vgb gb vss 2.1", "vgb gb vss pwl(0 2.1 83.33n 2.7 90n 2.04 120n 2.1)")), 10),
+    ((("vga ga vss pwl(0 2.1 499.98n 2.1 583.31n 2.7 590n 2.07 620n 2.1)", "vga ga vss 2.1"),
+      ("vgb gb vss 2.1", "vgb gb vss pwl(0 2.1 499.98n 2.1 583.31n 2.7 590n 2.04 620n 2.1)")), 10),
 ])
 def test_overshoot_of_the_gates_difference_in_either_sense(tmp_path, changes, overshoot):
     code, log, figures = run(tmp_path, "offset", changes)
