@@ -304,16 +304,20 @@ each corner and sample.
      - Method
    * - ``offset``
      - ``comparator``
-     - ``offset_mv``, ``overshoot_pct``
-     - one cycle at a full-scale difference of 1.5 V, then two conversions
-       of one auto-zero cycle and 11 comparisons at 12 MHz, and a
-       successive-approximation search of 13 steps within plus and minus
-       64 mV over the comparisons
+     - ``offset_mv``, ``offset_first_mv``, ``overshoot_pct``
+     - six comparisons, one period at a full-scale difference of 1.5 V, one
+       auto-zero period and 11 comparisons, then six cycles of one auto-zero
+       period and one comparison, at 12 MHz; a successive-approximation
+       search of 13 steps within plus and minus 64 mV over comparisons that
+       follow another, and one of 4 steps within plus and minus 160 uV of
+       its result over the first comparisons after auto-zero, each closed by
+       two checks
    * - ``noaz``
      - ``comparator_core``
      - ``offset_mv``
-     - the same search over 13 comparisons, with both gates held at the
-       common mode of the drains taken at the operating point
+     - a successive-approximation search of 13 steps within plus and minus
+       64 mV over 13 comparisons, without checks, with both gates held at
+       the common mode of the drains taken at the operating point
    * - ``power``
      - ``comparator``
      - ``current_ua``
@@ -342,18 +346,63 @@ each corner and sample.
        fit of the decisions, then a static transient of 4.5 us with the
        ``trnoise`` source alone
 
-The search of the offset bench takes steps 1 to 11 in the comparisons of the
-first conversion and steps 12 and 13 in the last two comparisons of the
-second, so that its last step falls in the comparison furthest from
-auto-zero. Each step's decision is read from ``outp`` late in the high half of
-``clk``, held by the bench, and sets the next trial input. The bench reads the
-trial input at each rising edge of ``clk``, and prints the middle of the
-highest trial decided low and the lowest decided high as ``offset_mv``, with
-their distance as ``resolution_mv``. The resolution is 0.0156 mV, 28 times
-finer than the 0.44 mV row. A search that never turns, a decision that is not
-taken, or trials decided out of order give no value, so the run fails.
-``overshoot_pct`` is how far the gates' difference passes its final value
-during the first auto-zero, in percent of its step.
+The offset bench runs 31 periods of 83.33 ns. Its operating point is taken
+with ``az`` high, so the comparisons of periods 0 to 5 follow a settled
+auto-zero. Period 6 holds a full-scale difference of 1.5 V, period 7 is the
+auto-zero period that starts from it, and periods 8 to 18 are a conversion of
+11 comparisons. Periods 19 to 30 are six cycles of one auto-zero period and
+one comparison. Each decision is read from ``outp`` late in the high half of
+``clk``, held by the bench, and sets the next trial input. After an auto-zero
+period the trial input is applied 5 ns after ``az`` has fallen, and it returns
+to the common mode 1 ns before the next auto-zero period, so the inputs never
+move while ``az`` switches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Periods
+     - ``offset_mv``
+     - ``offset_first_mv``
+   * - 0 and 8
+     - not used
+     - not used
+   * - 1 to 5, 9 to 16
+     - steps 1 to 13, 32 mV down to 7.8 uV
+     -
+   * - 17 and 18
+     - checks 7.8 uV below and above the bracket of 15.6 uV
+     -
+   * - 20, 22, 24, 26
+     -
+     - steps 1 to 4 about the midpoint of ``offset_mv``'s bracket, 80 uV
+       down to 10 uV
+   * - 28 and 30
+     -
+     - checks 8.75 uV below and above the bracket of 20 uV
+
+The search for ``offset_mv`` therefore uses only comparisons that follow
+another comparison, and its last decisions are the last two comparisons of a
+conversion of 11. The search for ``offset_first_mv`` uses only the first
+comparison after an auto-zero period. Each search prints the middle of the
+highest trial decided low and the lowest decided high, and their distance as
+``resolution_mv`` or ``resolution_first_mv``.
+
+One wrong decision in a binary search cannot be seen from its steps alone.
+Every later step moves toward the wrong trial, and the search ends against it
+as if nothing had happened. The two checks after the steps test the trip point
+just outside either edge of the final bracket, so a wrong step shows as two
+decisions that disagree about where the trip point lies, unless the trip point
+lies within the check's margin of the edge. One wrong decision anywhere
+therefore leaves ``offset_mv`` within 15.6 uV of its trip point and
+``offset_first_mv`` within 18.75 uV, or prints no value. A search also prints
+no value when a decision is not taken or when its steps never turn, that is
+when its trip point lies past the outermost trial, 63.98 mV from zero for
+``offset_mv`` and 140 uV from its centre for ``offset_first_mv``. A first
+comparison that trips more than about 140 uV away from the later ones thus
+gives no ``offset_first_mv``. ``overshoot_pct`` is how far the gates'
+difference passes its final value during the first auto-zero period, in
+percent of its step.
 
 The benches run with ``reltol`` at 1e-4 and a time step of at most 2 ns. At
 the default ``reltol`` of 1e-3, and at 3e-4, one decision of a search went
@@ -363,11 +412,21 @@ switches, run outside the sign-off command, agreed at steps of 2 ns with steps
 of 0.1 ns within 2.2 uV.
 
 Stand-in decks in ``tests/benches`` end with each bench's own lines and take
-the place of the comparator with ideal elements. An offset of 0.70 mV and of
--0.70 mV, and of 63.9 mV and -63.9 mV, planted in a stand-in that decides at
-each rising edge of ``clk``, is found within half the resolution. This is the
-hand comparison of ``offset_mv``. An offset of 64.5 mV of either sign, past the
-window, and a stand-in that never decides, print no value. The overshoot of a
+the place of the comparator with ideal elements. The offset stand-in decides
+at each rising edge of ``clk`` with a planted offset, takes a second planted
+offset in the first comparison after ``az`` has been high, and can invert the
+decisions of any one period. Offsets of 0.3, -0.3, 0.8, -0.8, 63.9 and
+-63.9 mV give both figures within 20 uV, with brackets of at most 40 uV. This
+is the hand comparison of ``offset_mv`` and ``offset_first_mv``. A first
+offset 0.1 mV or 0.12 mV from the later one is found within 20 uV, and one
+0.2 mV or 1 mV from it gives no ``offset_first_mv`` while ``offset_mv`` stays
+within 20 uV. With the decisions of any one of the 31 periods inverted, at
+offsets of 0.3, -0.3, 0.8 and -0.8 mV, each figure lies within 20 uV of its
+offset or is not printed, and a wrong first comparison leaves ``offset_mv``
+within 20 uV. An offset of 64.5 mV of either sign, past the window, prints no
+``offset_mv``, and a stand-in that never decides prints neither figure. The
+``noaz`` stand-in finds 0.70, -0.70, 63.9 and -63.9 mV within half its
+resolution and prints no value at 64.5 mV of either sign. The overshoot of a
 stand-in's gates is found at 5 % and 10 %, in either sense of the step. A
 stand-in of 20 uA static current with 0.1 pF switched at each rising edge of
 ``clk`` gives the bias, the static current and ``C V f`` over 11 comparisons in
@@ -461,8 +520,8 @@ cores, took these times, the command's own start included.
      - Transient (us)
      - Runs in one sign-off
    * - ``offset``
-     - 7.9
-     - 2.08
+     - 10.5
+     - 2.58
      - 120, and 120 for each of the two faults
    * - ``noaz``
      - 4.9
@@ -484,6 +543,10 @@ cores, took these times, the command's own start included.
      - 69.2
      - 8.00 and 4.50
      - 3, and 3 for ``quarter_caps``
+
+The offset row was measured again for the present bench of 31 periods, on a
+shared machine under load, where the earlier bench of 25 periods took 9.8 s
+in the same conditions.
 
 The noise bench's time lies above the plan's budget of 60 s for a noise run,
 and its two transients hold most of it. Its count of 80 comparisons leaves
@@ -507,9 +570,9 @@ trip point.
      - Patch
      - Result
    * - ``short_autozero``
-     - the offset bench holds ``az`` high for 15 ns of its auto-zero cycle,
-       the width at which the auto-zero width study moves the mean offset at
-       ``ss_hot`` by 10.4 mV
+     - the offset bench holds ``az`` high for 15 ns of each auto-zero
+       period, the width at which the auto-zero width study moves the mean
+       offset at ``ss_hot`` by 10.4 mV
      - caught: ``offset_3sigma`` missed at ``ss_hot``, mean and three sigma
        68.72 mV, four of the six values outside plus and minus 3 mV
    * - ``switch_dummy``
