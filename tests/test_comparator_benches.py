@@ -8,8 +8,9 @@ BRACKET_MV = 0.04
 CLOSE_MV = 0.02
 PLANTED = ".param planted=0.7m"
 PLANTED_FIRST = ".param planted_first={planted}"
+PLANTED_EARLY = ".param planted_early={planted}"
 WRONG = ".param wrong=-1"
-OUTPUT = "boutp outp vss v = {vdd} / 2 * (1 + v(invert) * tanh(1e9 * v(held)))"
+OUTPUT = "boutp outp vss v = {vdd} / 2 * (1 + v(invert) * tanh(1e9 * (v(held) + 3n)))"
 FIGURES = ("offset_mv", "resolution_mv", "offset_first_mv", "resolution_first_mv")
 
 # The offset bench's 31 periods, and those that hold the first comparison after an
@@ -18,11 +19,13 @@ PERIODS = range(31)
 FIRST_PERIODS = (0, 8, 20, 22, 24, 26, 28, 30)
 
 
-def offsets(tmp_path, planted, planted_first=None, wrong=None):
+def offsets(tmp_path, planted, planted_first=None, planted_early=None, wrong=None):
     """Run the offset stand-in and return its figures; fail on a run that broke off."""
     changes = [(PLANTED, f".param planted={planted}m")]
     if planted_first is not None:
         changes.append((PLANTED_FIRST, f".param planted_first={planted_first}m"))
+    if planted_early is not None:
+        changes.append((PLANTED_EARLY, f".param planted_early={planted_early}m"))
     if wrong is not None:
         changes.append((WRONG, f".param wrong={wrong}"))
     code, log, figures = run(tmp_path, "offset", changes)
@@ -73,6 +76,14 @@ def test_first_offset_beyond_the_first_window_prints_no_first_offset(tmp_path, p
     figures, log = offsets(tmp_path, planted, planted_first=planted + difference)
     assert_close(figures, log, "offset_mv", "resolution_mv", planted)
     assert "offset_first_mv" not in figures, log
+
+
+@pytest.mark.parametrize("planted", [0.3, -0.3])
+@pytest.mark.parametrize("difference", [0.2, -0.2, 0.35, -0.35])
+def test_offset_search_takes_the_trip_point_after_the_full_scale_period(tmp_path, planted,
+                                                                        difference):
+    figures, log = offsets(tmp_path, planted, planted_early=planted + difference)
+    assert_close(figures, log, "offset_mv", "resolution_mv", planted)
 
 
 @pytest.mark.parametrize("planted", [0.3, -0.3, 0.8, -0.8])

@@ -2,6 +2,7 @@ comparator offset search on an ideal comparator with a planted offset
 .param vdd=3.3
 .param planted=0.7m
 .param planted_first={planted}
+.param planted_early={planted}
 .param wrong=-1
 .subckt comparator vdd vss inp inn ibias az clk outp outn
 rbias ibias vss 100k
@@ -12,17 +13,20 @@ cfresh fresh vss 1p
 rfresh fresh vss 1e15
 
 * input difference less the planted offset of the comparison, tracked while clk is
-* low, held while high
-bheld vss held i = 1m * (1 - v(clk) / {vdd})
-+ * (v(inp) - v(inn) - {planted} - v(fresh) * ({planted_first} - {planted}) - v(held))
+* low, held while high; planted_early holds for the later comparisons before the
+* full-scale period at 500 ns
+bheld vss held i = 1m * (1 - v(clk) / {vdd}) * (v(inp) - v(inn) - {planted}
++ - (1 - v(fresh)) * u(499.98n - time) * ({planted_early} - {planted})
++ - v(fresh) * ({planted_first} - {planted}) - v(held))
 cheld held vss 1p
 rheld held vss 1e15
 
-* Invert the decisions of period wrong, counting periods of 83.33 ns from 0.
+* Invert the decisions of period wrong, counting periods of 83.33 ns from 0. Decide a
+* trial equal to the trip point high, since it would leave the outputs at mid-supply.
 binvert invert vss v = 1 - 2 * u(time - {wrong} * 83.33n)
 + * u(({wrong} + 1) * 83.33n - time)
-boutp outp vss v = {vdd} / 2 * (1 + v(invert) * tanh(1e9 * v(held)))
-boutn outn vss v = {vdd} / 2 * (1 - v(invert) * tanh(1e9 * v(held)))
+boutp outp vss v = {vdd} / 2 * (1 + v(invert) * tanh(1e9 * (v(held) + 3n)))
+boutn outn vss v = {vdd} / 2 * (1 - v(invert) * tanh(1e9 * (v(held) + 3n)))
 
 * gates whose difference falls from 0.6 V during the first auto-zero period and
 * passes its final value by 5 %
@@ -85,9 +89,9 @@ vcheckfirst checkfirst 0 pwl(0 0 {27 * period} 0 {27 * period + 0.2n} -1 {29 * p
 + {29 * period + 0.2n} 1)
 bdiff diff 0 v = v(full) + v(searching) * (32m * (1 - 2 * v(b1)) + 16m * (1 - 2 * v(b2))
 + + 8m * (1 - 2 * v(b3)) + 4m * (1 - 2 * v(b4)) + 2m * (1 - 2 * v(b5))
-+ + 1m * (1 - 2 * v(b6)) + 500u * (1 - 2 * v(b7)) + 250u * (1 - 2 * v(b8))
-+ + 125u * (1 - 2 * v(b9)) + 62.5u * (1 - 2 * v(b10)) + 31.25u * (1 - 2 * v(b11))
-+ + 15.625u * (1 - 2 * v(b12)) + 7.8125u * (1 - 2 * v(b13)) + 15.625u * v(check)
++ + 1.2m * (1 - 2 * v(b6)) + 600u * (1 - 2 * v(b7)) + 300u * (1 - 2 * v(b8))
++ + 150u * (1 - 2 * v(b9)) + 75u * (1 - 2 * v(b10)) + 37.5u * (1 - 2 * v(b11))
++ + 18.75u * (1 - 2 * v(b12)) + 9.375u * (1 - 2 * v(b13)) + 18.75u * v(check)
 + + 80u * (1 - 2 * v(first1)) + 40u * (1 - 2 * v(first2)) + 20u * (1 - 2 * v(first3))
 + + 10u * (1 - 2 * v(first4)) + 18.75u * v(checkfirst))
 binp inp 0 v = {vdd / 2} + v(diff) / 2
@@ -97,11 +101,16 @@ binn inn 0 v = {vdd / 2} - v(diff) / 2
 * holds it after; it rests at 0.5, which adds nothing to the trial input, until then.
 * Bits 1 to 5 take periods 1 to 5 and bits 6 to 13 periods 9 to 16. Bits 14 and 15
 * take periods 17 and 18, the last two of the conversion after the full-scale
-* period, where vcheck puts the trial 7.8 uV outside either edge of the bracket
-* that bits 1 to 13 leave. Bits first1 to first4 take the first comparison after
+* period, where vcheck puts the trial 9.4 uV outside either edge of the bracket
+* that bits 6 to 13 leave. Bits first1 to first4 take the first comparison after
 * each of the auto-zero periods 19 to 25, about that bracket's midpoint, and first5
 * and first6 the checks after periods 27 and 29, 8.75 uV outside the bracket that
 * first1 to first4 leave. The first comparisons of periods 0 and 8 feed no bit.
+*
+* Bits 1 to 5 only centre the steps of bits 6 to 13, whose trials reach 0.39 mV
+* past the bracket that bits 1 to 5 leave, because the trip point after the
+* auto-zero that follows the full scale lies about 20 uV from the one before it at
+* tt on the extracted layout.
 vhalf half 0 0.5
 .param open = 70n
 vw1 w1 0 pulse(0 1 {1 * period + open} 0.5n 0.5n 11n 1)
@@ -222,7 +231,8 @@ print overshoot_pct
 * or leaves the midpoint within 20 uV of the trip point. A search that never turned,
 * a decision not taken or two decisions set against each other give no figure.
 
-* offset_mv: steps 1 to 13, then the checks below and above
+* offset_mv: steps 1 to 13, then the checks below and above, the bracket taken from
+* step 6 on and held inside plus and minus 64 mV
 compose cycles values 1 2 3 4 5 9 10 11 12 13 14 15 16 17 18
 let below = -1
 let above = 1
@@ -232,16 +242,19 @@ foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran trial find v(diff) at=$&at
   let bit = v(b$step)[last]
   let undecided = undecided + (bit gt 0.1) * (bit lt 0.9)
-  if bit gt 0.5
-    let above = min(above, trial)
-  else
-    let below = max(below, trial)
+  if $step gt 5
+    if bit gt 0.5
+      let above = min(above, trial)
+    else
+      let below = max(below, trial)
+    end
   end
   if $step eq 13
     let turned = (below gt -1) and (above lt 1)
   end
 end
-if (undecided eq 0) and turned and (below lt above)
+let inside = (below gt -64m) and (above lt 64m)
+if (undecided eq 0) and turned and inside and (below lt above)
   let offset_mv = 1000 * (below + above) / 2
   let resolution_mv = 1000 * (above - below)
   print offset_mv resolution_mv
