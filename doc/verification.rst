@@ -367,11 +367,14 @@ move while ``az`` switches.
    * - 0 and 8
      - not used
      - not used
-   * - 1 to 5, 9 to 16
-     - steps 1 to 13, 32 mV down to 7.8 uV
+   * - 1 to 5
+     - steps 1 to 5, 32 mV down to 2 mV
+     -
+   * - 9 to 16
+     - steps 6 to 13, 1.2 mV down to 9.4 uV
      -
    * - 17 and 18
-     - checks 7.8 uV below and above the bracket of 15.6 uV
+     - checks 9.4 uV below and above the bracket of 18.75 uV
      -
    * - 20, 22, 24, 26
      -
@@ -388,21 +391,33 @@ comparison after an auto-zero period. Each search prints the middle of the
 highest trial decided low and the lowest decided high, and their distance as
 ``resolution_mv`` or ``resolution_first_mv``.
 
+Steps 1 to 5 of ``offset_mv`` only centre steps 6 to 13, and the bracket is
+taken from step 6 on. In one run outside sign-off, of the extracted layout at
+``tt`` without mismatch and with fixed inputs of plus and minus 20 uV, the
+gates' difference held after the auto-zero that follows the full scale stood
+9.7 uV from the one held from the operating point, about 19 uV at the input,
+so the two conversions need not agree to the microvolt. Steps 6 to 13 reach
+0.39 mV past the bracket of 4 mV that steps 1 to 5 leave, and a difference up
+to that much, or a wrong decision among steps 1 to 5 within that distance of
+the trip point, changes nothing. The figure must also lie inside plus and
+minus 64 mV.
+
 One wrong decision in a binary search cannot be seen from its steps alone.
 Every later step moves toward the wrong trial, and the search ends against it
 as if nothing had happened. The two checks after the steps test the trip point
 just outside either edge of the final bracket, so a wrong step shows as two
 decisions that disagree about where the trip point lies, unless the trip point
-lies within the check's margin of the edge. One wrong decision anywhere
-therefore leaves ``offset_mv`` within 15.6 uV of its trip point and
-``offset_first_mv`` within 18.75 uV, or prints no value. A search also prints
-no value when a decision is not taken or when its steps never turn, that is
-when its trip point lies past the outermost trial, 63.98 mV from zero for
-``offset_mv`` and 140 uV from its centre for ``offset_first_mv``. A first
-comparison that trips more than about 140 uV away from the later ones thus
-gives no ``offset_first_mv``. ``overshoot_pct`` is how far the gates'
-difference passes its final value during the first auto-zero period, in
-percent of its step.
+lies within the check's margin of the edge. A wrong decision among steps 1
+to 5 further from the trip point leaves the trip point out of reach of steps 6
+to 13, which then never turn. One wrong decision anywhere therefore leaves
+each figure within 18.75 uV of its trip point, or prints no value. A search
+also prints no value when a decision is not taken or when its steps never
+turn, that is when its trip point lies past the outermost trial, 2.39 mV from
+the centre that steps 1 to 5 set for ``offset_mv`` and 140 uV from its centre
+for ``offset_first_mv``. A first comparison that trips more than about 140 uV
+away from the later ones thus gives no ``offset_first_mv``. ``overshoot_pct``
+is how far the gates' difference passes its final value during the first
+auto-zero period, in percent of its step.
 
 The benches run with ``reltol`` at 1e-4 and a time step of at most 2 ns. At
 the default ``reltol`` of 1e-3, and at 3e-4, one decision of a search went
@@ -414,13 +429,15 @@ of 0.1 ns within 2.2 uV.
 Stand-in decks in ``tests/benches`` end with each bench's own lines and take
 the place of the comparator with ideal elements. The offset stand-in decides
 at each rising edge of ``clk`` with a planted offset, takes a second planted
-offset in the first comparison after ``az`` has been high, and can invert the
-decisions of any one period. Offsets of 0.3, -0.3, 0.8, -0.8, 63.9 and
+offset in the first comparison after ``az`` has been high and a third in the
+later comparisons before the full-scale period, and can invert the decisions
+of any one period. Offsets of 0.3, -0.3, 0.8, -0.8, 63.9 and
 -63.9 mV give both figures within 20 uV, with brackets of at most 40 uV. This
 is the hand comparison of ``offset_mv`` and ``offset_first_mv``. A first
 offset 0.1 mV or 0.12 mV from the later one is found within 20 uV, and one
 0.2 mV or 1 mV from it gives no ``offset_first_mv`` while ``offset_mv`` stays
-within 20 uV. With the decisions of any one of the 31 periods inverted, at
+within 20 uV. An offset before the full-scale period 0.2 mV or 0.35 mV from
+the one after it leaves ``offset_mv`` within 20 uV of the latter. With the decisions of any one of the 31 periods inverted, at
 offsets of 0.3, -0.3, 0.8 and -0.8 mV, each figure lies within 20 uV of its
 offset or is not printed, and a wrong first comparison leaves ``offset_mv``
 within 20 uV. An offset of 64.5 mV of either sign, past the window, prints no
