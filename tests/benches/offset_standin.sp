@@ -12,9 +12,9 @@ bfresh vss fresh i = 1m * (v(az) / {vdd} * (1 - v(fresh)) - v(clk) / {vdd} * v(f
 cfresh fresh vss 1p
 rfresh fresh vss 1e15
 
-* input difference less the planted offset of the comparison, tracked while clk is
-* low, held while high; planted_early holds for the later comparisons before the
-* full-scale period at 500 ns
+* Track the input difference less the comparison's planted offset while clk is low
+* and hold it while clk is high. planted_early holds for the later comparisons
+* before the full-scale period at 500 ns.
 bheld vss held i = 1m * (1 - v(clk) / {vdd}) * (v(inp) - v(inn) - {planted}
 + - (1 - v(fresh)) * u(499.98n - time) * ({planted_early} - {planted})
 + - v(fresh) * ({planted_first} - {planted}) - v(held))
@@ -69,10 +69,10 @@ vaz az 0 pwl(0 {vdd} 0.2n 0
 vclock clock 0 pulse(0 {vdd} {period / 2 - 0.1n} 0.2n 0.2n {period / 2 - 0.2n} {period})
 bclk clk 0 v = v(clock) * (1 - v(autozeroing))
 
-* Drive the inputs from the bench's own register, at the common mode during each
-* auto-zero and with a trial input in every other period. Apply each trial 5 ns after
-* az has fallen and remove it 1 ns before the period that follows, so that the
-* inputs stand still while az switches.
+* Drive the inputs from the bench's own register. They stand at the common mode
+* during each auto-zero, at 1.5 V in period 6 and at a trial input in each
+* comparison. Apply each trial 5 ns after az has fallen and remove it 1 ns before
+* the period that follows, so that the inputs stand still while az switches.
 vfull full 0 pwl(0 0 {6 * period} 0 {6 * period + 0.2n} 1.5 {7 * period} 1.5
 + {7 * period + 0.2n} 0)
 vsearching searching 0 pwl(0 0 5n 0 5.2n 1 {6 * period - 1n} 1 {6 * period - 0.8n} 0
@@ -227,9 +227,10 @@ print overshoot_pct
 
 * A search's trip point lies above every trial decided below it and below every
 * trial decided above it. Its two checks sit just outside the bracket that its steps
-* leave, so one wrong decision anywhere either sets two decisions against each other
-* or leaves the midpoint within 20 uV of the trip point. A search that never turned,
-* a decision not taken or two decisions set against each other give no figure.
+* leave, so one wrong decision anywhere sets two decisions against each other,
+* leaves the steps unturned or leaves the midpoint within 20 uV of the trip point.
+* A search that never turned, a decision not taken or two decisions set against
+* each other give no figure.
 
 * offset_mv: steps 1 to 13, then the checks below and above, the bracket taken from
 * step 6 on and held inside plus and minus 64 mV
