@@ -70,6 +70,17 @@ def test_first_search_finds_a_first_offset_inside_its_window(tmp_path, planted, 
     assert_close(figures, log, "offset_first_mv", "resolution_first_mv", planted + difference)
 
 
+# The first window's outermost trials lie 140 uV from offset_mv's midpoint, not from
+# the planted offset, so a first offset 0.14 mV away may fall on either side.
+@pytest.mark.parametrize("planted", [0.3, -0.3])
+@pytest.mark.parametrize("difference", [0.14, -0.14])
+def test_first_offset_at_the_first_window_edge_is_close_or_absent(tmp_path, planted, difference):
+    figures, log = offsets(tmp_path, planted, planted_first=planted + difference)
+    assert_close(figures, log, "offset_mv", "resolution_mv", planted)
+    assert_close_or_absent(figures, log, "offset_first_mv", "resolution_first_mv",
+                           planted + difference)
+
+
 @pytest.mark.parametrize("planted", [0.3, -0.3])
 @pytest.mark.parametrize("difference", [0.2, -0.2, 1.0, -1.0])
 def test_first_offset_beyond_the_first_window_prints_no_first_offset(tmp_path, planted, difference):
