@@ -19,7 +19,14 @@ SAMPLE = 0.9999e-9
 SHARE = 0.8
 GATE = 250e-15
 # the stand-in's output pole and the decision's tracking, in seconds
-POLES = (8e-9, 1e-9)
+POLES = (2e-9, 1e-9)
+# the bench's trial offsets, a SAR step of 1 LSB and the stand-in's trip point, in volts
+OFFSETS = (30e-6, -80e-6, 150e-6, -30e-6, 80e-6, -150e-6)
+LSB = 2.9297e-3
+TRIP = 0.15e-3
+# the transient and the count of pairs it holds, one in the first conversion and
+# five in each later one
+LONG = [("tran 1n 8000.5n", "tran 1n 40000.5n"), ("while index lt 36", "while index lt 196")]
 
 
 def run(tmp_path, changes=()):
@@ -52,52 +59,73 @@ def bandwidth():
     return total
 
 
-def test_fit_finds_the_standin_noise_within_its_standard_errors(tmp_path):
-    code, log, figures = run(tmp_path, [("tran 1n 8000.5n", "tran 1n 40000.5n"),
-                                        ("while cycle lt 95", "while cycle lt 479")])
+@pytest.mark.parametrize("pull", ["0", "0.15m", "-0.15m"])
+def test_fit_finds_the_standin_noise_and_pull_within_their_standard_errors(tmp_path, pull):
+    code, log, figures = run(tmp_path, [*LONG, (".param pull=0", f".param pull={pull}")])
     assert code == 0 and not TROUBLE.search(log), log
     density = math.sqrt(4 * BOLTZMANN * KELVIN * 10e3) / SHARE
     assert figures["density_nv"] == [pytest.approx(density * 1e9, rel=0.01)]
     code, output, fit = fitted(tmp_path / "run.log")
     assert code == 0, output
-    expected = density * math.sqrt(bandwidth()) * 1e3
-    assert fit["comparisons"] == 400
+    sigma = density * math.sqrt(bandwidth()) * 1e3
+    planted = float(pull.replace("m", "")) if pull != "0" else 0.0
+    assert fit["comparisons"] == 196
+    assert fit["after_one"] == fit["after_zero"] == 98
 
-    # trnoise draws anew in every run, and the sigma of 400 decisions spreads with
-    # tails a little wider than its standard error gives, so hold it within four
-    assert abs(fit["comparison_mv"] - expected) <= 4 * fit["comparison_error_mv"], output
-    assert fit["comparison_error_mv"] < 0.15 * expected
-    assert fit["trip_mv"] == pytest.approx(0.15, abs=4 * fit["trip_error_mv"])
+    # trnoise draws anew in every run, and the figures of 196 decisions spread with
+    # tails a little wider than their standard errors give, so hold each within four
+    assert abs(fit["comparison_mv"] - sigma) <= 4 * fit["comparison_error_mv"], output
+    assert abs(fit["pull_mv"] - planted) <= 4 * fit["pull_error_mv"], output
+    assert abs(fit["spread_mv"] - math.hypot(sigma, planted)) <= 4 * fit["spread_error_mv"], output
+    assert fit["spread_error_mv"] < 0.15 * math.hypot(sigma, planted)
+    assert fit["trip_mv"] == pytest.approx(TRIP * 1e3, abs=4 * fit["trip_error_mv"])
+    assert fit["noise_mv"] == pytest.approx(math.hypot(figures["sampled_mv"][0], fit["spread_mv"]),
+                                            rel=1e-4)
 
 
-def drawn(sigma, count, seed):
-    """Decisions of the bench's trials on a trip point of 0.15 mV with Gaussian noise."""
+def drawn(sigma, pull, pairs, seed):
+    """Decisions of the bench's search and pairs on a trip point of 0.15 mV with
+    Gaussian noise, moved toward the previous decision by pull."""
     draw = random.Random(seed)
-    offsets = [sign * offset for offset in (30e-6, 80e-6, 150e-6) for sign in (1, -1)]
+    previous = 0
+
+    def decide(level):
+        nonlocal previous
+        previous = int(level + draw.gauss(0, sigma) > TRIP - pull * (2 * previous - 1))
+        return previous
+
     level = 0.0
+    for step in range(9):
+        level -= 8e-3 / 2 ** step * (2 * decide(level) - 1)
+    levels = [level, level]
     trials = []
-    for index in range(count * 11 // 10 + 11):
-        sweep = level + offsets[index % len(offsets)]
-        decision = int(sweep + draw.gauss(0, sigma) > 0.15e-3)
-        if index % 11:
-            trials.append((sweep, decision))
-        level += 25e-6 * (1 - 2 * decision)
-    return trials[:count]
+    for pair in range(pairs):
+        side, order = pair % 2, pair // 2
+        before = decide(levels[side] + (1 - 2 * side) * LSB)
+        level = levels[side] + OFFSETS[order % len(OFFSETS)]
+        decision = decide(level)
+        trials.append((level, decision, before))
+        levels[side] -= max(25e-6, 0.3e-3 / 2 ** order) * (2 * decision - 1)
+    return trials
 
 
-# The draw of seed 1 puts the fitted trip point 2.9 of its standard errors low at
-# 0.13 mV, a listed miss. Over seeds 0 to 199 the trip point's error has a mean of
-# -0.09 and a spread of 1.04 standard errors at 0.06 and 0.13 mV.
-@pytest.mark.parametrize("sigma", [
-    0.06e-3,
-    pytest.param(0.13e-3, marks=pytest.mark.xfail(
-        strict=True, reason="seed 1 draws a trip point 2.9 standard errors low")),
-    0.3e-3,
+# The draw of seed 1 puts the fitted spread 2.2 of its standard errors low at
+# 0.13 mV without a pull, a listed miss. Over seeds 0 to 199 the spread's error has
+# a mean of -0.30 and a spread of 1.08 standard errors there, and the pull's and the
+# trip point's errors a spread of 0.93 to 1.02 in every case below.
+@pytest.mark.parametrize("sigma, pull", [
+    (0.06e-3, 0.0),
+    pytest.param(0.13e-3, 0.0, marks=pytest.mark.xfail(
+        strict=True, reason="seed 1 draws a spread 2.2 standard errors low")),
+    (0.13e-3, 0.3e-3),
+    (0.13e-3, -0.3e-3),
+    (0.3e-3, -0.3e-3),
 ])
-def test_fit_of_drawn_decisions_within_two_standard_errors(sigma):
-    trip, trip_error, fitted_sigma, error = noise_fit.fit(drawn(sigma, 400, seed=1))
-    assert abs(fitted_sigma - sigma) <= 2 * error
-    assert abs(trip - 0.15e-3) <= 2 * trip_error
+def test_fit_of_drawn_decisions_within_two_standard_errors(sigma, pull):
+    result = noise_fit.fit(drawn(sigma, pull, 400, seed=1))
+    assert abs(result["spread"] - math.hypot(sigma, pull)) <= 2 * result["spread_error"]
+    assert abs(result["pull"] - pull) <= 2 * result["pull_error"]
+    assert abs(result["trip"] - TRIP) <= 2 * result["trip_error"]
 
 
 @pytest.mark.parametrize("heating, greater", [(0, "sampled_hand_mv"), (600, "sampled_noise_mv")])
@@ -141,38 +169,74 @@ def write_log(tmp_path, lines):
     return path
 
 
-def two_levels(sigma_mv):
-    """Trials at two inputs where a quarter and three quarters of the decisions are ones.
+def two_levels(sigma_mv, pull_mv=0.0, trip_mv=0.0):
+    """Trials at two inputs after each previous decision, where a quarter and three
+    quarters of the decisions are ones.
 
-    Two levels leave the probit fit no freedom, so it passes through both
-    fractions, and the quartiles lie 0.6745 sigma either side of the trip point.
+    Two levels on each side leave the probit fit no freedom, so it passes through
+    all four fractions, and the quartiles lie 0.6745 sigma either side of each
+    side's trip point, which lies pull below the middle after a 1 and above it
+    after a 0.
     """
-    level = 0.6744897501960817 * sigma_mv * 1e-3
-    return ([f"trial {-level:.9e} {bit}" for bit in (1, 0, 0, 0)]
-            + [f"trial {level:.9e} {bit}" for bit in (1, 1, 0, 1)])
+    lines = []
+    for previous in (1, 0):
+        middle = (trip_mv - pull_mv * (2 * previous - 1)) * 1e-3
+        level = 0.6744897501960817 * sigma_mv * 1e-3
+        lines += [f"trial {middle - level:.9e} {bit} {previous}" for bit in (1, 0, 0, 0)]
+        lines += [f"trial {middle + level:.9e} {bit} {previous}" for bit in (1, 1, 0, 1)]
+    return lines
 
 
-def test_noise_is_the_root_sum_of_squares_of_both_parts(tmp_path):
-    path = write_log(tmp_path, ["sampled_mv = 3.000000e-01", *two_levels(0.4)])
+@pytest.mark.parametrize("pull", [0.32, -0.32])
+def test_noise_is_the_root_sum_of_squares_of_both_parts_and_the_pull(tmp_path, pull):
+    path = write_log(tmp_path, ["sampled_mv = 3.000000e-01", *two_levels(0.24, pull, 0.1)])
     code, output, fit = fitted(path)
     assert code == 0, output
-    assert fit["comparison_mv"] == pytest.approx(0.4, rel=1e-4)
-    assert fit["trip_mv"] == pytest.approx(0, abs=1e-7)
+    assert fit["comparison_mv"] == pytest.approx(0.24, rel=1e-4)
+    assert fit["pull_mv"] == pytest.approx(pull, rel=1e-4)
+    assert fit["trip_mv"] == pytest.approx(0.1, rel=1e-4)
+    assert fit["spread_mv"] == pytest.approx(0.4, rel=1e-4)
     assert fit["noise_mv"] == pytest.approx(0.5, rel=1e-4)
-    assert fit["comparisons"] == 8
+    assert fit["comparisons"] == 16
+    assert fit["after_one"] == fit["after_zero"] == 8
+
+
+def separated(gap_one, gap_zero):
+    """Eight trials after each previous decision, the lowest one gap volts above the
+    highest zero; a negative gap overlaps them."""
+    lines = []
+    for previous, gap in ((1, gap_one), (0, gap_zero)):
+        lines += [f"trial {index * 1e-5:.9e} 0 {previous}" for index in range(4)]
+        lines += [f"trial {3e-5 + gap + index * 1e-5:.9e} 1 {previous}" for index in range(4)]
+    return ["sampled_mv = 3.0e-01", *lines]
+
+
+@pytest.mark.parametrize("gap_one, gap_zero", [(-1e-7, 1e-7), (1e-7, -1e-7)])
+def test_fit_takes_decisions_that_overlap_after_one_sign_only(tmp_path, gap_one, gap_zero):
+    code, output, fit = fitted(write_log(tmp_path, separated(gap_one, gap_zero)))
+    assert code == 0 and fit["comparison_mv"] > 0, output
 
 
 @pytest.mark.parametrize("lines", [
     ["sampled_mv = 3.0e-01"],
     ["sampled_mv = nan", *two_levels(0.4)],
-    ["sampled_mv = 3.0e-01", "trial 1e-4", *two_levels(0.4)],
-    ["sampled_mv = 3.0e-01", "trial 1e-4 0.5", *two_levels(0.4)],
-    ["sampled_mv = 3.0e-01", "trial abc 1", *two_levels(0.4)],
-    ["sampled_mv = 3.0e-01", *[f"trial {index * 1e-5:g} 1" for index in range(8)]],
-    ["sampled_mv = 3.0e-01", *[f"trial {index * 1e-5:g} {int(index < 4)}" for index in range(8)]],
-    ["sampled_mv = 3.0e-01", *[f"trial {index * 1e-5:g} {int(index >= 4)}" for index in range(8)]],
-], ids=["no trials", "garbled sampled part", "trial without decision", "decision not a bit",
-        "input not a number", "all ones", "falling decisions", "no overlap"])
+    ["sampled_mv = 3.0e-01", "trial 1e-4 1", *two_levels(0.4)],
+    ["sampled_mv = 3.0e-01", "trial 1e-4 0.5 1", *two_levels(0.4)],
+    ["sampled_mv = 3.0e-01", "trial 1e-4 1 0.5", *two_levels(0.4)],
+    ["sampled_mv = 3.0e-01", "trial abc 1 0", *two_levels(0.4)],
+    ["sampled_mv = 3.0e-01", "trial 1e-4 1 0 1", *two_levels(0.4)],
+    ["sampled_mv = 3.0e-01", *[f"trial {index * 1e-5:g} 1 {index % 2}" for index in range(8)]],
+    ["sampled_mv = 3.0e-01", *[line for line in two_levels(0.4) if line.endswith(" 1")]],
+    ["sampled_mv = 3.0e-01", *[line for line in two_levels(0.4) if line.endswith(" 0")]],
+    ["sampled_mv = 3.0e-01", *[f"trial {index * 1e-5:g} {int(index < 8)} {index % 2}"
+                               for index in range(16)]],
+    ["sampled_mv = 3.0e-01", *[f"trial {index * 1e-5:g} {previous} {previous}"
+                               for index in range(8) for previous in (0, 1)]],
+    separated(1e-7, 1e-7),
+], ids=["no trials", "garbled sampled part", "trial without previous decision",
+        "decision not a bit", "previous decision not a bit", "input not a number",
+        "extra field", "all ones", "after a 1 only", "after a 0 only", "falling decisions",
+        "decided by the previous decision", "no overlap just past the limit"])
 def test_fit_refuses_what_it_cannot_fit(tmp_path, lines):
     code, output, fit = fitted(write_log(tmp_path, lines))
     assert code != 0 and "noise_mv" not in fit, output
@@ -204,9 +268,35 @@ def test_noise_against_the_kt_over_c_terms_at_tt(folder):  # noqa: F811
     assert 0.8 * hand <= fit["noise_mv"] <= 1.5 * hand
 
 
-def test_trials_find_a_trip_point_far_from_zero(tmp_path):
-    code, log, _ = run(tmp_path, [(".param planted=0.15m", ".param planted=5m")])
+@pytest.mark.parametrize("planted", ["5m", "-5m"])
+def test_trials_find_a_trip_point_far_from_zero(tmp_path, planted):
+    code, log, _ = run(tmp_path, [(".param planted=0.15m", f".param planted={planted}")])
     assert code == 0 and not TROUBLE.search(log), log
     code, output, fit = fitted(tmp_path / "run.log")
     assert code == 0, output
-    assert fit["trip_mv"] == pytest.approx(5, abs=4 * fit["trip_error_mv"] + 0.05)
+    expected = float(planted[:-1])
+    assert fit["trip_mv"] == pytest.approx(expected, abs=4 * fit["trip_error_mv"] + 0.05)
+
+
+# Each side moves 0.56 mV from the search's end in its first four trials and 25 uV
+# in each later one, 0.91 mV over its 18 trials.
+def test_sides_reach_a_pull_of_half_a_millivolt(tmp_path):
+    code, log, _ = run(tmp_path, [(".param pull=0", ".param pull=0.5m")])
+    assert code == 0 and not TROUBLE.search(log), log
+    code, output, fit = fitted(tmp_path / "run.log")
+    assert code == 0, output
+    assert fit["pull_mv"] == pytest.approx(0.5, abs=4 * fit["pull_error_mv"])
+
+
+def test_pull_beyond_the_reach_gives_no_figure(tmp_path):
+    code, log, _ = run(tmp_path, [(".param pull=0", ".param pull=1.5m")])
+    assert code == 0, log
+    code, output, fit = fitted(tmp_path / "run.log")
+    assert code != 0 and "noise_mv" not in fit, output
+
+
+def test_comparator_that_never_decides_gives_no_figure(tmp_path):
+    _, log, _ = run(tmp_path, [("boutp outp vss v = {vdd} / 2 * (1 + tanh(1e6 * v(held)))",
+                                "boutp outp vss v = {vdd} / 2")])
+    code, output, fit = fitted(tmp_path / "run.log")
+    assert code != 0 and "noise_mv" not in fit, output

@@ -2,6 +2,7 @@ comparator noise bench on a stand-in with a known input noise and known gate cap
 .param vdd=3.3
 .param heating=0
 .param planted=0.15m
+.param pull=0
 .subckt comparator vdd vss inp inn ibias az clk outp outn
 rbias ibias vss 100k
 
@@ -20,16 +21,22 @@ bautozerob gb bias i = 1e-4 * v(az) / {vdd} * (v(gb) - v(bias) + v(noiseb))
 rnoisea noisea vss 10k dtemp={heating}
 rnoiseb noiseb vss 10k dtemp={heating}
 
-* preamplifier of gain 20 and 8 ns, with the noise of 10 kOhm at its input
+* preamplifier of gain 20 and 2 ns, with the noise of 10 kOhm at its input, fast
+* enough that a step 36 ns before the decision leaves no trace
 rnoise noise vss 10k
 bamplified amplified vss v = 20 * (v(ga) - v(gb) + v(noise))
-rpole amplified out 8k noisy=0
+rpole amplified out 2k noisy=0
 cpole out vss 1p
 bda da vss v = 2 - v(out) / 2
 bdb db vss v = 2 + v(out) / 2
 
-* decision at the rise of clk, with its trip point planted at the input
-bheld vss held i = 1m * (1 - v(clk) / {vdd}) * (v(db) - v(da) - 16 * {planted} - v(held))
+* decision at the rise of clk, with its trip point planted at the input and moved
+* toward the previous decision, tracked while clk is high, by pull
+bprevious vss previous i = 1m * v(clk) / {vdd} * (v(outp) / {vdd} - v(previous))
+cprevious previous vss 1p
+rprevious previous vss 1e15
+bheld vss held i = 1m * (1 - v(clk) / {vdd}) * (v(db) - v(da) - 16 * {planted}
++ + 16 * {pull} * (2 * v(previous) - 1) - v(held))
 cheld held vss 1p
 rheld held vss 1e15
 boutp outp vss v = {vdd} / 2 * (1 + tanh(1e6 * v(held)))
@@ -66,26 +73,64 @@ vunit unit 0 dc 0 trnoise(1 0.9999n 0 0)
 vscale scale 0 dc 0
 bnoisy noisy 0 v = v(unit) * v(scale) * (v(mode) + (1 - v(mode)) * (1 - v(autozeroing)))
 
-* Move the input against each decision, late in clk high, so that the trials
-* follow the trip point, and offset each trial from it by 30, 80 and 150 uV of
-* alternating sign, which spans a comparison noise of 0.07 to 0.14 mV. The step
-* halves from 8 mV over the first conversion's comparisons and stays at 25 uV
-* from the tenth, so that the trials reach a trip point up to 16 mV away. With
-* 25 uV alone they reached 2 mV, and a layout with a larger offset decided
-* every trial alike.
-.param step = 25u
-.param open = 70n
-vwindow window 0 pulse(0 1 {period + open} 0.5n 0.5n 10n {period})
-bstep stepsize 0 v = max({step}, 16m / pow(2, floor(time / {period})))
-blevel 0 level i = 1p * v(stepsize) / 10.5n * v(window) * (1 - v(mode)) * (1 - v(autozeroing))
-+ * (1 - 2 * v(outp) / {vdd})
-clevel level 0 1p
-rlevel level 0 1e15
-valternate alternate 0 pulse(-1 1 {open + 10.5n} 0.2n 0.2n {period - 0.2n} {2 * period})
-vmiddle middle 0 pulse(0 1 {open + 10.5n + 2 * period} 0.2n 0.2n {2 * period - 0.2n} {6 * period})
-vwide wide 0 pulse(0 1 {open + 10.5n + 4 * period} 0.2n 0.2n {2 * period - 0.2n} {6 * period})
-bsweep sweep 0 v = (v(level) + v(alternate) * (30u + 50u * v(middle) + 120u * v(wide)))
-+ * (1 - v(autozeroing)) * (1 - v(mode))
+* Search for the trip point over comparisons 1 to 9 of the first conversion,
+* moving the input against each decision late in clk high by a step that halves
+* from 8 mV, so that the trials reach a trip point up to 16 mV away. Trials that
+* reached 2 mV were decided all alike on a layout with a larger offset.
+.param open = 65n
+bcomparison comparison 0 v = floor(time / {period})
+bconversion conversion 0 v = floor(v(comparison) / 12)
+bposition position 0 v = v(comparison) - 12 * v(conversion)
+bsearching searching 0 v = (v(conversion) < 0.5) * (v(position) > 0.5) * (v(position) < 9.5)
+
+* Then take the comparisons in pairs, 10 and 11 of the first conversion and 2 to 11
+* of the others. Each pair's setup lies a SAR step above or below its side's level,
+* in turn, and its trial at the level offset by 30, 80 or 150 uV of alternating
+* sign. The setup decides as a SAR's comparison before the trial does, 1 above and
+* 0 below, so the trials of each side follow previous decisions of one sign and
+* the two sides hold equal numbers.
+bpaired paired 0 v = (v(position) > 1.5) * ((v(conversion) > 0.5) + (v(position) > 9.5) > 0.5)
+bsetup setup 0 v = v(paired) * (v(position) - 2 * floor(v(position) / 2) < 0.5)
+bpair pair 0 v = 5 * v(conversion) + floor((v(position) - 2) / 2) - 4
+bside side 0 v = v(pair) - 2 * floor(v(pair) / 2)
+border order 0 v = floor(v(pair) / 2)
+boffset offset 0 v = (1 - 2 * (v(order) - 2 * floor(v(order) / 2)))
++ * (30u + 50u * (v(order) - 3 * floor(v(order) / 3)) + 20u * (v(order) - 3 * floor(v(order) / 3) > 1.5))
+
+* Take the step before a trial as 1, 2, 4 or 8 LSB of 2.93 mV in the proportions
+* in which a SAR's comparisons near its trip point follow them. Half follow its
+* last step and a quarter the one before, since each step halves the range in
+* which the next comparison lands.
+bcount count 0 v = v(order) + 1
+bruler ruler 0 v = (v(count) - 2 * floor(v(count) / 2) < 0.5) + (v(count) - 4 * floor(v(count) / 4) < 0.5)
++ + (v(count) - 8 * floor(v(count) / 8) < 0.5)
+bsarstep sarstep 0 v = 2.9297m * pow(2, v(ruler))
+
+* Move each side's level against its trials' decisions by a step that halves from
+* 0.3 mV and stays at 25 uV from the fifth trial, so that a side reaches 0.56 mV
+* from the search's end in four trials. A pull of 0.6 mV alone exceeds the row.
+vread read 0 pulse(0 1 {open} 0.5n 0.5n 10n {period})
+bstep stepsize 0 v = v(searching) * 8m / pow(2, v(position) - 1)
++ + v(paired) * (1 - v(setup)) * max(25u, 0.3m / pow(2, v(order)))
+bmove move 0 v = 1p * v(stepsize) / 10.5n * v(read) * (1 - v(mode)) * (1 - 2 * v(outp) / {vdd})
+bone 0 one i = v(move) * (v(searching) + v(paired) * (v(side) < 0.5))
+bzero 0 zero i = v(move) * (v(searching) + v(paired) * (v(side) > 0.5))
+cone one 0 1p
+czero zero 0 1p
+rone one 0 1e15
+rzero zero 0 1e15
+
+* Load the input 5 ns after each fall of clk, the input timing rule of the sizing
+* manual, and hold it through the comparison.
+.param settle = 5n
+vload load 0 pulse(0 1 {settle - 0.5n} 0.2n 0.2n 0.6n {period})
+btarget target 0 v = v(searching) * v(one) + v(paired) * (v(side) < 0.5) * (v(one)
++ + v(setup) * v(sarstep) + (1 - v(setup)) * v(offset)) + v(paired) * (v(side) > 0.5) * (v(zero)
++ - v(setup) * v(sarstep) + (1 - v(setup)) * v(offset))
+bload 0 loaded i = 1p / 0.05n * v(load) * (v(target) - v(loaded))
+cloaded loaded 0 1p
+rloaded loaded 0 1e15
+bsweep sweep 0 v = v(loaded) * (1 - v(autozeroing)) * (1 - v(mode))
 
 * input about the common mode, at the common mode during auto-zero, with the
 * source that .noise refers its input to
@@ -140,8 +185,8 @@ let gain_area = mean(width * (gain_power[1,count-1] + gain_power[0,count-2])) * 
 let density = sqrt(output_area / gain_area)
 set density = "$&density"
 
-* Fit the comparison part to the trials of the conversions, leaving out the
-* first comparison after each auto-zero, whose trip point differs.
+* Fit the comparison part and the pull to the trials of the pairs, each with its
+* setup's decision as the previous one.
 let amplitude = $density / sqrt(2 * 0.9999n)
 alter vscale dc = $&amplitude
 alter vmode dc = 0
@@ -149,17 +194,19 @@ alter rholda = 1e20
 alter rholdb = 1e20
 tran 1n 8000.5n
 let half = v(vdd)[0] / 2
-let cycle = 0
-while cycle lt 95
-  let cycle = cycle + 1
-  if cycle % 12 gt 1
-    let decided = cycle * 83.33n + 83.33n / 2 + 0.1n
-    let read = decided + 30n
-    meas tran decided_level find v(sweep) at=$&decided
-    meas tran decided_output find v(outp) at=$&read
-    let decision = decided_output gt half
-    echo "trial $&decided_level $&decision"
-  end
+let index = 0
+while index lt 36
+  let first = 12 * floor((index + 4) / 5) + 2 * (index + 4 - 5 * floor((index + 4) / 5)) + 2
+  let setup_read = first * 83.33n + 83.33n / 2 + 30.1n
+  let decided = (first + 1) * 83.33n + 83.33n / 2 + 0.1n
+  let decided_read = decided + 30n
+  meas tran setup_output find v(outp) at=$&setup_read
+  meas tran decided_level find v(sweep) at=$&decided
+  meas tran decided_output find v(outp) at=$&decided_read
+  let previous = setup_output gt half
+  let decision = decided_output gt half
+  echo "trial $&decided_level $&decision $&previous"
+  let index = index + 1
 end
 
 * agreement, the static comparison case with the noise source alone
