@@ -6,7 +6,8 @@ PERIOD = 83.33e-9
 RESOLUTION_MV = 0.44 / 20
 
 
-@pytest.mark.parametrize("name", ["offset", "noaz", "power", "decision", "kickback", "noise"])
+@pytest.mark.parametrize("name", ["offset", "noaz", "power", "decision", "kickback", "noise",
+                                  "memory"])
 def test_standin_ends_with_the_bench(name):
     bench = body(BENCHES / f"{name}.sp")
     assert body(STANDINS / f"{name}_standin.sp")[-len(bench):] == bench
