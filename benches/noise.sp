@@ -42,17 +42,20 @@ bsearching searching 0 v = (v(conversion) < 0.5) * (v(position) > 0.5) * (v(posi
 
 * Then take the comparisons in pairs, 10 and 11 of the first conversion and 2 to 11
 * of the others. Each pair's setup lies a SAR step above or below its side's level,
-* in turn, and its trial at the level offset by 30, 80 or 150 uV of alternating
+* in turn, and its trial at the level offset by 20, 50 or 100 uV of alternating
 * sign. The setup decides as a SAR's comparison before the trial does, 1 above and
 * 0 below, so the trials of each side follow previous decisions of one sign and
 * the two sides hold equal numbers.
+* Keep the offsets small for the 18 trials of a side. In 400 Gaussian draws of a
+* comparison noise of 0.075 mV, offsets of 30, 80 and 150 uV left the decisions
+* of both sides apart, with no fit, in 2% of the draws, and these in 0.25%.
 bpaired paired 0 v = (v(position) > 1.5) * ((v(conversion) > 0.5) + (v(position) > 9.5) > 0.5)
 bsetup setup 0 v = v(paired) * (v(position) - 2 * floor(v(position) / 2) < 0.5)
 bpair pair 0 v = 5 * v(conversion) + floor((v(position) - 2) / 2) - 4
 bside side 0 v = v(pair) - 2 * floor(v(pair) / 2)
 border order 0 v = floor(v(pair) / 2)
 boffset offset 0 v = (1 - 2 * (v(order) - 2 * floor(v(order) / 2)))
-+ * (30u + 50u * (v(order) - 3 * floor(v(order) / 3)) + 20u * (v(order) - 3 * floor(v(order) / 3) > 1.5))
++ * (20u + 30u * (v(order) - 3 * floor(v(order) / 3)) + 20u * (v(order) - 3 * floor(v(order) / 3) > 1.5))
 
 * Take the step before a trial as 1, 2, 4 or 8 LSB of 2.93 mV in the proportions
 * in which a SAR's comparisons near its trip point follow them. Half follow its

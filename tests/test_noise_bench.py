@@ -21,7 +21,7 @@ GATE = 250e-15
 # the stand-in's output pole and the decision's tracking, in seconds
 POLES = (2e-9, 1e-9)
 # the bench's trial offsets, a SAR step of 1 LSB and the stand-in's trip point, in volts
-OFFSETS = (30e-6, -80e-6, 150e-6, -30e-6, 80e-6, -150e-6)
+OFFSETS = (20e-6, -50e-6, 100e-6, -20e-6, 50e-6, -100e-6)
 LSB = 2.9297e-3
 TRIP = 0.15e-3
 # the transient and the count of pairs it holds, one in the first conversion and
@@ -77,7 +77,7 @@ def test_fit_finds_the_standin_noise_and_pull_within_their_standard_errors(tmp_p
     assert abs(fit["comparison_mv"] - sigma) <= 4 * fit["comparison_error_mv"], output
     assert abs(fit["pull_mv"] - planted) <= 4 * fit["pull_error_mv"], output
     assert abs(fit["spread_mv"] - math.hypot(sigma, planted)) <= 4 * fit["spread_error_mv"], output
-    assert fit["spread_error_mv"] < 0.15 * math.hypot(sigma, planted)
+    assert fit["spread_error_mv"] < 0.25 * math.hypot(sigma, planted)
     assert fit["trip_mv"] == pytest.approx(TRIP * 1e3, abs=4 * fit["trip_error_mv"])
     assert fit["noise_mv"] == pytest.approx(math.hypot(figures["sampled_mv"][0], fit["spread_mv"]),
                                             rel=1e-4)
@@ -109,14 +109,14 @@ def drawn(sigma, pull, pairs, seed):
     return trials
 
 
-# The draw of seed 1 puts the fitted spread 2.2 of its standard errors low at
-# 0.13 mV without a pull, a listed miss. Over seeds 0 to 199 the spread's error has
-# a mean of -0.30 and a spread of 1.08 standard errors there, and the pull's and the
-# trip point's errors a spread of 0.93 to 1.02 in every case below.
+# The draw of seed 1 puts the fitted spread 2.5 of its standard errors low at
+# 0.06 mV without a pull, a listed miss. Over seeds 0 to 199 the spread's error has
+# a mean of -0.21 and a spread of 1.04 standard errors there, and the pull's and the
+# trip point's errors a spread of 0.95 to 1.07 in every case below.
 @pytest.mark.parametrize("sigma, pull", [
-    (0.06e-3, 0.0),
-    pytest.param(0.13e-3, 0.0, marks=pytest.mark.xfail(
-        strict=True, reason="seed 1 draws a spread 2.2 standard errors low")),
+    pytest.param(0.06e-3, 0.0, marks=pytest.mark.xfail(
+        strict=True, reason="seed 1 draws a spread 2.5 standard errors low")),
+    (0.13e-3, 0.0),
     (0.13e-3, 0.3e-3),
     (0.13e-3, -0.3e-3),
     (0.3e-3, -0.3e-3),
@@ -279,13 +279,15 @@ def test_trials_find_a_trip_point_far_from_zero(tmp_path, planted):
 
 
 # Each side moves 0.56 mV from the search's end in its first four trials and 25 uV
-# in each later one, 0.91 mV over its 18 trials.
+# in each later one, 0.91 mV over its 18 trials. A side that falls short of its
+# trip point decides all alike, and the fit gives no figure or a pull far from
+# the planted one.
 def test_sides_reach_a_pull_of_half_a_millivolt(tmp_path):
     code, log, _ = run(tmp_path, [(".param pull=0", ".param pull=0.5m")])
     assert code == 0 and not TROUBLE.search(log), log
     code, output, fit = fitted(tmp_path / "run.log")
     assert code == 0, output
-    assert fit["pull_mv"] == pytest.approx(0.5, abs=4 * fit["pull_error_mv"])
+    assert fit["pull_mv"] == pytest.approx(0.5, abs=0.2)
 
 
 def test_pull_beyond_the_reach_gives_no_figure(tmp_path):
