@@ -633,3 +633,49 @@ the clocked nets now carry their routes, and the current lies within 3% of
 its limit at ``ss_hot``. The decision time grows by about 2.5 times with the
 latch's extracted node capacitance and stays a tenth of its limit. The
 kickback falls to less than half.
+
+Memory of the previous decision
+-------------------------------
+
+The noise bench fits its trials with a pull toward the previous decision, each
+trial after a setup a SAR step away, and the memory bench measures that pull
+without noise for three sizes of the step. The noise figures below come from
+``signoff sim signoff/comparator.toml noise --corner tt --samples 0`` on the
+extracted netlist, beside one run of the same command with trials offset by
+30, 80 and 150 uV in place of 20, 50 and 100 uV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure (mV)
+     - Offsets of 20 to 100 uV
+     - Offsets of 30 to 150 uV
+   * - comparison part and its standard error
+     - 0.087 and 0.030
+     - 0.150 and 0.054
+   * - pull and its standard error
+     - 0.034 and 0.023
+     - 0.051 and 0.041
+   * - spread and its standard error
+     - 0.093 and 0.031
+     - 0.158 and 0.047
+   * - sampled part
+     - 0.373
+     - 0.373
+   * - ``noise_mv`` and its standard error
+     - 0.385 and 0.008
+     - 0.405 and 0.018
+   * - ``agreement``
+     - 1.018
+     - 1.056
+
+``signoff sim signoff/comparator.toml memory --corner tt --samples 0`` gave a
+pull of -63 uV after a full-scale step and 0 uV after steps of 32 LSB and
+1 LSB, each known to within half its resolution of 125 uV. The trip points
+were 63 uV after a full-scale 1 and -63 uV after a full-scale 0, and 63 uV
+after either decision at the two smaller steps. A copy of the bench that
+loaded each input 21.7 ns after the rise of ``clk``, in the high half of the
+comparison before, gave 0 uV at all three sizes. Neither bench shows a pull
+near the 0.46 mV toward the previous decision that would take a spread of
+0.395 mV to 0.609 mV.
