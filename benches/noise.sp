@@ -30,28 +30,37 @@ vunit unit 0 dc 0 trnoise(1 0.9999n 0 0)
 vscale scale 0 dc 0
 bnoisy noisy 0 v = v(unit) * v(scale) * (v(mode) + (1 - v(mode)) * (1 - v(autozeroing)))
 
-* Search for the trip point over comparisons 1 to 9 of the first conversion,
-* moving the input against each decision late in clk high by a step that halves
-* from 8 mV, so that the trials reach a trip point up to 16 mV away. Trials that
-* reached 2 mV were decided all alike on a layout with a larger offset.
+* Take the comparisons in pairs of a setup a SAR step above or below a level and a
+* trial near the level. The setup decides as a SAR's comparison before the trial
+* does, 1 above and 0 below. Comparisons 1 to 10 of each conversion hold five pairs
+* and comparison 11 rests at the common mode.
 .param open = 65n
 bcomparison comparison 0 v = floor(time / {period})
 bconversion conversion 0 v = floor(v(comparison) / 12)
 bposition position 0 v = v(comparison) - 12 * v(conversion)
-bsearching searching 0 v = (v(conversion) < 0.5) * (v(position) > 0.5) * (v(position) < 9.5)
+binside inside 0 v = (v(position) > 0.5) * (v(position) < 10.5)
+bslot slot 0 v = floor((v(position) - 1) / 2)
+bsetup setup 0 v = v(inside) * (v(position) - 2 * v(slot) < 1.5)
 
-* Then take the comparisons in pairs, 10 and 11 of the first conversion and 2 to 11
-* of the others. Each pair's setup lies a SAR step above or below its side's level,
-* in turn, and its trial at the level offset by 20, 50 or 100 uV of alternating
-* sign. The setup decides as a SAR's comparison before the trial does, 1 above and
-* 0 below, so the trials of each side follow previous decisions of one sign and
-* the two sides hold equal numbers.
-* Keep the offsets small for the 18 trials of a side. In 400 Gaussian draws of a
+* Search for the trip point over the first conversion's pairs, each setup 1 LSB
+* above or below in turn, moving the level against each trial's decision late in
+* clk high by a step that halves from 8 mV, so that the trials reach a trip point
+* up to 15.5 mV away. Trials that reached 2 mV were decided all alike on a layout
+* with a larger offset. In the memory bench at ss_hot, a search over single
+* comparisons with steps down to 16 uV ended 0.69 mV below the trip point that
+* follows a step.
+bsearching searching 0 v = v(inside) * (v(conversion) < 0.5)
+bturn turn 0 v = 1 - 2 * (v(slot) - 2 * floor(v(slot) / 2))
+
+* Then the pairs' setups lie above or below, in turn, each side's level, and their
+* trials at the level offset by 20, 50 or 100 uV of alternating sign, so that the
+* trials of each side follow previous decisions of one sign and the two sides hold
+* 17 trials each.
+* Keep the offsets small for the 17 trials of a side. In 400 Gaussian draws of a
 * comparison noise of 0.075 mV, offsets of 30, 80 and 150 uV left the decisions
-* of both sides apart, with no fit, in 2% of the draws, and these in 0.25%.
-bpaired paired 0 v = (v(position) > 1.5) * ((v(conversion) > 0.5) + (v(position) > 9.5) > 0.5)
-bsetup setup 0 v = v(paired) * (v(position) - 2 * floor(v(position) / 2) < 0.5)
-bpair pair 0 v = 5 * v(conversion) + floor((v(position) - 2) / 2) - 4
+* of both sides apart, with no fit, in 3.75% of the draws, and these in 0.5%.
+bpaired paired 0 v = v(inside) * (v(conversion) > 0.5)
+bpair pair 0 v = 5 * (v(conversion) - 1) + v(slot)
 bside side 0 v = v(pair) - 2 * floor(v(pair) / 2)
 border order 0 v = floor(v(pair) / 2)
 boffset offset 0 v = (1 - 2 * (v(order) - 2 * floor(v(order) / 2)))
@@ -67,11 +76,11 @@ bruler ruler 0 v = (v(count) - 2 * floor(v(count) / 2) < 0.5) + (v(count) - 4 * 
 bsarstep sarstep 0 v = 2.9297m * pow(2, v(ruler))
 
 * Move each side's level against its trials' decisions by a step that halves from
-* 0.3 mV and stays at 25 uV from the fifth trial, so that a side reaches 0.56 mV
+* 0.5 mV and stays at 25 uV from the fifth trial, so that a side reaches 0.94 mV
 * from the search's end in four trials. A pull of 0.6 mV alone exceeds the row.
 vread read 0 pulse(0 1 {open} 0.5n 0.5n 10n {period})
-bstep stepsize 0 v = v(searching) * 8m / pow(2, v(position) - 1)
-+ + v(paired) * (1 - v(setup)) * max(25u, 0.3m / pow(2, v(order)))
+bstep stepsize 0 v = (1 - v(setup)) * (v(searching) * 8m / pow(2, v(slot))
++ + v(paired) * max(25u, 0.5m / pow(2, v(order))))
 bmove move 0 v = 1p * v(stepsize) / 10.5n * v(read) * (1 - v(mode)) * (1 - 2 * v(outp) / {vdd})
 bone 0 one i = v(move) * (v(searching) + v(paired) * (v(side) < 0.5))
 bzero 0 zero i = v(move) * (v(searching) + v(paired) * (v(side) > 0.5))
@@ -84,7 +93,8 @@ rzero zero 0 1e15
 * manual, and hold it through the comparison.
 .param settle = 5n
 vload load 0 pulse(0 1 {settle - 0.5n} 0.2n 0.2n 0.6n {period})
-btarget target 0 v = v(searching) * v(one) + v(paired) * (v(side) < 0.5) * (v(one)
+btarget target 0 v = v(searching) * (v(one) + v(setup) * v(turn) * 2.9297m)
++ + v(paired) * (v(side) < 0.5) * (v(one)
 + + v(setup) * v(sarstep) + (1 - v(setup)) * v(offset)) + v(paired) * (v(side) > 0.5) * (v(zero)
 + - v(setup) * v(sarstep) + (1 - v(setup)) * v(offset))
 bload 0 loaded i = 1p / 0.05n * v(load) * (v(target) - v(loaded))
@@ -152,11 +162,11 @@ alter vscale dc = $&amplitude
 alter vmode dc = 0
 alter rholda = 1e20
 alter rholdb = 1e20
-tran 1n 8000.5n
+tran 1n 7750.5n
 let half = v(vdd)[0] / 2
 let index = 0
-while index lt 36
-  let first = 12 * floor((index + 4) / 5) + 2 * (index + 4 - 5 * floor((index + 4) / 5)) + 2
+while index lt 34
+  let first = 12 * floor(index / 5) + 2 * (index - 5 * floor(index / 5)) + 13
   let setup_read = first * 83.33n + 83.33n / 2 + 30.1n
   let decided = (first + 1) * 83.33n + 83.33n / 2 + 0.1n
   let decided_read = decided + 30n

@@ -4,7 +4,7 @@ from test_benches import TROUBLE, run_standin
 
 # steps of the bench, in volts
 SIZES = {"full": 1.5, "step": 93.75e-3, "small": 2.9297e-3}
-# window of plus and minus 1 mV searched in four rounds
+# window of plus and minus 1 mV about the first search's end, searched in four rounds
 RESOLUTION_UV = 125
 
 
@@ -39,25 +39,41 @@ def test_pull_of_each_size_within_the_resolution(tmp_path, pull, memory):
         assert abs(after_zero - (0.15e-3 + shift) * 1e6) <= RESOLUTION_UV / 2, name
 
 
-# The last trials of a search lie 0.875 mV from the middle of the window.
-@pytest.mark.parametrize("trip", ["0.85m", "-0.85m"])
-def test_trip_point_just_inside_the_window(tmp_path, trip):
+# A memory of m shifts the full-scale trip points by 1.5 m and the others by less
+# than 60 uV, and the first search ends within 125 uV of the trip point of 0.15 mV,
+# at 0.132 mV. The last trials lie 0.875 mV from where the first search ends.
+@pytest.mark.parametrize("memory", ["5.5e-4", "-5.5e-4"])
+def test_full_scale_trip_points_just_inside_the_window(tmp_path, memory):
+    code, log, figures = run(tmp_path, planted(pull="0", memory=memory))
+    assert code == 0 and not TROUBLE.search(log), log
+    shift = float(memory) * SIZES["full"]
+    assert abs(figures["pull_full_uv"][0] - shift * 1e6) <= RESOLUTION_UV / 2, log
+    assert abs(figures["centre_uv"][0] - 150) <= 125
+
+
+@pytest.mark.parametrize("memory", ["6.1e-4", "-6.1e-4"])
+def test_full_scale_trip_points_past_the_window_print_no_pull_of_their_size(tmp_path, memory):
+    code, log, figures = run(tmp_path, planted(pull="0", memory=memory))
+    assert code == 0 and not TROUBLE.search(log), log
+    assert "pull_full_uv" not in figures, log
+    for name in ("step", "small"):
+        shift = float(memory) * SIZES[name]
+        assert abs(figures[f"pull_{name}_uv"][0] - shift * 1e6) <= RESOLUTION_UV / 2, log
+
+
+# The first search reaches 3.875 mV, and the trials 0.875 mV beyond.
+@pytest.mark.parametrize("trip", ["4.7m", "-4.7m"])
+def test_trip_point_just_inside_the_reach(tmp_path, trip):
     code, log, figures = run(tmp_path, planted(trip=trip, pull="0"))
     assert code == 0 and not TROUBLE.search(log), log
     for name in SIZES:
         assert abs(figures[f"pull_{name}_uv"][0]) <= RESOLUTION_UV / 2, log
+        assert abs(figures[f"trip_{name}_one_uv"][0] - volts(trip) * 1e6) <= RESOLUTION_UV / 2
 
 
-@pytest.mark.parametrize("trip", ["0.9m", "-0.9m"])
-def test_trip_point_past_the_window_prints_no_pull(tmp_path, trip):
+@pytest.mark.parametrize("trip", ["4.8m", "-4.8m"])
+def test_trip_point_past_the_reach_prints_no_pull(tmp_path, trip):
     _, log, figures = run(tmp_path, planted(trip=trip, pull="0"))
-    for name in SIZES:
-        assert f"pull_{name}_uv" not in figures, log
-
-
-# a pull of 0.8 mV puts the trip point after a 1 inside the window and after a 0 past it
-def test_one_sign_past_the_window_prints_no_pull(tmp_path):
-    _, log, figures = run(tmp_path, planted(trip="0.15m", pull="0.8m"))
     for name in SIZES:
         assert f"pull_{name}_uv" not in figures, log
 

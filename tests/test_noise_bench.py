@@ -24,9 +24,9 @@ POLES = (2e-9, 1e-9)
 OFFSETS = (20e-6, -50e-6, 100e-6, -20e-6, 50e-6, -100e-6)
 LSB = 2.9297e-3
 TRIP = 0.15e-3
-# the transient and the count of pairs it holds, one in the first conversion and
-# five in each later one
-LONG = [("tran 1n 8000.5n", "tran 1n 40000.5n"), ("while index lt 36", "while index lt 196")]
+# a transient of 40 us and the count of its trials, five in each conversion after
+# the first, less one so that both sides hold equal numbers
+LONG = [("tran 1n 7750.5n", "tran 1n 40000.5n"), ("while index lt 34", "while index lt 194")]
 
 
 def run(tmp_path, changes=()):
@@ -69,10 +69,10 @@ def test_fit_finds_the_standin_noise_and_pull_within_their_standard_errors(tmp_p
     assert code == 0, output
     sigma = density * math.sqrt(bandwidth()) * 1e3
     planted = float(pull.replace("m", "")) if pull != "0" else 0.0
-    assert fit["comparisons"] == 196
-    assert fit["after_one"] == fit["after_zero"] == 98
+    assert fit["comparisons"] == 194
+    assert fit["after_one"] == fit["after_zero"] == 97
 
-    # trnoise draws anew in every run, and the figures of 196 decisions spread with
+    # trnoise draws anew in every run, and the figures of 194 decisions spread with
     # tails a little wider than their standard errors give, so hold each within four
     assert abs(fit["comparison_mv"] - sigma) <= 4 * fit["comparison_error_mv"], output
     assert abs(fit["pull_mv"] - planted) <= 4 * fit["pull_error_mv"], output
@@ -95,7 +95,8 @@ def drawn(sigma, pull, pairs, seed):
         return previous
 
     level = 0.0
-    for step in range(9):
+    for step in range(5):
+        decide(level + (1 - 2 * (step % 2)) * LSB)
         level -= 8e-3 / 2 ** step * (2 * decide(level) - 1)
     levels = [level, level]
     trials = []
@@ -105,17 +106,15 @@ def drawn(sigma, pull, pairs, seed):
         level = levels[side] + OFFSETS[order % len(OFFSETS)]
         decision = decide(level)
         trials.append((level, decision, before))
-        levels[side] -= max(25e-6, 0.3e-3 / 2 ** order) * (2 * decision - 1)
+        levels[side] -= max(25e-6, 0.5e-3 / 2 ** order) * (2 * decision - 1)
     return trials
 
 
-# The draw of seed 1 puts the fitted spread 2.5 of its standard errors low at
-# 0.06 mV without a pull, a listed miss. Over seeds 0 to 199 the spread's error has
-# a mean of -0.21 and a spread of 1.04 standard errors there, and the pull's and the
-# trip point's errors a spread of 0.95 to 1.07 in every case below.
+# Over seeds 0 to 199 the spread's error has a mean of -0.10 to -0.54 and a spread
+# of 0.96 to 1.13 standard errors in these cases, and the pull's and the trip
+# point's errors a spread of 0.95 to 1.16. Seed 1 lies within 1.94 in every case.
 @pytest.mark.parametrize("sigma, pull", [
-    pytest.param(0.06e-3, 0.0, marks=pytest.mark.xfail(
-        strict=True, reason="seed 1 draws a spread 2.5 standard errors low")),
+    (0.06e-3, 0.0),
     (0.13e-3, 0.0),
     (0.13e-3, 0.3e-3),
     (0.13e-3, -0.3e-3),
@@ -278,8 +277,8 @@ def test_trials_find_a_trip_point_far_from_zero(tmp_path, planted):
     assert fit["trip_mv"] == pytest.approx(expected, abs=4 * fit["trip_error_mv"] + 0.05)
 
 
-# Each side moves 0.56 mV from the search's end in its first four trials and 25 uV
-# in each later one, 0.91 mV over its 18 trials. A side that falls short of its
+# Each side moves 0.94 mV from the search's end in its first four trials and 25 uV
+# in each later one, 1.26 mV over its 17 trials. A side that falls short of its
 # trip point decides all alike, and the fit gives no figure or a pull far from
 # the planted one.
 def test_sides_reach_a_pull_of_half_a_millivolt(tmp_path):

@@ -36,21 +36,33 @@ baz az 0 v = {vdd} * v(autozeroing)
 vclock clock 0 pulse(0 {vdd} {period / 2 - 0.1n} 0.2n 0.2n {period / 2 - 0.2n} {period})
 bclk clk 0 v = v(clock) * (1 - v(autozeroing))
 
-* Each pair of comparisons takes a setup a step above or below its search's level,
-* decided 1 above and 0 below, and then a trial at the level itself. The steps are
-* full scale, the SAR's step of 32 LSB before its fifth comparison and its step of
-* 1 LSB before its tenth. Comparisons 1 to 10 of each conversion hold five pairs
-* and comparison 11 rests at the common mode. The six searches take the pairs in
-* turn, full, middle and small, each after a 1 and then after a 0.
+* Take the comparisons in pairs of a setup a step above or below a level, decided
+* 1 above and 0 below, and a trial at the level itself. Comparisons 1 to 10 of each
+* conversion hold five pairs and comparison 11 rests at the common mode.
+.param open = 65n
+bcomparison comparison 0 v = floor(time / {period})
+bconversion conversion 0 v = floor(v(comparison) / 12)
+bposition position 0 v = v(comparison) - 12 * v(conversion)
+binside inside 0 v = (v(position) > 0.5) * (v(position) < 10.5)
+bslot slot 0 v = floor((v(position) - 1) / 2)
+bsetup setup 0 v = v(inside) * (v(position) - 2 * v(slot) < 1.5)
+
+* Search for the trip point over the first conversion's pairs, each setup 1 LSB
+* above or below in turn, moving every level against each trial's decision by a
+* step that halves from 2 mV, so that the windows below start from a trip point
+* up to 3.9 mV away. At ss_hot a search over single comparisons with steps down
+* to 16 uV ended 0.69 mV below the trip point that follows a step.
+bsearching searching 0 v = v(inside) * (v(conversion) < 0.5)
+bturn turn 0 v = 1 - 2 * (v(slot) - 2 * floor(v(slot) / 2))
+
+* Then the six searches take the pairs in turn, full, middle and small, each after
+* a 1 and then after a 0. The steps are full scale, the SAR's step of 32 LSB before
+* its fifth comparison and its step of 1 LSB before its tenth.
 .param full = 1.5
 .param middle = 93.75m
 .param small = 2.9297m
-bcomparison comparison 0 v = floor(time / {period})
-bposition position 0 v = v(comparison) - 12 * floor(v(comparison) / 12)
-bactive active 0 v = (v(position) > 0.5) * (v(position) < 10.5)
-bslot slot 0 v = floor((v(position) - 1) / 2)
-bsetup setup 0 v = v(active) * (v(position) - 2 * v(slot) < 1.5)
-bpair pair 0 v = 5 * floor(v(comparison) / 12) + v(slot)
+bactive active 0 v = v(inside) * (v(conversion) > 0.5)
+bpair pair 0 v = 5 * (v(conversion) - 1) + v(slot)
 bsearch search 0 v = v(pair) - 6 * floor(v(pair) / 6)
 bs0 s0 0 v = v(active) * (abs(v(search)) < 0.5)
 bs1 s1 0 v = v(active) * (abs(v(search) - 1) < 0.5)
@@ -61,18 +73,18 @@ bs5 s5 0 v = v(active) * (abs(v(search) - 5) < 0.5)
 
 * Move each search's level against its trial's decision, late in clk high, by a
 * step that halves in each round from half the window, so that four rounds within
-* plus and minus 1 mV leave an interval of 125 uV.
+* plus and minus 1 mV of the first search's end leave an interval of 125 uV.
 .param window = 1m
-.param open = 65n
 vread read 0 pulse(0 1 {open} 0.5n 0.5n 10n {period})
-bstep stepsize 0 v = {window} / pow(2, floor(v(pair) / 6) + 1)
-bmove move 0 v = 1p * v(stepsize) / 10.5n * v(read) * (1 - v(setup)) * (1 - 2 * v(outp) / {vdd})
-bl0 0 l0 i = v(move) * v(s0)
-bl1 0 l1 i = v(move) * v(s1)
-bl2 0 l2 i = v(move) * v(s2)
-bl3 0 l3 i = v(move) * v(s3)
-bl4 0 l4 i = v(move) * v(s4)
-bl5 0 l5 i = v(move) * v(s5)
+bstep stepsize 0 v = (1 - v(setup)) * (v(searching) * 2m / pow(2, v(slot))
++ + v(active) * {window} / pow(2, floor(v(pair) / 6) + 1))
+bmove move 0 v = 1p * v(stepsize) / 10.5n * v(read) * (1 - 2 * v(outp) / {vdd})
+bl0 0 l0 i = v(move) * (v(searching) + v(s0))
+bl1 0 l1 i = v(move) * (v(searching) + v(s1))
+bl2 0 l2 i = v(move) * (v(searching) + v(s2))
+bl3 0 l3 i = v(move) * (v(searching) + v(s3))
+bl4 0 l4 i = v(move) * (v(searching) + v(s4))
+bl5 0 l5 i = v(move) * (v(searching) + v(s5))
 cl0 l0 0 1p
 cl1 l1 0 1p
 cl2 l2 0 1p
@@ -90,7 +102,8 @@ rl5 l5 0 1e15
 * manual, and hold it through the comparison.
 .param settle = 5n
 vload load 0 pulse(0 1 {settle - 0.5n} 0.2n 0.2n 0.6n {period})
-btarget target 0 v = v(s0) * (v(l0) + v(setup) * {full}) + v(s1) * (v(l1) - v(setup) * {full})
+btarget target 0 v = v(searching) * (v(l0) + v(setup) * v(turn) * {small})
++ + v(s0) * (v(l0) + v(setup) * {full}) + v(s1) * (v(l1) - v(setup) * {full})
 + + v(s2) * (v(l2) + v(setup) * {middle}) + v(s3) * (v(l3) - v(setup) * {middle})
 + + v(s4) * (v(l4) + v(setup) * {small}) + v(s5) * (v(l5) - v(setup) * {small})
 bdiff 0 diff i = 1p / 0.05n * v(load) * (v(target) - v(diff))
@@ -102,8 +115,8 @@ binn inn 0 v = {vdd / 2} - v(diff) / 2
 .option reltol=1e-4
 
 .control
-save v(vdd) v(diff) v(outp)
-tran 2n 4750n
+save v(vdd) v(diff) v(outp) v(l0)
+tran 2n 5750n
 let period = 83.33n
 let rounds = 4
 let window = 1m
@@ -116,7 +129,7 @@ let wrong = 0
 let index = 0
 while index lt 6 * rounds
   let which = index - 6 * floor(index / 6)
-  let first = 12 * floor(index / 5) + 2 * (index - 5 * floor(index / 5)) + 1
+  let first = 12 * floor(index / 5) + 2 * (index - 5 * floor(index / 5)) + 13
   let setup_read = first * period + period / 2 + 30.1n
   let trial_at = (first + 1) * period + period / 2 + 0.1n
   let trial_read = trial_at + 30n
@@ -143,7 +156,9 @@ let found = (below gt -1) * (above lt 1) * (below lt above)
 let trips = 1e6 * (below + above) / 2
 if wrong eq 0
   let resolution_uv = 1e6 * window / 2^(rounds - 1)
-  print resolution_uv
+  meas tran centre find v(l0) at=1000n
+  let centre_uv = 1e6 * centre
+  print resolution_uv centre_uv
   if found[0] * found[1] eq 1
     let trip_full_one_uv = trips[0]
     let trip_full_zero_uv = trips[1]
