@@ -639,43 +639,66 @@ Memory of the previous decision
 
 The noise bench fits its trials with a pull toward the previous decision, each
 trial after a setup a SAR step away, and the memory bench measures that pull
-without noise for three sizes of the step. The noise figures below come from
-``signoff sim signoff/comparator.toml noise --corner tt --samples 0`` on the
-extracted netlist, beside one run of the same command with trials offset by
-30, 80 and 150 uV in place of 20, 50 and 100 uV.
+without noise for three sizes of the step. The figures below come from
+``signoff sim signoff/comparator.toml BENCH --corner C --samples 0`` on the
+extracted netlist, one run of each bench at each corner shown.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 40 20 20 20
 
-   * - Figure (mV)
-     - Offsets of 20 to 100 uV
-     - Offsets of 30 to 150 uV
-   * - comparison part and its standard error
-     - 0.087 and 0.030
-     - 0.150 and 0.054
-   * - pull and its standard error
-     - 0.034 and 0.023
-     - 0.051 and 0.041
-   * - spread and its standard error
-     - 0.093 and 0.031
-     - 0.158 and 0.047
-   * - sampled part
+   * - Figure
+     - ``tt``
+     - ``ss_hot``
+     - ``ff_cold``
+   * - comparison part and its standard error (mV)
+     - 0.068 and 0.021
+     - 0.121 and 0.041
+     -
+   * - pull and its standard error (mV)
+     - 0.002 and 0.019
+     - -0.012 and 0.031
+     -
+   * - sampled part (mV)
      - 0.373
-     - 0.373
-   * - ``noise_mv`` and its standard error
-     - 0.385 and 0.008
-     - 0.405 and 0.018
+     - 0.359
+     -
+   * - ``noise_mv`` and its standard error (mV)
+     - 0.379 and 0.004
+     - 0.379 and 0.013
+     -
    * - ``agreement``
-     - 1.018
-     - 1.056
+     - 0.946
+     - 0.992
+     -
+   * - trip point of the noise fit (mV)
+     - -0.004
+     - 0.672
+     -
+   * - ``pull_full_uv``, ``pull_step_uv``, ``pull_small_uv``
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - trip points of the memory bench (uV)
+     - -55
+     - 694 to 695
+     - -320
+   * - end of the memory bench's first search, ``centre_uv``
+     - 132
+     - 632
+     - -382
 
-``signoff sim signoff/comparator.toml memory --corner tt --samples 0`` gave a
-pull of -63 uV after a full-scale step and 0 uV after steps of 32 LSB and
-1 LSB, each known to within half its resolution of 125 uV. The trip points
-were 63 uV after a full-scale 1 and -63 uV after a full-scale 0, and 63 uV
-after either decision at the two smaller steps. A copy of the bench that
-loaded each input 21.7 ns after the rise of ``clk``, in the high half of the
-comparison before, gave 0 uV at all three sizes. Neither bench shows a pull
-near the 0.46 mV toward the previous decision that would take a spread of
-0.395 mV to 0.609 mV.
+Each pull of the memory bench lies within 0.12 uV of zero, well inside half
+its resolution of 125 uV, and the pulls of the noise fits lie within one
+standard error of zero. After a step of any of the three sizes, and after a
+decision of either sign, the six trip points of a corner agree within 0.3 uV.
+An earlier form of the memory bench, whose first search ran over single
+comparisons with steps that halved down to 16 uV, ended that search at -9, -10
+and -345 uV, while its trip points after a step lay at -71 to 54, 678 and
+-408 uV. At ``ss_hot`` the trip point after a step thus lies 0.69 mV above the
+trip point after small steps, for either sign of the step. Neither bench shows
+a pull near the 0.46 mV toward the previous decision that would take a spread
+of 0.395 mV to 0.609 mV. The noise figures at ``tt`` moved between four runs
+of three successive forms of the bench, ``noise_mv`` from 0.379 to 0.405 mV
+and the comparison part from 0.068 to 0.150 mV, by about their standard
+errors.

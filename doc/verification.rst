@@ -338,17 +338,18 @@ each corner and sample.
      - ``comparator``
      - ``noise_mv``, ``agreement``
      - ``.noise`` and AC runs of the static auto-zero and comparison cases,
-       then eight conversions with a ``trnoise`` source at the input, 36
+       then eight conversions with a ``trnoise`` source at the input, 34
        trials each after a setup a SAR step away, and a fit of the
        decisions with the pull of the previous decision, then a static
        transient of 4.5 us with the ``trnoise`` source alone
    * - ``memory``
      - ``comparator``
      - ``pull_full_uv``, ``pull_step_uv``, ``pull_small_uv``
-     - five conversions without noise, six successive-approximation
-       searches of four rounds within plus and minus 1 mV, each trial after
-       a setup 1.5 V, 93.75 mV or 2.93 mV above or below it; half the trip
-       point after a 0 less the trip point after a 1
+     - six conversions without noise, a search for the trip point, then six
+       successive-approximation searches of four rounds within plus and
+       minus 1 mV of it, each trial after a setup 1.5 V, 93.75 mV or
+       2.93 mV above or below it; half the trip point after a 0 less the
+       trip point after a 1
 
 The search of the offset bench takes steps 1 to 11 in the comparisons of the
 first conversion and steps 12 and 13 in the last two comparisons of the
@@ -399,15 +400,16 @@ was simulated.
 The noise bench holds each gate at its drain through a noiseless 1 GOhm
 resistor for the operating point of the static cases, since with the switches
 open the gates would float up to the supply, and opens it for the
-conversions. The first conversion's comparisons 1 to 9 search for the trip
-point. The comparisons that follow come in pairs of a setup and a trial, 10
-and 11 of the first conversion and 2 to 11 of each later one, 36 pairs in all.
-The setup lies a SAR step above or below its side's level, in turn, and the
-trial at that level offset by 20, 50 or 100 uV. The two sides, after a 1 and
-after a 0, hold 18 trials each, and each side's level moves against its own
-trials' decisions by a step that halves from 0.3 mV to 25 uV. Every input is
-loaded 5 ns after the fall of ``clk``. The deck prints each trial's input, its
-decision and the decision of its setup.
+conversions. Comparisons 1 to 10 of each conversion come in pairs of a setup
+and a trial, and comparison 11 rests at the common mode. The first
+conversion's pairs search for the trip point, each setup 1 LSB above or below
+in turn. In the later conversions each setup lies a SAR step above or below
+its side's level, in turn, and the trial at that level offset by 20, 50 or
+100 uV. The two sides, after a 1 and after a 0, hold 17 trials each, and each
+side's level moves against its own trials' decisions by a step that halves
+from 0.5 mV to 25 uV. Every input is loaded 5 ns after the fall of ``clk``.
+The deck prints each trial's input, its decision and the decision of its
+setup.
 
 After each run sign-off runs ``benches/noise_fit.py`` on the run's log. The
 script fits ``P(one) = Phi((x - trip + pull q) / sigma)``, with ``q`` of 1
@@ -424,20 +426,23 @@ number, and a ``.noise`` result of NaN, which the kit's fully-on
 ``nfet_g5v0d10v5`` can give, stops the run with an ngspice error.
 
 The memory bench measures the trip point without noise after a decision of
-each sign, for three sizes of the step before it. Its five conversions hold
-five pairs each in comparisons 1 to 10, and comparison 11 rests at the common
-mode. Each pair's setup lies 1.5 V, 93.75 mV or 2.93 mV above or below its
-search's level and is decided 1 above and 0 below, and its trial lies at the
-level. The six searches take the pairs in turn, and each moves its level
-against its trial's decision by 0.5, 0.25 and 0.125 mV over four rounds, so
-that each trip point is found within plus and minus 1 mV to an interval of 125
-uV. Every input is loaded 5 ns after the fall of ``clk``, and each decision is
-read 30 ns after the rise of ``clk``. ``pull_full_uv``, ``pull_step_uv`` and
-``pull_small_uv`` are half the trip point after a 0 less the trip point after
-a 1, positive toward the previous decision, and ``resolution_uv`` is the
-interval. A search whose trials were all decided alike, which ends at its
-window's edge, prints no pull of its size. A setup decided the wrong way or a
-decision not taken prints no pull at all.
+each sign, for three sizes of the step before it. Comparisons 1 to 10 of each
+of its six conversions hold five pairs of a setup and a trial, and comparison
+11 rests at the common mode. The first conversion's pairs search for the trip
+point with a step that halves from 2 mV, each setup 1 LSB above or below in
+turn, and so reach 3.875 mV. In the later conversions each setup lies 1.5 V,
+93.75 mV or 2.93 mV above or below its search's level and is decided 1 above
+and 0 below, and its trial lies at the level. The six searches take the pairs
+in turn, and each moves its level against its trial's decision by 0.5, 0.25
+and 0.125 mV over four rounds, so that each trip point is found within plus
+and minus 1 mV of the first search's end, printed as ``centre_uv``, to an
+interval of 125 uV. Every input is loaded 5 ns after the fall of ``clk``, and
+each decision is read 30 ns after the rise of ``clk``. ``pull_full_uv``,
+``pull_step_uv`` and ``pull_small_uv`` are half the trip point after a 0 less
+the trip point after a 1, positive toward the previous decision, and
+``resolution_uv`` is the interval. A search whose trials were all decided
+alike, which ends at its window's edge, prints no pull of its size. A setup
+decided the wrong way or a decision not taken prints no pull at all.
 
 The decision stand-in decides at each rise of ``clk`` with a planted trip
 point and two known delays. Delays of 1.5 ns and 2.5 ns give 2.5 ns with
@@ -463,7 +468,7 @@ with a standard error of 0.04 mV. The ``.noise`` sampled part is held within
 ``sqrt(3 k T / C) / 0.8``, and the greater of the two is printed with the
 resistors at 27 C, where the hand value is greater, and heated by 600 K, where
 the ``.noise`` value is. Its density is held within 1% of that of 10 kOhm over
-0.8, and its agreement within the specification's limits. With 196 pairs, in a
+0.8, and its agreement within the specification's limits. With 194 pairs, in a
 transient of 40 us, and pulls of 0, 0.15 and -0.15 mV, the fitted comparison
 part lies within four of its standard errors of the density times the root of
 the noise bandwidth of the two poles behind samples 1 ns apart, worked out in
@@ -472,21 +477,21 @@ of the root sum of squares of the two. Four standard errors are taken because
 a ``trnoise`` source draws new samples in every run, whatever the seed, and
 the figures of a few hundred decisions spread with tails a little wider than
 their standard errors give. A pull of 0.5 mV is found within 0.2 mV. One of
-1.5 mV, beyond the 0.91 mV that each side's level reaches in 18 trials, and a
+1.5 mV, beyond the 1.26 mV that each side's level reaches in 17 trials, and a
 stand-in that never decides give no figure. A planted trip point of 5 mV and
 -5 mV is found.
 
 A seeded draw of the decisions of 400 pairs, made as the bench makes them on a
 Gaussian noise and a pull, is fitted within two standard errors at a sigma of
-0.13 mV without a pull and with pulls of 0.3 and -0.3 mV, and 0.3 mV with -0.3
-mV. At 0.06 mV without a pull the fitted spread of seed 1 lies 2.5 standard
-errors low, which the test lists as a miss, while over seeds 0 to 199 its
-error has a mean of -0.21 and a spread of 1.04 standard errors. Two trial
-levels after each sign, at which a quarter and three quarters of the decisions
-are ones, with a sampled part of 0.3 mV, a sigma of 0.24 mV and a pull of 0.32
-mV of either sign, give a spread of 0.4 mV and a noise of 0.5 mV. Trials whose
-decisions overlap by 0.1 uV after one sign and part by 0.1 uV after the other
-are fitted, and trials that part by 0.1 uV after both signs are refused.
+0.06 and 0.13 mV without a pull, 0.13 mV with pulls of 0.3 and -0.3 mV, and
+0.3 mV with -0.3 mV. Over seeds 0 to 199 the spread's error has a mean of
+-0.10 to -0.54 and a spread of 0.96 to 1.13 standard errors in these cases.
+Two trial levels after each sign, at which a quarter and three quarters of the
+decisions are ones, with a sampled part of 0.3 mV, a sigma of 0.24 mV and a
+pull of 0.32 mV of either sign, give a spread of 0.4 mV and a noise of 0.5 mV.
+Trials whose decisions overlap by 0.1 uV after one sign and part by 0.1 uV
+after the other are fitted, and trials that part by 0.1 uV after both signs
+are refused.
 
 The memory stand-in decides at each rise of ``clk`` on its input less a
 planted trip point of 0.15 mV, moved toward the previous decision by a planted
@@ -494,9 +499,12 @@ pull and by a planted memory times the previous input, so that a step ``s``
 before a trial shifts its trip point by the pull plus the memory times ``s``.
 Pulls of 0.3 and -0.3 mV, and of 0.11 and -0.11 mV with memories of 1e-4 and
 -1e-4, are found at each size within half the resolution, as are the six trip
-points. A trip point of 0.85 mV or -0.85 mV, inside the last trials at 0.875
-mV, is found, and one of 0.9 mV or -0.9 mV, or a pull of 0.8 mV that puts the
-trip point after a 0 past the window, prints no pull. A stand-in that never
+points. The first search ends at 0.132 mV. Memories of 5.5e-4 and -5.5e-4
+put the full-scale trip points 0.84 and 0.81 mV from it, inside the last
+trials at 0.875 mV, and their pull is found. Memories of 6.1e-4 and -6.1e-4
+put them 0.93 and 0.90 mV away, and the full-scale pull is not printed while
+the other two are. Trip points of 4.7 and -4.7 mV, inside the reach of
+4.75 mV, are found, and 4.8 and -4.8 mV print no pull. A stand-in that never
 decides, or decides the wrong way, prints no pull.
 
 The hand comparisons of the comparator's own figures run its benches on the
@@ -550,14 +558,14 @@ and its two transients hold most of it. The times above are those of its
 earlier trials, 80 comparisons that alternated about one level.
 
 The paired noise bench and the memory bench were timed on the extracted
-netlist at ``tt`` with no mismatch, while other work kept the load average of
-the machine's 8 cores at 14 to 17. Under that load an ngspice run of the
-earlier noise bench took 117.8 s and one of the paired bench 115.8 s, so the
-pairs cost no time of their own, and ``signoff sim`` of the paired bench took
-117.5 s and 92.5 s in two runs. The memory bench's ngspice runs took 29.5 s
-and 22.5 s for its 4.75 us, and its ``signoff sim`` 31.4 s, while the decision
-bench's 1 us took 4.6 s beside it. That lies above the 15 s that a bench run
-at every corner was given.
+netlist without mismatch, while other work kept the load average of the
+machine's 8 cores at 14 to 17. Under that load an ngspice run of the earlier
+noise bench took 117.8 s and one of the first paired form, with the same
+transients, 115.8 s, so the pairs cost no time of their own. ``signoff sim``
+of the paired bench, whose trials end at 7.75 us, took 93.6 s at ``tt`` and
+94.1 s at ``ss_hot``. ``signoff sim`` of the memory bench, 5.75 us, took
+31.2 s at ``ff_cold`` and 40.0 s for ``tt`` and ``ss_hot`` side by side, about
+twice the 15 s that a bench run at every corner was given.
 
 The comparator's faults are the three of the specification. Each is a patch
 under ``tests/faults`` and a ``[[fault]]`` entry of ``signoff/comparator.toml``
