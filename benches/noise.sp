@@ -30,26 +30,77 @@ vunit unit 0 dc 0 trnoise(1 0.9999n 0 0)
 vscale scale 0 dc 0
 bnoisy noisy 0 v = v(unit) * v(scale) * (v(mode) + (1 - v(mode)) * (1 - v(autozeroing)))
 
-* Move the input against each decision, late in clk high, so that the trials
-* follow the trip point, and offset each trial from it by 30, 80 and 150 uV of
-* alternating sign, which spans a comparison noise of 0.07 to 0.14 mV. The step
-* halves from 8 mV over the first conversion's comparisons and stays at 25 uV
-* from the tenth, so that the trials reach a trip point up to 16 mV away. With
-* 25 uV alone they reached 2 mV, and a layout with a larger offset decided
-* every trial alike.
-.param step = 25u
-.param open = 70n
-vwindow window 0 pulse(0 1 {period + open} 0.5n 0.5n 10n {period})
-bstep stepsize 0 v = max({step}, 16m / pow(2, floor(time / {period})))
-blevel 0 level i = 1p * v(stepsize) / 10.5n * v(window) * (1 - v(mode)) * (1 - v(autozeroing))
-+ * (1 - 2 * v(outp) / {vdd})
-clevel level 0 1p
-rlevel level 0 1e15
-valternate alternate 0 pulse(-1 1 {open + 10.5n} 0.2n 0.2n {period - 0.2n} {2 * period})
-vmiddle middle 0 pulse(0 1 {open + 10.5n + 2 * period} 0.2n 0.2n {2 * period - 0.2n} {6 * period})
-vwide wide 0 pulse(0 1 {open + 10.5n + 4 * period} 0.2n 0.2n {2 * period - 0.2n} {6 * period})
-bsweep sweep 0 v = (v(level) + v(alternate) * (30u + 50u * v(middle) + 120u * v(wide)))
-+ * (1 - v(autozeroing)) * (1 - v(mode))
+* Take the comparisons in pairs of a setup a SAR step above or below a level and a
+* trial near the level. The setup decides as a SAR's comparison before the trial
+* does, 1 above and 0 below. Comparisons 1 to 10 of each conversion hold five pairs
+* and comparison 11 rests at the common mode.
+.param open = 65n
+bcomparison comparison 0 v = floor(time / {period})
+bconversion conversion 0 v = floor(v(comparison) / 12)
+bposition position 0 v = v(comparison) - 12 * v(conversion)
+binside inside 0 v = (v(position) > 0.5) * (v(position) < 10.5)
+bslot slot 0 v = floor((v(position) - 1) / 2)
+bsetup setup 0 v = v(inside) * (v(position) - 2 * v(slot) < 1.5)
+
+* Search for the trip point over the first conversion's pairs, each setup 1 LSB
+* above or below in turn, moving the level against each trial's decision late in
+* clk high by a step that halves from 8 mV, so that the trials reach a trip point
+* up to 15.5 mV away. Trials that reached 2 mV were decided all alike on a layout
+* with a larger offset. In the memory bench at ss_hot, a search over single
+* comparisons with steps down to 16 uV ended 0.69 mV below the trip point that
+* follows a step.
+bsearching searching 0 v = v(inside) * (v(conversion) < 0.5)
+bturn turn 0 v = 1 - 2 * (v(slot) - 2 * floor(v(slot) / 2))
+
+* Then the pairs' setups lie above or below, in turn, each side's level, and their
+* trials at the level offset by 20, 50 or 100 uV of alternating sign, so that the
+* trials of each side follow previous decisions of one sign and the two sides hold
+* 17 trials each.
+* Keep the offsets small for the 17 trials of a side. In 400 Gaussian draws of a
+* comparison noise of 0.075 mV, offsets of 30, 80 and 150 uV left the decisions
+* of both sides apart, with no fit, in 3.75% of the draws, and these in 0.5%.
+bpaired paired 0 v = v(inside) * (v(conversion) > 0.5)
+bpair pair 0 v = 5 * (v(conversion) - 1) + v(slot)
+bside side 0 v = v(pair) - 2 * floor(v(pair) / 2)
+border order 0 v = floor(v(pair) / 2)
+boffset offset 0 v = (1 - 2 * (v(order) - 2 * floor(v(order) / 2)))
++ * (20u + 30u * (v(order) - 3 * floor(v(order) / 3)) + 20u * (v(order) - 3 * floor(v(order) / 3) > 1.5))
+
+* Take the step before a trial as 1, 2, 4 or 8 LSB of 2.93 mV in the proportions
+* in which a SAR's comparisons near its trip point follow them. Half follow its
+* last step and a quarter the one before, since each step halves the range in
+* which the next comparison lands.
+bcount count 0 v = v(order) + 1
+bruler ruler 0 v = (v(count) - 2 * floor(v(count) / 2) < 0.5) + (v(count) - 4 * floor(v(count) / 4) < 0.5)
++ + (v(count) - 8 * floor(v(count) / 8) < 0.5)
+bsarstep sarstep 0 v = 2.9297m * pow(2, v(ruler))
+
+* Move each side's level against its trials' decisions by a step that halves from
+* 0.5 mV and stays at 25 uV from the fifth trial, so that a side reaches 0.94 mV
+* from the search's end in four trials. A pull of 0.6 mV alone exceeds the row.
+vread read 0 pulse(0 1 {open} 0.5n 0.5n 10n {period})
+bstep stepsize 0 v = (1 - v(setup)) * (v(searching) * 8m / pow(2, v(slot))
++ + v(paired) * max(25u, 0.5m / pow(2, v(order))))
+bmove move 0 v = 1p * v(stepsize) / 10.5n * v(read) * (1 - v(mode)) * (1 - 2 * v(outp) / {vdd})
+bone 0 one i = v(move) * (v(searching) + v(paired) * (v(side) < 0.5))
+bzero 0 zero i = v(move) * (v(searching) + v(paired) * (v(side) > 0.5))
+cone one 0 1p
+czero zero 0 1p
+rone one 0 1e15
+rzero zero 0 1e15
+
+* Load the input 5 ns after each fall of clk, the input timing rule of the sizing
+* manual, and hold it through the comparison.
+.param settle = 5n
+vload load 0 pulse(0 1 {settle - 0.5n} 0.2n 0.2n 0.6n {period})
+btarget target 0 v = v(searching) * (v(one) + v(setup) * v(turn) * 2.9297m)
++ + v(paired) * (v(side) < 0.5) * (v(one)
++ + v(setup) * v(sarstep) + (1 - v(setup)) * v(offset)) + v(paired) * (v(side) > 0.5) * (v(zero)
++ - v(setup) * v(sarstep) + (1 - v(setup)) * v(offset))
+bload 0 loaded i = 1p / 0.05n * v(load) * (v(target) - v(loaded))
+cloaded loaded 0 1p
+rloaded loaded 0 1e15
+bsweep sweep 0 v = v(loaded) * (1 - v(autozeroing)) * (1 - v(mode))
 
 * input about the common mode, at the common mode during auto-zero, with the
 * source that .noise refers its input to
@@ -104,26 +155,28 @@ let gain_area = mean(width * (gain_power[1,count-1] + gain_power[0,count-2])) * 
 let density = sqrt(output_area / gain_area)
 set density = "$&density"
 
-* Fit the comparison part to the trials of the conversions, leaving out the
-* first comparison after each auto-zero, whose trip point differs.
+* Fit the comparison part and the pull to the trials of the pairs, each with its
+* setup's decision as the previous one.
 let amplitude = $density / sqrt(2 * 0.9999n)
 alter vscale dc = $&amplitude
 alter vmode dc = 0
 alter rholda = 1e20
 alter rholdb = 1e20
-tran 1n 8000.5n
+tran 1n 7750.5n
 let half = v(vdd)[0] / 2
-let cycle = 0
-while cycle lt 95
-  let cycle = cycle + 1
-  if cycle % 12 gt 1
-    let decided = cycle * 83.33n + 83.33n / 2 + 0.1n
-    let read = decided + 30n
-    meas tran decided_level find v(sweep) at=$&decided
-    meas tran decided_output find v(outp) at=$&read
-    let decision = decided_output gt half
-    echo "trial $&decided_level $&decision"
-  end
+let index = 0
+while index lt 34
+  let first = 12 * floor(index / 5) + 2 * (index - 5 * floor(index / 5)) + 13
+  let setup_read = first * 83.33n + 83.33n / 2 + 30.1n
+  let decided = (first + 1) * 83.33n + 83.33n / 2 + 0.1n
+  let decided_read = decided + 30n
+  meas tran setup_output find v(outp) at=$&setup_read
+  meas tran decided_level find v(sweep) at=$&decided
+  meas tran decided_output find v(outp) at=$&decided_read
+  let previous = setup_output gt half
+  let decision = decided_output gt half
+  echo "trial $&decided_level $&decision $&previous"
+  let index = index + 1
 end
 
 * agreement, the static comparison case with the noise source alone

@@ -49,7 +49,8 @@ def assert_close_or_absent(figures, log, name, resolution, planted):
         assert_close(figures, log, name, resolution, planted)
 
 
-@pytest.mark.parametrize("name", ["offset", "noaz", "power", "decision", "kickback", "noise"])
+@pytest.mark.parametrize("name", ["offset", "noaz", "power", "decision", "kickback", "noise",
+                                  "memory"])
 def test_standin_ends_with_the_bench(name):
     bench = body(BENCHES / f"{name}.sp")
     assert body(STANDINS / f"{name}_standin.sp")[-len(bench):] == bench
