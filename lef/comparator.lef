@@ -5,13 +5,13 @@ MACRO comparator
   CLASS BLOCK ;
   FOREIGN comparator 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 93.935 BY 205.840 ;
+  SIZE 93.935 BY 220.800 ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 81.815 204.840 82.115 205.840 ;
+        RECT 81.815 219.800 82.115 220.800 ;
     END
   END vdd
   PIN vss
@@ -19,7 +19,7 @@ MACRO comparator
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 11.815 204.840 12.115 205.840 ;
+        RECT 11.815 219.800 12.115 220.800 ;
     END
   END vss
   PIN inp
@@ -67,7 +67,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 22.315 204.840 22.615 205.840 ;
+        RECT 22.315 219.800 22.615 220.800 ;
     END
   END outp
   PIN outn
@@ -75,7 +75,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 25.815 204.840 26.115 205.840 ;
+        RECT 25.815 219.800 26.115 220.800 ;
     END
   END outn
   OBS
@@ -340,282 +340,333 @@ MACRO comparator
       RECT 31.230 132.905 36.280 133.245 ;
       RECT 44.440 132.905 49.490 133.245 ;
       RECT 57.650 132.905 62.700 133.245 ;
-      RECT 5.860 141.385 8.340 141.725 ;
-      RECT 40.755 141.385 53.175 141.725 ;
-      RECT 5.860 141.725 6.200 145.135 ;
-      RECT 8.000 141.725 8.340 145.135 ;
-      RECT 40.755 141.725 41.095 184.135 ;
-      RECT 52.835 141.725 53.175 184.135 ;
-      RECT 6.625 143.020 6.795 144.030 ;
-      RECT 7.405 143.020 7.575 144.030 ;
-      RECT 46.100 143.160 46.270 146.890 ;
-      RECT 46.880 143.160 47.050 146.890 ;
-      RECT 47.660 143.160 47.830 146.890 ;
-      RECT 6.935 144.215 7.265 144.385 ;
-      RECT 5.860 145.135 8.340 145.475 ;
-      RECT 5.960 146.805 8.240 147.145 ;
-      RECT 5.960 147.145 6.300 151.600 ;
-      RECT 7.900 147.145 8.240 151.600 ;
-      RECT 46.410 147.215 46.740 147.385 ;
-      RECT 47.190 147.215 47.520 147.385 ;
-      RECT 6.625 148.430 6.795 150.460 ;
-      RECT 7.405 148.430 7.575 150.460 ;
-      RECT 43.040 150.370 43.210 158.180 ;
-      RECT 44.320 150.370 44.490 158.180 ;
-      RECT 45.600 150.370 45.770 158.180 ;
-      RECT 46.880 150.370 47.050 158.180 ;
-      RECT 48.160 150.370 48.330 158.180 ;
-      RECT 49.440 150.370 49.610 158.180 ;
-      RECT 50.720 150.370 50.890 158.180 ;
-      RECT 6.935 150.680 7.265 150.850 ;
-      RECT 5.960 151.600 8.240 151.940 ;
-      RECT 43.260 158.465 44.270 158.635 ;
-      RECT 44.540 158.465 45.550 158.635 ;
-      RECT 45.820 158.465 46.830 158.635 ;
-      RECT 47.100 158.465 48.110 158.635 ;
-      RECT 48.380 158.465 49.390 158.635 ;
-      RECT 49.660 158.465 50.670 158.635 ;
-      RECT 43.260 161.975 44.270 162.145 ;
-      RECT 44.540 161.975 45.550 162.145 ;
-      RECT 45.820 161.975 46.830 162.145 ;
-      RECT 47.100 161.975 48.110 162.145 ;
-      RECT 48.380 161.975 49.390 162.145 ;
-      RECT 49.660 161.975 50.670 162.145 ;
-      RECT 43.040 162.430 43.210 170.240 ;
-      RECT 44.320 162.430 44.490 170.240 ;
-      RECT 45.600 162.430 45.770 170.240 ;
-      RECT 46.880 162.430 47.050 170.240 ;
-      RECT 48.160 162.430 48.330 170.240 ;
-      RECT 49.440 162.430 49.610 170.240 ;
-      RECT 50.720 162.430 50.890 170.240 ;
-      RECT 61.295 175.135 70.675 175.475 ;
-      RECT 44.930 175.270 45.100 176.280 ;
-      RECT 45.710 175.270 45.880 176.280 ;
-      RECT 46.490 175.270 46.660 176.280 ;
-      RECT 47.270 175.270 47.440 176.280 ;
-      RECT 48.050 175.270 48.220 176.280 ;
-      RECT 48.830 175.270 49.000 176.280 ;
-      RECT 61.295 175.475 61.635 191.305 ;
-      RECT 70.335 175.475 70.675 191.305 ;
-      RECT 63.980 176.410 64.150 180.140 ;
-      RECT 68.260 176.410 68.430 180.140 ;
-      RECT 45.240 176.465 45.570 176.635 ;
-      RECT 46.020 176.465 46.350 176.635 ;
-      RECT 46.800 176.465 47.130 176.635 ;
-      RECT 47.580 176.465 47.910 176.635 ;
-      RECT 48.360 176.465 48.690 176.635 ;
-      RECT 17.160 178.770 32.040 179.110 ;
-      RECT 17.160 179.110 17.500 191.020 ;
-      RECT 31.700 179.110 32.040 191.360 ;
-      RECT 45.240 179.975 45.570 180.145 ;
-      RECT 46.020 179.975 46.350 180.145 ;
-      RECT 46.800 179.975 47.130 180.145 ;
-      RECT 47.580 179.975 47.910 180.145 ;
-      RECT 48.360 179.975 48.690 180.145 ;
-      RECT 44.930 180.330 45.100 181.340 ;
-      RECT 45.710 180.330 45.880 181.340 ;
-      RECT 46.490 180.330 46.660 181.340 ;
-      RECT 47.270 180.330 47.440 181.340 ;
-      RECT 48.050 180.330 48.220 181.340 ;
-      RECT 48.830 180.330 49.000 181.340 ;
-      RECT 64.340 180.465 68.070 180.635 ;
-      RECT 63.980 182.570 64.150 182.900 ;
-      RECT 68.260 182.570 68.430 182.900 ;
-      RECT 64.340 183.135 68.070 183.305 ;
-      RECT 40.755 184.135 53.175 184.475 ;
-      RECT 19.445 184.905 19.615 185.915 ;
-      RECT 20.225 184.905 20.395 185.915 ;
-      RECT 21.005 184.905 21.175 185.915 ;
-      RECT 21.785 184.905 21.955 185.915 ;
-      RECT 22.565 184.905 22.735 185.915 ;
-      RECT 23.345 184.905 23.515 185.915 ;
-      RECT 24.125 184.905 24.295 185.915 ;
-      RECT 24.905 184.905 25.075 185.915 ;
-      RECT 25.685 184.905 25.855 185.915 ;
-      RECT 26.465 184.905 26.635 185.915 ;
-      RECT 27.245 184.905 27.415 185.915 ;
-      RECT 28.025 184.905 28.195 185.915 ;
-      RECT 28.805 184.905 28.975 185.915 ;
-      RECT 29.585 184.905 29.755 185.915 ;
-      RECT 41.915 185.805 52.015 186.145 ;
-      RECT 19.755 186.100 20.085 186.270 ;
-      RECT 20.535 186.100 20.865 186.270 ;
-      RECT 21.315 186.100 21.645 186.270 ;
-      RECT 22.095 186.100 22.425 186.270 ;
-      RECT 22.875 186.100 23.205 186.270 ;
-      RECT 23.655 186.100 23.985 186.270 ;
-      RECT 24.435 186.100 24.765 186.270 ;
-      RECT 25.215 186.100 25.545 186.270 ;
-      RECT 25.995 186.100 26.325 186.270 ;
-      RECT 26.775 186.100 27.105 186.270 ;
-      RECT 27.555 186.100 27.885 186.270 ;
-      RECT 28.335 186.100 28.665 186.270 ;
-      RECT 29.115 186.100 29.445 186.270 ;
-      RECT 41.915 186.145 42.255 204.985 ;
-      RECT 51.675 186.145 52.015 204.985 ;
-      RECT 63.390 186.690 63.560 187.700 ;
-      RECT 64.170 186.690 64.340 187.700 ;
-      RECT 64.950 186.690 65.120 187.700 ;
-      RECT 65.730 186.690 65.900 187.700 ;
-      RECT 66.510 186.690 66.680 187.700 ;
-      RECT 67.290 186.690 67.460 187.700 ;
-      RECT 68.070 186.690 68.240 187.700 ;
-      RECT 68.850 186.690 69.020 187.700 ;
-      RECT 63.700 187.885 64.030 188.055 ;
-      RECT 64.480 187.885 64.810 188.055 ;
-      RECT 65.260 187.885 65.590 188.055 ;
-      RECT 66.040 187.885 66.370 188.055 ;
-      RECT 66.820 187.885 67.150 188.055 ;
-      RECT 67.600 187.885 67.930 188.055 ;
-      RECT 68.380 187.885 68.710 188.055 ;
-      RECT 44.930 187.940 45.100 188.950 ;
-      RECT 45.710 187.940 45.880 188.950 ;
-      RECT 46.490 187.940 46.660 188.950 ;
-      RECT 47.270 187.940 47.440 188.950 ;
-      RECT 48.050 187.940 48.220 188.950 ;
-      RECT 48.830 187.940 49.000 188.950 ;
-      RECT 45.240 189.180 45.570 189.350 ;
-      RECT 46.020 189.180 46.350 189.350 ;
-      RECT 46.800 189.180 47.130 189.350 ;
-      RECT 47.580 189.180 47.910 189.350 ;
-      RECT 48.360 189.180 48.690 189.350 ;
-      RECT 17.160 191.020 31.700 191.360 ;
-      RECT 61.295 191.305 70.675 191.645 ;
-      RECT 16.770 192.690 32.430 193.030 ;
-      RECT 45.240 192.690 45.570 192.860 ;
-      RECT 46.020 192.690 46.350 192.860 ;
-      RECT 46.800 192.690 47.130 192.860 ;
-      RECT 47.580 192.690 47.910 192.860 ;
-      RECT 48.360 192.690 48.690 192.860 ;
-      RECT 61.685 192.975 70.285 193.315 ;
-      RECT 16.770 193.030 17.110 204.985 ;
-      RECT 32.090 193.030 32.430 205.325 ;
-      RECT 44.930 193.090 45.100 194.100 ;
-      RECT 45.710 193.090 45.880 194.100 ;
-      RECT 46.490 193.090 46.660 194.100 ;
-      RECT 47.270 193.090 47.440 194.100 ;
-      RECT 48.050 193.090 48.220 194.100 ;
-      RECT 48.830 193.090 49.000 194.100 ;
-      RECT 61.685 193.315 62.025 204.985 ;
-      RECT 69.945 193.315 70.285 204.985 ;
-      RECT 63.780 196.600 63.950 198.630 ;
-      RECT 64.560 196.600 64.730 198.630 ;
-      RECT 65.340 196.600 65.510 198.630 ;
-      RECT 66.120 196.600 66.290 198.630 ;
-      RECT 66.900 196.600 67.070 198.630 ;
-      RECT 67.680 196.600 67.850 198.630 ;
-      RECT 68.460 196.600 68.630 198.630 ;
-      RECT 19.055 197.815 19.225 199.845 ;
-      RECT 19.835 197.815 20.005 199.845 ;
-      RECT 20.615 197.815 20.785 199.845 ;
-      RECT 21.395 197.815 21.565 199.845 ;
-      RECT 22.175 197.815 22.345 199.845 ;
-      RECT 22.955 197.815 23.125 199.845 ;
-      RECT 23.735 197.815 23.905 199.845 ;
-      RECT 24.515 197.815 24.685 199.845 ;
-      RECT 25.295 197.815 25.465 199.845 ;
-      RECT 26.075 197.815 26.245 199.845 ;
-      RECT 26.855 197.815 27.025 199.845 ;
-      RECT 27.635 197.815 27.805 199.845 ;
-      RECT 28.415 197.815 28.585 199.845 ;
-      RECT 29.195 197.815 29.365 199.845 ;
-      RECT 29.975 197.815 30.145 199.845 ;
-      RECT 43.760 198.620 43.930 198.950 ;
-      RECT 44.540 198.620 44.710 198.950 ;
-      RECT 45.320 198.620 45.490 198.950 ;
-      RECT 46.100 198.620 46.270 198.950 ;
-      RECT 46.880 198.620 47.050 198.950 ;
-      RECT 47.660 198.620 47.830 198.950 ;
-      RECT 48.440 198.620 48.610 198.950 ;
-      RECT 49.220 198.620 49.390 198.950 ;
-      RECT 50.000 198.620 50.170 198.950 ;
-      RECT 64.090 198.850 64.420 199.020 ;
-      RECT 64.870 198.850 65.200 199.020 ;
-      RECT 65.650 198.850 65.980 199.020 ;
-      RECT 66.430 198.850 66.760 199.020 ;
-      RECT 67.210 198.850 67.540 199.020 ;
-      RECT 67.990 198.850 68.320 199.020 ;
-      RECT 44.070 199.270 44.400 199.440 ;
-      RECT 44.850 199.270 45.180 199.440 ;
-      RECT 45.630 199.270 45.960 199.440 ;
-      RECT 46.410 199.270 46.740 199.440 ;
-      RECT 47.190 199.270 47.520 199.440 ;
-      RECT 47.970 199.270 48.300 199.440 ;
-      RECT 48.750 199.270 49.080 199.440 ;
-      RECT 49.530 199.270 49.860 199.440 ;
-      RECT 19.365 200.065 19.695 200.235 ;
-      RECT 20.145 200.065 20.475 200.235 ;
-      RECT 20.925 200.065 21.255 200.235 ;
-      RECT 21.705 200.065 22.035 200.235 ;
-      RECT 22.485 200.065 22.815 200.235 ;
-      RECT 23.265 200.065 23.595 200.235 ;
-      RECT 24.045 200.065 24.375 200.235 ;
-      RECT 24.825 200.065 25.155 200.235 ;
-      RECT 25.605 200.065 25.935 200.235 ;
-      RECT 26.385 200.065 26.715 200.235 ;
-      RECT 27.165 200.065 27.495 200.235 ;
-      RECT 27.945 200.065 28.275 200.235 ;
-      RECT 28.725 200.065 29.055 200.235 ;
-      RECT 29.505 200.065 29.835 200.235 ;
-      RECT 44.070 201.280 44.400 201.450 ;
-      RECT 44.850 201.280 45.180 201.450 ;
-      RECT 45.630 201.280 45.960 201.450 ;
-      RECT 46.410 201.280 46.740 201.450 ;
-      RECT 47.190 201.280 47.520 201.450 ;
-      RECT 47.970 201.280 48.300 201.450 ;
-      RECT 48.750 201.280 49.080 201.450 ;
-      RECT 49.530 201.280 49.860 201.450 ;
-      RECT 43.760 201.770 43.930 202.100 ;
-      RECT 44.540 201.770 44.710 202.100 ;
-      RECT 45.320 201.770 45.490 202.100 ;
-      RECT 46.100 201.770 46.270 202.100 ;
-      RECT 46.880 201.770 47.050 202.100 ;
-      RECT 47.660 201.770 47.830 202.100 ;
-      RECT 48.440 201.770 48.610 202.100 ;
-      RECT 49.220 201.770 49.390 202.100 ;
-      RECT 50.000 201.770 50.170 202.100 ;
-      RECT 63.980 203.455 64.150 203.785 ;
-      RECT 68.260 203.455 68.430 203.785 ;
-      RECT 64.340 204.065 68.070 204.235 ;
-      RECT 16.770 204.985 32.090 205.325 ;
-      RECT 41.915 204.985 52.015 205.325 ;
-      RECT 61.685 204.985 70.285 205.325 ;
+      RECT 33.645 141.260 43.025 141.600 ;
+      RECT 50.905 141.260 60.285 141.600 ;
+      RECT 33.645 141.600 33.985 148.010 ;
+      RECT 42.685 141.600 43.025 148.350 ;
+      RECT 50.905 141.600 51.245 148.010 ;
+      RECT 59.945 141.600 60.285 148.350 ;
+      RECT 34.410 143.885 34.580 145.915 ;
+      RECT 35.690 143.885 35.860 145.915 ;
+      RECT 36.970 143.885 37.140 145.915 ;
+      RECT 38.250 143.885 38.420 145.915 ;
+      RECT 39.530 143.885 39.700 145.915 ;
+      RECT 40.810 143.885 40.980 145.915 ;
+      RECT 42.090 143.885 42.260 145.915 ;
+      RECT 51.670 143.885 51.840 145.915 ;
+      RECT 52.950 143.885 53.120 145.915 ;
+      RECT 54.230 143.885 54.400 145.915 ;
+      RECT 55.510 143.885 55.680 145.915 ;
+      RECT 56.790 143.885 56.960 145.915 ;
+      RECT 58.070 143.885 58.240 145.915 ;
+      RECT 59.350 143.885 59.520 145.915 ;
+      RECT 34.630 146.090 35.640 146.260 ;
+      RECT 35.910 146.090 36.920 146.260 ;
+      RECT 37.190 146.090 38.200 146.260 ;
+      RECT 38.470 146.090 39.480 146.260 ;
+      RECT 39.750 146.090 40.760 146.260 ;
+      RECT 41.030 146.090 42.040 146.260 ;
+      RECT 51.890 146.090 52.900 146.260 ;
+      RECT 53.170 146.090 54.180 146.260 ;
+      RECT 54.450 146.090 55.460 146.260 ;
+      RECT 55.730 146.090 56.740 146.260 ;
+      RECT 57.010 146.090 58.020 146.260 ;
+      RECT 58.290 146.090 59.300 146.260 ;
+      RECT 33.645 148.010 42.685 148.350 ;
+      RECT 50.905 148.010 59.945 148.350 ;
+      RECT 5.860 156.345 8.340 156.685 ;
+      RECT 40.755 156.345 53.175 156.685 ;
+      RECT 5.860 156.685 6.200 160.095 ;
+      RECT 8.000 156.685 8.340 160.095 ;
+      RECT 40.755 156.685 41.095 199.095 ;
+      RECT 52.835 156.685 53.175 199.095 ;
+      RECT 6.625 157.980 6.795 158.990 ;
+      RECT 7.405 157.980 7.575 158.990 ;
+      RECT 46.100 158.120 46.270 161.850 ;
+      RECT 46.880 158.120 47.050 161.850 ;
+      RECT 47.660 158.120 47.830 161.850 ;
+      RECT 6.935 159.175 7.265 159.345 ;
+      RECT 5.860 160.095 8.340 160.435 ;
+      RECT 5.960 161.765 8.240 162.105 ;
+      RECT 5.960 162.105 6.300 166.560 ;
+      RECT 7.900 162.105 8.240 166.560 ;
+      RECT 46.410 162.175 46.740 162.345 ;
+      RECT 47.190 162.175 47.520 162.345 ;
+      RECT 6.625 163.390 6.795 165.420 ;
+      RECT 7.405 163.390 7.575 165.420 ;
+      RECT 43.040 165.330 43.210 173.140 ;
+      RECT 44.320 165.330 44.490 173.140 ;
+      RECT 45.600 165.330 45.770 173.140 ;
+      RECT 46.880 165.330 47.050 173.140 ;
+      RECT 48.160 165.330 48.330 173.140 ;
+      RECT 49.440 165.330 49.610 173.140 ;
+      RECT 50.720 165.330 50.890 173.140 ;
+      RECT 6.935 165.640 7.265 165.810 ;
+      RECT 5.960 166.560 8.240 166.900 ;
+      RECT 43.260 173.425 44.270 173.595 ;
+      RECT 44.540 173.425 45.550 173.595 ;
+      RECT 45.820 173.425 46.830 173.595 ;
+      RECT 47.100 173.425 48.110 173.595 ;
+      RECT 48.380 173.425 49.390 173.595 ;
+      RECT 49.660 173.425 50.670 173.595 ;
+      RECT 43.260 176.935 44.270 177.105 ;
+      RECT 44.540 176.935 45.550 177.105 ;
+      RECT 45.820 176.935 46.830 177.105 ;
+      RECT 47.100 176.935 48.110 177.105 ;
+      RECT 48.380 176.935 49.390 177.105 ;
+      RECT 49.660 176.935 50.670 177.105 ;
+      RECT 43.040 177.390 43.210 185.200 ;
+      RECT 44.320 177.390 44.490 185.200 ;
+      RECT 45.600 177.390 45.770 185.200 ;
+      RECT 46.880 177.390 47.050 185.200 ;
+      RECT 48.160 177.390 48.330 185.200 ;
+      RECT 49.440 177.390 49.610 185.200 ;
+      RECT 50.720 177.390 50.890 185.200 ;
+      RECT 61.295 184.595 75.015 184.935 ;
+      RECT 61.295 184.935 61.635 203.265 ;
+      RECT 74.675 184.935 75.015 203.265 ;
+      RECT 65.930 185.870 66.100 189.600 ;
+      RECT 70.210 185.870 70.380 189.600 ;
+      RECT 66.290 189.925 70.020 190.095 ;
+      RECT 44.930 190.230 45.100 191.240 ;
+      RECT 45.710 190.230 45.880 191.240 ;
+      RECT 46.490 190.230 46.660 191.240 ;
+      RECT 47.270 190.230 47.440 191.240 ;
+      RECT 48.050 190.230 48.220 191.240 ;
+      RECT 48.830 190.230 49.000 191.240 ;
+      RECT 45.240 191.425 45.570 191.595 ;
+      RECT 46.020 191.425 46.350 191.595 ;
+      RECT 46.800 191.425 47.130 191.595 ;
+      RECT 47.580 191.425 47.910 191.595 ;
+      RECT 48.360 191.425 48.690 191.595 ;
+      RECT 65.930 192.030 66.100 192.360 ;
+      RECT 70.210 192.030 70.380 192.360 ;
+      RECT 66.290 192.595 70.020 192.765 ;
+      RECT 17.160 193.730 32.040 194.070 ;
+      RECT 17.160 194.070 17.500 205.980 ;
+      RECT 31.700 194.070 32.040 206.320 ;
+      RECT 45.240 194.935 45.570 195.105 ;
+      RECT 46.020 194.935 46.350 195.105 ;
+      RECT 46.800 194.935 47.130 195.105 ;
+      RECT 47.580 194.935 47.910 195.105 ;
+      RECT 48.360 194.935 48.690 195.105 ;
+      RECT 44.930 195.290 45.100 196.300 ;
+      RECT 45.710 195.290 45.880 196.300 ;
+      RECT 46.490 195.290 46.660 196.300 ;
+      RECT 47.270 195.290 47.440 196.300 ;
+      RECT 48.050 195.290 48.220 196.300 ;
+      RECT 48.830 195.290 49.000 196.300 ;
+      RECT 63.390 197.150 63.560 198.160 ;
+      RECT 64.170 197.150 64.340 198.160 ;
+      RECT 64.950 197.150 65.120 198.160 ;
+      RECT 65.730 197.150 65.900 198.160 ;
+      RECT 66.510 197.150 66.680 198.160 ;
+      RECT 67.290 197.150 67.460 198.160 ;
+      RECT 68.070 197.150 68.240 198.160 ;
+      RECT 68.850 197.150 69.020 198.160 ;
+      RECT 69.630 197.150 69.800 198.160 ;
+      RECT 70.410 197.150 70.580 198.160 ;
+      RECT 71.190 197.150 71.360 198.160 ;
+      RECT 71.970 197.150 72.140 198.160 ;
+      RECT 72.750 197.150 72.920 198.160 ;
+      RECT 63.700 198.345 64.030 198.515 ;
+      RECT 64.480 198.345 64.810 198.515 ;
+      RECT 65.260 198.345 65.590 198.515 ;
+      RECT 66.040 198.345 66.370 198.515 ;
+      RECT 66.820 198.345 67.150 198.515 ;
+      RECT 67.600 198.345 67.930 198.515 ;
+      RECT 68.380 198.345 68.710 198.515 ;
+      RECT 69.160 198.345 69.490 198.515 ;
+      RECT 69.940 198.345 70.270 198.515 ;
+      RECT 70.720 198.345 71.050 198.515 ;
+      RECT 71.500 198.345 71.830 198.515 ;
+      RECT 72.280 198.345 72.610 198.515 ;
+      RECT 40.755 199.095 53.175 199.435 ;
+      RECT 19.445 199.865 19.615 200.875 ;
+      RECT 20.225 199.865 20.395 200.875 ;
+      RECT 21.005 199.865 21.175 200.875 ;
+      RECT 21.785 199.865 21.955 200.875 ;
+      RECT 22.565 199.865 22.735 200.875 ;
+      RECT 23.345 199.865 23.515 200.875 ;
+      RECT 24.125 199.865 24.295 200.875 ;
+      RECT 24.905 199.865 25.075 200.875 ;
+      RECT 25.685 199.865 25.855 200.875 ;
+      RECT 26.465 199.865 26.635 200.875 ;
+      RECT 27.245 199.865 27.415 200.875 ;
+      RECT 28.025 199.865 28.195 200.875 ;
+      RECT 28.805 199.865 28.975 200.875 ;
+      RECT 29.585 199.865 29.755 200.875 ;
+      RECT 41.915 200.765 52.015 201.105 ;
+      RECT 19.755 201.060 20.085 201.230 ;
+      RECT 20.535 201.060 20.865 201.230 ;
+      RECT 21.315 201.060 21.645 201.230 ;
+      RECT 22.095 201.060 22.425 201.230 ;
+      RECT 22.875 201.060 23.205 201.230 ;
+      RECT 23.655 201.060 23.985 201.230 ;
+      RECT 24.435 201.060 24.765 201.230 ;
+      RECT 25.215 201.060 25.545 201.230 ;
+      RECT 25.995 201.060 26.325 201.230 ;
+      RECT 26.775 201.060 27.105 201.230 ;
+      RECT 27.555 201.060 27.885 201.230 ;
+      RECT 28.335 201.060 28.665 201.230 ;
+      RECT 29.115 201.060 29.445 201.230 ;
+      RECT 41.915 201.105 42.255 219.945 ;
+      RECT 51.675 201.105 52.015 219.945 ;
+      RECT 44.930 202.900 45.100 203.910 ;
+      RECT 45.710 202.900 45.880 203.910 ;
+      RECT 46.490 202.900 46.660 203.910 ;
+      RECT 47.270 202.900 47.440 203.910 ;
+      RECT 48.050 202.900 48.220 203.910 ;
+      RECT 48.830 202.900 49.000 203.910 ;
+      RECT 61.295 203.265 75.015 203.605 ;
+      RECT 45.240 204.140 45.570 204.310 ;
+      RECT 46.020 204.140 46.350 204.310 ;
+      RECT 46.800 204.140 47.130 204.310 ;
+      RECT 47.580 204.140 47.910 204.310 ;
+      RECT 48.360 204.140 48.690 204.310 ;
+      RECT 62.075 204.935 74.235 205.275 ;
+      RECT 62.075 205.275 62.415 219.945 ;
+      RECT 73.895 205.275 74.235 219.945 ;
+      RECT 17.160 205.980 31.700 206.320 ;
+      RECT 16.770 207.650 32.430 207.990 ;
+      RECT 45.240 207.650 45.570 207.820 ;
+      RECT 46.020 207.650 46.350 207.820 ;
+      RECT 46.800 207.650 47.130 207.820 ;
+      RECT 47.580 207.650 47.910 207.820 ;
+      RECT 48.360 207.650 48.690 207.820 ;
+      RECT 16.770 207.990 17.110 219.945 ;
+      RECT 32.090 207.990 32.430 220.285 ;
+      RECT 44.930 208.050 45.100 209.060 ;
+      RECT 45.710 208.050 45.880 209.060 ;
+      RECT 46.490 208.050 46.660 209.060 ;
+      RECT 47.270 208.050 47.440 209.060 ;
+      RECT 48.050 208.050 48.220 209.060 ;
+      RECT 48.830 208.050 49.000 209.060 ;
+      RECT 64.170 210.060 64.340 212.090 ;
+      RECT 64.950 210.060 65.120 212.090 ;
+      RECT 65.730 210.060 65.900 212.090 ;
+      RECT 66.510 210.060 66.680 212.090 ;
+      RECT 67.290 210.060 67.460 212.090 ;
+      RECT 68.070 210.060 68.240 212.090 ;
+      RECT 68.850 210.060 69.020 212.090 ;
+      RECT 69.630 210.060 69.800 212.090 ;
+      RECT 70.410 210.060 70.580 212.090 ;
+      RECT 71.190 210.060 71.360 212.090 ;
+      RECT 71.970 210.060 72.140 212.090 ;
+      RECT 64.480 212.310 64.810 212.480 ;
+      RECT 65.260 212.310 65.590 212.480 ;
+      RECT 66.040 212.310 66.370 212.480 ;
+      RECT 66.820 212.310 67.150 212.480 ;
+      RECT 67.600 212.310 67.930 212.480 ;
+      RECT 68.380 212.310 68.710 212.480 ;
+      RECT 69.160 212.310 69.490 212.480 ;
+      RECT 69.940 212.310 70.270 212.480 ;
+      RECT 70.720 212.310 71.050 212.480 ;
+      RECT 71.500 212.310 71.830 212.480 ;
+      RECT 19.055 212.775 19.225 214.805 ;
+      RECT 19.835 212.775 20.005 214.805 ;
+      RECT 20.615 212.775 20.785 214.805 ;
+      RECT 21.395 212.775 21.565 214.805 ;
+      RECT 22.175 212.775 22.345 214.805 ;
+      RECT 22.955 212.775 23.125 214.805 ;
+      RECT 23.735 212.775 23.905 214.805 ;
+      RECT 24.515 212.775 24.685 214.805 ;
+      RECT 25.295 212.775 25.465 214.805 ;
+      RECT 26.075 212.775 26.245 214.805 ;
+      RECT 26.855 212.775 27.025 214.805 ;
+      RECT 27.635 212.775 27.805 214.805 ;
+      RECT 28.415 212.775 28.585 214.805 ;
+      RECT 29.195 212.775 29.365 214.805 ;
+      RECT 29.975 212.775 30.145 214.805 ;
+      RECT 43.760 213.580 43.930 213.910 ;
+      RECT 44.540 213.580 44.710 213.910 ;
+      RECT 45.320 213.580 45.490 213.910 ;
+      RECT 46.100 213.580 46.270 213.910 ;
+      RECT 46.880 213.580 47.050 213.910 ;
+      RECT 47.660 213.580 47.830 213.910 ;
+      RECT 48.440 213.580 48.610 213.910 ;
+      RECT 49.220 213.580 49.390 213.910 ;
+      RECT 50.000 213.580 50.170 213.910 ;
+      RECT 44.070 214.230 44.400 214.400 ;
+      RECT 44.850 214.230 45.180 214.400 ;
+      RECT 45.630 214.230 45.960 214.400 ;
+      RECT 46.410 214.230 46.740 214.400 ;
+      RECT 47.190 214.230 47.520 214.400 ;
+      RECT 47.970 214.230 48.300 214.400 ;
+      RECT 48.750 214.230 49.080 214.400 ;
+      RECT 49.530 214.230 49.860 214.400 ;
+      RECT 19.365 215.025 19.695 215.195 ;
+      RECT 20.145 215.025 20.475 215.195 ;
+      RECT 20.925 215.025 21.255 215.195 ;
+      RECT 21.705 215.025 22.035 215.195 ;
+      RECT 22.485 215.025 22.815 215.195 ;
+      RECT 23.265 215.025 23.595 215.195 ;
+      RECT 24.045 215.025 24.375 215.195 ;
+      RECT 24.825 215.025 25.155 215.195 ;
+      RECT 25.605 215.025 25.935 215.195 ;
+      RECT 26.385 215.025 26.715 215.195 ;
+      RECT 27.165 215.025 27.495 215.195 ;
+      RECT 27.945 215.025 28.275 215.195 ;
+      RECT 28.725 215.025 29.055 215.195 ;
+      RECT 29.505 215.025 29.835 215.195 ;
+      RECT 44.070 216.240 44.400 216.410 ;
+      RECT 44.850 216.240 45.180 216.410 ;
+      RECT 45.630 216.240 45.960 216.410 ;
+      RECT 46.410 216.240 46.740 216.410 ;
+      RECT 47.190 216.240 47.520 216.410 ;
+      RECT 47.970 216.240 48.300 216.410 ;
+      RECT 48.750 216.240 49.080 216.410 ;
+      RECT 49.530 216.240 49.860 216.410 ;
+      RECT 43.760 216.730 43.930 217.060 ;
+      RECT 44.540 216.730 44.710 217.060 ;
+      RECT 45.320 216.730 45.490 217.060 ;
+      RECT 46.100 216.730 46.270 217.060 ;
+      RECT 46.880 216.730 47.050 217.060 ;
+      RECT 47.660 216.730 47.830 217.060 ;
+      RECT 48.440 216.730 48.610 217.060 ;
+      RECT 49.220 216.730 49.390 217.060 ;
+      RECT 50.000 216.730 50.170 217.060 ;
+      RECT 65.930 218.415 66.100 218.745 ;
+      RECT 70.210 218.415 70.380 218.745 ;
+      RECT 66.290 219.025 70.020 219.195 ;
+      RECT 16.770 219.945 32.090 220.285 ;
+      RECT 41.915 219.945 52.015 220.285 ;
+      RECT 62.075 219.945 74.235 220.285 ;
     LAYER met1 ;
-      RECT 0.000 0.000 93.935 205.840 ;
+      RECT 0.000 0.000 93.935 220.800 ;
     LAYER met2 ;
-      RECT 0.000 0.000 93.935 205.840 ;
+      RECT 0.000 0.000 93.935 220.800 ;
     LAYER met3 ;
       RECT 0.000 0.000 15.015 1.300 ;
       RECT 15.915 0.000 78.015 1.300 ;
-      RECT 78.915 0.000 82.415 204.540 ;
-      RECT 82.415 0.000 93.935 205.840 ;
+      RECT 78.915 0.000 82.415 219.500 ;
+      RECT 82.415 0.000 93.935 220.800 ;
       RECT 15.315 1.000 15.615 1.300 ;
       RECT 78.315 1.000 78.615 1.300 ;
-      RECT 0.000 1.300 78.915 204.540 ;
-      RECT 0.000 204.540 11.515 205.840 ;
-      RECT 11.815 204.540 12.115 204.840 ;
-      RECT 12.415 204.540 22.015 205.840 ;
-      RECT 22.915 204.540 25.515 205.840 ;
-      RECT 26.415 204.540 81.515 205.840 ;
-      RECT 22.275 204.910 22.315 205.290 ;
-      RECT 22.615 204.910 22.655 205.290 ;
-      RECT 25.775 204.910 25.815 205.290 ;
-      RECT 26.115 204.910 26.155 205.290 ;
-      RECT 81.775 204.910 81.815 205.290 ;
-      RECT 82.115 204.910 82.155 205.290 ;
+      RECT 0.000 1.300 78.915 219.500 ;
+      RECT 0.000 219.500 11.515 220.800 ;
+      RECT 11.815 219.500 12.115 219.800 ;
+      RECT 12.415 219.500 22.015 220.800 ;
+      RECT 22.915 219.500 25.515 220.800 ;
+      RECT 26.415 219.500 81.515 220.800 ;
+      RECT 22.275 220.310 22.315 220.690 ;
+      RECT 22.615 220.310 22.655 220.690 ;
+      RECT 25.775 220.310 25.815 220.690 ;
+      RECT 26.115 220.310 26.155 220.690 ;
+      RECT 81.775 220.310 81.815 220.690 ;
+      RECT 82.115 220.310 82.155 220.690 ;
     LAYER met4 ;
       RECT 0.000 0.000 93.935 87.750 ;
       RECT 0.615 87.750 0.915 88.050 ;
       RECT 1.300 87.750 93.935 146.750 ;
       RECT 0.000 88.650 1.300 145.850 ;
-      RECT 0.615 146.450 0.915 146.750 ;
+      RECT 1.000 146.150 1.300 146.450 ;
       RECT 0.000 146.750 93.935 169.650 ;
       RECT 0.000 169.650 92.635 170.550 ;
-      RECT 93.000 169.935 93.330 169.950 ;
-      RECT 93.000 170.250 93.330 170.265 ;
-      RECT 0.000 170.550 93.935 205.840 ;
+      RECT 92.635 169.950 92.935 170.250 ;
+      RECT 0.000 170.550 93.935 220.800 ;
     LAYER met5 ;
-      RECT 0.000 0.000 93.935 205.840 ;
+      RECT 0.000 0.000 93.935 220.800 ;
   END
 END comparator
 

@@ -44,7 +44,9 @@ def test_core_leaves_out_the_capacitors_and_the_autozero_switches():
     assert ".subckt comparator_core vdd vss ga gb ibias clk outp outn" in lines
     assert comparator.capacitors().name not in subcircuits(lines) | set(models(lines))
     assert comparator.switch().name not in models(lines)
-    assert not {"az", "azb"} & {word for line in lines for word in line.split()}
+    assert not {"az", "azb"} & {word for line in lines[lines.index(
+        ".subckt comparator_core vdd vss ga gb ibias clk outp outn"):] for word in line.split()}
+    assert f"Xpulse clk vss equalise equaliseb vdd vss {comparator.pulse().name}" in lines
 
 
 @pytest.mark.parametrize("device, phases", [("pfet", "azb az vdd"), ("nfet", "az azb vss")])

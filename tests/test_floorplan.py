@@ -51,7 +51,7 @@ def test_every_instance_placed_once_as_its_own_cell():
     expected = netlist_instances(comparator.spice())
     plan = floorplan.plan(comparator)
     assert floorplan.check(plan) == []
-    assert len(expected) == 14
+    assert len(expected) == 16
     assert Counter((one.instance, one.cell) for one in plan.placements) == Counter(expected)
     assert max(Counter(one.instance for one in plan.placements).values()) == 1
 
@@ -73,14 +73,19 @@ def test_twin_is_its_partner_reflected_about_the_axis(plan, a, b):
 
 @pytest.mark.parametrize("a, b", floorplan.TWINS)
 @pytest.mark.parametrize("order", [lambda plan: plan, reordered], ids=["forward", "reversed"])
-# each step moves the twin away from its neighbours, so that only the mirror fails
+# A sideways step moves the twin away from its neighbours, so that only the mirror
+# fails. The clamps and the neutralisers sit a channel from a cell above, so an
+# upward step also closes that channel.
 @pytest.mark.parametrize("twin, dx, dy", [(1, 1, 0), (0, -1, 0), (1, 0, 1), (0, 0, 1)])
 def test_twin_one_grid_step_off_fails_in_either_order(plan, a, b, order, twin, dx, dy):
     assert floorplan.check(order(plan)) == []
     name = (a, b)[twin]
     problems = floorplan.check(order(moved(plan, name, dx * plan.grid, dy * plan.grid)))
-    assert len(problems) == 2
-    assert all(a in problem and b in problem for problem in problems)
+    mirror = [problem for problem in problems if a in problem and b in problem]
+    assert len(mirror) == 2
+    others = [problem for problem in problems if problem not in mirror]
+    assert all("channel" in problem for problem in others)
+    assert len(others) == (1 if dy and name not in ("Xautozeroa", "Xautozerob") else 0)
 
 
 @pytest.mark.parametrize("order", [lambda plan: plan, reordered], ids=["forward", "reversed"])
@@ -191,8 +196,9 @@ def test_garbled_or_missing_limits_fail(tmp_path, text):
 
 def test_area_and_channel_share_against_the_outlines(plan):
     boxes = {one.instance: one.outline for one in plan.placements}
-    stack = ["Xcapacitors", "Xpair", "Xbias", "Xdiodes", "Xsources", "Xequaliser", "Xlatch"]
-    height = sum(boxes[name].height for name in stack) + 6 * plan.channel
+    stack = ["Xcapacitors", "Xpair", "Xbias", "Xdiodes", "Xsources", "Xequaliser",
+             "Xneutralisera", "Xlatch"]
+    height = sum(boxes[name].height for name in stack) + 7 * plan.channel
     width = boxes["Xsources"].width
     cells = sum(box.width * box.height for box in boxes.values())
     figures = floorplan.summary(plan)

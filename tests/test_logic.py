@@ -43,15 +43,17 @@ def flat_devices(comparator):
         device(cell, f"{name}p2", "pfet", output, second, f"{name}_mid", logic.pfet_w, logic.l)
 
     # equalising pulse
-    device("pulse", "delayp", "pfet", "slow", "clk", "vdd", comparator.delay_w,
+    nor("pulse", "ready", "ready", "clk", "az")
+    inverter("pulse", "busy", "busy", "ready")
+    device("pulse", "delayp", "pfet", "slow", "busy", "vdd", comparator.delay_w,
            comparator.delay_l)
-    device("pulse", "delayn", "nfet", "slow", "clk", "vss", comparator.delay_w,
+    device("pulse", "delayn", "nfet", "slow", "busy", "vss", comparator.delay_w,
            comparator.delay_l)
     device("pulse", "delayload", "nfet", "vss", "slow", "vss", comparator.delay_load_side,
            comparator.delay_load_side)
     inverter("pulse", "late", "clklate", "slow")
     inverter("pulse", "lateb", "clklateb", "clklate")
-    nor("pulse", "equalise", "equalise", "clk", "clklateb")
+    nor("pulse", "equalise", "equalise", "busy", "clklateb")
     inverter("pulse", "equaliseb", "equaliseb", "equalise")
 
     # buffers, sr latch and output drivers
@@ -119,7 +121,7 @@ def test_comparator_instantiates_each_logic_cell_by_name(comparator):
     block = lines[start:]
     wanted = {
         "Xoutput": (comparator.output(), "oa ob outp outn vdd vss"),
-        "Xpulse": (comparator.pulse(), "clk equalise equaliseb vdd vss"),
+        "Xpulse": (comparator.pulse(), "clk az equalise equaliseb vdd vss"),
         "Xphases": (comparator.phases(), "az azb vdd vss"),
     }
     for instance, (cell, nets) in wanted.items():
@@ -132,7 +134,7 @@ def test_comparator_instantiates_each_logic_cell_by_name(comparator):
 
     core = comparator.core_spice()
     assert f"Xoutput oa ob outp outn vdd vss {comparator.output().name}" in core
-    assert f"Xpulse clk equalise equaliseb vdd vss {comparator.pulse().name}" in core
+    assert f"Xpulse clk vss equalise equaliseb vdd vss {comparator.pulse().name}" in core
     assert not [line for line in core if line.startswith("Xphases")]
 
 
@@ -223,7 +225,7 @@ def test_inner_nets_of_the_latch_and_the_pulse():
     assert sorted(Comparator().output().inner()) == sorted(
         ["oa1", "oa2", "ob1", "ob2", "q", "qb", "seta_mid", "setb_mid"])
     assert sorted(Comparator().pulse().inner()) == sorted(
-        ["slow", "clklate", "clklateb", "equalise_mid"])
+        ["ready", "ready_mid", "busy", "slow", "clklate", "clklateb", "equalise_mid"])
     assert Comparator().phases().inner() == []
 
 

@@ -153,3 +153,54 @@ def test_garbled_netlist_fails(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(parasitics.ParasiticsError, match=message):
         parasitics.measure(path, [("a", "b")])
+
+
+COUPLINGS = FIXTURES / "couplings.spice"
+
+
+def coupling_check(pair, aggressor):
+    return parasitics.coupling_problems(
+        parasitics.measure_couplings(COUPLINGS, [pair], [aggressor]))
+
+
+def test_coupling_difference_at_the_limit_passes():
+    [coupling] = parasitics.measure_couplings(COUPLINGS, [("da", "db")], ["clk"])
+    assert (coupling.first_farads, coupling.second_farads) == femtofarads(2, "2.1")
+    assert coupling_check(("da", "db"), "clk") == []
+
+
+def test_coupling_difference_just_past_the_limit_fails_with_the_larger_net_named():
+    assert coupling_check(("da", "db"), "phase") == [
+        "da:db: da meets phase through 0.500 fF, db through 0.400 fF, 0.100 fF apart "
+        "against a limit of 0.100 fF"]
+    assert coupling_check(("db", "da"), "phase") == [
+        "db:da: da meets phase through 0.500 fF, db through 0.400 fF, 0.100 fF apart "
+        "against a limit of 0.100 fF"]
+
+
+def test_coupling_sums_the_pieces_joined_by_wire_resistance():
+    [coupling] = parasitics.measure_couplings(COUPLINGS, [("ga", "gb")], ["phase"])
+    assert coupling.second_farads == femtofarads("0.2001")[0]
+    assert coupling_check(("ga", "gb"), "phase") == [
+        "ga:gb: gb meets phase through 0.200 fF, ga through 0.000 fF, 0.200 fF apart "
+        "against a limit of 0.100 fF"]
+
+
+def test_coupling_to_a_net_that_meets_neither_is_zero():
+    [coupling] = parasitics.measure_couplings(COUPLINGS, [("ga", "gb")], ["quiet"])
+    assert (coupling.first_farads, coupling.second_farads) == (0, 0)
+
+
+@pytest.mark.parametrize("pair, aggressor, message", [
+    (("da", "db"), "db", "aggressor db is a net of the pair da:db"),
+    (("da", "db"), "absent", "net absent is not in couplings"),
+    (("da", "absent"), "clk", "net absent is not in couplings"),
+])
+def test_coupling_to_a_wrong_net_fails(pair, aggressor, message):
+    with pytest.raises(parasitics.ParasiticsError, match=message):
+        parasitics.measure_couplings(COUPLINGS, [pair], [aggressor])
+
+
+def test_coupling_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(parasitics.ParasiticsError, match="no such netlist"):
+        parasitics.measure_couplings(tmp_path / "absent.spice", [("da", "db")], ["clk"])

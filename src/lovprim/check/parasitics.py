@@ -4,6 +4,10 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 LIMIT = Decimal("0.02")
+
+# An edge of 3.3 V through 0.1 fF moves one preamplifier output of about 250 fF by
+# 1.3 mV, which the latch sees as about 0.2 mV at the input.
+COUPLING_LIMIT = Decimal("0.1e-15")
 FEMTO = Decimal("1e-15")
 SCALES = {"t": Decimal("1e12"), "g": Decimal("1e9"), "meg": Decimal("1e6"), "k": Decimal("1e3"),
           "m": Decimal("1e-3"), "mil": Decimal("25.4e-6"), "u": Decimal("1e-6"),
@@ -38,6 +42,7 @@ class Netlist:
     names: frozenset
     roots: dict
     totals: dict
+    couplings: dict
 
     def root(self, net):
         return self.roots.get(net, net)
@@ -50,6 +55,13 @@ class Netlist:
         if net in self.names:
             raise ParasiticsError(f"{self.path}: net {net} of {self.cell} has no capacitance")
         raise ParasiticsError(f"{self.path}: net {net} is not in {self.cell}")
+
+    def coupling(self, net, other):
+        """The sum of every capacitor between the two nets, in farads."""
+        for name in (net, other):
+            if name not in self.names:
+                raise ParasiticsError(f"{self.path}: net {name} is not in {self.cell}")
+        return self.couplings.get(frozenset((self.root(net), self.root(other))), Decimal(0))
 
 
 def value(text):
@@ -172,13 +184,16 @@ def read_netlist(path):
             roots[max(first, second)] = min(first, second)
     roots = {node: root_of(roots, node) for node in roots}
 
-    # sum capacitors per net
+    # sum capacitors per net and per pair of nets
     totals = {}
+    couplings = {}
     for first, second, farads in capacitors:
-        ends = {roots.get(first, first), roots.get(second, second)}
+        ends = frozenset((roots.get(first, first), roots.get(second, second)))
         for end in ends:
             totals[end] = totals.get(end, Decimal(0)) + farads
-    return Netlist(path, cell, frozenset(names), roots, totals)
+        if len(ends) == 2:
+            couplings[ends] = couplings.get(ends, Decimal(0)) + farads
+    return Netlist(path, cell, frozenset(names), roots, totals, couplings)
 
 
 def parse_pair(text):
@@ -227,4 +242,47 @@ def problems(balances, limit=LIMIT):
                      f"{(high - low) / FEMTO:.2f} fF more than {smaller}, "
                      f"a difference of {balance.difference * 100:.2f}% against a limit of "
                      f"{limit * 100:.2f}%")
+    return lines
+
+
+@dataclass(frozen=True)
+class Coupling:
+    first: str
+    second: str
+    aggressor: str
+    first_farads: Decimal
+    second_farads: Decimal
+
+    @property
+    def difference(self):
+        return abs(self.first_farads - self.second_farads)
+
+
+def measure_couplings(path, pairs, aggressors):
+    """Each pair's two couplings to each aggressor, read from an extracted netlist."""
+    netlist = read_netlist(path)
+    found = []
+    for first, second in pairs:
+        for aggressor in aggressors:
+            if aggressor in (first, second):
+                raise ParasiticsError(f"aggressor {aggressor} is a net of the pair "
+                                      f"{first}:{second}")
+            found.append(Coupling(first, second, aggressor, netlist.coupling(first, aggressor),
+                                  netlist.coupling(second, aggressor)))
+    return found
+
+
+def coupling_problems(couplings, limit=COUPLING_LIMIT):
+    """A line for each pair that meets an aggressor more on one net than the limit allows."""
+    limit = limit_of(limit)
+    lines = []
+    for coupling in couplings:
+        if coupling.difference <= limit:
+            continue
+        nets = [(coupling.first, coupling.first_farads), (coupling.second, coupling.second_farads)]
+        (smaller, low), (larger, high) = sorted(nets, key=lambda net: net[1])
+        lines.append(f"{coupling.first}:{coupling.second}: {larger} meets {coupling.aggressor} "
+                     f"through {high / FEMTO:.3f} fF, {smaller} through {low / FEMTO:.3f} fF, "
+                     f"{(high - low) / FEMTO:.3f} fF apart against a limit of "
+                     f"{limit / FEMTO:.3f} fF")
     return lines

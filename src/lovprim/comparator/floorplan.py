@@ -24,7 +24,8 @@ QUIET_UM = 20.0
 
 FLOATING_NETS = ("ga", "gb")
 ON_AXIS = ("Xcapacitors", "Xpair", "Xbias", "Xdiodes", "Xsources", "Xequaliser", "Xlatch")
-TWINS = (("Xautozeroa", "Xautozerob"), ("Xclampa", "Xclampb"))
+TWINS = (("Xautozeroa", "Xautozerob"), ("Xclampa", "Xclampb"),
+         ("Xneutralisera", "Xneutraliserb"))
 PLACED = (*ON_AXIS, *(name for pair in TWINS for name in pair), "Xoutput", "Xpulse", "Xphases")
 
 # Instance names go on a layer that the kit does not use, so that no deck reads them.
@@ -154,6 +155,15 @@ def plan(comparator, drawn=None, limits=LIMITS):
         place(a, trans)
         place(b, kdb.Trans(kdb.Trans.M90, 0, 0) * trans)
 
+    def astride(a, b, y0):
+        """a left of the axis and b its reflection, a channel apart."""
+        box = boxes[cells[a]]
+        x1 = -(channel // 2 // grid + 1) * grid
+        trans = kdb.Trans(x1 - box.width, y0)
+        place(a, trans)
+        place(b, kdb.Trans(kdb.Trans.M90, 0, 0) * trans)
+        return max(placement.outline.y1 for placement in placements[-2:])
+
     def flanks(centre, left, right):
         """left and right beside the centre cell, their tops level with its top."""
         first, second = boxes[cells[left]], boxes[cells[right]]
@@ -173,8 +183,9 @@ def plan(comparator, drawn=None, limits=LIMITS):
     equaliser = centred("Xequaliser", sources.y1 + channel)
     twins(equaliser, "Xclampa", "Xclampb")
 
-    # latch and logic
-    latch = centred("Xlatch", equaliser.y1 + channel)
+    # neutraliser, latch and logic
+    top = astride("Xneutralisera", "Xneutraliserb", equaliser.y1 + channel)
+    latch = centred("Xlatch", top + channel)
     output, pulse = flanks(latch, "Xoutput", "Xpulse")
     phases = boxes[cells["Xphases"]]
     place("Xphases", kdb.Trans(output.x0 - channel - phases.width, latch.y0))

@@ -20,6 +20,12 @@ MIRRORED = (("ga", "gb"), ("inp", "inn"), ("da", "db"))
 LOUD = ("clk", "oa", "ob", "outp", "outn", "equalise", "equaliseb")
 CLOCKED = (*LOUD, "az", "azb")
 SHIELDED = ("Xcapacitors", "Xpair")
+
+# Clocked nets keep a free grid node from the preamplifier outputs, and the clock and
+# phase nets from the latch outputs. Routed beside db, equalise gave it 2.9 fF
+# against 0.3 fF on da, and each opening of the equaliser left the outputs about
+# 24 mV apart.
+BESIDE_OUTPUTS = ("clk", "equalise", "equaliseb", "az", "azb")
 ORDER = ("ga", "inp", "da", "oa", "ob", "tail", "pbias", "equalise", "equaliseb", "az", "azb", "clk",
          "ibias", "outp", "outn", "vss", "vdd")
 
@@ -35,11 +41,12 @@ EDGES = {
     "vdd": ("top", "met3", 35.0),
     "vss": ("top", "met3", -35.0),
 }
-# The latch outputs reach the SR latch on one side of the axis, and ob's route and
-# the SR latch's own wiring leave it 1.4 fF lighter than oa. The StrongARM latch
-# turns such an imbalance into offset, so an open stub of this many grid steps on
-# met4 trims ob to oa's capacitance.
-TRIM = {"ob": 22}
+# Open stubs of this many grid steps on met4 trim two nets. The latch outputs reach
+# the SR latch on one side of the axis, and the StrongARM latch turns the
+# difference of their couplings into offset, so ob's stub is set by the offset
+# without mismatch at the three corners rather than by the totals, and leaves ob
+# about 1 fF heavier. db's stub brings its total to da's.
+TRIM = {"ob": 36, "db": 30}
 PIN_LENGTH_UM = 1.0
 USES = {"vdd": "POWER", "vss": "GROUND"}
 ROUTING_MARGIN_NM = 190
@@ -188,6 +195,10 @@ def build(comparator):
             other = terminals[partner[net]]
             router.route(net, [options for _, options in items],
                          mirror=(partner[net], [options for _, options in other]))
+            if net == "da":
+                for clocked in CLOCKED:
+                    if clocked not in ("oa", "ob"):
+                        router.keep_apart(clocked, ("da", "db"))
             continue
         places = {(pin.instance, pin.port): number
                   for number, (pin, _) in enumerate(items) if pin is not None}
@@ -200,8 +211,11 @@ def build(comparator):
             else:
                 partners.append(places.get((twins.get(pin.instance), pin.port)))
         router.route_symmetric(net, [options for _, options in items], partners)
+        if net == "ob":
+            for clocked in BESIDE_OUTPUTS:
+                router.keep_apart(clocked, ("oa", "ob"))
     for net, steps in TRIM.items():
-        router.lengthen(net, steps)
+        router.lengthen(net, steps, apart=set(CLOCKED) - {net})
     for route in router.routes:
         route.names = [f"{pin.instance}.{pin.port}" if pin else "the block's port"
                        for pin, _ in terminals[route.net]]

@@ -192,18 +192,20 @@ class PhaseDriver(LogicCell):
 
 @dataclass(frozen=True)
 class EqualisePulse(LogicCell):
-    """The equalising pulse: high from the fall of clk until a slow copy of it has fallen.
+    """The equalising pulse: high from each fall of busy until a slow copy of it has fallen.
 
-    A slow inverter of long, narrow devices, loaded by an nfet gate of
-    load_side a side, delays clk. Two inverters square it up, a NOR of clk
-    and the delayed copy makes the pulse, and an inverter its complement.
+    busy is high while clk or az is high, so that the pulse follows every fall
+    of clk and also the end of auto-zero. A slow inverter of long, narrow
+    devices, loaded by an nfet gate of load_side a side, delays busy. Two
+    inverters square it up, a NOR of busy and the delayed copy makes the pulse,
+    and an inverter its complement.
     """
 
     delay_w: float = 0.42
     delay_l: float = 4.0
     load_side: float = 4.0
 
-    ports = ("clk", "equalise", "equaliseb", "vdd", "vss")
+    ports = ("clk", "az", "equalise", "equaliseb", "vdd", "vss")
 
     @property
     def name(self):
@@ -219,18 +221,20 @@ class EqualisePulse(LogicCell):
         return super().check()
 
     def gates(self):
-        return [Gate("inverter", "late", "clklate", ("slow",)),
+        return [Gate("nor", "ready", "ready", ("clk", "az")),
+                Gate("inverter", "busy", "busy", ("ready",)),
+                Gate("inverter", "late", "clklate", ("slow",)),
                 Gate("inverter", "lateb", "clklateb", ("clklate",)),
-                Gate("nor", "equalise", "equalise", ("clk", "clklateb")),
+                Gate("nor", "equalise", "equalise", ("busy", "clklateb")),
                 Gate("inverter", "equaliseb", "equaliseb", ("equalise",))]
 
     def extra_rows(self):
         load = MosRow("nfet", self.load_side, self.load_side, ("vss", "vss"), ("slow",),
                       ("delayload",))
-        slow_n = MosRow("nfet", self.delay_w, self.delay_l, ("slow", "vss"), ("clk",),
+        slow_n = MosRow("nfet", self.delay_w, self.delay_l, ("slow", "vss"), ("busy",),
                         ("delayn",))
-        slow_p = MosRow("pfet", self.delay_w, self.delay_l, ("slow", "vdd"), ("clk",),
+        slow_p = MosRow("pfet", self.delay_w, self.delay_l, ("slow", "vdd"), ("busy",),
                         ("delayp",))
-        terminals = {"delayload": ("vss", "slow", "vss"), "delayn": ("slow", "clk", "vss"),
-                     "delayp": ("slow", "clk", "vdd")}
+        terminals = {"delayload": ("vss", "slow", "vss"), "delayn": ("slow", "busy", "vss"),
+                     "delayp": ("slow", "busy", "vdd")}
         return [load, slow_n], [slow_p], terminals

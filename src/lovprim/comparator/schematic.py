@@ -26,8 +26,9 @@ class Comparator:
     gates, and an auto-zero switch joins each gate to its drain. Its loads are
     pfet current sources mirrored from the bias leg, in parallel with pfet
     diodes. The equaliser shorts the preamplifier outputs, and the clamps pull
-    them to the pfet bias node, from the fall of clk until a delayed copy of clk
-    has fallen too.
+    them to the pfet bias node, from each fall of clk and from the end of
+    auto-zero until a delayed copy has fallen too. The neutraliser hangs a copy
+    of the latch's input charge on each output, driven the other way by clk.
     """
 
     pair_w: float = 2.0
@@ -41,6 +42,9 @@ class Comparator:
     switch_w: float = 1.0
     switch_l: float = 0.5
     equaliser_w: float = 2.0
+    neutraliser_w: float = 2.0
+    neutraliser_l: float = 1.0
+    neutraliser_fingers: int = 2
     capacitor_side: float = 4.2
     latch_w: float = 8.0
     latch_l: float = 1.0
@@ -83,6 +87,21 @@ class Comparator:
         """A pfet switch, since the outputs sit too high for an nfet to conduct well."""
         return Switch("pfet", self.equaliser_w, self.switch_l, kit=self.kit)
 
+    def neutraliser(self):
+        """An nfet pair on each output, its gates on the output and every strip on clk.
+
+        When clk falls its channels form as the latch's input pair loses its own,
+        and when clk rises they vanish as the latch's form, so each edge of clk
+        moves the outputs by the difference of the two. Without it the latch's
+        reset lifted both outputs by about 0.7 V, which the clamps could not
+        bring back alike after every decision, and the first comparison after
+        auto-zero tripped apart from the later ones. Each output has a whole pair
+        of its own, and the two pairs are placed as mirror images, so that their
+        rails meet the outputs alike.
+        """
+        return DiffPair("nfet", self.neutraliser_w, self.neutraliser_l,
+                        self.neutraliser_fingers, kit=self.kit)
+
     def capacitors(self):
         return CapArray(self.capacitor_side, self.capacitor_side, "4:4", kit=self.kit)
 
@@ -122,6 +141,8 @@ class Comparator:
     def primitives(self, core=False):
         cells = [self.pair(), self.bias(), self.sources(), self.diodes(), self.switch(),
                  self.equaliser()]
+        if self.neutraliser() not in cells:
+            cells.append(self.neutraliser())
         if not core:
             cells.append(self.capacitors())
         return cells
@@ -135,7 +156,7 @@ class Comparator:
                              f"{self.latch_w * self.latch_l * self.latch_fingers:g}")
         return tech
 
-    def body(self):
+    def body(self, az="az"):
         """The preamplifier, the equaliser, the latch and the logic, one instance each."""
         self.check()
         lines = []
@@ -146,10 +167,10 @@ class Comparator:
         lines.append(f"Xsources pbias da db vdd vdd {self.sources().name}")
         lines.append(f"Xdiodes da db da db vdd vdd {self.diodes().name}")
 
-        # equaliser from the fall of clk to the fall of its delayed copy
+        # equaliser from each fall of clk or az to the fall of its delayed copy
         equaliser = self.equaliser().name
         lines.append(f"Xequaliser da db equaliseb equalise vdd {equaliser}")
-        lines.append(f"Xpulse clk equalise equaliseb vdd vss {self.pulse().name}")
+        lines.append(f"Xpulse clk {az} equalise equaliseb vdd vss {self.pulse().name}")
 
         # Pull both outputs to the pfet bias node while they are shorted. The latch's
         # reset lifts them close to the supply, where the diodes are off and only the
@@ -157,7 +178,10 @@ class Comparator:
         lines.append(f"Xclampa da pbias equaliseb equalise vdd {equaliser}")
         lines.append(f"Xclampb db pbias equaliseb equalise vdd {equaliser}")
 
-        # latch, buffers and sr latch
+        # latch, its neutraliser, buffers and sr latch
+        neutraliser = self.neutraliser().name
+        lines.append(f"Xneutralisera clk clk da da clk vss {neutraliser}")
+        lines.append(f"Xneutraliserb clk clk db db clk vss {neutraliser}")
         lines.append(f"Xlatch da db clk oa ob vdd vss {self.latch().name}")
         lines.append(f"Xoutput oa ob outp outn vdd vss {self.output().name}")
         return lines
@@ -166,7 +190,7 @@ class Comparator:
         lines = []
         for cell in self.primitives(core=True) + self.cells(core=True):
             lines += cell.spice()
-        return [*lines, f".subckt comparator_core {' '.join(CORE_PORTS)}", *self.body(),
+        return [*lines, f".subckt comparator_core {' '.join(CORE_PORTS)}", *self.body("vss"),
                 ".ends comparator_core"]
 
     def spice(self):

@@ -221,6 +221,17 @@ class GridRouter:
             nodes.update((self.LAYERS.index(layer), node)
                          for node in self.nodes_near(box, self.reach[layer]))
 
+    def keep_apart(self, net, others):
+        """Keep net's wires on both layers off every grid node beside the others' routes."""
+        nodes = self.keepouts.setdefault(net, set())
+        for route in self.routes:
+            if route.net not in others:
+                continue
+            for _, i, j in route.nodes:
+                for di in (-1, 0, 1):
+                    for dj in (-1, 0, 1):
+                        nodes.update((index, (i + di, j + dj)) for index in range(2))
+
     def free(self, net, index, node):
         if not self.inside(*node) or node in self.blocked[index]:
             return False
@@ -439,14 +450,20 @@ class GridRouter:
         self.routes.append(route)
         return route
 
-    def lengthen(self, net, steps, layer="met4"):
+    def lengthen(self, net, steps, layer="met4", apart=()):
         """Add an open stub of steps grid steps on layer to net's route, to trim its capacitance.
 
         The stub leaves the first node of the route, in sorted order, from which a
-        straight run of free nodes goes that far, trying right, left, up and down.
+        straight run of free nodes goes that far, trying right, left, up and down,
+        and keeps a free node from every node of the apart nets' routes.
         """
         (route,) = [route for route in self.routes if route.net == net]
         index = self.LAYERS.index(layer)
+        near = set()
+        for other in self.routes:
+            if other.net in apart:
+                for _, i, j in other.nodes:
+                    near.update((i + di, j + dj) for di in (-1, 0, 1) for dj in (-1, 0, 1))
         for node in sorted(route.nodes):
             if node[0] != index:
                 continue
@@ -456,6 +473,7 @@ class GridRouter:
                 # keep one free node beyond the end, so that no other net ends against it
                 beyond = (node[1] + di * (steps + 1), node[2] + dj * (steps + 1))
                 if all(self.free(net, index, (i, j)) and (index, i, j) not in route.nodes
+                       and (i, j) not in near
                        for _, i, j in run) and self.free(net, index, beyond):
                     path = [node, *run]
                     route.nodes.update(run)
