@@ -7,6 +7,10 @@ vclk clk 0 0
 vinp inp 0 pwl(0 {vdd / 2} 450n {vdd / 2} 451n {vdd / 2 + 1m})
 vinn inn 0 pwl(0 {vdd / 2} 450n {vdd / 2} 451n {vdd / 2 - 1m})
 
+* Run this bench on the schematic, with signoff sim signoff/comparator.toml headroom
+* --schematic. Its probes name the schematic's devices, which the extraction
+* renumbers, so it holds no row of the sign-off.
+
 * margins of the devices that must stay saturated, one finger of each, as pfet
 * values come out as magnitudes
 .control

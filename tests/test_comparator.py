@@ -7,17 +7,14 @@ from conftest import write_combined_models
 from lovprim.comparator import sizing
 from lovprim.comparator.__main__ import main
 from lovprim.comparator.schematic import Comparator
-from test_benches import BENCHES, STANDINS, TROUBLE, body, simulate
+from test_benches import BENCHES, STANDINS, TROUBLE, body, run_standin, simulate
 
 KIT_DEVICES = {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5",
                "sky130_fd_pr__cap_mim_m3_1"}
 IDEAL = tuple("RCLVIEFGHB")
 RECOVERY = STANDINS / "recovery_standin.sp"
-DIFFERENCE = "vda da vss pwl(0 2.5 170n 2.5 180n 2.0007)"
-EQUALISE = "vequalise equalise vss pwl(0 0 166.9n 0 167n 3.3 178n 3.3 178.1n 0)"
-# half way down the bench's first fall of clk: delay, rise, high time, half the fall
-CLOCK_FALL_NS = 124.9 + 0.2 + 41.47 + 0.1
-EQUALISE_NS = 178.05 - CLOCK_FALL_NS
+# the stand-in's equalise falls half way at 178.81 ns, the bench's clk at 2 periods
+EQUALISE_NS = 178.81 - 2 * 83.33
 
 
 def subcircuits(lines):
@@ -140,23 +137,34 @@ def test_recovery_standin_ends_with_the_bench():
     assert body(RECOVERY)[-len(bench):] == bench
 
 
-@pytest.mark.parametrize("level", ["2.0007", "1.9993"])
-def test_recovery_standin_prints_its_imbalance_and_equalise_time(tmp_path, level):
-    text = RECOVERY.read_text()
-    assert text.count(DIFFERENCE) == 1
-    deck = tmp_path / "recovery.sp"
-    deck.write_text(text.replace(DIFFERENCE, DIFFERENCE.replace("2.0007", level)))
-    code, log, figures = simulate(deck, tmp_path)
+@pytest.mark.parametrize("positive, negative", [(0.7, -0.3), (0.3, -0.7), (-0.7, 0.3)])
+def test_recovery_prints_the_greater_imbalance_referred_to_the_input(tmp_path, positive,
+                                                                      negative):
+    code, log, figures = run_standin(tmp_path, "recovery", [
+        (".param positive=0.7m", f".param positive={positive}m"),
+        (".param negative=-0.3m", f".param negative={negative}m")])
     assert code == 0 and not TROUBLE.search(log), log
-    assert figures["imbalance_mv"] == pytest.approx([0.7], abs=0.01)
+    assert figures["gain"] == pytest.approx([8], rel=1e-3)
+    assert figures["imbalance_mv"] == pytest.approx([0.7], abs=1e-3)
+    assert figures["residual_uv"] == pytest.approx([87.5], abs=0.2)
     assert figures["equalise_ns"] == pytest.approx([EQUALISE_NS], abs=0.1)
 
 
-def test_recovery_without_the_end_of_equalising_prints_no_time(tmp_path):
-    text = RECOVERY.read_text()
-    assert text.count(EQUALISE) == 1
-    deck = tmp_path / "garbled.sp"
-    deck.write_text(text.replace(EQUALISE, "vequalise equalise vss pwl(0 0 166.9n 0 167n 3.3)"))
-    code, log, figures = simulate(deck, tmp_path)
+@pytest.mark.parametrize("old, new", [
+    ("boutp outp vss v = {vdd} / 2 * (1 + tanh(1e3 * (v(inp) - v(inn))))",
+     "boutp outp vss v = {vdd}"),
+    ("bda da vss v = 2 - 8 * (v(inp) - v(inn)) + v(left)",
+     "bda da vss v = 2 + 8 * (v(inp) - v(inn)) + v(left)"),
+    ("bda da vss v = 2 - 8 * (v(inp) - v(inn)) + v(left)", "bda da vss v = 2 + v(left)"),
+])
+def test_recovery_without_its_decisions_or_gain_prints_nothing(tmp_path, old, new):
+    _, log, figures = run_standin(tmp_path, "recovery", [(old, new)])
+    assert "residual_uv" not in figures and "imbalance_mv" not in figures, log
+
+
+def test_recovery_without_the_end_of_equalising_fails(tmp_path):
+    code, log, figures = run_standin(tmp_path, "recovery", [
+        ("vequalise equalise vss pwl(0 0 166.76n 0 166.86n 3.3 178.76n 3.3 178.86n 0)",
+         "vequalise equalise vss pwl(0 0 166.76n 0 166.86n 3.3)")])
     assert "equalise_ns" not in figures, log
     assert code != 0 or TROUBLE.search(log), log

@@ -21,11 +21,17 @@ LOUD = ("clk", "oa", "ob", "outp", "outn", "equalise", "equaliseb")
 CLOCKED = (*LOUD, "az", "azb")
 SHIELDED = ("Xcapacitors", "Xpair")
 
-# Clocked nets keep a free grid node from the preamplifier outputs, and the clock and
-# phase nets from the latch outputs. Routed beside db, equalise gave it 2.9 fF
+# Nets that switch at every comparison keep two free grid nodes from the
+# preamplifier outputs and az and azb one, whose pins sit next to the outputs' in
+# the auto-zero switches. The clock and phase nets keep one from the latch outputs. Routed beside db, equalise gave it 2.9 fF
 # against 0.3 fF on da, and each opening of the equaliser left the outputs about
 # 24 mV apart.
 BESIDE_OUTPUTS = ("clk", "equalise", "equaliseb", "az", "azb")
+APART_STEPS = 2
+
+# The neutralisers' gate rails are the preamplifier outputs, so the clocked nets
+# that these cells do not join keep off them too.
+OUTPUT_CELLS = ("Xneutralisera", "Xneutraliserb")
 ORDER = ("ga", "inp", "da", "oa", "ob", "tail", "pbias", "equalise", "equaliseb", "az", "azb", "clk",
          "ibias", "outp", "outn", "vss", "vdd")
 
@@ -149,6 +155,10 @@ def build(comparator):
     for net in CLOCKED:
         for instance in SHIELDED:
             router.keep_out(net, outlines[instance])
+    joined = {instance.name: set(instance.nets) for instance in plan.netlist}
+    for instance in OUTPUT_CELLS:
+        for net in set(CLOCKED) - joined[instance]:
+            router.keep_out(net, outlines[instance])
     quiet = plan.quiet
     for net in LOUD:
         for instance in plan.floating:
@@ -198,7 +208,8 @@ def build(comparator):
             if net == "da":
                 for clocked in CLOCKED:
                     if clocked not in ("oa", "ob"):
-                        router.keep_apart(clocked, ("da", "db"))
+                        router.keep_apart(clocked, ("da", "db"),
+                                          APART_STEPS if clocked in LOUD else 1)
             continue
         places = {(pin.instance, pin.port): number
                   for number, (pin, _) in enumerate(items) if pin is not None}

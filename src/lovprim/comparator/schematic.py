@@ -44,7 +44,7 @@ class Comparator:
     equaliser_w: float = 2.0
     neutraliser_w: float = 2.0
     neutraliser_l: float = 1.0
-    neutraliser_fingers: int = 2
+    neutraliser_fingers: int = 4
     capacitor_side: float = 4.2
     latch_w: float = 8.0
     latch_l: float = 1.0

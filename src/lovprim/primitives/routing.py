@@ -221,15 +221,15 @@ class GridRouter:
             nodes.update((self.LAYERS.index(layer), node)
                          for node in self.nodes_near(box, self.reach[layer]))
 
-    def keep_apart(self, net, others):
-        """Keep net's wires on both layers off every grid node beside the others' routes."""
+    def keep_apart(self, net, others, steps=1):
+        """Keep net's wires on both layers more than steps grid steps from the others' routes."""
         nodes = self.keepouts.setdefault(net, set())
         for route in self.routes:
             if route.net not in others:
                 continue
             for _, i, j in route.nodes:
-                for di in (-1, 0, 1):
-                    for dj in (-1, 0, 1):
+                for di in range(-steps, steps + 1):
+                    for dj in range(-steps, steps + 1):
                         nodes.update((index, (i + di, j + dj)) for index in range(2))
 
     def free(self, net, index, node):
