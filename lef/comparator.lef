@@ -5,13 +5,13 @@ MACRO comparator
   CLASS BLOCK ;
   FOREIGN comparator 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 93.935 BY 220.800 ;
+  SIZE 93.935 BY 227.050 ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 81.815 219.800 82.115 220.800 ;
+        RECT 81.815 226.050 82.115 227.050 ;
     END
   END vdd
   PIN vss
@@ -19,7 +19,7 @@ MACRO comparator
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 11.815 219.800 12.115 220.800 ;
+        RECT 11.815 226.050 12.115 227.050 ;
     END
   END vss
   PIN inp
@@ -67,7 +67,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 22.315 219.800 22.615 220.800 ;
+        RECT 22.315 226.050 22.615 227.050 ;
     END
   END outp
   PIN outn
@@ -75,7 +75,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 25.815 219.800 26.115 220.800 ;
+        RECT 25.815 226.050 26.115 227.050 ;
     END
   END outn
   OBS
@@ -340,333 +340,361 @@ MACRO comparator
       RECT 31.230 132.905 36.280 133.245 ;
       RECT 44.440 132.905 49.490 133.245 ;
       RECT 57.650 132.905 62.700 133.245 ;
-      RECT 33.645 141.260 43.025 141.600 ;
-      RECT 50.905 141.260 60.285 141.600 ;
-      RECT 33.645 141.600 33.985 148.010 ;
-      RECT 42.685 141.600 43.025 148.350 ;
-      RECT 50.905 141.600 51.245 148.010 ;
-      RECT 59.945 141.600 60.285 148.350 ;
-      RECT 34.410 143.885 34.580 145.915 ;
-      RECT 35.690 143.885 35.860 145.915 ;
-      RECT 36.970 143.885 37.140 145.915 ;
-      RECT 38.250 143.885 38.420 145.915 ;
-      RECT 39.530 143.885 39.700 145.915 ;
-      RECT 40.810 143.885 40.980 145.915 ;
-      RECT 42.090 143.885 42.260 145.915 ;
-      RECT 51.670 143.885 51.840 145.915 ;
-      RECT 52.950 143.885 53.120 145.915 ;
-      RECT 54.230 143.885 54.400 145.915 ;
-      RECT 55.510 143.885 55.680 145.915 ;
-      RECT 56.790 143.885 56.960 145.915 ;
-      RECT 58.070 143.885 58.240 145.915 ;
-      RECT 59.350 143.885 59.520 145.915 ;
-      RECT 34.630 146.090 35.640 146.260 ;
-      RECT 35.910 146.090 36.920 146.260 ;
-      RECT 37.190 146.090 38.200 146.260 ;
-      RECT 38.470 146.090 39.480 146.260 ;
-      RECT 39.750 146.090 40.760 146.260 ;
-      RECT 41.030 146.090 42.040 146.260 ;
-      RECT 51.890 146.090 52.900 146.260 ;
-      RECT 53.170 146.090 54.180 146.260 ;
-      RECT 54.450 146.090 55.460 146.260 ;
-      RECT 55.730 146.090 56.740 146.260 ;
-      RECT 57.010 146.090 58.020 146.260 ;
-      RECT 58.290 146.090 59.300 146.260 ;
-      RECT 33.645 148.010 42.685 148.350 ;
-      RECT 50.905 148.010 59.945 148.350 ;
-      RECT 5.860 156.345 8.340 156.685 ;
-      RECT 40.755 156.345 53.175 156.685 ;
-      RECT 5.860 156.685 6.200 160.095 ;
-      RECT 8.000 156.685 8.340 160.095 ;
-      RECT 40.755 156.685 41.095 199.095 ;
-      RECT 52.835 156.685 53.175 199.095 ;
-      RECT 6.625 157.980 6.795 158.990 ;
-      RECT 7.405 157.980 7.575 158.990 ;
-      RECT 46.100 158.120 46.270 161.850 ;
-      RECT 46.880 158.120 47.050 161.850 ;
-      RECT 47.660 158.120 47.830 161.850 ;
-      RECT 6.935 159.175 7.265 159.345 ;
-      RECT 5.860 160.095 8.340 160.435 ;
-      RECT 5.960 161.765 8.240 162.105 ;
-      RECT 5.960 162.105 6.300 166.560 ;
-      RECT 7.900 162.105 8.240 166.560 ;
-      RECT 46.410 162.175 46.740 162.345 ;
-      RECT 47.190 162.175 47.520 162.345 ;
-      RECT 6.625 163.390 6.795 165.420 ;
-      RECT 7.405 163.390 7.575 165.420 ;
-      RECT 43.040 165.330 43.210 173.140 ;
-      RECT 44.320 165.330 44.490 173.140 ;
-      RECT 45.600 165.330 45.770 173.140 ;
-      RECT 46.880 165.330 47.050 173.140 ;
-      RECT 48.160 165.330 48.330 173.140 ;
-      RECT 49.440 165.330 49.610 173.140 ;
-      RECT 50.720 165.330 50.890 173.140 ;
-      RECT 6.935 165.640 7.265 165.810 ;
-      RECT 5.960 166.560 8.240 166.900 ;
-      RECT 43.260 173.425 44.270 173.595 ;
-      RECT 44.540 173.425 45.550 173.595 ;
-      RECT 45.820 173.425 46.830 173.595 ;
-      RECT 47.100 173.425 48.110 173.595 ;
-      RECT 48.380 173.425 49.390 173.595 ;
-      RECT 49.660 173.425 50.670 173.595 ;
-      RECT 43.260 176.935 44.270 177.105 ;
-      RECT 44.540 176.935 45.550 177.105 ;
-      RECT 45.820 176.935 46.830 177.105 ;
-      RECT 47.100 176.935 48.110 177.105 ;
-      RECT 48.380 176.935 49.390 177.105 ;
-      RECT 49.660 176.935 50.670 177.105 ;
-      RECT 43.040 177.390 43.210 185.200 ;
-      RECT 44.320 177.390 44.490 185.200 ;
-      RECT 45.600 177.390 45.770 185.200 ;
-      RECT 46.880 177.390 47.050 185.200 ;
-      RECT 48.160 177.390 48.330 185.200 ;
-      RECT 49.440 177.390 49.610 185.200 ;
-      RECT 50.720 177.390 50.890 185.200 ;
-      RECT 61.295 184.595 75.015 184.935 ;
-      RECT 61.295 184.935 61.635 203.265 ;
-      RECT 74.675 184.935 75.015 203.265 ;
-      RECT 65.930 185.870 66.100 189.600 ;
-      RECT 70.210 185.870 70.380 189.600 ;
-      RECT 66.290 189.925 70.020 190.095 ;
-      RECT 44.930 190.230 45.100 191.240 ;
-      RECT 45.710 190.230 45.880 191.240 ;
-      RECT 46.490 190.230 46.660 191.240 ;
-      RECT 47.270 190.230 47.440 191.240 ;
-      RECT 48.050 190.230 48.220 191.240 ;
-      RECT 48.830 190.230 49.000 191.240 ;
-      RECT 45.240 191.425 45.570 191.595 ;
-      RECT 46.020 191.425 46.350 191.595 ;
-      RECT 46.800 191.425 47.130 191.595 ;
-      RECT 47.580 191.425 47.910 191.595 ;
-      RECT 48.360 191.425 48.690 191.595 ;
-      RECT 65.930 192.030 66.100 192.360 ;
-      RECT 70.210 192.030 70.380 192.360 ;
-      RECT 66.290 192.595 70.020 192.765 ;
-      RECT 17.160 193.730 32.040 194.070 ;
-      RECT 17.160 194.070 17.500 205.980 ;
-      RECT 31.700 194.070 32.040 206.320 ;
-      RECT 45.240 194.935 45.570 195.105 ;
-      RECT 46.020 194.935 46.350 195.105 ;
-      RECT 46.800 194.935 47.130 195.105 ;
-      RECT 47.580 194.935 47.910 195.105 ;
-      RECT 48.360 194.935 48.690 195.105 ;
-      RECT 44.930 195.290 45.100 196.300 ;
-      RECT 45.710 195.290 45.880 196.300 ;
-      RECT 46.490 195.290 46.660 196.300 ;
-      RECT 47.270 195.290 47.440 196.300 ;
-      RECT 48.050 195.290 48.220 196.300 ;
-      RECT 48.830 195.290 49.000 196.300 ;
-      RECT 63.390 197.150 63.560 198.160 ;
-      RECT 64.170 197.150 64.340 198.160 ;
-      RECT 64.950 197.150 65.120 198.160 ;
-      RECT 65.730 197.150 65.900 198.160 ;
-      RECT 66.510 197.150 66.680 198.160 ;
-      RECT 67.290 197.150 67.460 198.160 ;
-      RECT 68.070 197.150 68.240 198.160 ;
-      RECT 68.850 197.150 69.020 198.160 ;
-      RECT 69.630 197.150 69.800 198.160 ;
-      RECT 70.410 197.150 70.580 198.160 ;
-      RECT 71.190 197.150 71.360 198.160 ;
-      RECT 71.970 197.150 72.140 198.160 ;
-      RECT 72.750 197.150 72.920 198.160 ;
-      RECT 63.700 198.345 64.030 198.515 ;
-      RECT 64.480 198.345 64.810 198.515 ;
-      RECT 65.260 198.345 65.590 198.515 ;
-      RECT 66.040 198.345 66.370 198.515 ;
-      RECT 66.820 198.345 67.150 198.515 ;
-      RECT 67.600 198.345 67.930 198.515 ;
-      RECT 68.380 198.345 68.710 198.515 ;
-      RECT 69.160 198.345 69.490 198.515 ;
-      RECT 69.940 198.345 70.270 198.515 ;
-      RECT 70.720 198.345 71.050 198.515 ;
-      RECT 71.500 198.345 71.830 198.515 ;
-      RECT 72.280 198.345 72.610 198.515 ;
-      RECT 40.755 199.095 53.175 199.435 ;
-      RECT 19.445 199.865 19.615 200.875 ;
-      RECT 20.225 199.865 20.395 200.875 ;
-      RECT 21.005 199.865 21.175 200.875 ;
-      RECT 21.785 199.865 21.955 200.875 ;
-      RECT 22.565 199.865 22.735 200.875 ;
-      RECT 23.345 199.865 23.515 200.875 ;
-      RECT 24.125 199.865 24.295 200.875 ;
-      RECT 24.905 199.865 25.075 200.875 ;
-      RECT 25.685 199.865 25.855 200.875 ;
-      RECT 26.465 199.865 26.635 200.875 ;
-      RECT 27.245 199.865 27.415 200.875 ;
-      RECT 28.025 199.865 28.195 200.875 ;
-      RECT 28.805 199.865 28.975 200.875 ;
-      RECT 29.585 199.865 29.755 200.875 ;
-      RECT 41.915 200.765 52.015 201.105 ;
-      RECT 19.755 201.060 20.085 201.230 ;
-      RECT 20.535 201.060 20.865 201.230 ;
-      RECT 21.315 201.060 21.645 201.230 ;
-      RECT 22.095 201.060 22.425 201.230 ;
-      RECT 22.875 201.060 23.205 201.230 ;
-      RECT 23.655 201.060 23.985 201.230 ;
-      RECT 24.435 201.060 24.765 201.230 ;
-      RECT 25.215 201.060 25.545 201.230 ;
-      RECT 25.995 201.060 26.325 201.230 ;
-      RECT 26.775 201.060 27.105 201.230 ;
-      RECT 27.555 201.060 27.885 201.230 ;
-      RECT 28.335 201.060 28.665 201.230 ;
-      RECT 29.115 201.060 29.445 201.230 ;
-      RECT 41.915 201.105 42.255 219.945 ;
-      RECT 51.675 201.105 52.015 219.945 ;
-      RECT 44.930 202.900 45.100 203.910 ;
-      RECT 45.710 202.900 45.880 203.910 ;
-      RECT 46.490 202.900 46.660 203.910 ;
-      RECT 47.270 202.900 47.440 203.910 ;
-      RECT 48.050 202.900 48.220 203.910 ;
-      RECT 48.830 202.900 49.000 203.910 ;
-      RECT 61.295 203.265 75.015 203.605 ;
-      RECT 45.240 204.140 45.570 204.310 ;
-      RECT 46.020 204.140 46.350 204.310 ;
-      RECT 46.800 204.140 47.130 204.310 ;
-      RECT 47.580 204.140 47.910 204.310 ;
-      RECT 48.360 204.140 48.690 204.310 ;
-      RECT 62.075 204.935 74.235 205.275 ;
-      RECT 62.075 205.275 62.415 219.945 ;
-      RECT 73.895 205.275 74.235 219.945 ;
-      RECT 17.160 205.980 31.700 206.320 ;
-      RECT 16.770 207.650 32.430 207.990 ;
-      RECT 45.240 207.650 45.570 207.820 ;
-      RECT 46.020 207.650 46.350 207.820 ;
-      RECT 46.800 207.650 47.130 207.820 ;
-      RECT 47.580 207.650 47.910 207.820 ;
-      RECT 48.360 207.650 48.690 207.820 ;
-      RECT 16.770 207.990 17.110 219.945 ;
-      RECT 32.090 207.990 32.430 220.285 ;
-      RECT 44.930 208.050 45.100 209.060 ;
-      RECT 45.710 208.050 45.880 209.060 ;
-      RECT 46.490 208.050 46.660 209.060 ;
-      RECT 47.270 208.050 47.440 209.060 ;
-      RECT 48.050 208.050 48.220 209.060 ;
-      RECT 48.830 208.050 49.000 209.060 ;
-      RECT 64.170 210.060 64.340 212.090 ;
-      RECT 64.950 210.060 65.120 212.090 ;
-      RECT 65.730 210.060 65.900 212.090 ;
-      RECT 66.510 210.060 66.680 212.090 ;
-      RECT 67.290 210.060 67.460 212.090 ;
-      RECT 68.070 210.060 68.240 212.090 ;
-      RECT 68.850 210.060 69.020 212.090 ;
-      RECT 69.630 210.060 69.800 212.090 ;
-      RECT 70.410 210.060 70.580 212.090 ;
-      RECT 71.190 210.060 71.360 212.090 ;
-      RECT 71.970 210.060 72.140 212.090 ;
-      RECT 64.480 212.310 64.810 212.480 ;
-      RECT 65.260 212.310 65.590 212.480 ;
-      RECT 66.040 212.310 66.370 212.480 ;
-      RECT 66.820 212.310 67.150 212.480 ;
-      RECT 67.600 212.310 67.930 212.480 ;
-      RECT 68.380 212.310 68.710 212.480 ;
-      RECT 69.160 212.310 69.490 212.480 ;
-      RECT 69.940 212.310 70.270 212.480 ;
-      RECT 70.720 212.310 71.050 212.480 ;
-      RECT 71.500 212.310 71.830 212.480 ;
-      RECT 19.055 212.775 19.225 214.805 ;
-      RECT 19.835 212.775 20.005 214.805 ;
-      RECT 20.615 212.775 20.785 214.805 ;
-      RECT 21.395 212.775 21.565 214.805 ;
-      RECT 22.175 212.775 22.345 214.805 ;
-      RECT 22.955 212.775 23.125 214.805 ;
-      RECT 23.735 212.775 23.905 214.805 ;
-      RECT 24.515 212.775 24.685 214.805 ;
-      RECT 25.295 212.775 25.465 214.805 ;
-      RECT 26.075 212.775 26.245 214.805 ;
-      RECT 26.855 212.775 27.025 214.805 ;
-      RECT 27.635 212.775 27.805 214.805 ;
-      RECT 28.415 212.775 28.585 214.805 ;
-      RECT 29.195 212.775 29.365 214.805 ;
-      RECT 29.975 212.775 30.145 214.805 ;
-      RECT 43.760 213.580 43.930 213.910 ;
-      RECT 44.540 213.580 44.710 213.910 ;
-      RECT 45.320 213.580 45.490 213.910 ;
-      RECT 46.100 213.580 46.270 213.910 ;
-      RECT 46.880 213.580 47.050 213.910 ;
-      RECT 47.660 213.580 47.830 213.910 ;
-      RECT 48.440 213.580 48.610 213.910 ;
-      RECT 49.220 213.580 49.390 213.910 ;
-      RECT 50.000 213.580 50.170 213.910 ;
-      RECT 44.070 214.230 44.400 214.400 ;
-      RECT 44.850 214.230 45.180 214.400 ;
-      RECT 45.630 214.230 45.960 214.400 ;
-      RECT 46.410 214.230 46.740 214.400 ;
-      RECT 47.190 214.230 47.520 214.400 ;
-      RECT 47.970 214.230 48.300 214.400 ;
-      RECT 48.750 214.230 49.080 214.400 ;
-      RECT 49.530 214.230 49.860 214.400 ;
-      RECT 19.365 215.025 19.695 215.195 ;
-      RECT 20.145 215.025 20.475 215.195 ;
-      RECT 20.925 215.025 21.255 215.195 ;
-      RECT 21.705 215.025 22.035 215.195 ;
-      RECT 22.485 215.025 22.815 215.195 ;
-      RECT 23.265 215.025 23.595 215.195 ;
-      RECT 24.045 215.025 24.375 215.195 ;
-      RECT 24.825 215.025 25.155 215.195 ;
-      RECT 25.605 215.025 25.935 215.195 ;
-      RECT 26.385 215.025 26.715 215.195 ;
-      RECT 27.165 215.025 27.495 215.195 ;
-      RECT 27.945 215.025 28.275 215.195 ;
-      RECT 28.725 215.025 29.055 215.195 ;
-      RECT 29.505 215.025 29.835 215.195 ;
-      RECT 44.070 216.240 44.400 216.410 ;
-      RECT 44.850 216.240 45.180 216.410 ;
-      RECT 45.630 216.240 45.960 216.410 ;
-      RECT 46.410 216.240 46.740 216.410 ;
-      RECT 47.190 216.240 47.520 216.410 ;
-      RECT 47.970 216.240 48.300 216.410 ;
-      RECT 48.750 216.240 49.080 216.410 ;
-      RECT 49.530 216.240 49.860 216.410 ;
-      RECT 43.760 216.730 43.930 217.060 ;
-      RECT 44.540 216.730 44.710 217.060 ;
-      RECT 45.320 216.730 45.490 217.060 ;
-      RECT 46.100 216.730 46.270 217.060 ;
-      RECT 46.880 216.730 47.050 217.060 ;
-      RECT 47.660 216.730 47.830 217.060 ;
-      RECT 48.440 216.730 48.610 217.060 ;
-      RECT 49.220 216.730 49.390 217.060 ;
-      RECT 50.000 216.730 50.170 217.060 ;
-      RECT 65.930 218.415 66.100 218.745 ;
-      RECT 70.210 218.415 70.380 218.745 ;
-      RECT 66.290 219.025 70.020 219.195 ;
-      RECT 16.770 219.945 32.090 220.285 ;
-      RECT 41.915 219.945 52.015 220.285 ;
-      RECT 62.075 219.945 74.235 220.285 ;
+      RECT 31.425 141.260 43.025 141.600 ;
+      RECT 50.905 141.260 62.505 141.600 ;
+      RECT 31.425 141.600 31.765 154.260 ;
+      RECT 42.685 141.600 43.025 154.260 ;
+      RECT 50.905 141.600 51.245 154.260 ;
+      RECT 62.165 141.600 62.505 154.260 ;
+      RECT 33.520 143.885 33.690 145.915 ;
+      RECT 34.800 143.885 34.970 145.915 ;
+      RECT 36.080 143.885 36.250 145.915 ;
+      RECT 37.360 143.885 37.530 145.915 ;
+      RECT 38.640 143.885 38.810 145.915 ;
+      RECT 39.920 143.885 40.090 145.915 ;
+      RECT 41.200 143.885 41.370 145.915 ;
+      RECT 52.560 143.885 52.730 145.915 ;
+      RECT 53.840 143.885 54.010 145.915 ;
+      RECT 55.120 143.885 55.290 145.915 ;
+      RECT 56.400 143.885 56.570 145.915 ;
+      RECT 57.680 143.885 57.850 145.915 ;
+      RECT 58.960 143.885 59.130 145.915 ;
+      RECT 60.240 143.885 60.410 145.915 ;
+      RECT 33.740 146.090 34.750 146.260 ;
+      RECT 35.020 146.090 36.030 146.260 ;
+      RECT 36.300 146.090 37.310 146.260 ;
+      RECT 37.580 146.090 38.590 146.260 ;
+      RECT 38.860 146.090 39.870 146.260 ;
+      RECT 40.140 146.090 41.150 146.260 ;
+      RECT 52.780 146.090 53.790 146.260 ;
+      RECT 54.060 146.090 55.070 146.260 ;
+      RECT 55.340 146.090 56.350 146.260 ;
+      RECT 56.620 146.090 57.630 146.260 ;
+      RECT 57.900 146.090 58.910 146.260 ;
+      RECT 59.180 146.090 60.190 146.260 ;
+      RECT 33.740 149.600 34.750 149.770 ;
+      RECT 35.020 149.600 36.030 149.770 ;
+      RECT 36.300 149.600 37.310 149.770 ;
+      RECT 37.580 149.600 38.590 149.770 ;
+      RECT 38.860 149.600 39.870 149.770 ;
+      RECT 40.140 149.600 41.150 149.770 ;
+      RECT 52.780 149.600 53.790 149.770 ;
+      RECT 54.060 149.600 55.070 149.770 ;
+      RECT 55.340 149.600 56.350 149.770 ;
+      RECT 56.620 149.600 57.630 149.770 ;
+      RECT 57.900 149.600 58.910 149.770 ;
+      RECT 59.180 149.600 60.190 149.770 ;
+      RECT 33.520 149.945 33.690 151.975 ;
+      RECT 34.800 149.945 34.970 151.975 ;
+      RECT 36.080 149.945 36.250 151.975 ;
+      RECT 37.360 149.945 37.530 151.975 ;
+      RECT 38.640 149.945 38.810 151.975 ;
+      RECT 39.920 149.945 40.090 151.975 ;
+      RECT 41.200 149.945 41.370 151.975 ;
+      RECT 52.560 149.945 52.730 151.975 ;
+      RECT 53.840 149.945 54.010 151.975 ;
+      RECT 55.120 149.945 55.290 151.975 ;
+      RECT 56.400 149.945 56.570 151.975 ;
+      RECT 57.680 149.945 57.850 151.975 ;
+      RECT 58.960 149.945 59.130 151.975 ;
+      RECT 60.240 149.945 60.410 151.975 ;
+      RECT 31.425 154.260 43.025 154.600 ;
+      RECT 50.905 154.260 62.505 154.600 ;
+      RECT 5.860 162.595 8.340 162.935 ;
+      RECT 40.755 162.595 53.175 162.935 ;
+      RECT 5.860 162.935 6.200 166.345 ;
+      RECT 8.000 162.935 8.340 166.345 ;
+      RECT 40.755 162.935 41.095 205.345 ;
+      RECT 52.835 162.935 53.175 205.345 ;
+      RECT 6.625 164.230 6.795 165.240 ;
+      RECT 7.405 164.230 7.575 165.240 ;
+      RECT 46.100 164.370 46.270 168.100 ;
+      RECT 46.880 164.370 47.050 168.100 ;
+      RECT 47.660 164.370 47.830 168.100 ;
+      RECT 6.935 165.425 7.265 165.595 ;
+      RECT 5.860 166.345 8.340 166.685 ;
+      RECT 5.960 168.015 8.240 168.355 ;
+      RECT 5.960 168.355 6.300 172.810 ;
+      RECT 7.900 168.355 8.240 172.810 ;
+      RECT 46.410 168.425 46.740 168.595 ;
+      RECT 47.190 168.425 47.520 168.595 ;
+      RECT 6.625 169.640 6.795 171.670 ;
+      RECT 7.405 169.640 7.575 171.670 ;
+      RECT 43.040 171.580 43.210 179.390 ;
+      RECT 44.320 171.580 44.490 179.390 ;
+      RECT 45.600 171.580 45.770 179.390 ;
+      RECT 46.880 171.580 47.050 179.390 ;
+      RECT 48.160 171.580 48.330 179.390 ;
+      RECT 49.440 171.580 49.610 179.390 ;
+      RECT 50.720 171.580 50.890 179.390 ;
+      RECT 6.935 171.890 7.265 172.060 ;
+      RECT 5.960 172.810 8.240 173.150 ;
+      RECT 43.260 179.675 44.270 179.845 ;
+      RECT 44.540 179.675 45.550 179.845 ;
+      RECT 45.820 179.675 46.830 179.845 ;
+      RECT 47.100 179.675 48.110 179.845 ;
+      RECT 48.380 179.675 49.390 179.845 ;
+      RECT 49.660 179.675 50.670 179.845 ;
+      RECT 43.260 183.185 44.270 183.355 ;
+      RECT 44.540 183.185 45.550 183.355 ;
+      RECT 45.820 183.185 46.830 183.355 ;
+      RECT 47.100 183.185 48.110 183.355 ;
+      RECT 48.380 183.185 49.390 183.355 ;
+      RECT 49.660 183.185 50.670 183.355 ;
+      RECT 43.040 183.640 43.210 191.450 ;
+      RECT 44.320 183.640 44.490 191.450 ;
+      RECT 45.600 183.640 45.770 191.450 ;
+      RECT 46.880 183.640 47.050 191.450 ;
+      RECT 48.160 183.640 48.330 191.450 ;
+      RECT 49.440 183.640 49.610 191.450 ;
+      RECT 50.720 183.640 50.890 191.450 ;
+      RECT 61.295 190.845 75.015 191.185 ;
+      RECT 61.295 191.185 61.635 209.515 ;
+      RECT 74.675 191.185 75.015 209.515 ;
+      RECT 65.930 192.120 66.100 195.850 ;
+      RECT 70.210 192.120 70.380 195.850 ;
+      RECT 66.290 196.175 70.020 196.345 ;
+      RECT 44.930 196.480 45.100 197.490 ;
+      RECT 45.710 196.480 45.880 197.490 ;
+      RECT 46.490 196.480 46.660 197.490 ;
+      RECT 47.270 196.480 47.440 197.490 ;
+      RECT 48.050 196.480 48.220 197.490 ;
+      RECT 48.830 196.480 49.000 197.490 ;
+      RECT 45.240 197.675 45.570 197.845 ;
+      RECT 46.020 197.675 46.350 197.845 ;
+      RECT 46.800 197.675 47.130 197.845 ;
+      RECT 47.580 197.675 47.910 197.845 ;
+      RECT 48.360 197.675 48.690 197.845 ;
+      RECT 65.930 198.280 66.100 198.610 ;
+      RECT 70.210 198.280 70.380 198.610 ;
+      RECT 66.290 198.845 70.020 199.015 ;
+      RECT 17.160 199.980 32.040 200.320 ;
+      RECT 17.160 200.320 17.500 212.230 ;
+      RECT 31.700 200.320 32.040 212.570 ;
+      RECT 45.240 201.185 45.570 201.355 ;
+      RECT 46.020 201.185 46.350 201.355 ;
+      RECT 46.800 201.185 47.130 201.355 ;
+      RECT 47.580 201.185 47.910 201.355 ;
+      RECT 48.360 201.185 48.690 201.355 ;
+      RECT 44.930 201.540 45.100 202.550 ;
+      RECT 45.710 201.540 45.880 202.550 ;
+      RECT 46.490 201.540 46.660 202.550 ;
+      RECT 47.270 201.540 47.440 202.550 ;
+      RECT 48.050 201.540 48.220 202.550 ;
+      RECT 48.830 201.540 49.000 202.550 ;
+      RECT 63.390 203.400 63.560 204.410 ;
+      RECT 64.170 203.400 64.340 204.410 ;
+      RECT 64.950 203.400 65.120 204.410 ;
+      RECT 65.730 203.400 65.900 204.410 ;
+      RECT 66.510 203.400 66.680 204.410 ;
+      RECT 67.290 203.400 67.460 204.410 ;
+      RECT 68.070 203.400 68.240 204.410 ;
+      RECT 68.850 203.400 69.020 204.410 ;
+      RECT 69.630 203.400 69.800 204.410 ;
+      RECT 70.410 203.400 70.580 204.410 ;
+      RECT 71.190 203.400 71.360 204.410 ;
+      RECT 71.970 203.400 72.140 204.410 ;
+      RECT 72.750 203.400 72.920 204.410 ;
+      RECT 63.700 204.595 64.030 204.765 ;
+      RECT 64.480 204.595 64.810 204.765 ;
+      RECT 65.260 204.595 65.590 204.765 ;
+      RECT 66.040 204.595 66.370 204.765 ;
+      RECT 66.820 204.595 67.150 204.765 ;
+      RECT 67.600 204.595 67.930 204.765 ;
+      RECT 68.380 204.595 68.710 204.765 ;
+      RECT 69.160 204.595 69.490 204.765 ;
+      RECT 69.940 204.595 70.270 204.765 ;
+      RECT 70.720 204.595 71.050 204.765 ;
+      RECT 71.500 204.595 71.830 204.765 ;
+      RECT 72.280 204.595 72.610 204.765 ;
+      RECT 40.755 205.345 53.175 205.685 ;
+      RECT 19.445 206.115 19.615 207.125 ;
+      RECT 20.225 206.115 20.395 207.125 ;
+      RECT 21.005 206.115 21.175 207.125 ;
+      RECT 21.785 206.115 21.955 207.125 ;
+      RECT 22.565 206.115 22.735 207.125 ;
+      RECT 23.345 206.115 23.515 207.125 ;
+      RECT 24.125 206.115 24.295 207.125 ;
+      RECT 24.905 206.115 25.075 207.125 ;
+      RECT 25.685 206.115 25.855 207.125 ;
+      RECT 26.465 206.115 26.635 207.125 ;
+      RECT 27.245 206.115 27.415 207.125 ;
+      RECT 28.025 206.115 28.195 207.125 ;
+      RECT 28.805 206.115 28.975 207.125 ;
+      RECT 29.585 206.115 29.755 207.125 ;
+      RECT 41.915 207.015 52.015 207.355 ;
+      RECT 19.755 207.310 20.085 207.480 ;
+      RECT 20.535 207.310 20.865 207.480 ;
+      RECT 21.315 207.310 21.645 207.480 ;
+      RECT 22.095 207.310 22.425 207.480 ;
+      RECT 22.875 207.310 23.205 207.480 ;
+      RECT 23.655 207.310 23.985 207.480 ;
+      RECT 24.435 207.310 24.765 207.480 ;
+      RECT 25.215 207.310 25.545 207.480 ;
+      RECT 25.995 207.310 26.325 207.480 ;
+      RECT 26.775 207.310 27.105 207.480 ;
+      RECT 27.555 207.310 27.885 207.480 ;
+      RECT 28.335 207.310 28.665 207.480 ;
+      RECT 29.115 207.310 29.445 207.480 ;
+      RECT 41.915 207.355 42.255 226.195 ;
+      RECT 51.675 207.355 52.015 226.195 ;
+      RECT 44.930 209.150 45.100 210.160 ;
+      RECT 45.710 209.150 45.880 210.160 ;
+      RECT 46.490 209.150 46.660 210.160 ;
+      RECT 47.270 209.150 47.440 210.160 ;
+      RECT 48.050 209.150 48.220 210.160 ;
+      RECT 48.830 209.150 49.000 210.160 ;
+      RECT 61.295 209.515 75.015 209.855 ;
+      RECT 45.240 210.390 45.570 210.560 ;
+      RECT 46.020 210.390 46.350 210.560 ;
+      RECT 46.800 210.390 47.130 210.560 ;
+      RECT 47.580 210.390 47.910 210.560 ;
+      RECT 48.360 210.390 48.690 210.560 ;
+      RECT 62.075 211.185 74.235 211.525 ;
+      RECT 62.075 211.525 62.415 226.195 ;
+      RECT 73.895 211.525 74.235 226.195 ;
+      RECT 17.160 212.230 31.700 212.570 ;
+      RECT 16.770 213.900 32.430 214.240 ;
+      RECT 45.240 213.900 45.570 214.070 ;
+      RECT 46.020 213.900 46.350 214.070 ;
+      RECT 46.800 213.900 47.130 214.070 ;
+      RECT 47.580 213.900 47.910 214.070 ;
+      RECT 48.360 213.900 48.690 214.070 ;
+      RECT 16.770 214.240 17.110 226.195 ;
+      RECT 32.090 214.240 32.430 226.535 ;
+      RECT 44.930 214.300 45.100 215.310 ;
+      RECT 45.710 214.300 45.880 215.310 ;
+      RECT 46.490 214.300 46.660 215.310 ;
+      RECT 47.270 214.300 47.440 215.310 ;
+      RECT 48.050 214.300 48.220 215.310 ;
+      RECT 48.830 214.300 49.000 215.310 ;
+      RECT 64.170 216.310 64.340 218.340 ;
+      RECT 64.950 216.310 65.120 218.340 ;
+      RECT 65.730 216.310 65.900 218.340 ;
+      RECT 66.510 216.310 66.680 218.340 ;
+      RECT 67.290 216.310 67.460 218.340 ;
+      RECT 68.070 216.310 68.240 218.340 ;
+      RECT 68.850 216.310 69.020 218.340 ;
+      RECT 69.630 216.310 69.800 218.340 ;
+      RECT 70.410 216.310 70.580 218.340 ;
+      RECT 71.190 216.310 71.360 218.340 ;
+      RECT 71.970 216.310 72.140 218.340 ;
+      RECT 64.480 218.560 64.810 218.730 ;
+      RECT 65.260 218.560 65.590 218.730 ;
+      RECT 66.040 218.560 66.370 218.730 ;
+      RECT 66.820 218.560 67.150 218.730 ;
+      RECT 67.600 218.560 67.930 218.730 ;
+      RECT 68.380 218.560 68.710 218.730 ;
+      RECT 69.160 218.560 69.490 218.730 ;
+      RECT 69.940 218.560 70.270 218.730 ;
+      RECT 70.720 218.560 71.050 218.730 ;
+      RECT 71.500 218.560 71.830 218.730 ;
+      RECT 19.055 219.025 19.225 221.055 ;
+      RECT 19.835 219.025 20.005 221.055 ;
+      RECT 20.615 219.025 20.785 221.055 ;
+      RECT 21.395 219.025 21.565 221.055 ;
+      RECT 22.175 219.025 22.345 221.055 ;
+      RECT 22.955 219.025 23.125 221.055 ;
+      RECT 23.735 219.025 23.905 221.055 ;
+      RECT 24.515 219.025 24.685 221.055 ;
+      RECT 25.295 219.025 25.465 221.055 ;
+      RECT 26.075 219.025 26.245 221.055 ;
+      RECT 26.855 219.025 27.025 221.055 ;
+      RECT 27.635 219.025 27.805 221.055 ;
+      RECT 28.415 219.025 28.585 221.055 ;
+      RECT 29.195 219.025 29.365 221.055 ;
+      RECT 29.975 219.025 30.145 221.055 ;
+      RECT 43.760 219.830 43.930 220.160 ;
+      RECT 44.540 219.830 44.710 220.160 ;
+      RECT 45.320 219.830 45.490 220.160 ;
+      RECT 46.100 219.830 46.270 220.160 ;
+      RECT 46.880 219.830 47.050 220.160 ;
+      RECT 47.660 219.830 47.830 220.160 ;
+      RECT 48.440 219.830 48.610 220.160 ;
+      RECT 49.220 219.830 49.390 220.160 ;
+      RECT 50.000 219.830 50.170 220.160 ;
+      RECT 44.070 220.480 44.400 220.650 ;
+      RECT 44.850 220.480 45.180 220.650 ;
+      RECT 45.630 220.480 45.960 220.650 ;
+      RECT 46.410 220.480 46.740 220.650 ;
+      RECT 47.190 220.480 47.520 220.650 ;
+      RECT 47.970 220.480 48.300 220.650 ;
+      RECT 48.750 220.480 49.080 220.650 ;
+      RECT 49.530 220.480 49.860 220.650 ;
+      RECT 19.365 221.275 19.695 221.445 ;
+      RECT 20.145 221.275 20.475 221.445 ;
+      RECT 20.925 221.275 21.255 221.445 ;
+      RECT 21.705 221.275 22.035 221.445 ;
+      RECT 22.485 221.275 22.815 221.445 ;
+      RECT 23.265 221.275 23.595 221.445 ;
+      RECT 24.045 221.275 24.375 221.445 ;
+      RECT 24.825 221.275 25.155 221.445 ;
+      RECT 25.605 221.275 25.935 221.445 ;
+      RECT 26.385 221.275 26.715 221.445 ;
+      RECT 27.165 221.275 27.495 221.445 ;
+      RECT 27.945 221.275 28.275 221.445 ;
+      RECT 28.725 221.275 29.055 221.445 ;
+      RECT 29.505 221.275 29.835 221.445 ;
+      RECT 44.070 222.490 44.400 222.660 ;
+      RECT 44.850 222.490 45.180 222.660 ;
+      RECT 45.630 222.490 45.960 222.660 ;
+      RECT 46.410 222.490 46.740 222.660 ;
+      RECT 47.190 222.490 47.520 222.660 ;
+      RECT 47.970 222.490 48.300 222.660 ;
+      RECT 48.750 222.490 49.080 222.660 ;
+      RECT 49.530 222.490 49.860 222.660 ;
+      RECT 43.760 222.980 43.930 223.310 ;
+      RECT 44.540 222.980 44.710 223.310 ;
+      RECT 45.320 222.980 45.490 223.310 ;
+      RECT 46.100 222.980 46.270 223.310 ;
+      RECT 46.880 222.980 47.050 223.310 ;
+      RECT 47.660 222.980 47.830 223.310 ;
+      RECT 48.440 222.980 48.610 223.310 ;
+      RECT 49.220 222.980 49.390 223.310 ;
+      RECT 50.000 222.980 50.170 223.310 ;
+      RECT 65.930 224.665 66.100 224.995 ;
+      RECT 70.210 224.665 70.380 224.995 ;
+      RECT 66.290 225.275 70.020 225.445 ;
+      RECT 16.770 226.195 32.090 226.535 ;
+      RECT 41.915 226.195 52.015 226.535 ;
+      RECT 62.075 226.195 74.235 226.535 ;
     LAYER met1 ;
-      RECT 0.000 0.000 93.935 220.800 ;
+      RECT 0.000 0.000 93.935 227.050 ;
     LAYER met2 ;
-      RECT 0.000 0.000 93.935 220.800 ;
+      RECT 0.000 0.000 93.935 227.050 ;
     LAYER met3 ;
       RECT 0.000 0.000 15.015 1.300 ;
       RECT 15.915 0.000 78.015 1.300 ;
-      RECT 78.915 0.000 82.415 219.500 ;
-      RECT 82.415 0.000 93.935 220.800 ;
+      RECT 78.915 0.000 82.415 225.750 ;
+      RECT 82.415 0.000 93.935 227.050 ;
       RECT 15.315 1.000 15.615 1.300 ;
       RECT 78.315 1.000 78.615 1.300 ;
-      RECT 0.000 1.300 78.915 219.500 ;
-      RECT 0.000 219.500 11.515 220.800 ;
-      RECT 11.815 219.500 12.115 219.800 ;
-      RECT 12.415 219.500 22.015 220.800 ;
-      RECT 22.915 219.500 25.515 220.800 ;
-      RECT 26.415 219.500 81.515 220.800 ;
-      RECT 22.275 220.310 22.315 220.690 ;
-      RECT 22.615 220.310 22.655 220.690 ;
-      RECT 25.775 220.310 25.815 220.690 ;
-      RECT 26.115 220.310 26.155 220.690 ;
-      RECT 81.775 220.310 81.815 220.690 ;
-      RECT 82.115 220.310 82.155 220.690 ;
+      RECT 0.000 1.300 78.915 225.750 ;
+      RECT 0.000 225.750 11.515 227.050 ;
+      RECT 11.815 225.750 12.115 226.050 ;
+      RECT 12.415 225.750 22.015 227.050 ;
+      RECT 22.915 225.750 25.515 227.050 ;
+      RECT 26.415 225.750 81.515 227.050 ;
+      RECT 22.275 226.610 22.315 226.990 ;
+      RECT 22.615 226.610 22.655 226.990 ;
+      RECT 25.775 226.610 25.815 226.990 ;
+      RECT 26.115 226.610 26.155 226.990 ;
+      RECT 81.775 226.610 81.815 226.990 ;
+      RECT 82.115 226.610 82.155 226.990 ;
     LAYER met4 ;
       RECT 0.000 0.000 93.935 87.750 ;
       RECT 0.615 87.750 0.915 88.050 ;
       RECT 1.300 87.750 93.935 146.750 ;
       RECT 0.000 88.650 1.300 145.850 ;
-      RECT 1.000 146.150 1.300 146.450 ;
+      RECT 0.600 146.135 0.930 146.150 ;
+      RECT 0.600 146.450 0.930 146.465 ;
       RECT 0.000 146.750 93.935 169.650 ;
       RECT 0.000 169.650 92.635 170.550 ;
-      RECT 92.635 169.950 92.935 170.250 ;
-      RECT 0.000 170.550 93.935 220.800 ;
+      RECT 93.000 169.935 93.330 169.950 ;
+      RECT 93.000 170.250 93.330 170.265 ;
+      RECT 0.000 170.550 93.935 227.050 ;
     LAYER met5 ;
-      RECT 0.000 0.000 93.935 220.800 ;
+      RECT 0.000 0.000 93.935 227.050 ;
   END
 END comparator
 
