@@ -48,4 +48,4 @@ The current recovery bench takes the imbalance at the edge of `clk` after a full
 
 ## Not run
 
-The groups ran only at `ss_hot` and only on the layout of commit 9069887. They were not run on the current bench, whose comparisons fall at other times than the four of the generator, nor on the schematic. The auto-zero phase group and the latch group were not removed together.
+The groups ran only at `ss_hot` and only on the layout of commit 9069887. They were not run on the current bench, whose comparisons fall at other times than the generator's four measurement times, nor on the schematic. The auto-zero phase group and the latch group were not removed together.
