@@ -7,57 +7,63 @@ ibias vdd ibias 5u
 .param autozero = {period}
 
 * The operating point is taken with az high, so periods 0 to 5 follow a settled
-* auto-zero. Period 6 is at full scale, and the auto-zero periods are 7, 19, 21, 23,
-* 25, 27 and 29.
+* auto-zero. Periods 6, 19, 22, 25, 28, 31 and 34 are at full scale, and the
+* auto-zero periods follow each of them.
 vcycle autozeroing 0 pwl(0 0
 + {7 * period} 0 {7 * period + 0.2n} 1 {8 * period} 1 {8 * period + 0.2n} 0
-+ {19 * period} 0 {19 * period + 0.2n} 1 {20 * period} 1 {20 * period + 0.2n} 0
-+ {21 * period} 0 {21 * period + 0.2n} 1 {22 * period} 1 {22 * period + 0.2n} 0
++ {20 * period} 0 {20 * period + 0.2n} 1 {21 * period} 1 {21 * period + 0.2n} 0
 + {23 * period} 0 {23 * period + 0.2n} 1 {24 * period} 1 {24 * period + 0.2n} 0
-+ {25 * period} 0 {25 * period + 0.2n} 1 {26 * period} 1 {26 * period + 0.2n} 0
-+ {27 * period} 0 {27 * period + 0.2n} 1 {28 * period} 1 {28 * period + 0.2n} 0
-+ {29 * period} 0 {29 * period + 0.2n} 1 {30 * period} 1 {30 * period + 0.2n} 0)
++ {26 * period} 0 {26 * period + 0.2n} 1 {27 * period} 1 {27 * period + 0.2n} 0
++ {29 * period} 0 {29 * period + 0.2n} 1 {30 * period} 1 {30 * period + 0.2n} 0
++ {32 * period} 0 {32 * period + 0.2n} 1 {33 * period} 1 {33 * period + 0.2n} 0
++ {35 * period} 0 {35 * period + 0.2n} 1 {36 * period} 1 {36 * period + 0.2n} 0)
 vaz az 0 pwl(0 {vdd} 0.2n 0
 + {7 * period} 0 {7 * period + 0.2n} {vdd} {7 * period + autozero} {vdd}
 + {7 * period + autozero + 0.2n} 0
-+ {19 * period} 0 {19 * period + 0.2n} {vdd} {19 * period + autozero} {vdd}
-+ {19 * period + autozero + 0.2n} 0
-+ {21 * period} 0 {21 * period + 0.2n} {vdd} {21 * period + autozero} {vdd}
-+ {21 * period + autozero + 0.2n} 0
++ {20 * period} 0 {20 * period + 0.2n} {vdd} {20 * period + autozero} {vdd}
++ {20 * period + autozero + 0.2n} 0
 + {23 * period} 0 {23 * period + 0.2n} {vdd} {23 * period + autozero} {vdd}
 + {23 * period + autozero + 0.2n} 0
-+ {25 * period} 0 {25 * period + 0.2n} {vdd} {25 * period + autozero} {vdd}
-+ {25 * period + autozero + 0.2n} 0
-+ {27 * period} 0 {27 * period + 0.2n} {vdd} {27 * period + autozero} {vdd}
-+ {27 * period + autozero + 0.2n} 0
++ {26 * period} 0 {26 * period + 0.2n} {vdd} {26 * period + autozero} {vdd}
++ {26 * period + autozero + 0.2n} 0
 + {29 * period} 0 {29 * period + 0.2n} {vdd} {29 * period + autozero} {vdd}
-+ {29 * period + autozero + 0.2n} 0)
++ {29 * period + autozero + 0.2n} 0
++ {32 * period} 0 {32 * period + 0.2n} {vdd} {32 * period + autozero} {vdd}
++ {32 * period + autozero + 0.2n} 0
++ {35 * period} 0 {35 * period + 0.2n} {vdd} {35 * period + autozero} {vdd}
++ {35 * period + autozero + 0.2n} 0)
 vclock clock 0 pulse(0 {vdd} {period / 2 - 0.1n} 0.2n 0.2n {period / 2 - 0.2n} {period})
 bclk clk 0 v = v(clock) * (1 - v(autozeroing))
 
 * Drive the inputs from the bench's own register. They stand at the common mode
-* during each auto-zero, at 1.5 V in period 6 and at a trial input in each
-* comparison. Apply each trial 5 ns after az has fallen and remove it 1 ns before
+* during each auto-zero, at 1.5 V in each full-scale period and at a trial input in
+* each comparison. Apply each trial 5 ns after az has fallen and remove it 1 ns before
 * the period that follows, so that the inputs stand still while az switches.
-vfull full 0 pwl(0 0 {6 * period} 0 {6 * period + 0.2n} 1.5 {7 * period} 1.5
-+ {7 * period + 0.2n} 0)
+vfull full 0 pwl(0 0
++ {6 * period} 0 {6 * period + 0.2n} 1.5 {7 * period} 1.5 {7 * period + 0.2n} 0
++ {19 * period} 0 {19 * period + 0.2n} 1.5 {20 * period} 1.5 {20 * period + 0.2n} 0
++ {22 * period} 0 {22 * period + 0.2n} 1.5 {23 * period} 1.5 {23 * period + 0.2n} 0
++ {25 * period} 0 {25 * period + 0.2n} 1.5 {26 * period} 1.5 {26 * period + 0.2n} 0
++ {28 * period} 0 {28 * period + 0.2n} 1.5 {29 * period} 1.5 {29 * period + 0.2n} 0
++ {31 * period} 0 {31 * period + 0.2n} 1.5 {32 * period} 1.5 {32 * period + 0.2n} 0
++ {34 * period} 0 {34 * period + 0.2n} 1.5 {35 * period} 1.5 {35 * period + 0.2n} 0)
 vsearching searching 0 pwl(0 0 5n 0 5.2n 1 {6 * period - 1n} 1 {6 * period - 0.8n} 0
 + {8 * period + 5n} 0 {8 * period + 5.2n} 1 {19 * period - 1n} 1 {19 * period - 0.8n} 0
-+ {20 * period + 5n} 0 {20 * period + 5.2n} 1 {21 * period - 1n} 1 {21 * period - 0.8n} 0
-+ {22 * period + 5n} 0 {22 * period + 5.2n} 1 {23 * period - 1n} 1 {23 * period - 0.8n} 0
++ {21 * period + 5n} 0 {21 * period + 5.2n} 1 {22 * period - 1n} 1 {22 * period - 0.8n} 0
 + {24 * period + 5n} 0 {24 * period + 5.2n} 1 {25 * period - 1n} 1 {25 * period - 0.8n} 0
-+ {26 * period + 5n} 0 {26 * period + 5.2n} 1 {27 * period - 1n} 1 {27 * period - 0.8n} 0
-+ {28 * period + 5n} 0 {28 * period + 5.2n} 1 {29 * period - 1n} 1 {29 * period - 0.8n} 0
-+ {30 * period + 5n} 0 {30 * period + 5.2n} 1)
++ {27 * period + 5n} 0 {27 * period + 5.2n} 1 {28 * period - 1n} 1 {28 * period - 0.8n} 0
++ {30 * period + 5n} 0 {30 * period + 5.2n} 1 {31 * period - 1n} 1 {31 * period - 0.8n} 0
++ {33 * period + 5n} 0 {33 * period + 5.2n} 1 {34 * period - 1n} 1 {34 * period - 0.8n} 0
++ {36 * period + 5n} 0 {36 * period + 5.2n} 1)
 vcheck check 0 pwl(0 0 {17 * period - 1n} 0 {17 * period - 0.8n} -1 {18 * period - 1n} -1
 + {18 * period - 0.8n} 1 {19 * period - 1n} 1 {19 * period - 0.8n} 0)
-vcheckfirst checkfirst 0 pwl(0 0 {27 * period} 0 {27 * period + 0.2n} -1 {29 * period} -1
-+ {29 * period + 0.2n} 1)
+vcheckfirst checkfirst 0 pwl(0 0 {33 * period} 0 {33 * period + 0.2n} -1 {36 * period} -1
++ {36 * period + 0.2n} 1)
 bdiff diff 0 v = v(full) + v(searching) * (32m * (1 - 2 * v(b1)) + 16m * (1 - 2 * v(b2))
 + + 8m * (1 - 2 * v(b3)) + 4m * (1 - 2 * v(b4)) + 2m * (1 - 2 * v(b5))
 + + 1.2m * (1 - 2 * v(b6)) + 600u * (1 - 2 * v(b7)) + 300u * (1 - 2 * v(b8))
 + + 150u * (1 - 2 * v(b9)) + 75u * (1 - 2 * v(b10)) + 37.5u * (1 - 2 * v(b11))
-+ + 18.75u * (1 - 2 * v(b12)) + 9.375u * (1 - 2 * v(b13)) + 18.75u * v(check)
++ + 18.75u * (1 - 2 * v(b12)) + 9.375u * (1 - 2 * v(b13)) + 28.125u * v(check)
 + + 80u * (1 - 2 * v(first1)) + 40u * (1 - 2 * v(first2)) + 20u * (1 - 2 * v(first3))
 + + 10u * (1 - 2 * v(first4)) + 18.75u * v(checkfirst))
 binp inp 0 v = {vdd / 2} + v(diff) / 2
@@ -67,11 +73,14 @@ binn inn 0 v = {vdd / 2} - v(diff) / 2
 * holds it after; it rests at 0.5, which adds nothing to the trial input, until then.
 * Bits 1 to 5 take periods 1 to 5 and bits 6 to 13 periods 9 to 16. Bits 14 and 15
 * take periods 17 and 18, the last two of the conversion after the full-scale
-* period, where vcheck puts the trial 9.4 uV outside either edge of the bracket
+* period, where vcheck puts the trial 18.75 uV outside either edge of the bracket
 * that bits 6 to 13 leave. Bits first1 to first4 take the first comparison after
-* each of the auto-zero periods 19 to 25, about that bracket's midpoint, and first5
-* and first6 the checks after periods 27 and 29, 8.75 uV outside the bracket that
+* the auto-zero periods 20 to 29, about that bracket's midpoint, and first5 and
+* first6 the checks after periods 32 and 35, 8.75 uV outside the bracket that
 * first1 to first4 leave. The first comparisons of periods 0 and 8 feed no bit.
+* Every auto-zero starts from the full scale, since an auto-zero period leaves the
+* gates' common mode, and with it the trip point, up to about 0.1 mV apart after a
+* full scale and after a small input.
 *
 * Bits 1 to 5 only centre the steps of bits 6 to 13, whose trials reach 0.39 mV
 * past the bracket that bits 1 to 5 leave, because the trip point after the
@@ -94,12 +103,12 @@ vw12 w12 0 pulse(0 1 {15 * period + open} 0.5n 0.5n 11n 1)
 vw13 w13 0 pulse(0 1 {16 * period + open} 0.5n 0.5n 11n 1)
 vw14 w14 0 pulse(0 1 {17 * period + open} 0.5n 0.5n 11n 1)
 vw15 w15 0 pulse(0 1 {18 * period + open} 0.5n 0.5n 11n 1)
-vwfirst1 wfirst1 0 pulse(0 1 {20 * period + open} 0.5n 0.5n 11n 1)
-vwfirst2 wfirst2 0 pulse(0 1 {22 * period + open} 0.5n 0.5n 11n 1)
-vwfirst3 wfirst3 0 pulse(0 1 {24 * period + open} 0.5n 0.5n 11n 1)
-vwfirst4 wfirst4 0 pulse(0 1 {26 * period + open} 0.5n 0.5n 11n 1)
-vwfirst5 wfirst5 0 pulse(0 1 {28 * period + open} 0.5n 0.5n 11n 1)
-vwfirst6 wfirst6 0 pulse(0 1 {30 * period + open} 0.5n 0.5n 11n 1)
+vwfirst1 wfirst1 0 pulse(0 1 {21 * period + open} 0.5n 0.5n 11n 1)
+vwfirst2 wfirst2 0 pulse(0 1 {24 * period + open} 0.5n 0.5n 11n 1)
+vwfirst3 wfirst3 0 pulse(0 1 {27 * period + open} 0.5n 0.5n 11n 1)
+vwfirst4 wfirst4 0 pulse(0 1 {30 * period + open} 0.5n 0.5n 11n 1)
+vwfirst5 wfirst5 0 pulse(0 1 {33 * period + open} 0.5n 0.5n 11n 1)
+vwfirst6 wfirst6 0 pulse(0 1 {36 * period + open} 0.5n 0.5n 11n 1)
 .param track = 1m
 bb1 0 b1 i = {track} * v(w1) * (v(outp) / {vdd} - v(b1))
 bb2 0 b2 i = {track} * v(w2) * (v(outp) / {vdd} - v(b2))
@@ -174,7 +183,7 @@ rfirst6 first6 half 1e15
 save v(diff) v(xdut.ga) v(xdut.gb) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9)
 + v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(first1) v(first2) v(first3) v(first4)
 + v(first5) v(first6)
-tran 2n 2582n
+tran 2n 3083n
 let period = 83.33n
 let last = length(time) - 1
 
@@ -229,7 +238,7 @@ end
 
 * offset_first_mv: steps 1 to 4 about offset_mv's midpoint, then the checks below
 * and above
-compose cycles values 20 22 24 26 28 30
+compose cycles values 21 24 27 30 33 36
 let below = -1
 let above = 1
 let undecided = 0

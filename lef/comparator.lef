@@ -448,26 +448,29 @@ MACRO comparator
       RECT 48.160 183.640 48.330 191.450 ;
       RECT 49.440 183.640 49.610 191.450 ;
       RECT 50.720 183.640 50.890 191.450 ;
-      RECT 61.295 190.845 75.015 191.185 ;
-      RECT 61.295 191.185 61.635 209.515 ;
-      RECT 74.675 191.185 75.015 209.515 ;
-      RECT 65.930 192.120 66.100 195.850 ;
-      RECT 70.210 192.120 70.380 195.850 ;
-      RECT 66.290 196.175 70.020 196.345 ;
+      RECT 61.295 187.460 73.455 187.800 ;
+      RECT 61.295 187.800 61.635 207.800 ;
+      RECT 73.115 187.800 73.455 207.800 ;
+      RECT 65.150 188.735 65.320 192.465 ;
+      RECT 69.430 188.735 69.600 192.465 ;
+      RECT 65.510 192.790 69.240 192.960 ;
+      RECT 65.150 194.895 65.320 195.225 ;
+      RECT 69.430 194.895 69.600 195.225 ;
+      RECT 65.510 195.460 69.240 195.630 ;
       RECT 44.930 196.480 45.100 197.490 ;
       RECT 45.710 196.480 45.880 197.490 ;
       RECT 46.490 196.480 46.660 197.490 ;
       RECT 47.270 196.480 47.440 197.490 ;
       RECT 48.050 196.480 48.220 197.490 ;
       RECT 48.830 196.480 49.000 197.490 ;
+      RECT 66.650 197.565 66.820 197.895 ;
+      RECT 67.930 197.565 68.100 197.895 ;
       RECT 45.240 197.675 45.570 197.845 ;
       RECT 46.020 197.675 46.350 197.845 ;
       RECT 46.800 197.675 47.130 197.845 ;
       RECT 47.580 197.675 47.910 197.845 ;
       RECT 48.360 197.675 48.690 197.845 ;
-      RECT 65.930 198.280 66.100 198.610 ;
-      RECT 70.210 198.280 70.380 198.610 ;
-      RECT 66.290 198.845 70.020 199.015 ;
+      RECT 66.870 198.130 67.880 198.300 ;
       RECT 17.160 199.980 32.040 200.320 ;
       RECT 17.160 200.320 17.500 212.230 ;
       RECT 31.700 200.320 32.040 212.570 ;
@@ -482,31 +485,27 @@ MACRO comparator
       RECT 47.270 201.540 47.440 202.550 ;
       RECT 48.050 201.540 48.220 202.550 ;
       RECT 48.830 201.540 49.000 202.550 ;
-      RECT 63.390 203.400 63.560 204.410 ;
-      RECT 64.170 203.400 64.340 204.410 ;
-      RECT 64.950 203.400 65.120 204.410 ;
-      RECT 65.730 203.400 65.900 204.410 ;
-      RECT 66.510 203.400 66.680 204.410 ;
-      RECT 67.290 203.400 67.460 204.410 ;
-      RECT 68.070 203.400 68.240 204.410 ;
-      RECT 68.850 203.400 69.020 204.410 ;
-      RECT 69.630 203.400 69.800 204.410 ;
-      RECT 70.410 203.400 70.580 204.410 ;
-      RECT 71.190 203.400 71.360 204.410 ;
-      RECT 71.970 203.400 72.140 204.410 ;
-      RECT 72.750 203.400 72.920 204.410 ;
-      RECT 63.700 204.595 64.030 204.765 ;
-      RECT 64.480 204.595 64.810 204.765 ;
-      RECT 65.260 204.595 65.590 204.765 ;
-      RECT 66.040 204.595 66.370 204.765 ;
-      RECT 66.820 204.595 67.150 204.765 ;
-      RECT 67.600 204.595 67.930 204.765 ;
-      RECT 68.380 204.595 68.710 204.765 ;
-      RECT 69.160 204.595 69.490 204.765 ;
-      RECT 69.940 204.595 70.270 204.765 ;
-      RECT 70.720 204.595 71.050 204.765 ;
-      RECT 71.500 204.595 71.830 204.765 ;
-      RECT 72.280 204.595 72.610 204.765 ;
+      RECT 63.390 202.185 63.560 203.195 ;
+      RECT 64.170 202.185 64.340 203.195 ;
+      RECT 64.950 202.185 65.120 203.195 ;
+      RECT 65.730 202.185 65.900 203.195 ;
+      RECT 66.510 202.185 66.680 203.195 ;
+      RECT 67.290 202.185 67.460 203.195 ;
+      RECT 68.070 202.185 68.240 203.195 ;
+      RECT 68.850 202.185 69.020 203.195 ;
+      RECT 69.630 202.185 69.800 203.195 ;
+      RECT 70.410 202.185 70.580 203.195 ;
+      RECT 71.190 202.185 71.360 203.195 ;
+      RECT 63.700 203.380 64.030 203.550 ;
+      RECT 64.480 203.380 64.810 203.550 ;
+      RECT 65.260 203.380 65.590 203.550 ;
+      RECT 66.040 203.380 66.370 203.550 ;
+      RECT 66.820 203.380 67.150 203.550 ;
+      RECT 67.600 203.380 67.930 203.550 ;
+      RECT 68.380 203.380 68.710 203.550 ;
+      RECT 69.160 203.380 69.490 203.550 ;
+      RECT 69.940 203.380 70.270 203.550 ;
+      RECT 70.720 203.380 71.050 203.550 ;
       RECT 40.755 205.345 53.175 205.685 ;
       RECT 19.445 206.115 19.615 207.125 ;
       RECT 20.225 206.115 20.395 207.125 ;
@@ -538,21 +537,21 @@ MACRO comparator
       RECT 29.115 207.310 29.445 207.480 ;
       RECT 41.915 207.355 42.255 226.195 ;
       RECT 51.675 207.355 52.015 226.195 ;
+      RECT 61.295 207.800 73.455 208.140 ;
       RECT 44.930 209.150 45.100 210.160 ;
       RECT 45.710 209.150 45.880 210.160 ;
       RECT 46.490 209.150 46.660 210.160 ;
       RECT 47.270 209.150 47.440 210.160 ;
       RECT 48.050 209.150 48.220 210.160 ;
       RECT 48.830 209.150 49.000 210.160 ;
-      RECT 61.295 209.515 75.015 209.855 ;
+      RECT 61.685 209.470 73.065 209.810 ;
+      RECT 61.685 209.810 62.025 226.195 ;
+      RECT 72.725 209.810 73.065 226.195 ;
       RECT 45.240 210.390 45.570 210.560 ;
       RECT 46.020 210.390 46.350 210.560 ;
       RECT 46.800 210.390 47.130 210.560 ;
       RECT 47.580 210.390 47.910 210.560 ;
       RECT 48.360 210.390 48.690 210.560 ;
-      RECT 62.075 211.185 74.235 211.525 ;
-      RECT 62.075 211.525 62.415 226.195 ;
-      RECT 73.895 211.525 74.235 226.195 ;
       RECT 17.160 212.230 31.700 212.570 ;
       RECT 16.770 213.900 32.430 214.240 ;
       RECT 45.240 213.900 45.570 214.070 ;
@@ -560,6 +559,16 @@ MACRO comparator
       RECT 46.800 213.900 47.130 214.070 ;
       RECT 47.580 213.900 47.910 214.070 ;
       RECT 48.360 213.900 48.690 214.070 ;
+      RECT 63.780 214.095 63.950 216.125 ;
+      RECT 64.560 214.095 64.730 216.125 ;
+      RECT 65.340 214.095 65.510 216.125 ;
+      RECT 66.120 214.095 66.290 216.125 ;
+      RECT 66.900 214.095 67.070 216.125 ;
+      RECT 67.680 214.095 67.850 216.125 ;
+      RECT 68.460 214.095 68.630 216.125 ;
+      RECT 69.240 214.095 69.410 216.125 ;
+      RECT 70.020 214.095 70.190 216.125 ;
+      RECT 70.800 214.095 70.970 216.125 ;
       RECT 16.770 214.240 17.110 226.195 ;
       RECT 32.090 214.240 32.430 226.535 ;
       RECT 44.930 214.300 45.100 215.310 ;
@@ -568,27 +577,15 @@ MACRO comparator
       RECT 47.270 214.300 47.440 215.310 ;
       RECT 48.050 214.300 48.220 215.310 ;
       RECT 48.830 214.300 49.000 215.310 ;
-      RECT 64.170 216.310 64.340 218.340 ;
-      RECT 64.950 216.310 65.120 218.340 ;
-      RECT 65.730 216.310 65.900 218.340 ;
-      RECT 66.510 216.310 66.680 218.340 ;
-      RECT 67.290 216.310 67.460 218.340 ;
-      RECT 68.070 216.310 68.240 218.340 ;
-      RECT 68.850 216.310 69.020 218.340 ;
-      RECT 69.630 216.310 69.800 218.340 ;
-      RECT 70.410 216.310 70.580 218.340 ;
-      RECT 71.190 216.310 71.360 218.340 ;
-      RECT 71.970 216.310 72.140 218.340 ;
-      RECT 64.480 218.560 64.810 218.730 ;
-      RECT 65.260 218.560 65.590 218.730 ;
-      RECT 66.040 218.560 66.370 218.730 ;
-      RECT 66.820 218.560 67.150 218.730 ;
-      RECT 67.600 218.560 67.930 218.730 ;
-      RECT 68.380 218.560 68.710 218.730 ;
-      RECT 69.160 218.560 69.490 218.730 ;
-      RECT 69.940 218.560 70.270 218.730 ;
-      RECT 70.720 218.560 71.050 218.730 ;
-      RECT 71.500 218.560 71.830 218.730 ;
+      RECT 64.090 216.345 64.420 216.515 ;
+      RECT 64.870 216.345 65.200 216.515 ;
+      RECT 65.650 216.345 65.980 216.515 ;
+      RECT 66.430 216.345 66.760 216.515 ;
+      RECT 67.210 216.345 67.540 216.515 ;
+      RECT 67.990 216.345 68.320 216.515 ;
+      RECT 68.770 216.345 69.100 216.515 ;
+      RECT 69.550 216.345 69.880 216.515 ;
+      RECT 70.330 216.345 70.660 216.515 ;
       RECT 19.055 219.025 19.225 221.055 ;
       RECT 19.835 219.025 20.005 221.055 ;
       RECT 20.615 219.025 20.785 221.055 ;
@@ -635,6 +632,8 @@ MACRO comparator
       RECT 27.945 221.275 28.275 221.445 ;
       RECT 28.725 221.275 29.055 221.445 ;
       RECT 29.505 221.275 29.835 221.445 ;
+      RECT 66.650 221.950 66.820 222.280 ;
+      RECT 67.930 221.950 68.100 222.280 ;
       RECT 44.070 222.490 44.400 222.660 ;
       RECT 44.850 222.490 45.180 222.660 ;
       RECT 45.630 222.490 45.960 222.660 ;
@@ -643,6 +642,7 @@ MACRO comparator
       RECT 47.970 222.490 48.300 222.660 ;
       RECT 48.750 222.490 49.080 222.660 ;
       RECT 49.530 222.490 49.860 222.660 ;
+      RECT 66.870 222.560 67.880 222.730 ;
       RECT 43.760 222.980 43.930 223.310 ;
       RECT 44.540 222.980 44.710 223.310 ;
       RECT 45.320 222.980 45.490 223.310 ;
@@ -652,12 +652,12 @@ MACRO comparator
       RECT 48.440 222.980 48.610 223.310 ;
       RECT 49.220 222.980 49.390 223.310 ;
       RECT 50.000 222.980 50.170 223.310 ;
-      RECT 65.930 224.665 66.100 224.995 ;
-      RECT 70.210 224.665 70.380 224.995 ;
-      RECT 66.290 225.275 70.020 225.445 ;
+      RECT 65.150 224.665 65.320 224.995 ;
+      RECT 69.430 224.665 69.600 224.995 ;
+      RECT 65.510 225.275 69.240 225.445 ;
       RECT 16.770 226.195 32.090 226.535 ;
       RECT 41.915 226.195 52.015 226.535 ;
-      RECT 62.075 226.195 74.235 226.535 ;
+      RECT 61.685 226.195 73.065 226.535 ;
     LAYER met1 ;
       RECT 0.000 0.000 93.935 227.050 ;
     LAYER met2 ;

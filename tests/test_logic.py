@@ -51,7 +51,8 @@ def flat_devices(comparator):
            comparator.delay_l)
     device("pulse", "delayload", "nfet", "vss", "slow", "vss", comparator.delay_load_side,
            comparator.delay_load_side)
-    inverter("pulse", "late", "clklate", "slow")
+    device("pulse", "latep", "pfet", "clklate", "slow", "vdd", 0.42, 1)
+    device("pulse", "laten", "nfet", "clklate", "slow", "vss", 0.42, 1)
     inverter("pulse", "lateb", "clklateb", "clklate")
     nor("pulse", "equalise", "equalise", "busy", "clklateb")
     inverter("pulse", "equaliseb", "equaliseb", "equalise")

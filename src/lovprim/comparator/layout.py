@@ -47,12 +47,13 @@ EDGES = {
     "vdd": ("top", "met3", 35.0),
     "vss": ("top", "met3", -35.0),
 }
-# Open stubs of this many grid steps on met4 trim two nets. The latch outputs reach
+# Open stubs of these many grid steps on met4, or met3 where met4 has no room, trim
+# two nets. The latch outputs reach
 # the SR latch on one side of the axis, and the StrongARM latch turns the
 # difference of their couplings into offset, so ob's stub is set by the offset
 # without mismatch at the three corners rather than by the totals, and leaves ob
-# about 1 fF heavier. db's stub brings its total to da's.
-TRIM = {"ob": 36, "db": 30}
+# about 1.3 fF heavier. db's stub brings its total to da's.
+TRIM = {"ob": (30, 19), "db": (30,)}
 PIN_LENGTH_UM = 1.0
 USES = {"vdd": "POWER", "vss": "GROUND"}
 ROUTING_MARGIN_NM = 190
@@ -225,8 +226,9 @@ def build(comparator):
         if net == "ob":
             for clocked in BESIDE_OUTPUTS:
                 router.keep_apart(clocked, ("oa", "ob"))
-    for net, steps in TRIM.items():
-        router.lengthen(net, steps, apart=set(CLOCKED) - {net})
+    for net, stubs in TRIM.items():
+        for steps in stubs:
+            router.lengthen(net, steps, apart=set(CLOCKED) - {net})
     for route in router.routes:
         route.names = [f"{pin.instance}.{pin.port}" if pin else "the block's port"
                        for pin, _ in terminals[route.net]]

@@ -196,14 +196,16 @@ class EqualisePulse(LogicCell):
 
     busy is high while clk or az is high, so that the pulse follows every fall
     of clk and also the end of auto-zero. A slow inverter of long, narrow
-    devices, loaded by an nfet gate of load_side a side, delays busy. Two
-    inverters square it up, a NOR of busy and the delayed copy makes the pulse,
-    and an inverter its complement.
+    devices, loaded by an nfet gate of load_side a side, delays busy. A narrow,
+    long inverter and one of the logic's size square it up, a NOR of busy and the
+    delayed copy makes the pulse, and an inverter its complement.
     """
 
     delay_w: float = 0.42
     delay_l: float = 4.0
     load_side: float = 4.0
+    late_w: float = 0.42
+    late_l: float = 1.0
 
     ports = ("clk", "az", "equalise", "equaliseb", "vdd", "vss")
 
@@ -223,7 +225,6 @@ class EqualisePulse(LogicCell):
     def gates(self):
         return [Gate("nor", "ready", "ready", ("clk", "az")),
                 Gate("inverter", "busy", "busy", ("ready",)),
-                Gate("inverter", "late", "clklate", ("slow",)),
                 Gate("inverter", "lateb", "clklateb", ("clklate",)),
                 Gate("nor", "equalise", "equalise", ("busy", "clklateb")),
                 Gate("inverter", "equaliseb", "equaliseb", ("equalise",))]
@@ -235,6 +236,14 @@ class EqualisePulse(LogicCell):
                         ("delayn",))
         slow_p = MosRow("pfet", self.delay_w, self.delay_l, ("slow", "vdd"), ("busy",),
                         ("delayp",))
+        # The inverter after the slow node conducts from both rails while that node
+        # ramps, so it is narrow and long. At the logic's own size it drew about
+        # 6 uA of the supply at ss_hot.
+        late_n = MosRow("nfet", self.late_w, self.late_l, ("clklate", "vss"), ("slow",),
+                        ("laten",))
+        late_p = MosRow("pfet", self.late_w, self.late_l, ("clklate", "vdd"), ("slow",),
+                        ("latep",))
         terminals = {"delayload": ("vss", "slow", "vss"), "delayn": ("slow", "busy", "vss"),
-                     "delayp": ("slow", "busy", "vdd")}
-        return [load, slow_n], [slow_p], terminals
+                     "delayp": ("slow", "busy", "vdd"), "laten": ("clklate", "slow", "vss"),
+                     "latep": ("clklate", "slow", "vdd")}
+        return [load, slow_n, late_n], [late_p, slow_p], terminals

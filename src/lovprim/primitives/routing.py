@@ -450,37 +450,40 @@ class GridRouter:
         self.routes.append(route)
         return route
 
-    def lengthen(self, net, steps, layer="met4", apart=()):
-        """Add an open stub of steps grid steps on layer to net's route, to trim its capacitance.
+    def lengthen(self, net, steps, layers=("met4", "met3"), apart=()):
+        """Add an open stub of steps grid steps to net's route, to trim its capacitance.
 
         The stub leaves the first node of the route, in sorted order, from which a
         straight run of free nodes goes that far, trying right, left, up and down,
-        and keeps a free node from every node of the apart nets' routes.
+        on the first of layers that has one, and keeps a free node from every node
+        of the apart nets' routes.
         """
         (route,) = [route for route in self.routes if route.net == net]
-        index = self.LAYERS.index(layer)
         near = set()
         for other in self.routes:
             if other.net in apart:
                 for _, i, j in other.nodes:
                     near.update((i + di, j + dj) for di in (-1, 0, 1) for dj in (-1, 0, 1))
-        for node in sorted(route.nodes):
-            if node[0] != index:
-                continue
-            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-                run = [(index, node[1] + di * step, node[2] + dj * step)
-                       for step in range(1, steps + 1)]
-                # keep one free node beyond the end, so that no other net ends against it
-                beyond = (node[1] + di * (steps + 1), node[2] + dj * (steps + 1))
-                if all(self.free(net, index, (i, j)) and (index, i, j) not in route.nodes
-                       and (i, j) not in near
-                       for _, i, j in run) and self.free(net, index, beyond):
-                    path = [node, *run]
-                    route.nodes.update(run)
-                    route.edges.update(zip(path, path[1:]))
-                    self.own(net, route)
-                    return run
-        raise RoutingError(f"{net}: no free straight run of {steps} steps on {layer}")
+        for layer in layers:
+            index = self.LAYERS.index(layer)
+            for node in sorted(route.nodes):
+                if node[0] != index:
+                    continue
+                for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                    run = [(index, node[1] + di * step, node[2] + dj * step)
+                           for step in range(1, steps + 1)]
+                    # keep one free node beyond the end, so that no other net ends against it
+                    beyond = (node[1] + di * (steps + 1), node[2] + dj * (steps + 1))
+                    if all(self.free(net, index, (i, j)) and (index, i, j) not in route.nodes
+                           and (i, j) not in near
+                           for _, i, j in run) and self.free(net, index, beyond):
+                        path = [node, *run]
+                        route.nodes.update(run)
+                        route.edges.update(zip(path, path[1:]))
+                        self.own(net, route)
+                        return run
+        raise RoutingError(f"{net}: no free straight run of {steps} steps on "
+                           f"{' or '.join(layers)}")
 
     def prune(self, route):
         """Drop vias that end a route at a node with no access, which leave a lone pad."""
