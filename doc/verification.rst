@@ -689,6 +689,76 @@ trials of its copy at ``tt`` were decided alike, so its trip point lay beyond
 the 2 mV that the noise bench's trials then reached, and no figure is no
 catch. The trials now search up to 16 mV away first.
 
+Second method for the offset bench
+----------------------------------
+
+The offset bench check study finds both trip points of the offset bench again
+by bisection, with one ngspice transient for each trial, for mismatch samples
+1 to 5 at ``tt`` on the extracted netlist. Each trial deck takes its models,
+seed and mismatch switch from the deck that ``signoff sim`` writes for the
+sample, and keeps the bench's full-scale period, its auto-zero period and its
+comparisons at 12 MHz. A later trial holds its input for comparisons 2 to 11
+and reads the 11th, a first trial reads the first comparison after the
+auto-zero, and each bisection ends with a bracket of 3.9 uV within plus and
+minus 2 mV of the bench's figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
+
+   * - Sample
+     - ``offset_mv`` (uV)
+     - bisection (uV)
+     - difference (uV)
+     - ``offset_first_mv`` (uV)
+     - bisection (uV)
+     - difference (uV)
+   * - 1
+     - 15.63
+     - 5.86
+     - -9.77
+     - -34.37
+     - -40.23
+     - -5.86
+   * - 2
+     - 96.88
+     - 98.83
+     - 1.95
+     - 166.88
+     - 8.67
+     - -158.20
+   * - 3
+     - -340.62
+     - -342.58
+     - -1.95
+     - -450.62
+     - -397.89
+     - 52.73
+   * - 4
+     - -209.37
+     - -207.42
+     - 1.95
+     - -279.37
+     - -265.70
+     - 13.67
+   * - 5
+     - -865.62
+     - -871.48
+     - -5.86
+     - -935.62
+     - -933.67
+     - 1.95
+
+``offset_mv`` agrees with its bisection within 20 uV in all five samples, by
+9.77 uV at most. ``offset_first_mv`` agrees in samples 1, 4 and 5 and does not
+agree in samples 2 and 3, where the bisection lies 158.20 uV below and
+52.73 uV above it. A first trial follows the auto-zero period that starts from
+the full scale, while the bench's first comparisons follow auto-zero periods
+that start from a small input. With a small input in place of the full scale,
+the study's first trip points of samples 2 and 3 lie within 18 uV of
+``offset_first_mv``, and the later trip points of those samples move by 78 uV
+to 125 uV. The figures come from the study at commit e38d567.
+
 Run time
 ========
 
