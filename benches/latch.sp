@@ -1,5 +1,5 @@
 strongarm latch input offset, found by a successive-approximation search
-xdut ia ib clk oa ob vdd 0 strongarm_w8_l1_f4_t8_n2_p2_r1_l0p5
+xdut ia ib clk oa ob vdd 0 strongarm_w8_l1_f4_t8_n8_p2_r1_l0p5
 vvdd vdd 0 {vdd}
 
 * one inverter on each output, the comparator's first buffer

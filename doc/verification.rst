@@ -306,12 +306,12 @@ each corner and sample.
      - ``comparator``
      - ``offset_mv``, ``offset_first_mv``, ``overshoot_pct``
      - six comparisons, one period at a full-scale difference of 1.5 V, one
-       auto-zero period and 11 comparisons, then six cycles of one auto-zero
-       period and one comparison, at 12 MHz; a successive-approximation
-       search of 13 steps within plus and minus 64 mV over comparisons that
-       follow another, and one of 4 steps within plus and minus 160 uV of
-       its result over the first comparisons after auto-zero, each closed by
-       two checks
+       auto-zero period and 11 comparisons, then eight cycles of one
+       full-scale period, one auto-zero period and one comparison, at
+       12 MHz; a successive-approximation search of 13 steps within plus and
+       minus 64 mV over comparisons that follow another, and one of 6 steps
+       within plus and minus 630 uV of its result over the first comparisons
+       after auto-zero, each closed by two checks
    * - ``noaz``
      - ``comparator_core``
      - ``offset_mv``
@@ -354,13 +354,35 @@ each corner and sample.
        minus 1 mV of it, each trial after a setup 1.5 V, 93.75 mV or
        2.93 mV above or below it; half the trip point after a 0 less the
        trip point after a 1
+   * - ``recovery``
+     - ``comparator``
+     - ``gain``, ``imbalance_mv``, ``residual_uv``, ``equalise_ns``
+     - one auto-zero period and six comparisons at no input, full scale
+       positive, no input, full scale negative, no input and 1 mV, each input
+       settled 5 ns after the fall of ``clk``; the greater change of the
+       outputs' difference at the latch edge after either full-scale decision
+       against the first comparison, in mV and over the outputs' change for
+       the 1 mV step in uV at the input
+   * - ``headroom``
+     - ``comparator``
+     - ``headroom_autozero_v``, ``headroom_compare_v``, ``gain``
+     - the least margin of saturation of the preamplifier's devices in
+       auto-zero and in comparison, and the gain from the gates to the
+       outputs; its probes name the schematic's devices, so it runs on the
+       schematic alone, with ``signoff sim signoff/comparator.toml headroom
+       --schematic``, and holds no row
 
-The offset bench runs 31 periods of 83.33 ns. Its operating point is taken
-with ``az`` high, so the comparisons of periods 0 to 5 follow a settled
-auto-zero. Period 6 holds a full-scale difference of 1.5 V, period 7 is the
-auto-zero period that starts from it, and periods 8 to 18 are a conversion of
-11 comparisons. Periods 19 to 30 are six cycles of one auto-zero period and
-one comparison. Each decision is read from ``outp`` late in the high half of
+The offset bench runs 45 periods of 83.33 ns. Its operating point is taken
+with ``az`` high. Period 0 holds a full-scale difference of 1.5 V, period 1
+is the auto-zero period that starts from it, and periods 2 to 7 are six
+comparisons. Period 8 holds the full scale again, period 9 is the auto-zero
+period that starts from it, and periods 10 to 20 are a conversion of 11
+comparisons. Periods 21 to 44 are eight cycles of one full-scale period, one
+auto-zero period and one comparison. Every auto-zero thus starts from the
+full scale. The offset check of five samples found that one auto-zero period
+leaves the gates' common mode, and with it the trip point, 78 to 125 uV
+apart at ``tt`` after a full scale and after a small input, so the two
+searches must follow the same kind of auto-zero to be compared. Each decision is read from ``outp`` late in the high half of
 ``clk``, held by the bench, and sets the next trial input. After an auto-zero
 period the trial input is applied 5 ns after ``az`` has fallen, and it returns
 to the common mode 1 ns before the next auto-zero period, so the inputs never
@@ -373,25 +395,25 @@ move while ``az`` switches.
    * - Periods
      - ``offset_mv``
      - ``offset_first_mv``
-   * - 0 and 8
+   * - 2 and 10
      - not used
      - not used
-   * - 1 to 5
+   * - 3 to 7
      - steps 1 to 5, 32 mV down to 2 mV
      -
-   * - 9 to 16
+   * - 11 to 18
      - steps 6 to 13, 1.2 mV down to 9.4 uV
      -
-   * - 17 and 18
-     - checks 9.4 uV below and above the bracket of 18.75 uV
+   * - 19 and 20
+     - checks 18.75 uV below and above the bracket of 18.75 uV
      -
-   * - 20, 22, 24, 26
+   * - 23, 26, 29, 32, 35, 38
      -
-     - steps 1 to 4 about the midpoint of ``offset_mv``'s bracket, 80 uV
-       down to 10 uV
-   * - 28 and 30
+     - steps 1 to 6 about the midpoint of ``offset_mv``'s bracket, 320 uV
+       down to 20 uV
+   * - 41 and 44
      -
-     - checks 8.75 uV below and above the bracket of 20 uV
+     - checks 18.75 uV below and above the bracket of 20 uV
 
 The search for ``offset_mv`` therefore uses only comparisons that follow
 another comparison, and its last decisions are the last two comparisons of a
@@ -401,11 +423,17 @@ highest trial decided low and the lowest decided high, and their distance as
 ``resolution_mv`` or ``resolution_first_mv``.
 
 Steps 1 to 5 of ``offset_mv`` only centre steps 6 to 13, and the bracket is
-taken from step 6 on. In one run outside sign-off, of the extracted layout at
-``tt`` without mismatch and with fixed inputs of plus and minus 20 uV, the
-gates' difference held after the auto-zero that follows the full scale stood
-9.7 uV from the one held from the operating point, about 19 uV at the input,
-so the two conversions need not agree to the microvolt. Steps 6 to 13 reach
+taken from step 6 on. The gates' common mode, and with it the trip point,
+settles over several auto-zero periods after the operating point, so the two
+conversions need not agree to the microvolt. Until the mend of the latch the
+bench took steps 1 to 5 straight after the operating point, and in one run
+outside sign-off, of the extracted layout at ``tt`` without mismatch, the
+gates' difference held after the first auto-zero stood 9.7 uV from the one
+held from the operating point. With the mended latch the trip point after
+the first auto-zero lay more than 2.4 mV from the one that steps 1 to 5 found
+after the operating point in 4 of the 120 runs of sign-off, which then gave
+no ``offset_mv``, and the bench now takes steps 1 to 5 after an auto-zero
+period of their own. Steps 6 to 13 reach
 0.39 mV past the bracket of 4 mV that steps 1 to 5 leave, and a difference up
 to that much, or a wrong decision among steps 1 to 5 within that distance of
 the trip point, changes nothing. The figure must also lie inside plus and
@@ -418,13 +446,31 @@ just outside either edge of the final bracket, so a wrong step shows as two
 decisions that disagree about where the trip point lies, unless the trip point
 lies within the check's margin of the edge. A wrong decision among steps 1
 to 5 further from the trip point leaves the trip point out of reach of steps 6
-to 13, which then never turn. One wrong decision anywhere therefore leaves
-each figure within 18.75 uV of its trip point, or prints no value. A search
+to 13, which then never turn. The checks of ``offset_mv`` sit 18.75 uV
+outside its bracket, since the first
+sign-off of the mended layout, at commit 8295ac0, voided 5 of 120 runs at ``ss_hot`` and
+``ff_cold`` where the trip point drifted by more than the former 9.4 uV over
+the conversion, as in ``ss_hot`` sample 25, whose 13th step and first check,
+9.4 uV apart, both decided against each other. A wrong decision among the
+last two fine steps can then leave ``offset_mv`` up to 25 uV off unseen, and
+the four stand-in cases that show it stay in as listed misses. Any other
+single wrong decision leaves it within 18.75 uV, or prints no value. The
+checks of ``offset_first_mv`` sit 18.75 uV outside its bracket too, since
+each of its trials follows an auto-zero of its own, and with checks 8.75 uV
+outside one of twelve samples at ``tt`` on the extracted layout of the mended
+latch gave no value. A wrong decision at its last step can then leave
+``offset_first_mv`` up to 24 uV off unseen, and the four stand-in cases that
+show it stay in as listed misses. A search
 also prints no value when a decision is not taken or when its steps never
 turn, that is when its trip point lies past the outermost trial, 2.39 mV from
-the centre that steps 1 to 5 set for ``offset_mv`` and 140 uV from its centre
-for ``offset_first_mv``. A first comparison that trips more than about 140 uV
-away from the later ones thus gives no ``offset_first_mv``. ``overshoot_pct``
+the centre that steps 1 to 5 set for ``offset_mv`` and 620 uV from its centre
+for ``offset_first_mv``. A first comparison that trips more than about 620 uV
+away from the later ones thus gives no ``offset_first_mv``. The window reached
+140 uV at first, and at commit 12e9339 it voided 25 of the 120 runs of
+sign-off, mostly samples whose later comparisons tripped more than 1 mV from
+zero. With the mended latch a window of 300 uV still voided 2 runs at
+``ff_cold``, where the first comparison tripped more than 0.3 mV above the
+later ones. ``overshoot_pct``
 is how far the gates' difference passes its final value during the first
 auto-zero period, in percent of its step.
 
@@ -443,13 +489,14 @@ later comparisons before the full-scale period, and can invert the decisions
 of any one period. Offsets of 0.3, -0.3, 0.8, -0.8, 63.9 and
 -63.9 mV give both figures within 20 uV, with brackets of at most 40 uV. This
 is the hand comparison of ``offset_mv`` and ``offset_first_mv``. A first
-offset 0.1 mV or 0.12 mV from the later one is found within 20 uV, and one
-0.2 mV or 1 mV from it gives no ``offset_first_mv`` while ``offset_mv`` stays
-within 20 uV. An offset before the full-scale period 0.2 mV or 0.35 mV from
-the one after it leaves ``offset_mv`` within 20 uV of the latter. With the decisions of any one of the 31 periods inverted, at
+offset 0.1 mV or 0.55 mV from the later one is found within 20 uV, one
+0.62 mV from it is found within 20 uV or not at all, and one 0.66 mV or 1 mV
+from it gives no ``offset_first_mv`` while ``offset_mv`` stays
+within 20 uV. An offset before the second full-scale period 0.2 mV or 0.35 mV from
+the one after it leaves ``offset_mv`` within 20 uV of the latter. With the decisions of any one of the 45 periods inverted, at
 offsets of 0.3, -0.3, 0.8 and -0.8 mV, each figure lies within 20 uV of its
-offset or is not printed, and a wrong first comparison leaves ``offset_mv``
-within 20 uV. An offset of 64.5 mV of either sign, past the window, prints no
+offset or is not printed, but for the eight listed misses above, and a wrong
+first comparison leaves ``offset_mv`` within 20 uV. An offset of 64.5 mV of either sign, past the window, prints no
 ``offset_mv``, and a stand-in that never decides prints neither figure. The
 ``noaz`` stand-in finds 0.70, -0.70, 63.9 and -63.9 mV within half its
 resolution and prints no value at 64.5 mV of either sign. The overshoot of a
@@ -605,8 +652,8 @@ cores, took these times, the command's own start included.
      - Transient (us)
      - Runs in one sign-off
    * - ``offset``
-     - 10.5
-     - 2.58
+     - 29.1
+     - 3.75
      - 120, and 120 for each of the two faults
    * - ``noaz``
      - 4.9
@@ -629,9 +676,11 @@ cores, took these times, the command's own start included.
      - 8.00 and 4.50
      - 3, and 3 for ``quarter_caps``
 
-The offset row was measured again for the present bench of 31 periods, on a
-shared machine under load, where the earlier bench of 25 periods took 9.8 s
-in the same conditions.
+The offset row was measured again for the present bench of 45 periods, with
+the widened regenerative pair of the latch. One run of it on the extracted
+netlist without mismatch took 28.2 s on one core, against the plan's budget of
+about 10 s for an offset run. The bench of 31 periods took 10.5 s on the
+schematic.
 
 The noise bench's time lies above the plan's budget of 60 s for a noise run,
 and its two transients hold most of it. The times above are those of its
@@ -653,8 +702,8 @@ that must turn its row from met to missed, ``spec:offset_3sigma`` for the two
 offset faults and ``spec:noise`` for ``quarter_caps``. Each faulted copy is
 rebuilt with ``make``, which routes its layout again, and its row runs on the
 copy's extracted layout. The results come from ``signoff run
-signoff/comparator.toml`` at the commit that let the noise bench search for its
-trip point.
+signoff/comparator.toml`` at the commit that widened the latch's regenerative
+nfets.
 
 .. list-table::
    :header-rows: 1
@@ -667,18 +716,19 @@ trip point.
      - the offset bench holds ``az`` high for 15 ns of each auto-zero
        period, the width at which the auto-zero width study moves the mean
        offset at ``ss_hot`` by 10.4 mV
-     - caught: ``offset_3sigma`` missed at ``ss_hot``, mean and three sigma
-       68.72 mV, four of the six values outside plus and minus 3 mV
+     - ``offset_3sigma`` fails, but only for want of a figure: none of the
+       120 runs prints ``offset_mv``, since every trip point lies beyond the
+       search's window of 64 mV
    * - ``switch_dummy``
      - the dummies of the auto-zero switch on ``ga`` take ``vdd`` on their
        gate in place of ``az``, so they never conduct and take back no
        channel charge, while the switch on ``gb`` keeps its dummies
      - caught: ``offset_3sigma`` missed at every corner, all six values from
-       -9.50 mV to -3.80 mV outside plus and minus 3 mV
+       -11.13 mV to -4.28 mV outside plus and minus 3 mV
    * - ``quarter_caps``
      - the sizing returns its description with sampling units whose side,
        with the model's edge term, is halved, a quarter of the capacitance
-     - caught: ``noise`` missed at every corner, from 1.293 mV to 1.624 mV
+     - caught: ``noise`` missed at every corner, from 1.209 mV to 1.566 mV
 
 Until the layout was drawn, ``switch_dummy`` wrote the switch on ``ga``
 without its gate-side dummy. A layout of that netlist would need a drawn
@@ -689,6 +739,15 @@ trials of its copy at ``tt`` were decided alike, so its trip point lay beyond
 the 2 mV that the noise bench's trials then reached, and no figure is no
 catch. The trials now search up to 16 mV away first.
 
+The sign-off command counts ``short_autozero`` as caught, since its row
+fails. Its figures are missing, though, which this project does not count as
+a catch. With the present bench the first auto-zero period follows the first
+full-scale period at once, and after the cut auto-zero of 15 ns the gates
+still stood 0.30 V apart at its end in ``tt`` sample 1, whose search ran up
+to its last trial at 65.05 mV. The earlier bench, whose first search followed
+the operating point, gave a mean and three sigma of 68.72 mV at ``ss_hot``.
+The miss stays listed until the offset search reaches past such a fault.
+
 Second method for the offset bench
 ----------------------------------
 
@@ -696,11 +755,13 @@ The offset bench check study finds both trip points of the offset bench again
 by bisection, with one ngspice transient for each trial, for mismatch samples
 1 to 5 at ``tt`` on the extracted netlist. Each trial deck takes its models,
 seed and mismatch switch from the deck that ``signoff sim`` writes for the
-sample, and keeps the bench's full-scale period, its auto-zero period and its
-comparisons at 12 MHz. A later trial holds its input for comparisons 2 to 11
-and reads the 11th, a first trial reads the first comparison after the
-auto-zero, and each bisection ends with a bracket of 3.9 uV within plus and
-minus 2 mV of the bench's figure.
+sample, and runs the bench's phases, its full-scale periods, its auto-zero
+periods and its comparisons at 12 MHz, with every comparison at the common
+mode but those of the trial. A later trial holds its input for comparisons 2
+to 11 after the second auto-zero period and reads the 11th, a first trial
+reads the first comparison after the tenth auto-zero period, and each
+bisection ends with a bracket of 3.9 uV within plus and minus 2 mV of the
+bench's figure.
 
 .. list-table::
    :header-rows: 1
@@ -714,50 +775,51 @@ minus 2 mV of the bench's figure.
      - bisection (uV)
      - difference (uV)
    * - 1
-     - 15.63
-     - 5.86
-     - -9.77
-     - -34.37
-     - -40.23
-     - -5.86
+     - -584.37
+     - -574.61
+     - 9.77
+     - -574.37
+     - -572.42
+     - 1.95
    * - 2
-     - 96.88
-     - 98.83
-     - 1.95
-     - 166.88
-     - 8.67
-     - -158.20
-   * - 3
-     - -340.62
-     - -342.58
+     - -1128.12
+     - -1130.08
      - -1.95
-     - -450.62
-     - -397.89
-     - 52.73
-   * - 4
-     - -209.37
-     - -207.42
+     - -1098.12
+     - -1100.08
+     - -1.95
+   * - 3
+     - 284.38
+     - 294.14
+     - 9.77
+     - 314.38
+     - 316.33
      - 1.95
-     - -279.37
-     - -265.70
-     - 13.67
+   * - 4
+     - -228.12
+     - -218.36
+     - 9.77
+     - -238.12
+     - -232.27
+     - 5.86
    * - 5
-     - -865.62
-     - -871.48
-     - -5.86
-     - -935.62
-     - -933.67
+     - -378.12
+     - -372.27
+     - 5.86
+     - -408.12
+     - -406.17
      - 1.95
 
-``offset_mv`` agrees with its bisection within 20 uV in all five samples, by
-9.77 uV at most. ``offset_first_mv`` agrees in samples 1, 4 and 5 and does not
-agree in samples 2 and 3, where the bisection lies 158.20 uV below and
-52.73 uV above it. A first trial follows the auto-zero period that starts from
-the full scale, while the bench's first comparisons follow auto-zero periods
-that start from a small input. With a small input in place of the full scale,
-the study's first trip points of samples 2 and 3 lie within 18 uV of
-``offset_first_mv``, and the later trip points of those samples move by 78 uV
-to 125 uV. The figures come from the study at commit e38d567.
+Both figures agree with their bisections within 20 uV in all five samples, by
+9.77 uV at most. The first form of the study followed a single full-scale
+period and a single auto-zero period before each trial. With the widened
+latch it missed the bench by 29 to 41 uV in three samples, since the gates'
+common mode settles over several auto-zero periods after the operating
+point. At commit e38d567, with the bench of that time, the first form found
+``offset_first_mv`` 158.20 uV and 52.73 uV away in samples 2 and 3, whose
+first comparisons then followed auto-zero periods that started from a small
+input. The figures come from the study on the working tree that widened the
+latch, as the study's notes record.
 
 Run time
 ========

@@ -5,13 +5,13 @@ MACRO comparator
   CLASS BLOCK ;
   FOREIGN comparator 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 93.935 BY 227.050 ;
+  SIZE 93.935 BY 233.050 ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 81.815 226.050 82.115 227.050 ;
+        RECT 81.815 232.050 82.115 233.050 ;
     END
   END vdd
   PIN vss
@@ -19,7 +19,7 @@ MACRO comparator
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 11.815 226.050 12.115 227.050 ;
+        RECT 11.815 232.050 12.115 233.050 ;
     END
   END vss
   PIN inp
@@ -67,7 +67,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 22.315 226.050 22.615 227.050 ;
+        RECT 22.315 232.050 22.615 233.050 ;
     END
   END outp
   PIN outn
@@ -75,7 +75,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 25.815 226.050 26.115 227.050 ;
+        RECT 25.815 232.050 26.115 233.050 ;
     END
   END outn
   OBS
@@ -404,8 +404,8 @@ MACRO comparator
       RECT 40.755 162.595 53.175 162.935 ;
       RECT 5.860 162.935 6.200 166.345 ;
       RECT 8.000 162.935 8.340 166.345 ;
-      RECT 40.755 162.935 41.095 205.345 ;
-      RECT 52.835 162.935 53.175 205.345 ;
+      RECT 40.755 162.935 41.095 211.345 ;
+      RECT 52.835 162.935 53.175 211.345 ;
       RECT 6.625 164.230 6.795 165.240 ;
       RECT 7.405 164.230 7.575 165.240 ;
       RECT 46.100 164.370 46.270 168.100 ;
@@ -448,239 +448,239 @@ MACRO comparator
       RECT 48.160 183.640 48.330 191.450 ;
       RECT 49.440 183.640 49.610 191.450 ;
       RECT 50.720 183.640 50.890 191.450 ;
-      RECT 61.295 187.460 73.455 187.800 ;
-      RECT 61.295 187.800 61.635 207.800 ;
-      RECT 73.115 187.800 73.455 207.800 ;
-      RECT 65.150 188.735 65.320 192.465 ;
-      RECT 69.430 188.735 69.600 192.465 ;
-      RECT 65.510 192.790 69.240 192.960 ;
-      RECT 65.150 194.895 65.320 195.225 ;
-      RECT 69.430 194.895 69.600 195.225 ;
-      RECT 65.510 195.460 69.240 195.630 ;
-      RECT 44.930 196.480 45.100 197.490 ;
-      RECT 45.710 196.480 45.880 197.490 ;
-      RECT 46.490 196.480 46.660 197.490 ;
-      RECT 47.270 196.480 47.440 197.490 ;
-      RECT 48.050 196.480 48.220 197.490 ;
-      RECT 48.830 196.480 49.000 197.490 ;
-      RECT 66.650 197.565 66.820 197.895 ;
-      RECT 67.930 197.565 68.100 197.895 ;
-      RECT 45.240 197.675 45.570 197.845 ;
-      RECT 46.020 197.675 46.350 197.845 ;
-      RECT 46.800 197.675 47.130 197.845 ;
-      RECT 47.580 197.675 47.910 197.845 ;
-      RECT 48.360 197.675 48.690 197.845 ;
-      RECT 66.870 198.130 67.880 198.300 ;
-      RECT 17.160 199.980 32.040 200.320 ;
-      RECT 17.160 200.320 17.500 212.230 ;
-      RECT 31.700 200.320 32.040 212.570 ;
-      RECT 45.240 201.185 45.570 201.355 ;
-      RECT 46.020 201.185 46.350 201.355 ;
-      RECT 46.800 201.185 47.130 201.355 ;
-      RECT 47.580 201.185 47.910 201.355 ;
-      RECT 48.360 201.185 48.690 201.355 ;
-      RECT 44.930 201.540 45.100 202.550 ;
-      RECT 45.710 201.540 45.880 202.550 ;
-      RECT 46.490 201.540 46.660 202.550 ;
-      RECT 47.270 201.540 47.440 202.550 ;
-      RECT 48.050 201.540 48.220 202.550 ;
-      RECT 48.830 201.540 49.000 202.550 ;
-      RECT 63.390 202.185 63.560 203.195 ;
-      RECT 64.170 202.185 64.340 203.195 ;
-      RECT 64.950 202.185 65.120 203.195 ;
-      RECT 65.730 202.185 65.900 203.195 ;
-      RECT 66.510 202.185 66.680 203.195 ;
-      RECT 67.290 202.185 67.460 203.195 ;
-      RECT 68.070 202.185 68.240 203.195 ;
-      RECT 68.850 202.185 69.020 203.195 ;
-      RECT 69.630 202.185 69.800 203.195 ;
-      RECT 70.410 202.185 70.580 203.195 ;
-      RECT 71.190 202.185 71.360 203.195 ;
-      RECT 63.700 203.380 64.030 203.550 ;
-      RECT 64.480 203.380 64.810 203.550 ;
-      RECT 65.260 203.380 65.590 203.550 ;
-      RECT 66.040 203.380 66.370 203.550 ;
-      RECT 66.820 203.380 67.150 203.550 ;
-      RECT 67.600 203.380 67.930 203.550 ;
-      RECT 68.380 203.380 68.710 203.550 ;
-      RECT 69.160 203.380 69.490 203.550 ;
-      RECT 69.940 203.380 70.270 203.550 ;
-      RECT 70.720 203.380 71.050 203.550 ;
-      RECT 40.755 205.345 53.175 205.685 ;
-      RECT 19.445 206.115 19.615 207.125 ;
-      RECT 20.225 206.115 20.395 207.125 ;
-      RECT 21.005 206.115 21.175 207.125 ;
-      RECT 21.785 206.115 21.955 207.125 ;
-      RECT 22.565 206.115 22.735 207.125 ;
-      RECT 23.345 206.115 23.515 207.125 ;
-      RECT 24.125 206.115 24.295 207.125 ;
-      RECT 24.905 206.115 25.075 207.125 ;
-      RECT 25.685 206.115 25.855 207.125 ;
-      RECT 26.465 206.115 26.635 207.125 ;
-      RECT 27.245 206.115 27.415 207.125 ;
-      RECT 28.025 206.115 28.195 207.125 ;
-      RECT 28.805 206.115 28.975 207.125 ;
-      RECT 29.585 206.115 29.755 207.125 ;
-      RECT 41.915 207.015 52.015 207.355 ;
-      RECT 19.755 207.310 20.085 207.480 ;
-      RECT 20.535 207.310 20.865 207.480 ;
-      RECT 21.315 207.310 21.645 207.480 ;
-      RECT 22.095 207.310 22.425 207.480 ;
-      RECT 22.875 207.310 23.205 207.480 ;
-      RECT 23.655 207.310 23.985 207.480 ;
-      RECT 24.435 207.310 24.765 207.480 ;
-      RECT 25.215 207.310 25.545 207.480 ;
-      RECT 25.995 207.310 26.325 207.480 ;
-      RECT 26.775 207.310 27.105 207.480 ;
-      RECT 27.555 207.310 27.885 207.480 ;
-      RECT 28.335 207.310 28.665 207.480 ;
-      RECT 29.115 207.310 29.445 207.480 ;
-      RECT 41.915 207.355 42.255 226.195 ;
-      RECT 51.675 207.355 52.015 226.195 ;
-      RECT 61.295 207.800 73.455 208.140 ;
-      RECT 44.930 209.150 45.100 210.160 ;
-      RECT 45.710 209.150 45.880 210.160 ;
-      RECT 46.490 209.150 46.660 210.160 ;
-      RECT 47.270 209.150 47.440 210.160 ;
-      RECT 48.050 209.150 48.220 210.160 ;
-      RECT 48.830 209.150 49.000 210.160 ;
-      RECT 61.685 209.470 73.065 209.810 ;
-      RECT 61.685 209.810 62.025 226.195 ;
-      RECT 72.725 209.810 73.065 226.195 ;
-      RECT 45.240 210.390 45.570 210.560 ;
-      RECT 46.020 210.390 46.350 210.560 ;
-      RECT 46.800 210.390 47.130 210.560 ;
-      RECT 47.580 210.390 47.910 210.560 ;
-      RECT 48.360 210.390 48.690 210.560 ;
-      RECT 17.160 212.230 31.700 212.570 ;
-      RECT 16.770 213.900 32.430 214.240 ;
-      RECT 45.240 213.900 45.570 214.070 ;
-      RECT 46.020 213.900 46.350 214.070 ;
-      RECT 46.800 213.900 47.130 214.070 ;
-      RECT 47.580 213.900 47.910 214.070 ;
-      RECT 48.360 213.900 48.690 214.070 ;
-      RECT 63.780 214.095 63.950 216.125 ;
-      RECT 64.560 214.095 64.730 216.125 ;
-      RECT 65.340 214.095 65.510 216.125 ;
-      RECT 66.120 214.095 66.290 216.125 ;
-      RECT 66.900 214.095 67.070 216.125 ;
-      RECT 67.680 214.095 67.850 216.125 ;
-      RECT 68.460 214.095 68.630 216.125 ;
-      RECT 69.240 214.095 69.410 216.125 ;
-      RECT 70.020 214.095 70.190 216.125 ;
-      RECT 70.800 214.095 70.970 216.125 ;
-      RECT 16.770 214.240 17.110 226.195 ;
-      RECT 32.090 214.240 32.430 226.535 ;
-      RECT 44.930 214.300 45.100 215.310 ;
-      RECT 45.710 214.300 45.880 215.310 ;
-      RECT 46.490 214.300 46.660 215.310 ;
-      RECT 47.270 214.300 47.440 215.310 ;
-      RECT 48.050 214.300 48.220 215.310 ;
-      RECT 48.830 214.300 49.000 215.310 ;
-      RECT 64.090 216.345 64.420 216.515 ;
-      RECT 64.870 216.345 65.200 216.515 ;
-      RECT 65.650 216.345 65.980 216.515 ;
-      RECT 66.430 216.345 66.760 216.515 ;
-      RECT 67.210 216.345 67.540 216.515 ;
-      RECT 67.990 216.345 68.320 216.515 ;
-      RECT 68.770 216.345 69.100 216.515 ;
-      RECT 69.550 216.345 69.880 216.515 ;
-      RECT 70.330 216.345 70.660 216.515 ;
-      RECT 19.055 219.025 19.225 221.055 ;
-      RECT 19.835 219.025 20.005 221.055 ;
-      RECT 20.615 219.025 20.785 221.055 ;
-      RECT 21.395 219.025 21.565 221.055 ;
-      RECT 22.175 219.025 22.345 221.055 ;
-      RECT 22.955 219.025 23.125 221.055 ;
-      RECT 23.735 219.025 23.905 221.055 ;
-      RECT 24.515 219.025 24.685 221.055 ;
-      RECT 25.295 219.025 25.465 221.055 ;
-      RECT 26.075 219.025 26.245 221.055 ;
-      RECT 26.855 219.025 27.025 221.055 ;
-      RECT 27.635 219.025 27.805 221.055 ;
-      RECT 28.415 219.025 28.585 221.055 ;
-      RECT 29.195 219.025 29.365 221.055 ;
-      RECT 29.975 219.025 30.145 221.055 ;
-      RECT 43.760 219.830 43.930 220.160 ;
-      RECT 44.540 219.830 44.710 220.160 ;
-      RECT 45.320 219.830 45.490 220.160 ;
-      RECT 46.100 219.830 46.270 220.160 ;
-      RECT 46.880 219.830 47.050 220.160 ;
-      RECT 47.660 219.830 47.830 220.160 ;
-      RECT 48.440 219.830 48.610 220.160 ;
-      RECT 49.220 219.830 49.390 220.160 ;
-      RECT 50.000 219.830 50.170 220.160 ;
-      RECT 44.070 220.480 44.400 220.650 ;
-      RECT 44.850 220.480 45.180 220.650 ;
-      RECT 45.630 220.480 45.960 220.650 ;
-      RECT 46.410 220.480 46.740 220.650 ;
-      RECT 47.190 220.480 47.520 220.650 ;
-      RECT 47.970 220.480 48.300 220.650 ;
-      RECT 48.750 220.480 49.080 220.650 ;
-      RECT 49.530 220.480 49.860 220.650 ;
-      RECT 19.365 221.275 19.695 221.445 ;
-      RECT 20.145 221.275 20.475 221.445 ;
-      RECT 20.925 221.275 21.255 221.445 ;
-      RECT 21.705 221.275 22.035 221.445 ;
-      RECT 22.485 221.275 22.815 221.445 ;
-      RECT 23.265 221.275 23.595 221.445 ;
-      RECT 24.045 221.275 24.375 221.445 ;
-      RECT 24.825 221.275 25.155 221.445 ;
-      RECT 25.605 221.275 25.935 221.445 ;
-      RECT 26.385 221.275 26.715 221.445 ;
-      RECT 27.165 221.275 27.495 221.445 ;
-      RECT 27.945 221.275 28.275 221.445 ;
-      RECT 28.725 221.275 29.055 221.445 ;
-      RECT 29.505 221.275 29.835 221.445 ;
-      RECT 66.650 221.950 66.820 222.280 ;
-      RECT 67.930 221.950 68.100 222.280 ;
-      RECT 44.070 222.490 44.400 222.660 ;
-      RECT 44.850 222.490 45.180 222.660 ;
-      RECT 45.630 222.490 45.960 222.660 ;
-      RECT 46.410 222.490 46.740 222.660 ;
-      RECT 47.190 222.490 47.520 222.660 ;
-      RECT 47.970 222.490 48.300 222.660 ;
-      RECT 48.750 222.490 49.080 222.660 ;
-      RECT 49.530 222.490 49.860 222.660 ;
-      RECT 66.870 222.560 67.880 222.730 ;
-      RECT 43.760 222.980 43.930 223.310 ;
-      RECT 44.540 222.980 44.710 223.310 ;
-      RECT 45.320 222.980 45.490 223.310 ;
-      RECT 46.100 222.980 46.270 223.310 ;
-      RECT 46.880 222.980 47.050 223.310 ;
-      RECT 47.660 222.980 47.830 223.310 ;
-      RECT 48.440 222.980 48.610 223.310 ;
-      RECT 49.220 222.980 49.390 223.310 ;
-      RECT 50.000 222.980 50.170 223.310 ;
-      RECT 65.150 224.665 65.320 224.995 ;
-      RECT 69.430 224.665 69.600 224.995 ;
-      RECT 65.510 225.275 69.240 225.445 ;
-      RECT 16.770 226.195 32.090 226.535 ;
-      RECT 41.915 226.195 52.015 226.535 ;
-      RECT 61.685 226.195 73.065 226.535 ;
+      RECT 61.295 193.460 73.455 193.800 ;
+      RECT 61.295 193.800 61.635 213.800 ;
+      RECT 73.115 193.800 73.455 213.800 ;
+      RECT 65.150 194.735 65.320 198.465 ;
+      RECT 69.430 194.735 69.600 198.465 ;
+      RECT 44.930 196.620 45.100 200.350 ;
+      RECT 45.710 196.620 45.880 200.350 ;
+      RECT 46.490 196.620 46.660 200.350 ;
+      RECT 47.270 196.620 47.440 200.350 ;
+      RECT 48.050 196.620 48.220 200.350 ;
+      RECT 48.830 196.620 49.000 200.350 ;
+      RECT 65.510 198.790 69.240 198.960 ;
+      RECT 45.240 200.675 45.570 200.845 ;
+      RECT 46.020 200.675 46.350 200.845 ;
+      RECT 46.800 200.675 47.130 200.845 ;
+      RECT 47.580 200.675 47.910 200.845 ;
+      RECT 48.360 200.675 48.690 200.845 ;
+      RECT 65.150 200.895 65.320 201.225 ;
+      RECT 69.430 200.895 69.600 201.225 ;
+      RECT 65.510 201.460 69.240 201.630 ;
+      RECT 66.650 203.565 66.820 203.895 ;
+      RECT 67.930 203.565 68.100 203.895 ;
+      RECT 66.870 204.130 67.880 204.300 ;
+      RECT 45.240 204.185 45.570 204.355 ;
+      RECT 46.020 204.185 46.350 204.355 ;
+      RECT 46.800 204.185 47.130 204.355 ;
+      RECT 47.580 204.185 47.910 204.355 ;
+      RECT 48.360 204.185 48.690 204.355 ;
+      RECT 44.930 204.680 45.100 208.410 ;
+      RECT 45.710 204.680 45.880 208.410 ;
+      RECT 46.490 204.680 46.660 208.410 ;
+      RECT 47.270 204.680 47.440 208.410 ;
+      RECT 48.050 204.680 48.220 208.410 ;
+      RECT 48.830 204.680 49.000 208.410 ;
+      RECT 17.160 205.980 32.040 206.320 ;
+      RECT 17.160 206.320 17.500 218.230 ;
+      RECT 31.700 206.320 32.040 218.570 ;
+      RECT 63.390 208.185 63.560 209.195 ;
+      RECT 64.170 208.185 64.340 209.195 ;
+      RECT 64.950 208.185 65.120 209.195 ;
+      RECT 65.730 208.185 65.900 209.195 ;
+      RECT 66.510 208.185 66.680 209.195 ;
+      RECT 67.290 208.185 67.460 209.195 ;
+      RECT 68.070 208.185 68.240 209.195 ;
+      RECT 68.850 208.185 69.020 209.195 ;
+      RECT 69.630 208.185 69.800 209.195 ;
+      RECT 70.410 208.185 70.580 209.195 ;
+      RECT 71.190 208.185 71.360 209.195 ;
+      RECT 63.700 209.380 64.030 209.550 ;
+      RECT 64.480 209.380 64.810 209.550 ;
+      RECT 65.260 209.380 65.590 209.550 ;
+      RECT 66.040 209.380 66.370 209.550 ;
+      RECT 66.820 209.380 67.150 209.550 ;
+      RECT 67.600 209.380 67.930 209.550 ;
+      RECT 68.380 209.380 68.710 209.550 ;
+      RECT 69.160 209.380 69.490 209.550 ;
+      RECT 69.940 209.380 70.270 209.550 ;
+      RECT 70.720 209.380 71.050 209.550 ;
+      RECT 40.755 211.345 53.175 211.685 ;
+      RECT 19.445 212.115 19.615 213.125 ;
+      RECT 20.225 212.115 20.395 213.125 ;
+      RECT 21.005 212.115 21.175 213.125 ;
+      RECT 21.785 212.115 21.955 213.125 ;
+      RECT 22.565 212.115 22.735 213.125 ;
+      RECT 23.345 212.115 23.515 213.125 ;
+      RECT 24.125 212.115 24.295 213.125 ;
+      RECT 24.905 212.115 25.075 213.125 ;
+      RECT 25.685 212.115 25.855 213.125 ;
+      RECT 26.465 212.115 26.635 213.125 ;
+      RECT 27.245 212.115 27.415 213.125 ;
+      RECT 28.025 212.115 28.195 213.125 ;
+      RECT 28.805 212.115 28.975 213.125 ;
+      RECT 29.585 212.115 29.755 213.125 ;
+      RECT 41.915 213.015 52.015 213.355 ;
+      RECT 19.755 213.310 20.085 213.480 ;
+      RECT 20.535 213.310 20.865 213.480 ;
+      RECT 21.315 213.310 21.645 213.480 ;
+      RECT 22.095 213.310 22.425 213.480 ;
+      RECT 22.875 213.310 23.205 213.480 ;
+      RECT 23.655 213.310 23.985 213.480 ;
+      RECT 24.435 213.310 24.765 213.480 ;
+      RECT 25.215 213.310 25.545 213.480 ;
+      RECT 25.995 213.310 26.325 213.480 ;
+      RECT 26.775 213.310 27.105 213.480 ;
+      RECT 27.555 213.310 27.885 213.480 ;
+      RECT 28.335 213.310 28.665 213.480 ;
+      RECT 29.115 213.310 29.445 213.480 ;
+      RECT 41.915 213.355 42.255 232.195 ;
+      RECT 51.675 213.355 52.015 232.195 ;
+      RECT 61.295 213.800 73.455 214.140 ;
+      RECT 44.930 215.150 45.100 216.160 ;
+      RECT 45.710 215.150 45.880 216.160 ;
+      RECT 46.490 215.150 46.660 216.160 ;
+      RECT 47.270 215.150 47.440 216.160 ;
+      RECT 48.050 215.150 48.220 216.160 ;
+      RECT 48.830 215.150 49.000 216.160 ;
+      RECT 61.685 215.470 73.065 215.810 ;
+      RECT 61.685 215.810 62.025 232.195 ;
+      RECT 72.725 215.810 73.065 232.195 ;
+      RECT 45.240 216.390 45.570 216.560 ;
+      RECT 46.020 216.390 46.350 216.560 ;
+      RECT 46.800 216.390 47.130 216.560 ;
+      RECT 47.580 216.390 47.910 216.560 ;
+      RECT 48.360 216.390 48.690 216.560 ;
+      RECT 17.160 218.230 31.700 218.570 ;
+      RECT 16.770 219.900 32.430 220.240 ;
+      RECT 45.240 219.900 45.570 220.070 ;
+      RECT 46.020 219.900 46.350 220.070 ;
+      RECT 46.800 219.900 47.130 220.070 ;
+      RECT 47.580 219.900 47.910 220.070 ;
+      RECT 48.360 219.900 48.690 220.070 ;
+      RECT 63.780 220.095 63.950 222.125 ;
+      RECT 64.560 220.095 64.730 222.125 ;
+      RECT 65.340 220.095 65.510 222.125 ;
+      RECT 66.120 220.095 66.290 222.125 ;
+      RECT 66.900 220.095 67.070 222.125 ;
+      RECT 67.680 220.095 67.850 222.125 ;
+      RECT 68.460 220.095 68.630 222.125 ;
+      RECT 69.240 220.095 69.410 222.125 ;
+      RECT 70.020 220.095 70.190 222.125 ;
+      RECT 70.800 220.095 70.970 222.125 ;
+      RECT 16.770 220.240 17.110 232.195 ;
+      RECT 32.090 220.240 32.430 232.535 ;
+      RECT 44.930 220.300 45.100 221.310 ;
+      RECT 45.710 220.300 45.880 221.310 ;
+      RECT 46.490 220.300 46.660 221.310 ;
+      RECT 47.270 220.300 47.440 221.310 ;
+      RECT 48.050 220.300 48.220 221.310 ;
+      RECT 48.830 220.300 49.000 221.310 ;
+      RECT 64.090 222.345 64.420 222.515 ;
+      RECT 64.870 222.345 65.200 222.515 ;
+      RECT 65.650 222.345 65.980 222.515 ;
+      RECT 66.430 222.345 66.760 222.515 ;
+      RECT 67.210 222.345 67.540 222.515 ;
+      RECT 67.990 222.345 68.320 222.515 ;
+      RECT 68.770 222.345 69.100 222.515 ;
+      RECT 69.550 222.345 69.880 222.515 ;
+      RECT 70.330 222.345 70.660 222.515 ;
+      RECT 19.055 225.025 19.225 227.055 ;
+      RECT 19.835 225.025 20.005 227.055 ;
+      RECT 20.615 225.025 20.785 227.055 ;
+      RECT 21.395 225.025 21.565 227.055 ;
+      RECT 22.175 225.025 22.345 227.055 ;
+      RECT 22.955 225.025 23.125 227.055 ;
+      RECT 23.735 225.025 23.905 227.055 ;
+      RECT 24.515 225.025 24.685 227.055 ;
+      RECT 25.295 225.025 25.465 227.055 ;
+      RECT 26.075 225.025 26.245 227.055 ;
+      RECT 26.855 225.025 27.025 227.055 ;
+      RECT 27.635 225.025 27.805 227.055 ;
+      RECT 28.415 225.025 28.585 227.055 ;
+      RECT 29.195 225.025 29.365 227.055 ;
+      RECT 29.975 225.025 30.145 227.055 ;
+      RECT 43.760 225.830 43.930 226.160 ;
+      RECT 44.540 225.830 44.710 226.160 ;
+      RECT 45.320 225.830 45.490 226.160 ;
+      RECT 46.100 225.830 46.270 226.160 ;
+      RECT 46.880 225.830 47.050 226.160 ;
+      RECT 47.660 225.830 47.830 226.160 ;
+      RECT 48.440 225.830 48.610 226.160 ;
+      RECT 49.220 225.830 49.390 226.160 ;
+      RECT 50.000 225.830 50.170 226.160 ;
+      RECT 44.070 226.480 44.400 226.650 ;
+      RECT 44.850 226.480 45.180 226.650 ;
+      RECT 45.630 226.480 45.960 226.650 ;
+      RECT 46.410 226.480 46.740 226.650 ;
+      RECT 47.190 226.480 47.520 226.650 ;
+      RECT 47.970 226.480 48.300 226.650 ;
+      RECT 48.750 226.480 49.080 226.650 ;
+      RECT 49.530 226.480 49.860 226.650 ;
+      RECT 19.365 227.275 19.695 227.445 ;
+      RECT 20.145 227.275 20.475 227.445 ;
+      RECT 20.925 227.275 21.255 227.445 ;
+      RECT 21.705 227.275 22.035 227.445 ;
+      RECT 22.485 227.275 22.815 227.445 ;
+      RECT 23.265 227.275 23.595 227.445 ;
+      RECT 24.045 227.275 24.375 227.445 ;
+      RECT 24.825 227.275 25.155 227.445 ;
+      RECT 25.605 227.275 25.935 227.445 ;
+      RECT 26.385 227.275 26.715 227.445 ;
+      RECT 27.165 227.275 27.495 227.445 ;
+      RECT 27.945 227.275 28.275 227.445 ;
+      RECT 28.725 227.275 29.055 227.445 ;
+      RECT 29.505 227.275 29.835 227.445 ;
+      RECT 66.650 227.950 66.820 228.280 ;
+      RECT 67.930 227.950 68.100 228.280 ;
+      RECT 44.070 228.490 44.400 228.660 ;
+      RECT 44.850 228.490 45.180 228.660 ;
+      RECT 45.630 228.490 45.960 228.660 ;
+      RECT 46.410 228.490 46.740 228.660 ;
+      RECT 47.190 228.490 47.520 228.660 ;
+      RECT 47.970 228.490 48.300 228.660 ;
+      RECT 48.750 228.490 49.080 228.660 ;
+      RECT 49.530 228.490 49.860 228.660 ;
+      RECT 66.870 228.560 67.880 228.730 ;
+      RECT 43.760 228.980 43.930 229.310 ;
+      RECT 44.540 228.980 44.710 229.310 ;
+      RECT 45.320 228.980 45.490 229.310 ;
+      RECT 46.100 228.980 46.270 229.310 ;
+      RECT 46.880 228.980 47.050 229.310 ;
+      RECT 47.660 228.980 47.830 229.310 ;
+      RECT 48.440 228.980 48.610 229.310 ;
+      RECT 49.220 228.980 49.390 229.310 ;
+      RECT 50.000 228.980 50.170 229.310 ;
+      RECT 65.150 230.665 65.320 230.995 ;
+      RECT 69.430 230.665 69.600 230.995 ;
+      RECT 65.510 231.275 69.240 231.445 ;
+      RECT 16.770 232.195 32.090 232.535 ;
+      RECT 41.915 232.195 52.015 232.535 ;
+      RECT 61.685 232.195 73.065 232.535 ;
     LAYER met1 ;
-      RECT 0.000 0.000 93.935 227.050 ;
+      RECT 0.000 0.000 93.935 233.050 ;
     LAYER met2 ;
-      RECT 0.000 0.000 93.935 227.050 ;
+      RECT 0.000 0.000 93.935 233.050 ;
     LAYER met3 ;
       RECT 0.000 0.000 15.015 1.300 ;
       RECT 15.915 0.000 78.015 1.300 ;
-      RECT 78.915 0.000 82.415 225.750 ;
-      RECT 82.415 0.000 93.935 227.050 ;
+      RECT 78.915 0.000 82.415 231.750 ;
+      RECT 82.415 0.000 93.935 233.050 ;
       RECT 15.315 1.000 15.615 1.300 ;
       RECT 78.315 1.000 78.615 1.300 ;
-      RECT 0.000 1.300 78.915 225.750 ;
-      RECT 0.000 225.750 11.515 227.050 ;
-      RECT 11.815 225.750 12.115 226.050 ;
-      RECT 12.415 225.750 22.015 227.050 ;
-      RECT 22.915 225.750 25.515 227.050 ;
-      RECT 26.415 225.750 81.515 227.050 ;
-      RECT 22.275 226.610 22.315 226.990 ;
-      RECT 22.615 226.610 22.655 226.990 ;
-      RECT 25.775 226.610 25.815 226.990 ;
-      RECT 26.115 226.610 26.155 226.990 ;
-      RECT 81.775 226.610 81.815 226.990 ;
-      RECT 82.115 226.610 82.155 226.990 ;
+      RECT 0.000 1.300 78.915 231.750 ;
+      RECT 0.000 231.750 11.515 233.050 ;
+      RECT 11.815 231.750 12.115 232.050 ;
+      RECT 12.415 231.750 22.015 233.050 ;
+      RECT 22.915 231.750 25.515 233.050 ;
+      RECT 26.415 231.750 81.515 233.050 ;
+      RECT 22.275 232.210 22.315 232.590 ;
+      RECT 22.615 232.210 22.655 232.590 ;
+      RECT 25.775 232.210 25.815 232.590 ;
+      RECT 26.115 232.210 26.155 232.590 ;
+      RECT 81.775 232.210 81.815 232.590 ;
+      RECT 82.115 232.210 82.155 232.590 ;
     LAYER met4 ;
       RECT 0.000 0.000 93.935 87.750 ;
       RECT 0.615 87.750 0.915 88.050 ;
@@ -692,9 +692,9 @@ MACRO comparator
       RECT 0.000 169.650 92.635 170.550 ;
       RECT 93.000 169.935 93.330 169.950 ;
       RECT 93.000 170.250 93.330 170.265 ;
-      RECT 0.000 170.550 93.935 227.050 ;
+      RECT 0.000 170.550 93.935 233.050 ;
     LAYER met5 ;
-      RECT 0.000 0.000 93.935 227.050 ;
+      RECT 0.000 0.000 93.935 233.050 ;
   END
 END comparator
 

@@ -13,10 +13,10 @@ WRONG = ".param wrong=-1"
 OUTPUT = "boutp outp vss v = {vdd} / 2 * (1 + v(invert) * tanh(1e9 * (v(held) + 3n)))"
 FIGURES = ("offset_mv", "resolution_mv", "offset_first_mv", "resolution_first_mv")
 
-# The offset bench's 37 periods, and those that hold the first comparison after an
-# auto-zero: period 0 follows the operating point, taken with az high.
-PERIODS = range(37)
-FIRST_PERIODS = (0, 8, 21, 24, 27, 30, 33, 36)
+# The offset bench's 45 periods, and those that hold the first comparison after an
+# auto-zero period.
+PERIODS = range(45)
+FIRST_PERIODS = (2, 10, 23, 26, 29, 32, 35, 38, 41, 44)
 
 
 def offsets(tmp_path, planted, planted_first=None, planted_early=None, wrong=None):
@@ -64,17 +64,17 @@ def test_offset_searches_find_a_planted_offset(tmp_path, planted):
 
 
 @pytest.mark.parametrize("planted", [0.3, -0.3])
-@pytest.mark.parametrize("difference", [0.1, -0.1, 0.12, -0.12])
+@pytest.mark.parametrize("difference", [0.1, -0.1, 0.55, -0.55])
 def test_first_search_finds_a_first_offset_inside_its_window(tmp_path, planted, difference):
     figures, log = offsets(tmp_path, planted, planted_first=planted + difference)
     assert_close(figures, log, "offset_mv", "resolution_mv", planted)
     assert_close(figures, log, "offset_first_mv", "resolution_first_mv", planted + difference)
 
 
-# The first window's outermost trials lie 140 uV from offset_mv's midpoint, not from
-# the planted offset, so a first offset 0.14 mV away may fall on either side.
+# The first window's outermost trials lie 620 uV from offset_mv's midpoint, not from
+# the planted offset, so a first offset 0.62 mV away may fall on either side.
 @pytest.mark.parametrize("planted", [0.3, -0.3])
-@pytest.mark.parametrize("difference", [0.14, -0.14])
+@pytest.mark.parametrize("difference", [0.62, -0.62])
 def test_first_offset_at_the_first_window_edge_is_close_or_absent(tmp_path, planted, difference):
     figures, log = offsets(tmp_path, planted, planted_first=planted + difference)
     assert_close(figures, log, "offset_mv", "resolution_mv", planted)
@@ -83,7 +83,7 @@ def test_first_offset_at_the_first_window_edge_is_close_or_absent(tmp_path, plan
 
 
 @pytest.mark.parametrize("planted", [0.3, -0.3])
-@pytest.mark.parametrize("difference", [0.2, -0.2, 1.0, -1.0])
+@pytest.mark.parametrize("difference", [0.66, -0.66, 1.0, -1.0])
 def test_first_offset_beyond_the_first_window_prints_no_first_offset(tmp_path, planted, difference):
     figures, log = offsets(tmp_path, planted, planted_first=planted + difference)
     assert_close(figures, log, "offset_mv", "resolution_mv", planted)
@@ -98,8 +98,19 @@ def test_offset_search_takes_the_trip_point_after_the_full_scale_period(tmp_path
     assert_close(figures, log, "offset_mv", "resolution_mv", planted)
 
 
-@pytest.mark.parametrize("planted", [0.3, -0.3, 0.8, -0.8])
-@pytest.mark.parametrize("wrong", FIRST_PERIODS)
+# The checks of offset_first_mv sit 18.75 uV outside its bracket too, since each of
+# its trials follows an auto-zero of its own. With checks 8.75 uV outside, one of
+# twelve samples at tt on the extracted layout gave no figure. A wrong decision at
+# its last step can then leave the figure up to 24 uV off unseen, and these cases
+# stay in as listed misses.
+FIRST_CHECK_MISSES = {(38, 0.3), (38, -0.3), (38, 0.8), (38, -0.8)}
+
+
+@pytest.mark.parametrize("wrong, planted", [
+    pytest.param(wrong, planted, marks=pytest.mark.xfail(
+        strict=True, reason="a wrong last step lies inside the checks' tolerance"))
+    if (wrong, planted) in FIRST_CHECK_MISSES else (wrong, planted)
+    for wrong in FIRST_PERIODS for planted in (0.3, -0.3, 0.8, -0.8)])
 def test_a_wrong_first_decision_leaves_each_figure_close_or_absent(tmp_path, planted, wrong):
     figures, log = offsets(tmp_path, planted, wrong=wrong)
     assert_close(figures, log, "offset_mv", "resolution_mv", planted)
@@ -110,7 +121,7 @@ def test_a_wrong_first_decision_leaves_each_figure_close_or_absent(tmp_path, pla
 # may drift by that much over a conversion, as it does at ss_hot after extraction.
 # A wrong decision in the last two fine steps can then leave the figure up to
 # 25 uV off unseen, and these cases stay in as listed misses.
-CHECK_MISSES = {(15, 0.3), (15, -0.3), (16, 0.8), (16, -0.8)}
+CHECK_MISSES = {(17, 0.3), (17, -0.3), (18, 0.8), (18, -0.8)}
 
 
 @pytest.mark.parametrize("wrong, planted", [
@@ -156,8 +167,8 @@ def test_noaz_search_beyond_its_window_prints_no_offset(tmp_path, planted):
 
 @pytest.mark.parametrize("changes, overshoot", [
     ((), 5),
-    ((("vga ga vss pwl(0 2.1 499.98n 2.1 583.31n 2.7 590n 2.07 620n 2.1)", "vga ga vss 2.1"),
-      ("vgb gb vss 2.1", "vgb gb vss pwl(0 2.1 499.98n 2.1 583.31n 2.7 590n 2.04 620n 2.1)")), 10),
+    ((("vga ga vss pwl(0 2.1 83.33n 2.7 90n 2.07 120n 2.1)", "vga ga vss 2.1"),
+      ("vgb gb vss 2.1", "vgb gb vss pwl(0 2.1 83.33n 2.7 90n 2.04 120n 2.1)")), 10),
 ])
 def test_overshoot_of_the_gates_difference_in_either_sense(tmp_path, changes, overshoot):
     code, log, figures = run(tmp_path, "offset", changes)

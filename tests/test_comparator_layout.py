@@ -165,7 +165,7 @@ def test_matched_nets_carry_equal_capacitance(extracted, a, b):
 
 
 @pytest.mark.xfail(strict=True, reason="ob's trim is set by the offset without mismatch and "
-                   "leaves ob 1.27 fF heavier than oa, 4.2% apart")
+                   "leaves ob 0.80 fF heavier than oa, 2.41% apart")
 def test_latch_outputs_carry_equal_capacitance(extracted):
     (balance,) = parasitics.measure(extracted, [("oa", "ob")])
     assert parasitics.problems([balance], parasitics.LIMIT) == []
@@ -174,9 +174,9 @@ def test_latch_outputs_carry_equal_capacitance(extracted):
 @pytest.mark.parametrize("a, b", [
     ("ga", "gb"),
     pytest.param("da", "db", marks=pytest.mark.xfail(
-        strict=True, reason="equalise meets db through 0.77 fF and da through 0.26 fF, and clk "
-        "db through 3.95 fF and da through 3.73 fF, where the route to the pulse cell passes "
-        "the latch's input pins")),
+        strict=True, reason="equalise meets db through 0.77 fF and da through 0.26 fF, where "
+        "the route to the pulse cell passes the latch's input pins, and az meets da through "
+        "0.56 fF and db through 0.34 fF")),
 ])
 def test_gates_and_outputs_meet_each_switching_net_alike(extracted, a, b):
     couplings = parasitics.measure_couplings(extracted, [(a, b)], SWITCHING)

@@ -5,9 +5,10 @@ import pytest
 
 from conftest import ROOT, write_combined_models
 from lovprim.comparator.latch import StrongArmLatch
+from lovprim.comparator.schematic import Comparator
 from test_benches import BENCHES, STANDINS, TROUBLE, body, run_standin
 
-CELL = "strongarm_w8_l1_f4_t8_n2_p2_r1_l0p5"
+CELL = "strongarm_w8_l1_f4_t8_n8_p2_r1_l0p5"
 COEFFICIENTS = ROOT / "studies" / "mismatch" / "coefficients.toml"
 PLANTED = ".param planted=2.3m"
 RESOLUTION_MV = 128 / 2 ** 12
@@ -49,7 +50,7 @@ def test_standin_ends_with_the_bench():
 def test_bench_holds_the_cell_and_no_planted_offset():
     text = (BENCHES / "latch.sp").read_text()
     assert f"xdut ia ib clk oa ob vdd 0 {CELL}" in text.splitlines()
-    assert StrongArmLatch().name == CELL
+    assert Comparator().latch().name == CELL
     assert "planted" not in text
 
 

@@ -31,14 +31,19 @@ TROUBLE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small",
 # Another mismatch draw moves the gates by millivolts.
 OPERATING_POINT_V = 1e-4
 
-# Period 0 of a trial deck is at full scale, period 1 auto-zeroes and periods 2 to
-# 12 are the comparisons of a conversion. The trial input stands from period
-# applied on, and the decision of period read is taken. A later trial leaves its
-# first comparison at the common mode, since the bench takes no bit from it.
+# A trial deck runs the bench's phases with every comparison at the common mode
+# but those of the trial. Periods 0 and 8 are at full scale, periods 1 and 9
+# auto-zero and periods 10 to 20 are the comparisons of a conversion, and the
+# first trial goes on with eight cycles of one full-scale period, one auto-zero
+# period and one comparison, to period 44. The trial input stands from period
+# applied on, and the decision of period read is taken. The gates' common mode
+# settles over several auto-zero periods after the operating point, so a trial
+# after a single auto-zero missed the bench by up to 41 uV.
 KINDS = {
-    "later": {"figure": "offset_mv", "applied": 3, "read": 12},
-    "first": {"figure": "offset_first_mv", "applied": 2, "read": 2},
+    "later": {"figure": "offset_mv", "applied": 11, "read": 20},
+    "first": {"figure": "offset_first_mv", "applied": 44, "read": 44},
 }
+FULL_SCALE = (0, 8, 21, 24, 27, 30, 33, 36, 39, 42)
 
 DECK = """xdut vdd 0 inp inn ibias az clk outp outn comparator
 vvdd vdd 0 {{vdd}}
@@ -46,15 +51,17 @@ ibias vdd ibias 5u
 
 .param period = 83.33n
 .param trial = {trial:.12e}
-vcycle autozeroing 0 pwl(0 0 {{period}} 0 {{period + 0.2n}} 1 {{2 * period}} 1 {{2 * period + 0.2n}} 0)
-vaz az 0 pwl(0 {{vdd}} 0.2n 0 {{period}} 0 {{period + 0.2n}} {{vdd}} {{2 * period}} {{vdd}}
-+ {{2 * period + 0.2n}} 0)
+vcycle autozeroing 0 pwl(0 0
+{cycle}
+vaz az 0 pwl(0 {{vdd}} 0.2n 0
+{autozero}
 vclock clock 0 pulse(0 {{vdd}} {{period / 2 - 0.1n}} 0.2n 0.2n {{period / 2 - 0.2n}} {{period}})
 bclk clk 0 v = v(clock) * (1 - v(autozeroing))
 
-* full scale from 5 ns after az falls, common mode from the rise of az, trial input
-* 5 ns after the fall of clk
-vdiff diff 0 pwl(0 0 5n 0 5.2n 1.5 {{period}} 1.5 {{period + 0.2n}} 0
+* full scale from the start of its period, common mode from the rise of az, trial
+* input 5 ns after the fall of az or clk
+vdiff diff 0 pwl(0 0
+{full}
 + {{{applied} * period + 5n}} 0 {{{applied} * period + 5.2n}} {{trial}})
 binp inp 0 v = {{vdd / 2}} + v(diff) / 2
 binn inn 0 v = {{vdd / 2}} - v(diff) / 2
@@ -71,6 +78,21 @@ meas tran outn_late find v(outn) at={read:.6e}
 .endc
 .end
 """
+
+
+def phases(read):
+    """The pwl points of autozeroing, az and the full-scale input before period read."""
+    cycle, autozero, full = [], [], []
+    for start in (period for period in FULL_SCALE if period + 1 < read):
+        az = start + 1
+        cycle.append(f"+ {{{az} * period}} 0 {{{az} * period + 0.2n}} 1 {{{az + 1} * period}} 1 "
+                     f"{{{az + 1} * period + 0.2n}} 0")
+        autozero.append(f"+ {{{az} * period}} 0 {{{az} * period + 0.2n}} {{vdd}} "
+                        f"{{{az + 1} * period}} {{vdd}} {{{az + 1} * period + 0.2n}} 0")
+        begin = f"{{{start} * period}} 0 {{{start} * period + 0.2n}}" if start else "0.2n"
+        full.append(f"+ {begin} 1.5 {{{az} * period}} 1.5 {{{az} * period + 0.2n}} 0")
+    return ("\n".join(cycle) + ")", "\n".join(autozero) + ")", "\n".join(full))
+
 
 PERIOD = 83.33e-9
 
@@ -210,9 +232,10 @@ class Trials:
         folder = self.work / "trials" / f"sample_{sample}"
         name = f"{kind}_{index:02d}"
         timing = KINDS[kind]
+        cycle, autozero, full = phases(timing["read"])
         deck = self.headers[sample] + INCLUDE + "\n" + DECK.format(
             trial=trial, applied=timing["applied"], stop=(timing["read"] + 1) * PERIOD,
-            read=timing["read"] * PERIOD + LATE)
+            read=timing["read"] * PERIOD + LATE, cycle=cycle, autozero=autozero, full=full)
         (folder / f"{name}.sp").write_text(deck)
 
         started = time.monotonic()

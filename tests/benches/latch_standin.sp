@@ -2,7 +2,7 @@ strongarm latch offset search on an ideal latch with a planted offset
 .param vdd=3.3
 .param planted=2.3m
 .include models.spice
-.subckt strongarm_w8_l1_f4_t8_n2_p2_r1_l0p5 ia ib clk oa ob vdd vss
+.subckt strongarm_w8_l1_f4_t8_n8_p2_r1_l0p5 ia ib clk oa ob vdd vss
 vplanted ia shifted {planted}
 
 * input difference less the planted offset, tracked while clk is low, held while high
@@ -15,7 +15,7 @@ rheld held vss 1e15
 boa oa vss v = {vdd} - v(clk) / 2 * (1 + tanh(1e6 * v(held)))
 bob ob vss v = {vdd} - v(clk) / 2 * (1 - tanh(1e6 * v(held)))
 .ends
-xdut ia ib clk oa ob vdd 0 strongarm_w8_l1_f4_t8_n2_p2_r1_l0p5
+xdut ia ib clk oa ob vdd 0 strongarm_w8_l1_f4_t8_n8_p2_r1_l0p5
 vvdd vdd 0 {vdd}
 
 * one inverter on each output, the comparator's first buffer

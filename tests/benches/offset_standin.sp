@@ -14,9 +14,9 @@ rfresh fresh vss 1e15
 
 * Track the input difference less the comparison's planted offset while clk is low
 * and hold it while clk is high. planted_early holds for the later comparisons
-* before the full-scale period at 500 ns.
+* before the second full-scale period, at 666.64 ns.
 bheld vss held i = 1m * (1 - v(clk) / {vdd}) * (v(inp) - v(inn) - {planted}
-+ - (1 - v(fresh)) * u(499.98n - time) * ({planted_early} - {planted})
++ - (1 - v(fresh)) * u(666.62n - time) * ({planted_early} - {planted})
 + - v(fresh) * ({planted_first} - {planted}) - v(held))
 cheld held vss 1p
 rheld held vss 1e15
@@ -30,7 +30,7 @@ boutn outn vss v = {vdd} / 2 * (1 - v(invert) * tanh(1e9 * (v(held) + 3n)))
 
 * gates whose difference falls from 0.6 V during the first auto-zero period and
 * passes its final value by 5 %
-vga ga vss pwl(0 2.1 499.98n 2.1 583.31n 2.7 590n 2.07 620n 2.1)
+vga ga vss pwl(0 2.1 83.33n 2.7 90n 2.07 120n 2.1)
 vgb gb vss 2.1
 .ends
 xdut vdd 0 inp inn ibias az clk outp outn comparator
@@ -40,32 +40,42 @@ ibias vdd ibias 5u
 .param period = 83.33n
 .param autozero = {period}
 
-* The operating point is taken with az high, so periods 0 to 5 follow a settled
-* auto-zero. Periods 6, 19, 22, 25, 28, 31 and 34 are at full scale, and the
-* auto-zero periods follow each of them.
+* Periods 0, 8, 21, 24, 27, 30, 33, 36, 39 and 42 are at full scale, and the
+* auto-zero periods follow each of them. The operating point, taken with az high,
+* is not the state that auto-zero leaves once the comparator has run, so no
+* comparison follows it directly.
 vcycle autozeroing 0 pwl(0 0
-+ {7 * period} 0 {7 * period + 0.2n} 1 {8 * period} 1 {8 * period + 0.2n} 0
-+ {20 * period} 0 {20 * period + 0.2n} 1 {21 * period} 1 {21 * period + 0.2n} 0
-+ {23 * period} 0 {23 * period + 0.2n} 1 {24 * period} 1 {24 * period + 0.2n} 0
-+ {26 * period} 0 {26 * period + 0.2n} 1 {27 * period} 1 {27 * period + 0.2n} 0
-+ {29 * period} 0 {29 * period + 0.2n} 1 {30 * period} 1 {30 * period + 0.2n} 0
-+ {32 * period} 0 {32 * period + 0.2n} 1 {33 * period} 1 {33 * period + 0.2n} 0
-+ {35 * period} 0 {35 * period + 0.2n} 1 {36 * period} 1 {36 * period + 0.2n} 0)
++ {1 * period} 0 {1 * period + 0.2n} 1 {2 * period} 1 {2 * period + 0.2n} 0
++ {9 * period} 0 {9 * period + 0.2n} 1 {10 * period} 1 {10 * period + 0.2n} 0
++ {22 * period} 0 {22 * period + 0.2n} 1 {23 * period} 1 {23 * period + 0.2n} 0
++ {25 * period} 0 {25 * period + 0.2n} 1 {26 * period} 1 {26 * period + 0.2n} 0
++ {28 * period} 0 {28 * period + 0.2n} 1 {29 * period} 1 {29 * period + 0.2n} 0
++ {31 * period} 0 {31 * period + 0.2n} 1 {32 * period} 1 {32 * period + 0.2n} 0
++ {34 * period} 0 {34 * period + 0.2n} 1 {35 * period} 1 {35 * period + 0.2n} 0
++ {37 * period} 0 {37 * period + 0.2n} 1 {38 * period} 1 {38 * period + 0.2n} 0
++ {40 * period} 0 {40 * period + 0.2n} 1 {41 * period} 1 {41 * period + 0.2n} 0
++ {43 * period} 0 {43 * period + 0.2n} 1 {44 * period} 1 {44 * period + 0.2n} 0)
 vaz az 0 pwl(0 {vdd} 0.2n 0
-+ {7 * period} 0 {7 * period + 0.2n} {vdd} {7 * period + autozero} {vdd}
-+ {7 * period + autozero + 0.2n} 0
-+ {20 * period} 0 {20 * period + 0.2n} {vdd} {20 * period + autozero} {vdd}
-+ {20 * period + autozero + 0.2n} 0
-+ {23 * period} 0 {23 * period + 0.2n} {vdd} {23 * period + autozero} {vdd}
-+ {23 * period + autozero + 0.2n} 0
-+ {26 * period} 0 {26 * period + 0.2n} {vdd} {26 * period + autozero} {vdd}
-+ {26 * period + autozero + 0.2n} 0
-+ {29 * period} 0 {29 * period + 0.2n} {vdd} {29 * period + autozero} {vdd}
-+ {29 * period + autozero + 0.2n} 0
-+ {32 * period} 0 {32 * period + 0.2n} {vdd} {32 * period + autozero} {vdd}
-+ {32 * period + autozero + 0.2n} 0
-+ {35 * period} 0 {35 * period + 0.2n} {vdd} {35 * period + autozero} {vdd}
-+ {35 * period + autozero + 0.2n} 0)
++ {1 * period} 0 {1 * period + 0.2n} {vdd} {1 * period + autozero} {vdd}
++ {1 * period + autozero + 0.2n} 0
++ {9 * period} 0 {9 * period + 0.2n} {vdd} {9 * period + autozero} {vdd}
++ {9 * period + autozero + 0.2n} 0
++ {22 * period} 0 {22 * period + 0.2n} {vdd} {22 * period + autozero} {vdd}
++ {22 * period + autozero + 0.2n} 0
++ {25 * period} 0 {25 * period + 0.2n} {vdd} {25 * period + autozero} {vdd}
++ {25 * period + autozero + 0.2n} 0
++ {28 * period} 0 {28 * period + 0.2n} {vdd} {28 * period + autozero} {vdd}
++ {28 * period + autozero + 0.2n} 0
++ {31 * period} 0 {31 * period + 0.2n} {vdd} {31 * period + autozero} {vdd}
++ {31 * period + autozero + 0.2n} 0
++ {34 * period} 0 {34 * period + 0.2n} {vdd} {34 * period + autozero} {vdd}
++ {34 * period + autozero + 0.2n} 0
++ {37 * period} 0 {37 * period + 0.2n} {vdd} {37 * period + autozero} {vdd}
++ {37 * period + autozero + 0.2n} 0
++ {40 * period} 0 {40 * period + 0.2n} {vdd} {40 * period + autozero} {vdd}
++ {40 * period + autozero + 0.2n} 0
++ {43 * period} 0 {43 * period + 0.2n} {vdd} {43 * period + autozero} {vdd}
++ {43 * period + autozero + 0.2n} 0)
 vclock clock 0 pulse(0 {vdd} {period / 2 - 0.1n} 0.2n 0.2n {period / 2 - 0.2n} {period})
 bclk clk 0 v = v(clock) * (1 - v(autozeroing))
 
@@ -73,76 +83,84 @@ bclk clk 0 v = v(clock) * (1 - v(autozeroing))
 * during each auto-zero, at 1.5 V in each full-scale period and at a trial input in
 * each comparison. Apply each trial 5 ns after az has fallen and remove it 1 ns before
 * the period that follows, so that the inputs stand still while az switches.
-vfull full 0 pwl(0 0
-+ {6 * period} 0 {6 * period + 0.2n} 1.5 {7 * period} 1.5 {7 * period + 0.2n} 0
-+ {19 * period} 0 {19 * period + 0.2n} 1.5 {20 * period} 1.5 {20 * period + 0.2n} 0
-+ {22 * period} 0 {22 * period + 0.2n} 1.5 {23 * period} 1.5 {23 * period + 0.2n} 0
-+ {25 * period} 0 {25 * period + 0.2n} 1.5 {26 * period} 1.5 {26 * period + 0.2n} 0
-+ {28 * period} 0 {28 * period + 0.2n} 1.5 {29 * period} 1.5 {29 * period + 0.2n} 0
-+ {31 * period} 0 {31 * period + 0.2n} 1.5 {32 * period} 1.5 {32 * period + 0.2n} 0
-+ {34 * period} 0 {34 * period + 0.2n} 1.5 {35 * period} 1.5 {35 * period + 0.2n} 0)
-vsearching searching 0 pwl(0 0 5n 0 5.2n 1 {6 * period - 1n} 1 {6 * period - 0.8n} 0
-+ {8 * period + 5n} 0 {8 * period + 5.2n} 1 {19 * period - 1n} 1 {19 * period - 0.8n} 0
-+ {21 * period + 5n} 0 {21 * period + 5.2n} 1 {22 * period - 1n} 1 {22 * period - 0.8n} 0
-+ {24 * period + 5n} 0 {24 * period + 5.2n} 1 {25 * period - 1n} 1 {25 * period - 0.8n} 0
-+ {27 * period + 5n} 0 {27 * period + 5.2n} 1 {28 * period - 1n} 1 {28 * period - 0.8n} 0
-+ {30 * period + 5n} 0 {30 * period + 5.2n} 1 {31 * period - 1n} 1 {31 * period - 0.8n} 0
-+ {33 * period + 5n} 0 {33 * period + 5.2n} 1 {34 * period - 1n} 1 {34 * period - 0.8n} 0
-+ {36 * period + 5n} 0 {36 * period + 5.2n} 1)
-vcheck check 0 pwl(0 0 {17 * period - 1n} 0 {17 * period - 0.8n} -1 {18 * period - 1n} -1
-+ {18 * period - 0.8n} 1 {19 * period - 1n} 1 {19 * period - 0.8n} 0)
-vcheckfirst checkfirst 0 pwl(0 0 {33 * period} 0 {33 * period + 0.2n} -1 {36 * period} -1
-+ {36 * period + 0.2n} 1)
+vfull full 0 pwl(0 0 0.2n 1.5 {1 * period} 1.5 {1 * period + 0.2n} 0
++ {8 * period} 0 {8 * period + 0.2n} 1.5 {9 * period} 1.5 {9 * period + 0.2n} 0
++ {21 * period} 0 {21 * period + 0.2n} 1.5 {22 * period} 1.5 {22 * period + 0.2n} 0
++ {24 * period} 0 {24 * period + 0.2n} 1.5 {25 * period} 1.5 {25 * period + 0.2n} 0
++ {27 * period} 0 {27 * period + 0.2n} 1.5 {28 * period} 1.5 {28 * period + 0.2n} 0
++ {30 * period} 0 {30 * period + 0.2n} 1.5 {31 * period} 1.5 {31 * period + 0.2n} 0
++ {33 * period} 0 {33 * period + 0.2n} 1.5 {34 * period} 1.5 {34 * period + 0.2n} 0
++ {36 * period} 0 {36 * period + 0.2n} 1.5 {37 * period} 1.5 {37 * period + 0.2n} 0
++ {39 * period} 0 {39 * period + 0.2n} 1.5 {40 * period} 1.5 {40 * period + 0.2n} 0
++ {42 * period} 0 {42 * period + 0.2n} 1.5 {43 * period} 1.5 {43 * period + 0.2n} 0)
+vsearching searching 0 pwl(0 0 {2 * period + 5n} 0 {2 * period + 5.2n} 1 {8 * period - 1n} 1 {8 * period - 0.8n} 0
++ {10 * period + 5n} 0 {10 * period + 5.2n} 1 {21 * period - 1n} 1 {21 * period - 0.8n} 0
++ {23 * period + 5n} 0 {23 * period + 5.2n} 1 {24 * period - 1n} 1 {24 * period - 0.8n} 0
++ {26 * period + 5n} 0 {26 * period + 5.2n} 1 {27 * period - 1n} 1 {27 * period - 0.8n} 0
++ {29 * period + 5n} 0 {29 * period + 5.2n} 1 {30 * period - 1n} 1 {30 * period - 0.8n} 0
++ {32 * period + 5n} 0 {32 * period + 5.2n} 1 {33 * period - 1n} 1 {33 * period - 0.8n} 0
++ {35 * period + 5n} 0 {35 * period + 5.2n} 1 {36 * period - 1n} 1 {36 * period - 0.8n} 0
++ {38 * period + 5n} 0 {38 * period + 5.2n} 1 {39 * period - 1n} 1 {39 * period - 0.8n} 0
++ {41 * period + 5n} 0 {41 * period + 5.2n} 1 {42 * period - 1n} 1 {42 * period - 0.8n} 0
++ {44 * period + 5n} 0 {44 * period + 5.2n} 1)
+vcheck check 0 pwl(0 0 {19 * period - 1n} 0 {19 * period - 0.8n} -1 {20 * period - 1n} -1
++ {20 * period - 0.8n} 1 {21 * period - 1n} 1 {21 * period - 0.8n} 0)
+vcheckfirst checkfirst 0 pwl(0 0 {41 * period} 0 {41 * period + 0.2n} -1 {44 * period} -1
++ {44 * period + 0.2n} 1)
 bdiff diff 0 v = v(full) + v(searching) * (32m * (1 - 2 * v(b1)) + 16m * (1 - 2 * v(b2))
 + + 8m * (1 - 2 * v(b3)) + 4m * (1 - 2 * v(b4)) + 2m * (1 - 2 * v(b5))
 + + 1.2m * (1 - 2 * v(b6)) + 600u * (1 - 2 * v(b7)) + 300u * (1 - 2 * v(b8))
 + + 150u * (1 - 2 * v(b9)) + 75u * (1 - 2 * v(b10)) + 37.5u * (1 - 2 * v(b11))
 + + 18.75u * (1 - 2 * v(b12)) + 9.375u * (1 - 2 * v(b13)) + 28.125u * v(check)
-+ + 80u * (1 - 2 * v(first1)) + 40u * (1 - 2 * v(first2)) + 20u * (1 - 2 * v(first3))
-+ + 10u * (1 - 2 * v(first4)) + 18.75u * v(checkfirst))
++ + 320u * (1 - 2 * v(first1)) + 160u * (1 - 2 * v(first2)) + 80u * (1 - 2 * v(first3))
++ + 40u * (1 - 2 * v(first4)) + 20u * (1 - 2 * v(first5)) + 10u * (1 - 2 * v(first6))
++ + 28.75u * v(checkfirst))
 binp inp 0 v = {vdd / 2} + v(diff) / 2
 binn inn 0 v = {vdd / 2} - v(diff) / 2
 
 * Each bit tracks outp over vdd in a window late in its comparison's clk high and
 * holds it after; it rests at 0.5, which adds nothing to the trial input, until then.
-* Bits 1 to 5 take periods 1 to 5 and bits 6 to 13 periods 9 to 16. Bits 14 and 15
-* take periods 17 and 18, the last two of the conversion after the full-scale
-* period, where vcheck puts the trial 18.75 uV outside either edge of the bracket
-* that bits 6 to 13 leave. Bits first1 to first4 take the first comparison after
-* the auto-zero periods 20 to 29, about that bracket's midpoint, and first5 and
-* first6 the checks after periods 32 and 35, 8.75 uV outside the bracket that
-* first1 to first4 leave. The first comparisons of periods 0 and 8 feed no bit.
+* Bits 1 to 5 take periods 3 to 7 and bits 6 to 13 periods 11 to 18. Bits 14 and 15
+* take periods 19 and 20, the last two of the conversion after the second
+* full-scale period, where vcheck puts the trial 18.75 uV outside either edge of
+* the bracket that bits 6 to 13 leave. Bits first1 to first6 take the first
+* comparison after the auto-zero periods 22 to 37, about that bracket's midpoint,
+* and first7 and first8 the checks after periods 40 and 43, 18.75 uV outside the
+* bracket that first1 to first6 leave. The first comparisons of periods 2 and 10
+* feed no bit.
 * Every auto-zero starts from the full scale, since an auto-zero period leaves the
 * gates' common mode, and with it the trip point, up to about 0.1 mV apart after a
 * full scale and after a small input.
 *
 * Bits 1 to 5 only centre the steps of bits 6 to 13, whose trials reach 0.39 mV
-* past the bracket that bits 1 to 5 leave, because the trip point after the
-* auto-zero that follows the full scale lies about 20 uV from the one before it at
-* tt on the extracted layout.
+* past the bracket that bits 1 to 5 leave, because the gates' common mode, and with
+* it the trip point, settles over several auto-zero periods after the operating
+* point.
 vhalf half 0 0.5
 .param open = 70n
-vw1 w1 0 pulse(0 1 {1 * period + open} 0.5n 0.5n 11n 1)
-vw2 w2 0 pulse(0 1 {2 * period + open} 0.5n 0.5n 11n 1)
-vw3 w3 0 pulse(0 1 {3 * period + open} 0.5n 0.5n 11n 1)
-vw4 w4 0 pulse(0 1 {4 * period + open} 0.5n 0.5n 11n 1)
-vw5 w5 0 pulse(0 1 {5 * period + open} 0.5n 0.5n 11n 1)
-vw6 w6 0 pulse(0 1 {9 * period + open} 0.5n 0.5n 11n 1)
-vw7 w7 0 pulse(0 1 {10 * period + open} 0.5n 0.5n 11n 1)
-vw8 w8 0 pulse(0 1 {11 * period + open} 0.5n 0.5n 11n 1)
-vw9 w9 0 pulse(0 1 {12 * period + open} 0.5n 0.5n 11n 1)
-vw10 w10 0 pulse(0 1 {13 * period + open} 0.5n 0.5n 11n 1)
-vw11 w11 0 pulse(0 1 {14 * period + open} 0.5n 0.5n 11n 1)
-vw12 w12 0 pulse(0 1 {15 * period + open} 0.5n 0.5n 11n 1)
-vw13 w13 0 pulse(0 1 {16 * period + open} 0.5n 0.5n 11n 1)
-vw14 w14 0 pulse(0 1 {17 * period + open} 0.5n 0.5n 11n 1)
-vw15 w15 0 pulse(0 1 {18 * period + open} 0.5n 0.5n 11n 1)
-vwfirst1 wfirst1 0 pulse(0 1 {21 * period + open} 0.5n 0.5n 11n 1)
-vwfirst2 wfirst2 0 pulse(0 1 {24 * period + open} 0.5n 0.5n 11n 1)
-vwfirst3 wfirst3 0 pulse(0 1 {27 * period + open} 0.5n 0.5n 11n 1)
-vwfirst4 wfirst4 0 pulse(0 1 {30 * period + open} 0.5n 0.5n 11n 1)
-vwfirst5 wfirst5 0 pulse(0 1 {33 * period + open} 0.5n 0.5n 11n 1)
-vwfirst6 wfirst6 0 pulse(0 1 {36 * period + open} 0.5n 0.5n 11n 1)
+vw1 w1 0 pulse(0 1 {3 * period + open} 0.5n 0.5n 11n 1)
+vw2 w2 0 pulse(0 1 {4 * period + open} 0.5n 0.5n 11n 1)
+vw3 w3 0 pulse(0 1 {5 * period + open} 0.5n 0.5n 11n 1)
+vw4 w4 0 pulse(0 1 {6 * period + open} 0.5n 0.5n 11n 1)
+vw5 w5 0 pulse(0 1 {7 * period + open} 0.5n 0.5n 11n 1)
+vw6 w6 0 pulse(0 1 {11 * period + open} 0.5n 0.5n 11n 1)
+vw7 w7 0 pulse(0 1 {12 * period + open} 0.5n 0.5n 11n 1)
+vw8 w8 0 pulse(0 1 {13 * period + open} 0.5n 0.5n 11n 1)
+vw9 w9 0 pulse(0 1 {14 * period + open} 0.5n 0.5n 11n 1)
+vw10 w10 0 pulse(0 1 {15 * period + open} 0.5n 0.5n 11n 1)
+vw11 w11 0 pulse(0 1 {16 * period + open} 0.5n 0.5n 11n 1)
+vw12 w12 0 pulse(0 1 {17 * period + open} 0.5n 0.5n 11n 1)
+vw13 w13 0 pulse(0 1 {18 * period + open} 0.5n 0.5n 11n 1)
+vw14 w14 0 pulse(0 1 {19 * period + open} 0.5n 0.5n 11n 1)
+vw15 w15 0 pulse(0 1 {20 * period + open} 0.5n 0.5n 11n 1)
+vwfirst1 wfirst1 0 pulse(0 1 {23 * period + open} 0.5n 0.5n 11n 1)
+vwfirst2 wfirst2 0 pulse(0 1 {26 * period + open} 0.5n 0.5n 11n 1)
+vwfirst3 wfirst3 0 pulse(0 1 {29 * period + open} 0.5n 0.5n 11n 1)
+vwfirst4 wfirst4 0 pulse(0 1 {32 * period + open} 0.5n 0.5n 11n 1)
+vwfirst5 wfirst5 0 pulse(0 1 {35 * period + open} 0.5n 0.5n 11n 1)
+vwfirst6 wfirst6 0 pulse(0 1 {38 * period + open} 0.5n 0.5n 11n 1)
+vwfirst7 wfirst7 0 pulse(0 1 {41 * period + open} 0.5n 0.5n 11n 1)
+vwfirst8 wfirst8 0 pulse(0 1 {44 * period + open} 0.5n 0.5n 11n 1)
 .param track = 1m
 bb1 0 b1 i = {track} * v(w1) * (v(outp) / {vdd} - v(b1))
 bb2 0 b2 i = {track} * v(w2) * (v(outp) / {vdd} - v(b2))
@@ -165,6 +183,8 @@ bfirst3 0 first3 i = {track} * v(wfirst3) * (v(outp) / {vdd} - v(first3))
 bfirst4 0 first4 i = {track} * v(wfirst4) * (v(outp) / {vdd} - v(first4))
 bfirst5 0 first5 i = {track} * v(wfirst5) * (v(outp) / {vdd} - v(first5))
 bfirst6 0 first6 i = {track} * v(wfirst6) * (v(outp) / {vdd} - v(first6))
+bfirst7 0 first7 i = {track} * v(wfirst7) * (v(outp) / {vdd} - v(first7))
+bfirst8 0 first8 i = {track} * v(wfirst8) * (v(outp) / {vdd} - v(first8))
 cb1 b1 half 1p
 cb2 b2 half 1p
 cb3 b3 half 1p
@@ -186,6 +206,8 @@ cfirst3 first3 half 1p
 cfirst4 first4 half 1p
 cfirst5 first5 half 1p
 cfirst6 first6 half 1p
+cfirst7 first7 half 1p
+cfirst8 first8 half 1p
 rb1 b1 half 1e15
 rb2 b2 half 1e15
 rb3 b3 half 1e15
@@ -207,6 +229,8 @@ rfirst3 first3 half 1e15
 rfirst4 first4 half 1e15
 rfirst5 first5 half 1e15
 rfirst6 first6 half 1e15
+rfirst7 first7 half 1e15
+rfirst8 first8 half 1e15
 
 * Tighten reltol: at 1e-3 and at 3e-4 one decision of a search went the wrong way
 * and moved the result by about 60 uV, while at 1e-4 steps of 2 ns agreed with
@@ -216,15 +240,15 @@ rfirst6 first6 half 1e15
 .control
 save v(diff) v(xdut.ga) v(xdut.gb) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9)
 + v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(first1) v(first2) v(first3) v(first4)
-+ v(first5) v(first6)
-tran 2n 3083n
++ v(first5) v(first6) v(first7) v(first8)
+tran 2n 3750n
 let period = 83.33n
 let last = length(time) - 1
 
 * overshoot of the gates' difference past its final value during the first auto-zero
 let gates = v(xdut.ga) - v(xdut.gb)
-let begun = 7 * period
-let settled = 8 * period
+let begun = 1 * period
+let settled = 2 * period
 meas tran start find gates at=$&begun
 meas tran final find gates at=$&settled
 meas tran highest max gates from=$&begun to=$&settled
@@ -243,7 +267,7 @@ print overshoot_pct
 
 * offset_mv: steps 1 to 13, then the checks below and above, the bracket taken from
 * step 6 on and held inside plus and minus 64 mV
-compose cycles values 1 2 3 4 5 9 10 11 12 13 14 15 16 17 18
+compose cycles values 3 4 5 6 7 11 12 13 14 15 16 17 18 19 20
 let below = -1
 let above = 1
 let undecided = 0
@@ -270,13 +294,13 @@ if (undecided eq 0) and turned and inside and (below lt above)
   print offset_mv resolution_mv
 end
 
-* offset_first_mv: steps 1 to 4 about offset_mv's midpoint, then the checks below
+* offset_first_mv: steps 1 to 6 about offset_mv's midpoint, then the checks below
 * and above
-compose cycles values 21 24 27 30 33 36
+compose cycles values 23 26 29 32 35 38 41 44
 let below = -1
 let above = 1
 let undecided = 0
-foreach step 1 2 3 4 5 6
+foreach step 1 2 3 4 5 6 7 8
   let at = cycles[$step - 1] * period + period / 2 + 2n
   meas tran trial find v(diff) at=$&at
   let bit = v(first$step)[last]
@@ -286,7 +310,7 @@ foreach step 1 2 3 4 5 6
   else
     let below = max(below, trial)
   end
-  if $step eq 4
+  if $step eq 6
     let turned = (below gt -1) and (above lt 1)
   end
 end

@@ -50,7 +50,7 @@ class Comparator:
     latch_l: float = 1.0
     latch_fingers: int = 4
     latch_tail_w: float = 8.0
-    cross_nfet_w: float = 2.0
+    cross_nfet_w: float = 8.0
     cross_pfet_w: float = 2.0
     reset_w: float = 1.0
     delay_w: float = 0.42
@@ -106,6 +106,12 @@ class Comparator:
         return CapArray(self.capacitor_side, self.capacitor_side, "4:4", kit=self.kit)
 
     def latch(self):
+        """The StrongARM latch, its regenerative nfets four times the width of its pfets.
+
+        With nfets of 2 um the regenerative pair gave the largest share of the
+        offset left after auto-zero on the extracted layout, 0.68 mV of 1.01 mV
+        rms at tt in the study "Sources of the offset after auto-zero".
+        """
         return StrongArmLatch(self.latch_w, self.latch_l, self.latch_fingers, self.latch_tail_w,
                               self.cross_nfet_w, self.cross_pfet_w, self.reset_w,
                               kit=self.kit)

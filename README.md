@@ -4,7 +4,7 @@ lovprim is a Python library of typed layout primitives for SKY130 analog design 
 
 The primitives built so far are `DiffPair`, a common-centroid matched pair with dummy fingers, `Mirror`, a ratioed current mirror about a common centroid, `Switch`, a MOS switch with half-width dummies, `CapArray`, an array of MIM unit capacitors about a common centroid inside dummy units, `TapRing`, a substrate tap guard ring, and `NwellRing`, an n-well guard ring. The reference manual is `doc/primitives.rst`.
 
-The auto-zeroed comparator for a 10-bit SAR ADC is sized by code from gm/Id tables and mismatch coefficients generated from the kit's models (`studies/`). `python -m lovprim.comparator size` prints its budget terms, and `make` writes its schematic netlists. Its latch, SR latch, equalising pulse and phase driver are cells of their own, drawn and signed off with the primitives, and the comparator's schematic instantiates every cell that its layout places. `python -m lovprim.comparator floorplan` places them in a floorplan mirrored about one axis, and `python -m lovprim.comparator layout` routes that floorplan into the whole layout with the library's grid router and writes its GDS and LEF. `signoff run signoff/comparator.toml` signs off the layout in DRC, LVS, extraction and LEF, and measures on the extracted netlist its offset, its supply current, its input-referred noise, its decision time and its kickback at three corners, with 40 mismatch samples for the offset rows, and runs its three planted faults. `doc/sizing.rst` describes the study, the sized schematic and the figures measured on it, and `doc/comparator.rst` the cells, the floorplan, the layout and the figures after extraction.
+The auto-zeroed comparator for a 10-bit SAR ADC is sized by code from gm/Id tables and mismatch coefficients generated from the kit's models (`studies/`). `python -m lovprim.comparator size` prints its budget terms, and `make` writes its schematic netlists. Its latch, SR latch, equalising pulse and phase driver are cells of their own, drawn and signed off with the primitives, and the comparator's schematic instantiates every cell that its layout places. `python -m lovprim.comparator floorplan` places them in a floorplan mirrored about one axis, and `python -m lovprim.comparator layout` routes that floorplan into the whole layout with the library's grid router and writes its GDS and LEF. `signoff run signoff/comparator.toml` signs off the layout in DRC, LVS, extraction and LEF, and measures on the extracted netlist its offset at the first comparison after auto-zero and at the later ones, its supply current, its input-referred noise with the previous decision's pull, its decision time over the supply range, the preamplifier imbalance that a full-scale decision leaves and the trip point's shift after a decision, and its kickback, at three corners, with 40 mismatch samples for the offset rows, and runs its three planted faults. `doc/sizing.rst` describes the study, the sized schematic and the figures measured on it, and `doc/comparator.rst` the cells, the floorplan, the layout, the mend of its decision memory and the figures after extraction.
 
 ## Use
 

@@ -8,10 +8,13 @@ The generator first runs `signoff sim signoff/comparator.toml offset --corner tt
 
 | Period | Phase | Input of a later trial | Input of a first trial |
 |---|---|---|---|
-| 0 | full scale, `az` falls at 0.2 ns | 1.5 V from 5 ns | 1.5 V from 5 ns |
-| 1 | auto-zero, `az` high and `clk` low | common mode | common mode |
-| 2 | comparison 1 | common mode | trial from 5 ns, decision read |
-| 3 to 12 | comparisons 2 to 11 | trial from 5 ns into period 3, decision of period 12 read | |
+| 0 and 8 | full scale, `az` falls at 0.2 ns | 1.5 V | 1.5 V |
+| 1 and 9 | auto-zero, `az` high and `clk` low | common mode | common mode |
+| 2 to 7 and 10 | comparisons | common mode | common mode |
+| 11 to 20 | comparisons 2 to 11 after period 9 | trial from 5 ns into period 11, decision of period 20 read | common mode |
+| 21 to 44 | eight cycles of full scale, auto-zero and one comparison | | trial in period 44 only, from 5 ns, decision read |
+
+The phases are those of the bench, so that each trial follows as many auto-zero periods as the bench's figure. The gates' common mode settles over several auto-zero periods after the operating point. In the study's first form each trial followed a single full-scale period and a single auto-zero period, and on the layout with the widened regenerative nfets of the latch that form missed the bench by 29 to 41 uV in three of the five samples for `offset_mv` or `offset_first_mv`.
 
 In every period but the auto-zero `clk` is high in its second half, at 12 MHz. A decision is read 76 ns into its period, in the middle of the window late in `clk` high where the bench reads its own. It is a one when `outp` lies above 90% of the supply and `outn` below 10%, a zero the other way round, and any other state is an error. Each bisection starts over the bench's figure plus and minus 2 mV and halves its bracket 10 times, to 3.9 uV, and its result is the middle of the last bracket. A bisection whose trials are all decided alike ends at an edge of its window and is an error. Two bisections run side by side, each one ngspice process at a time with one thread.
 
@@ -27,25 +30,27 @@ python3 studies/offset_check/generate.py [WORK]
 
 `WORK` is the folder for the runs, `build/offset_check` by default. The seeds are those of sign-off's samples 1 to 5, so a rerun writes the same file. The tests of the bisection and the log parsing need no ngspice and run with `python -m pytest studies/offset_check -q`.
 
-At commit e38d567 the generator took 251 s of wall time on a machine shared with other work: 20.7 s for `signoff sim` and 230 s for the 100 trials. A later trial of 1083 ns took 6.5 s and a first trial of 250 ns took 1.8 s on average.
+The run of `offset.csv` took 1093 s of wall time on a machine shared with other work: 68.9 s for `signoff sim` and 1024 s for the 100 trials. A later trial of 1750 ns took 13.7 s and a first trial of 3750 ns took 24.9 s on average.
 
 ## Results
 
-From `offset.csv`, generated at commit e38d567, in uV:
+From `offset.csv`, in uV. It was generated on the working tree of commit 435059d with the changes that widened the latch's regenerative nfets and gave the bench its present 45 periods, before they were committed, which its first line records as local changes.
 
 | Sample | `offset_mv` | Bisection | Difference | `offset_first_mv` | Bisection | Difference |
 |---|---|---|---|---|---|---|
-| 1 | 15.63 | 5.86 | -9.77 | -34.37 | -40.23 | -5.86 |
-| 2 | 96.88 | 98.83 | 1.95 | 166.88 | 8.67 | -158.20 |
-| 3 | -340.62 | -342.58 | -1.95 | -450.62 | -397.89 | 52.73 |
-| 4 | -209.37 | -207.42 | 1.95 | -279.37 | -265.70 | 13.67 |
-| 5 | -865.62 | -871.48 | -5.86 | -935.62 | -933.67 | 1.95 |
+| 1 | -584.37 | -574.61 | 9.77 | -574.37 | -572.42 | 1.95 |
+| 2 | -1128.12 | -1130.08 | -1.95 | -1098.12 | -1100.08 | -1.95 |
+| 3 | 284.38 | 294.14 | 9.77 | 314.38 | 316.33 | 1.95 |
+| 4 | -228.12 | -218.36 | 9.77 | -238.12 | -232.27 | 5.86 |
+| 5 | -378.12 | -372.27 | 5.86 | -408.12 | -406.17 | 1.95 |
 
-The bench's brackets are 18.75 uV for `offset_mv` and 20 uV for `offset_first_mv`, so their middles and the bisection's can differ by about 12 uV from the resolutions alone. All five later trip points agree with `offset_mv` within 20 uV, the largest difference being 9.77 uV. The first trip points of samples 1, 4 and 5 agree with `offset_first_mv` within 20 uV. Those of samples 2 and 3 do not agree, by -158.20 uV and 52.73 uV.
+The bench's brackets are 18.75 uV for `offset_mv` and 20 uV for `offset_first_mv`, so their middles and the bisection's can differ by about 12 uV from the resolutions alone. All ten trip points agree with the bench within 20 uV, the largest difference being 9.77 uV.
 
-## The two disagreements
+## The two disagreements at commit e38d567
 
-The bench's first comparisons follow auto-zero periods that start from a comparison at a small input, periods 19 to 29 of the bench, while a first trial follows the auto-zero period that starts from the full scale, as the bench's later comparisons do. Runs outside the generator, of the same decks for samples 1 to 3 with period 0 at -1.5 V, or at 0.5 mV above or below the bisection's later trip point, in place of 1.5 V, found these trip points in uV. The column for 1.5 V is the generator's.
+At commit e38d567 the bench's later trip points agreed with their bisections in all five samples, by 9.77 uV at most, and the first ones of samples 2 and 3 did not, by -158.20 uV and 52.73 uV.
+
+The bench's first comparisons then followed auto-zero periods that started from a comparison at a small input, periods 19 to 29 of that bench, while a first trial followed the auto-zero period that started from the full scale, as the bench's later comparisons did. Runs outside the generator, of the same decks for samples 1 to 3 with period 0 at -1.5 V, or at 0.5 mV above or below the bisection's later trip point, in place of 1.5 V, found these trip points in uV. The column for 1.5 V is the generator's.
 
 | Sample | Trip point | 1.5 V | -1.5 V | 0.5 mV above | 0.5 mV below |
 |---|---|---|---|---|---|
@@ -57,4 +62,4 @@ The bench's first comparisons follow auto-zero periods that start from a compari
 
 After a small input the first trip points of samples 2 and 3 lie within 10 uV and 18 uV of `offset_first_mv`, and the later ones within 8.2 uV of the first. After the full scale the first trip point lies 46 uV to 90 uV below the later one in all five samples. The full scale before the auto-zero thus moves the trip points after it, in samples 2 and 3 by 78 uV to 125 uV for the later comparisons and by 66 uV to 168 uV for the first. In sample 2 the gates' common mode 1 ns before `az` fell stood at 2.229 V after the full scale and at 2.128 V after the small input, against 2.105 V at the operating point.
 
-`offset_mv` is therefore found after the full scale and `offset_first_mv` after small inputs, and the difference of the two figures in the bench holds both effects. The bench's search for `offset_first_mv` reaches 140 uV from the centre that `offset_mv` sets, and in sample 3 its figure lies 110 uV from that centre.
+`offset_mv` was therefore found after the full scale and `offset_first_mv` after small inputs, and the difference of the two figures in that bench held both effects. Its search for `offset_first_mv` reached 140 uV from the centre that `offset_mv` set, and in sample 3 its figure lay 110 uV from that centre. Since commit 12e9339 every auto-zero period of the bench starts from the full scale.
