@@ -654,7 +654,7 @@ cores, took these times, the command's own start included.
    * - ``offset``
      - 29.1
      - 3.75
-     - 120, and 120 for each of the two faults
+     - 120, and 8 for each of the two offset faults
    * - ``noaz``
      - 4.9
      - 1.17
@@ -674,7 +674,7 @@ cores, took these times, the command's own start included.
    * - ``noise``
      - 69.2
      - 8.00 and 4.50
-     - 3, and 3 for ``quarter_caps``
+     - 3, and 1 for ``quarter_caps``
 
 The offset row was measured again for the present bench of 45 periods, with
 the widened regenerative pair of the latch. One run of it on the extracted
@@ -698,12 +698,39 @@ twice the 15 s that a bench run at every corner was given.
 
 The comparator's faults are the three of the specification. Each is a patch
 under ``tests/faults`` and a ``[[fault]]`` entry of ``signoff/comparator.toml``
-that must turn its row from met to missed, ``spec:offset_3sigma`` for the two
-offset faults and ``spec:noise`` for ``quarter_caps``. Each faulted copy is
-rebuilt with ``make``, which routes its layout again, and its row runs on the
-copy's extracted layout. The results come from ``signoff run
-signoff/comparator.toml`` at the commit that widened the latch's regenerative
-nfets.
+that must turn a screening row of the project's own from met to missed. A
+screening row holds the specification's limit at one corner, ``tt``, with at
+most 8 samples, and a faulted copy runs that row alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 50
+
+   * - Screening row
+     - Faults
+     - Holds
+   * - ``offset_3sigma_screening``
+     - ``short_autozero``, ``switch_dummy``
+     - ``offset_mv``, mean and three sigma of samples 1 to 8 within plus
+       and minus 3 mV
+   * - ``noise_screening``
+     - ``quarter_caps``
+     - ``noise_mv`` at most 0.6 mV
+
+The offset faults ran the whole ``offset_3sigma`` row before, 120 runs each.
+The CI run at the commit that widened the latch's regenerative nfets was
+stopped after 52 minutes on two cores, when the two faulted copies had
+finished 93 of their 240 runs in 19 minutes. In that run the first 8
+samples of the design at ``ss_hot`` gave a mean and three sigma of -3.04 to
+2.96 mV, past the limit, while its 40 samples gave -2.13 to 2.38 mV. The
+offset screening row is therefore held at ``tt``, where the first 8 samples
+gave -2.32 to 2.22 mV, and ``ff_cold`` -2.09 to 2.13 mV. Each faulted copy is rebuilt with ``make``, which routes
+its layout again, and its row runs on the copy's extracted layout. The
+results below come from ``signoff run signoff/comparator.toml`` at the commit
+that widened the latch's regenerative nfets, when each fault still ran its
+whole specification row, and from ``signoff run signoff/comparator.toml
+--only faults`` at the commit that added the screening rows, whose faulted
+copies gave the screening figures below.
 
 .. list-table::
    :header-rows: 1
@@ -716,19 +743,22 @@ nfets.
      - the offset bench holds ``az`` high for 15 ns of each auto-zero
        period, the width at which the auto-zero width study moves the mean
        offset at ``ss_hot`` by 10.4 mV
-     - ``offset_3sigma`` fails, but only for want of a figure: none of the
-       120 runs prints ``offset_mv``, since every trip point lies beyond the
-       search's window of 64 mV
+     - the row fails, but only for want of a figure: none of the 8 runs of
+       the screening row printed ``offset_mv``, nor any of the 120 runs of
+       the whole row, since every trip point lies beyond the search's window
+       of 64 mV
    * - ``switch_dummy``
      - the dummies of the auto-zero switch on ``ga`` take ``vdd`` on their
        gate in place of ``az``, so they never conduct and take back no
        channel charge, while the switch on ``gb`` keeps its dummies
-     - caught: ``offset_3sigma`` missed at every corner, all six values from
-       -11.13 mV to -4.28 mV outside plus and minus 3 mV
+     - caught: samples 1 to 8 at ``tt`` give -5.90 to -8.64 mV, a mean
+       and three sigma of -10.10 to -4.76 mV, and the whole row gave
+       -11.13 mV to -4.28 mV at the three corners
    * - ``quarter_caps``
      - the sizing returns its description with sampling units whose side,
        with the model's edge term, is halved, a quarter of the capacitance
-     - caught: ``noise`` missed at every corner, from 1.209 mV to 1.566 mV
+     - caught: ``noise_screening`` missed with 1.365 mV at ``tt``, and the
+       whole ``noise`` row gave 1.209 mV to 1.566 mV at the three corners
 
 Until the layout was drawn, ``switch_dummy`` wrote the switch on ``ga``
 without its gate-side dummy. A layout of that netlist would need a drawn
