@@ -25,6 +25,10 @@ geometry: cells
 
 test: all geometry floorplan
 	PYTHONPATH=src $(PYTHON) -m pytest -q
+	@# each study's tests import a module named generate of their own, so each runs alone
+	@status=0; for study in $(sort $(dir $(wildcard studies/*/test_*.py))); do \
+	  PYTHONPATH=src $(PYTHON) -m pytest -q -p no:cacheprovider $$study || status=1; \
+	done; exit $$status
 	signoff run signoff/primitives.toml --release
 	signoff run signoff/comparator.toml
 	@echo "open items in signoff/pending:"

@@ -36,7 +36,9 @@ Checks
      - the descriptions that each primitive refuses, cell names, finger
        order, SPICE lines, LEF pins and sizes, ring connectivity read from
        the GDS, the grid loader, the geometric check itself, the benches'
-       stand-in decks, and the comparator's sizing and netlists
+       stand-in decks, the comparator's sizing and netlists, and the
+       studies' log parsing, groupings and bisection, each study's tests in
+       a run of their own
      - anything the kit's decks judge
    * - geometric check (``make geometry``)
      - gate-area centroids of the devices of each matched group, end dummies

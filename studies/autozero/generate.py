@@ -10,12 +10,14 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 OUTPUT = HERE / "offset.csv"
 
+# Run as a plain script, so reach the package by its path.
+sys.path.insert(0, str(ROOT / "src"))
+from lovprim.ngspice import TROUBLE
+
 CORNER = "ss_hot"
 SAMPLES = 8
 WIDTHS_NS = (83.33, 30, 20, 15, 12, 10, 8)
 OFFSET = re.compile(r"^offset_mv = (\S+)$", re.MULTILINE)
-TROUBLE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small",
-                     re.IGNORECASE | re.MULTILINE)
 
 
 class Failure(Exception):

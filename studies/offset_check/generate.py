@@ -1,6 +1,5 @@
 import argparse
 import itertools
-import os
 import re
 import shutil
 import subprocess
@@ -14,6 +13,10 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 OUTPUT = HERE / "offset.csv"
 
+# Run as a plain script, so reach the package by its path.
+sys.path.insert(0, str(ROOT / "src"))
+from lovprim.ngspice import TROUBLE, SimulationError, run_batch
+
 CONFIG = "signoff/comparator.toml"
 CORNER = "tt"
 SAMPLES = (1, 2, 3, 4, 5)
@@ -24,8 +27,6 @@ PROCESSES = 2
 INCLUDE = ".include cells.spice"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 NODE = re.compile(r"^(xdut\.\S+)\s+(\S+)$")
-TROUBLE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small",
-                     re.IGNORECASE | re.MULTILINE)
 
 # Hold the trial's operating point to the bench's within a tenth of a millivolt.
 # Another mismatch draw moves the gates by millivolts.
@@ -208,7 +209,7 @@ def bench(work):
 class Trials:
     def __init__(self, work, spice, runs):
         self.work = work
-        self.environment = os.environ | {"SPICE_USERINIT_DIR": str(spice), "OMP_NUM_THREADS": "1"}
+        self.spice = spice
         self.stopped = threading.Event()
         self.seconds = {kind: [] for kind in KINDS}
         self.headers, self.points, self.references = {}, {}, {}
@@ -239,14 +240,12 @@ class Trials:
         (folder / f"{name}.sp").write_text(deck)
 
         started = time.monotonic()
-        with open(folder / f"{name}.log", "wb") as log:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=self.environment,
-                                  stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            text = run_batch(folder, f"{name}.sp", self.spice)
+        except SimulationError as error:
+            raise Failure(str(error)) from None
         self.seconds[kind].append(time.monotonic() - started)
         source = folder / f"{name}.log"
-        if done.returncode != 0:
-            raise Failure(f"{source}: ngspice exited with {done.returncode}")
-        text = read(source)
 
         # same mismatch draw as the bench
         point = operating_point(text, source)

@@ -2,7 +2,6 @@ import argparse
 import concurrent.futures
 import csv
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -11,6 +10,10 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 OUTPUT = HERE / "groups.csv"
+
+# Run as a plain script, so reach the package by its path.
+sys.path.insert(0, str(HERE.parent.parent / "src"))
+from lovprim.ngspice import TROUBLE, SimulationError, run_batch
 
 CONFIG = "signoff/comparator.toml"
 FIGURES = ("offset_mv", "offset_first_mv")
@@ -22,8 +25,6 @@ GROUPS = (
 
 DEVICE = re.compile(r"^(X\S*) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__([np])fet_g5v0d10v5)(\s.*)?$")
 PRINTED = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
-TROUBLE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small",
-                     re.IGNORECASE | re.MULTILINE)
 SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
 
 # The kit's device subcircuit divides only its mismatch terms by sqrt(mult), and its
@@ -90,16 +91,7 @@ def rerun(source, folder, keep, spice):
     netlist, counts = quieted((source / "cells.spice").read_text(), keep)
     (folder / "cells.spice").write_text(netlist)
     shutil.copy(source / "run.sp", folder / "run.sp")
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(spice), "PDK": "sky130A",
-                                "OMP_NUM_THREADS": "1"}
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                              stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
-    log = (folder / "run.log").read_text(errors="replace")
-    if done.returncode != 0:
-        raise Failure(f"{folder / 'run.log'}: ngspice exited with {done.returncode}")
-    if TROUBLE.search(log):
-        raise Failure(f"{folder / 'run.log'}: ngspice reported an error")
+    log = run_batch(folder, "run.sp", spice)
     return counts, [once(log, name, folder / "run.log") for name in FIGURES]
 
 
@@ -161,7 +153,7 @@ def main(argv=None):
             if printed != results["all", sample][1]:
                 raise Failure(f"sample {sample}: the copy with every mismatch printed "
                               f"{results['all', sample][1]}, sign-off {printed}")
-    except (Failure, OSError) as error:
+    except (Failure, SimulationError, OSError) as error:
         print(f"offset_sources: error: {error}", file=sys.stderr)
         return 1
 

@@ -60,7 +60,7 @@ def test_garbled_or_multiplied_transistor_fails(line):
         generate.quieted(NETLIST.replace(".ends", line + "\n.ends"), ())
 
 
-def test_rms_skips_missing_values_and_fails_on_none():
+def test_rms_skips_missing_values_and_gives_none_without_any():
     assert generate.rms([0.3, None, -0.4]) == pytest.approx(0.35355, rel=1e-4)
     assert generate.rms([-0.4, None, 0.3]) == pytest.approx(0.35355, rel=1e-4)
     assert generate.rms([None, None]) is None

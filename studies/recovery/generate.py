@@ -1,6 +1,5 @@
 import argparse
 import csv
-import os
 import re
 import shutil
 import subprocess
@@ -10,7 +9,14 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 OUTPUT = HERE / "groups.csv"
 
+# Run as a plain script, so reach the package by its path.
+sys.path.insert(0, str(HERE.parent.parent / "src"))
+from lovprim.ngspice import TROUBLE, SimulationError, run_batch
+
 CONFIG = "signoff/comparator.toml"
+
+# The recovery row runs at three supplies, and the study takes the nominal one.
+SUPPLY = "3.3"
 TIMES_NS = (190, 195, 200, 205)
 EQUALISER = "equalise~d[ab] equaliseb~d[ab]"
 GROUPS = (
@@ -32,8 +38,6 @@ GROUPS = (
 CAPACITOR = re.compile(r"^Cw\S* (\S+) (\S+) (\S+)$")
 PRINTED = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 MEASURED = re.compile(r"^(difference_\d+ns)\s+=\s+(\S+)", re.MULTILINE)
-TROUBLE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small",
-                     re.IGNORECASE | re.MULTILINE)
 
 
 class Failure(Exception):
@@ -94,15 +98,7 @@ def rerun(source, folder, group, names, spice):
     netlist, removed = without((source / "cells.spice").read_text(), group)
     (folder / "cells.spice").write_text(netlist)
     (folder / "run.sp").write_text(with_differences((source / "run.sp").read_text()))
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(spice), "PDK": "sky130A", "OMP_NUM_THREADS": "1"}
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                              stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
-    log = (folder / "run.log").read_text(errors="replace")
-    if done.returncode != 0:
-        raise Failure(f"{folder / 'run.log'}: ngspice exited with {done.returncode}")
-    if TROUBLE.search(log):
-        raise Failure(f"{folder / 'run.log'}: ngspice reported an error")
+    log = run_batch(folder, "run.sp", spice)
     figures = [once(PRINTED, log, name, folder / "run.log") for name in names]
     differences = [once(MEASURED, log, f"difference_{time}ns", folder / "run.log") for time in TIMES_NS]
     return removed, figures, differences
@@ -123,12 +119,12 @@ def main(argv=None):
 
     try:
         # extracted run
-        command = ["signoff", "sim", CONFIG, "recovery", "--corner", corner]
+        command = ["signoff", "sim", CONFIG, "recovery", "--corner", corner, "--at", f"vdd={SUPPLY}"]
         done = subprocess.run(command, cwd=root, capture_output=True, text=True)
         if done.returncode != 0:
             raise Failure(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
         out = root / "build" / "signoff" / "comparator.sim.recovery"
-        source = out / "spec" / "recovery" / corner
+        source = out / "spec" / "recovery" / f"{corner}_vdd_{SUPPLY}"
         log = (source / "run.log").read_text(errors="replace")
         if TROUBLE.search(log):
             raise Failure(f"{source / 'run.log'}: ngspice reported an error")
@@ -147,7 +143,7 @@ def main(argv=None):
                 f"{time} ns {value * 1e3:.4g} mV" for time, value in zip(TIMES_NS, differences)))
             rows.append([label, f"{removed * 1e15:.3f}", *(f"{value:.5g}" for value in figures),
                          *(f"{value * 1e3:.4g}" for value in differences)])
-    except (Failure, OSError) as error:
+    except (Failure, SimulationError, OSError) as error:
         print(f"recovery: error: {error}", file=sys.stderr)
         return 1
 

@@ -28,7 +28,7 @@ On a fresh machine with the tools below, run from the repository root:
 | `make` | builds the GDS, SPICE, LEF and intent file of every cell in `tests/cases/primitives.toml` and of the comparator's own cells, the comparator's netlists, and the comparator's routed GDS and LEF, into `build/` |
 | `make floorplan` | builds and writes the comparator's floorplan, `build/gds/comparator_floorplan.gds` |
 | `make geometry` | builds and runs the geometric check on every cell |
-| `make test` | builds, writes the floorplan, runs the geometric check, the unit tests and the benches' stand-in decks, runs `signoff run signoff/primitives.toml --release` and `signoff run signoff/comparator.toml` and prints `signoff/pending` |
+| `make test` | builds, writes the floorplan, runs the geometric check, the unit tests, the studies' tests and the benches' stand-in decks, runs `signoff run signoff/primitives.toml --release` and `signoff run signoff/comparator.toml` and prints `signoff/pending` |
 
 `.ci/run` makes a virtual environment with the Python packages and calls `make test`.
 

@@ -6,9 +6,9 @@ This study finds which of Magic's extracted coupling capacitors left the preampl
 
 The recovery bench of commit 9069887 gives the first comparison after auto-zero a full-scale input of 1.5 V and removes the input when `clk` falls. It prints `imbalance_mv`, the magnitude of the output difference `v(xdut.da) - v(xdut.db)` at 207.8 ns, just before the next rise of `clk`, and `swing_v`, its magnitude at 166 ns. It also prints `equalise_ns`, the time from the fall of `clk` to the opening of the equaliser. The imbalance is taken against zero, so a static offset at the outputs counts in it.
 
-The generator runs `signoff sim signoff/comparator.toml recovery --corner ss_hot` in a checkout of commit 9069887, after `make all`, and takes the deck `run.sp` and the extracted netlist `cells.spice` of that run. For each group it writes a copy of `cells.spice` without the `Cw` capacitors of the group and reruns `ngspice -b run.sp` in a folder of its own, with one thread and the `.spiceinit` of the sign-off run. The copy of the deck adds measurements of the output difference at 190, 195, 200 and 205 ns. The equaliser opens at about 186 ns.
+The generator runs `signoff sim signoff/comparator.toml recovery --corner ss_hot --at vdd=3.3` in a checkout of commit 9069887, after `make all`, and takes the deck `run.sp` and the extracted netlist `cells.spice` of that run. For each group it writes a copy of `cells.spice` without the `Cw` capacitors of the group and reruns `ngspice -b run.sp` in a folder of its own, with one thread and the `.spiceinit` of the sign-off run. The copy of the deck adds measurements of the output difference at 190, 195, 200 and 205 ns. The equaliser opens at about 186 ns.
 
-A group is a list of regular expressions on net names, each matched against the whole name. A single expression removes every capacitor touching a matching net, and a pair `a~b` removes the capacitors between the two nets, in either order. The rerun with no capacitor removed printed the same figures, digit for digit, as the sign-off run.
+A group is a list of regular expressions on net names, each matched against the whole name. A single expression removes every capacitor touching a matching net, and a pair `a~b` removes the capacitors between the two nets, in either order. The rerun with no capacitor removed printed the same figures, digit for digit, as the sign-off run. The supply is named because the recovery row of later commits runs at three supplies. At commit 9069887 the generator with the supply named wrote the same `groups.csv`, digit for digit, as it did without it.
 
 ## Regenerating
 
