@@ -734,8 +734,9 @@ at the three corners, the offset rows with 40 mismatch samples. The figures
 come from that run at the commit that widened the latch's regenerative nfets,
 which ended ``SIGNOFF PASS``. The schematic figures come from the same
 command at the commit that drew the latch and the logic cells, when the rows
-still ran on the schematic. The noise figures vary from run to run by about
-their standard error, since a ``trnoise`` source draws anew in every run.
+still ran on the schematic. The noise and agreement figures of the layout come
+from the same command at the commit that drew the noise source's samples with
+``sgauss``, so that a run repeats them.
 
 .. list-table::
    :header-rows: 1
@@ -777,18 +778,18 @@ their standard error, since a ``trnoise`` source draws anew in every run.
      - -2.00 to 2.50
      -
    * - noise (mV), at most 0.6
-     - 0.374
+     - 0.372
      - 0.349
-     - 0.418
+     - 0.378
      - 0.344
-     - 0.395
+     - 0.398
      - 0.354
    * - noise agreement, 0.8 to 1.25
-     - 0.922
+     - 1.074
      -
-     - 0.945
+     - 1.072
      -
-     - 0.959
+     - 1.071
      -
    * - decision time (ns), at most 25
      - 1.71
@@ -850,7 +851,8 @@ Memory of the previous decision
 The noise bench fits its trials with a pull toward the previous decision, each
 trial after a setup a SAR step away, and the memory bench measures that pull
 without noise for three sizes of the step. The figures below come from the
-same sign-off run.
+sign-off run that drew the noise samples with ``sgauss``. The memory bench
+gave the same figures in the run before it.
 
 .. list-table::
    :header-rows: 1
@@ -861,21 +863,21 @@ same sign-off run.
      - ``ss_hot``
      - ``ff_cold``
    * - comparison part and its standard error (mV)
-     - 0.064 and 0.022
-     - 0.226 and 0.101
-     - 0.073 and 0.024
+     - 0.067 and 0.021
+     - 0.135 and 0.050
+     - 0.085 and 0.029
    * - pull and its standard error (mV)
-     - -0.048 and 0.018
-     - -0.018 and 0.071
-     - 0.000 and 0.021
+     - 0.008 and 0.019
+     - -0.036 and 0.036
+     - -0.021 and 0.022
    * - sampled part (mV)
      - 0.366
      - 0.351
      - 0.388
    * - ``noise_mv`` and its standard error (mV)
-     - 0.374 and 0.004
-     - 0.418 and 0.057
-     - 0.395 and 0.004
+     - 0.372 and 0.004
+     - 0.378 and 0.017
+     - 0.398 and 0.006
    * - ``pull_full_uv``, ``pull_step_uv``, ``pull_small_uv``
      - -0.02, 0.11, 0.00
      - -0.02, 0.11, 0.00
@@ -893,6 +895,6 @@ The pulls of the memory bench lie within 0.12 uV of zero but one. At
 ``ff_cold`` the search after a small step and a decision of 0 ended at
 194.6 uV while the five others ended near 69.7 uV, 125 uV apart, which is
 the search's resolution and gives ``pull_small_uv`` its 62.5 uV. The pulls
-of the noise fits lie within 2.7 standard errors of zero, the greatest at
-``tt``. Neither bench shows a pull near the 0.46 mV toward the previous
+of the noise fits lie within one standard error of zero, the greatest at
+``ss_hot``. Neither bench shows a pull near the 0.46 mV toward the previous
 decision that took the noise of commit 9069887 from 0.395 mV to 0.609 mV.

@@ -130,12 +130,12 @@ The column "State" says whether the covering test or run exists now.
        1.43 against a limit of 1.25.
      - high
      - The agreement figure comes from a separate static transient with only
-       the ``trnoise`` source, the switches open and the inputs fixed for at
+       the noise source, the switches open and the inputs fixed for at
        least 2 us. The ``trrandom`` amplitude is checked against the
        auto-zero ``.noise`` result on its own.
      - ``noise_agreement`` at three corners.
      - Built for the schematic. The agreement transient has only the
-       ``trnoise`` source, and the transient of the fit carries no sampled
+       noise source, and the transient of the fit carries no sampled
        noise at all, which case 4 below adds by root sum of squares. The
        layout's item stays open as ``comparator:spec:noise_agreement``.
    * - 6
@@ -339,7 +339,7 @@ section "Known hazards" notes that ``trrandom`` repeats.
 The rule is that the transient fits only the comparison noise, and the sampled
 sigma, referred to the input, is added by root sum of squares.
 
-Built. The ``trnoise`` source is silent during auto-zero, the fit takes 80
+Built. The noise source is silent during auto-zero, the fit takes 80
 comparisons, and the sampled part is added by root sum of squares. The sizing
 manual gives the standard error at each corner. The open item is the
 layout's, ``comparator:spec:noise``.

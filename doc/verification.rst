@@ -344,10 +344,10 @@ each corner and sample.
      - ``comparator``
      - ``noise_mv``, ``agreement``
      - ``.noise`` and AC runs of the static auto-zero and comparison cases,
-       then eight conversions with a ``trnoise`` source at the input, 34
-       trials each after a setup a SAR step away, and a fit of the
+       then eight conversions with a seeded white noise source at the
+       input, 34 trials each after a setup a SAR step away, and a fit of the
        decisions with the pull of the previous decision, then a static
-       transient of 4.5 us with the ``trnoise`` source alone
+       transient of 4.5 us with the noise source alone
    * - ``memory``
      - ``comparator``
      - ``pull_full_uv``, ``pull_step_uv``, ``pull_small_uv``
@@ -599,12 +599,18 @@ part lies within four of its standard errors of the density times the root of
 the noise bandwidth of the two poles behind samples 1 ns apart, worked out in
 the test, the pull within four of the planted pull, and the spread within four
 of the root sum of squares of the two. Four standard errors are taken because
-a ``trnoise`` source draws new samples in every run, whatever the seed, and
 the figures of a few hundred decisions spread with tails a little wider than
-their standard errors give. A pull of 0.5 mV is found within 0.2 mV. One of
-1.5 mV, beyond the 1.26 mV that each side's level reaches in 17 trials, and a
-stand-in that never decides give no figure. A planted trip point of 5 mV and
--5 mV is found.
+their standard errors give. The bench draws the noise source's samples with
+``sgauss`` and writes them into a PWL source, so that a run with the same seed
+repeats its decisions. Two runs of the stand-in print the same 34 trials,
+which two runs with a ``trnoise`` source did not. A short deck, run twice with the same ``rndseed``,
+``option seed`` or ``setseed``, gave other ``trnoise`` and ``trrandom``
+samples in each run while ``sgauss`` repeated. With ``trnoise`` the test of
+the bench on the comparator at ``tt`` failed once in CI on a transient cut
+short, while six runs here ran through. A pull of 0.5 mV is found within
+0.2 mV. One of 1.5 mV, beyond the 1.26 mV that each side's level reaches in
+17 trials, and a stand-in that never decides give no figure. A planted trip
+point of 5 mV and -5 mV is found.
 
 A seeded draw of the decisions of 400 pairs, made as the bench makes them on a
 Gaussian noise and a pull, is fitted within two standard errors at a sigma of
@@ -759,8 +765,9 @@ copies gave the screening figures below.
    * - ``quarter_caps``
      - the sizing returns its description with sampling units whose side,
        with the model's edge term, is halved, a quarter of the capacitance
-     - caught: ``noise_screening`` missed with 1.365 mV at ``tt``, and the
-       whole ``noise`` row gave 1.209 mV to 1.566 mV at the three corners
+     - caught: ``noise_screening`` missed with 1.364 mV at ``tt``. Before
+       the screening row, with the ``trnoise`` source, the whole ``noise``
+       row gave 1.209 mV to 1.566 mV at the three corners
 
 Until the layout was drawn, ``switch_dummy`` wrote the switch on ``ga``
 without its gate-side dummy. A layout of that netlist would need a drawn

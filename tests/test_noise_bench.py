@@ -26,7 +26,8 @@ LSB = 2.9297e-3
 TRIP = 0.15e-3
 # a transient of 40 us and the count of its trials, five in each conversion after
 # the first, less one so that both sides hold equal numbers
-LONG = [("tran 1n 7750.5n", "tran 1n 40000.5n"), ("while index lt 34", "while index lt 194")]
+LONG = [("tran 1n 7750.5n", "tran 1n 40000.5n"), ("let samples = 7760", "let samples = 40010"),
+        ("while index lt 34", "while index lt 194")]
 
 
 def run(tmp_path, changes=()):
@@ -72,8 +73,8 @@ def test_fit_finds_the_standin_noise_and_pull_within_their_standard_errors(tmp_p
     assert fit["comparisons"] == 194
     assert fit["after_one"] == fit["after_zero"] == 97
 
-    # trnoise draws anew in every run, and the figures of 194 decisions spread with
-    # tails a little wider than their standard errors give, so hold each within four
+    # the figures of 194 decisions spread with tails a little wider than their
+    # standard errors give, so hold each within four
     assert abs(fit["comparison_mv"] - sigma) <= 4 * fit["comparison_error_mv"], output
     assert abs(fit["pull_mv"] - planted) <= 4 * fit["pull_error_mv"], output
     assert abs(fit["spread_mv"] - math.hypot(sigma, planted)) <= 4 * fit["spread_error_mv"], output
@@ -147,6 +148,18 @@ def test_agreement_of_the_standin(tmp_path):
     assert code == 0 and not TROUBLE.search(log), log
     assert len(figures["agreement"]) == 1
     assert 0.8 <= figures["agreement"][0] <= 1.25
+
+
+def test_two_runs_repeat_their_trials(tmp_path):
+    trials = []
+    for name in ("first", "second"):
+        folder = tmp_path / name
+        folder.mkdir()
+        code, log, _ = run(folder)
+        assert code == 0 and not TROUBLE.search(log), log
+        trials.append([line for line in log.splitlines() if line.startswith("trial ")])
+    assert len(trials[0]) == 34
+    assert trials[0] == trials[1]
 
 
 @pytest.mark.parametrize("changes", [

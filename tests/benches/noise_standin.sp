@@ -68,8 +68,9 @@ bclk clk 0 v = (1 - v(mode)) * v(clock) * (1 - v(autozeroing))
 * density is sqrt(2 NT) times its rms for samples NT apart, muted during
 * auto-zero so that the conversions hold the comparison part alone. Take samples
 * 0.9999 ns apart rather than 1 ns: a sample on a source edge, as at 2.5 us with
-* 1 ns, stops the transient on a timestep too small.
-vunit unit 0 dc 0 trnoise(1 0.9999n 0 0)
+* 1 ns, stops the transient on a timestep too small. The control part fills
+* the source with its samples.
+vunit unit 0 dc 0 pwl(0 0 1n 0)
 vscale scale 0 dc 0
 bnoisy noisy 0 v = v(unit) * v(scale) * (v(mode) + (1 - v(mode)) * (1 - v(autozeroing)))
 
@@ -202,6 +203,20 @@ set density = "$&density"
 * setup's decision as the previous one.
 let amplitude = $density / sqrt(2 * 0.9999n)
 alter vscale dc = $&amplitude
+
+* Draw the noise samples with sgauss, which follows the run's seed. trnoise
+* seeds itself from the process id whatever rndseed or option seed say, so its
+* trials differed from run to run.
+let samples = 7760
+let draws = sgauss(vector(samples))
+let corners = vector(2 * samples)
+let index = 0
+while index lt samples
+  let corners[2 * index] = index * 0.9999n
+  let corners[2 * index + 1] = draws[index]
+  let index = index + 1
+end
+alter @vunit[pwl] = corners
 alter vmode dc = 0
 alter rholda = 1e20
 alter rholdb = 1e20
