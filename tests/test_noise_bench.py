@@ -1,5 +1,6 @@
 import math
 import random
+import shutil
 import subprocess
 import sys
 
@@ -11,6 +12,7 @@ from test_comparator import folder  # noqa: F401
 
 sys.path.insert(0, str(BENCHES))
 import noise_fit  # noqa: E402
+import noise_samples  # noqa: E402
 
 FIT = BENCHES / "noise_fit.py"
 BOLTZMANN = 1.380649e-23
@@ -26,11 +28,17 @@ LSB = 2.9297e-3
 TRIP = 0.15e-3
 # a transient of 40 us and the count of its trials, five in each conversion after
 # the first, less one so that both sides hold equal numbers
-LONG = [("tran 1n 7750.5n", "tran 1n 40000.5n"), ("let samples = 7760", "let samples = 40010"),
-        ("while index lt 34", "while index lt 194")]
+LONG = [("tran 1n 7750.5n", "tran 1n 40000.5n"), ("while index lt 34", "while index lt 194")]
+LONG_SAMPLES = 40010
 
 
-def run(tmp_path, changes=()):
+def write_samples(folder, count=noise_samples.COUNT):
+    (folder / "benches").mkdir(exist_ok=True)
+    noise_samples.write(folder / "benches" / "noise_samples.spice", count)
+
+
+def run(tmp_path, changes=(), count=noise_samples.COUNT):
+    write_samples(tmp_path, count)
     code, log, figures = run_standin(tmp_path, "noise", changes)
     (tmp_path / "run.log").write_text(log)
     return code, log, figures
@@ -62,7 +70,8 @@ def bandwidth():
 
 @pytest.mark.parametrize("pull", ["0", "0.15m", "-0.15m"])
 def test_fit_finds_the_standin_noise_and_pull_within_their_standard_errors(tmp_path, pull):
-    code, log, figures = run(tmp_path, [*LONG, (".param pull=0", f".param pull={pull}")])
+    code, log, figures = run(tmp_path, [*LONG, (".param pull=0", f".param pull={pull}")],
+                             LONG_SAMPLES)
     assert code == 0 and not TROUBLE.search(log), log
     density = math.sqrt(4 * BOLTZMANN * KELVIN * 10e3) / SHARE
     assert figures["density_nv"] == [pytest.approx(density * 1e9, rel=0.01)]
@@ -148,6 +157,18 @@ def test_agreement_of_the_standin(tmp_path):
     assert code == 0 and not TROUBLE.search(log), log
     assert len(figures["agreement"]) == 1
     assert 0.8 <= figures["agreement"][0] <= 1.25
+
+
+def test_committed_samples_are_the_generator_output(tmp_path):
+    noise_samples.write(tmp_path / "noise_samples.spice")
+    committed = (BENCHES / "noise_samples.spice").read_text()
+    assert (tmp_path / "noise_samples.spice").read_text() == committed
+
+
+def test_missing_samples_give_no_figure(tmp_path):
+    code, log, figures = run_standin(tmp_path, "noise")
+    assert code != 0 or TROUBLE.search(log), log
+    assert "density_nv" not in figures and "agreement" not in figures, log
 
 
 def test_two_runs_repeat_their_trials(tmp_path):
@@ -264,6 +285,8 @@ def test_noise_against_the_kt_over_c_terms_at_tt(folder):  # noqa: F811
     deck = folder / "noise.sp"
     deck.write_text("\n".join([lines[0], ".include models.spice", ".param vdd=3.3",
                                ".include comparator.spice", *lines[1:]]) + "\n")
+    (folder / "benches").mkdir(exist_ok=True)
+    shutil.copy(BENCHES / "noise_samples.spice", folder / "benches")
     code, log, figures = simulate(deck, folder)
     assert code == 0 and not TROUBLE.search(log), log
     (folder / "run.log").write_text(log)

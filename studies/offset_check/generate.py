@@ -33,18 +33,18 @@ NODE = re.compile(r"^(xdut\.\S+)\s+(\S+)$")
 OPERATING_POINT_V = 1e-4
 
 # A trial deck runs the bench's phases with every comparison at the common mode
-# but those of the trial. Periods 0 and 8 are at full scale, periods 1 and 9
-# auto-zero and periods 10 to 20 are the comparisons of a conversion, and the
-# first trial goes on with eight cycles of one full-scale period, one auto-zero
-# period and one comparison, to period 44. The trial input stands from period
+# but those of the trial. Periods 0 and 4 are at full scale, periods 1 and 5
+# auto-zero and periods 6 to 16 are the comparisons of a conversion, and the
+# first trial goes on with five cycles of one full-scale period, one auto-zero
+# period and one comparison, to period 31. The trial input stands from period
 # applied on, and the decision of period read is taken. The gates' common mode
 # settles over several auto-zero periods after the operating point, so a trial
 # after a single auto-zero missed the bench by up to 41 uV.
 KINDS = {
-    "later": {"figure": "offset_mv", "applied": 11, "read": 20},
-    "first": {"figure": "offset_first_mv", "applied": 44, "read": 44},
+    "later": {"figure": "offset_mv", "applied": 7, "read": 16},
+    "first": {"figure": "offset_first_mv", "applied": 31, "read": 31},
 }
-FULL_SCALE = (0, 8, 21, 24, 27, 30, 33, 36, 39, 42)
+FULL_SCALE = (0, 4, 17, 20, 23, 26, 29)
 
 DECK = """xdut vdd 0 inp inn ibias az clk outp outn comparator
 vvdd vdd 0 {{vdd}}

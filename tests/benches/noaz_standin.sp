@@ -17,7 +17,7 @@ xdut vdd 0 ga gb ibias clk outp outn comparator_core
 vvdd vdd 0 {vdd}
 ibias vdd ibias 5u
 
-* one cycle to hold the gates, then 13 comparisons
+* one cycle to hold the gates, then 10 comparisons
 .param period = 83.33n
 vclk clk 0 pulse(0 {vdd} {period / 2 - 0.1n} 0.2n 0.2n {period / 2 - 0.2n} {period})
 
@@ -33,8 +33,7 @@ vsearching searching 0 pwl(0 0 {period} 0 {period + 0.2n} 1)
 bdiff diff 0 v = v(searching) * (32m * (1 - 2 * v(b1)) + 16m * (1 - 2 * v(b2))
 + + 8m * (1 - 2 * v(b3)) + 4m * (1 - 2 * v(b4)) + 2m * (1 - 2 * v(b5))
 + + 1m * (1 - 2 * v(b6)) + 500u * (1 - 2 * v(b7)) + 250u * (1 - 2 * v(b8))
-+ + 125u * (1 - 2 * v(b9)) + 62.5u * (1 - 2 * v(b10)) + 31.25u * (1 - 2 * v(b11))
-+ + 15.625u * (1 - 2 * v(b12)) + 7.8125u * (1 - 2 * v(b13)))
++ + 125u * (1 - 2 * v(b9)) + 62.5u * (1 - 2 * v(b10)))
 bga ga 0 v = v(common) + v(diff) / 2
 bgb gb 0 v = v(common) - v(diff) / 2
 
@@ -53,9 +52,6 @@ vw7 w7 0 pulse(0 1 {7 * period + open} 0.5n 0.5n 11n 1)
 vw8 w8 0 pulse(0 1 {8 * period + open} 0.5n 0.5n 11n 1)
 vw9 w9 0 pulse(0 1 {9 * period + open} 0.5n 0.5n 11n 1)
 vw10 w10 0 pulse(0 1 {10 * period + open} 0.5n 0.5n 11n 1)
-vw11 w11 0 pulse(0 1 {11 * period + open} 0.5n 0.5n 11n 1)
-vw12 w12 0 pulse(0 1 {12 * period + open} 0.5n 0.5n 11n 1)
-vw13 w13 0 pulse(0 1 {13 * period + open} 0.5n 0.5n 11n 1)
 .param track = 1m
 bb1 0 b1 i = {track} * v(w1) * (v(outp) / {vdd} - v(b1))
 bb2 0 b2 i = {track} * v(w2) * (v(outp) / {vdd} - v(b2))
@@ -67,9 +63,6 @@ bb7 0 b7 i = {track} * v(w7) * (v(outp) / {vdd} - v(b7))
 bb8 0 b8 i = {track} * v(w8) * (v(outp) / {vdd} - v(b8))
 bb9 0 b9 i = {track} * v(w9) * (v(outp) / {vdd} - v(b9))
 bb10 0 b10 i = {track} * v(w10) * (v(outp) / {vdd} - v(b10))
-bb11 0 b11 i = {track} * v(w11) * (v(outp) / {vdd} - v(b11))
-bb12 0 b12 i = {track} * v(w12) * (v(outp) / {vdd} - v(b12))
-bb13 0 b13 i = {track} * v(w13) * (v(outp) / {vdd} - v(b13))
 cb1 b1 half 1p
 cb2 b2 half 1p
 cb3 b3 half 1p
@@ -80,9 +73,6 @@ cb7 b7 half 1p
 cb8 b8 half 1p
 cb9 b9 half 1p
 cb10 b10 half 1p
-cb11 b11 half 1p
-cb12 b12 half 1p
-cb13 b13 half 1p
 rb1 b1 half 1e15
 rb2 b2 half 1e15
 rb3 b3 half 1e15
@@ -93,17 +83,15 @@ rb7 b7 half 1e15
 rb8 b8 half 1e15
 rb9 b9 half 1e15
 rb10 b10 half 1e15
-rb11 b11 half 1e15
-rb12 b12 half 1e15
-rb13 b13 half 1e15
 
-* Tighten reltol as in the offset bench.
-.option reltol=1e-4
+* Tighten reltol and loosen trtol as in the offset bench. Stop the search at
+* steps of 62.5 uV, whose bracket of 125 uV adds 36 uV rms to a sigma of about
+* 3.4 mV.
+.option reltol=1e-4 trtol=14
 
 .control
-save v(diff) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12)
-+ v(b13)
-tran 2n 1165n
+save v(diff) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10)
+tran 2n 915n
 let period = 83.33n
 let last = length(time) - 1
 
@@ -111,7 +99,7 @@ let last = length(time) - 1
 let below = -1
 let above = 1
 let undecided = 0
-foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13
+foreach step 1 2 3 4 5 6 7 8 9 10
   let at = $step * period + period / 2 + 2n
   meas tran trial find v(diff) at=$&at
   let bit = v(b$step)[last]

@@ -68,9 +68,10 @@ bclk clk 0 v = (1 - v(mode)) * v(clock) * (1 - v(autozeroing))
 * density is sqrt(2 NT) times its rms for samples NT apart, muted during
 * auto-zero so that the conversions hold the comparison part alone. Take samples
 * 0.9999 ns apart rather than 1 ns: a sample on a source edge, as at 2.5 us with
-* 1 ns, stops the transient on a timestep too small. The control part fills
-* the source with its samples.
-vunit unit 0 dc 0 pwl(0 0 1n 0)
+* 1 ns, stops the transient on a timestep too small. Hold the samples in a
+* B-source's table, which sets no breakpoint at each sample as a PWL or trnoise
+* source does, and so takes half the time points.
+.include benches/noise_samples.spice
 vscale scale 0 dc 0
 bnoisy noisy 0 v = v(unit) * v(scale) * (v(mode) + (1 - v(mode)) * (1 - v(autozeroing)))
 
@@ -157,7 +158,9 @@ iinject xdut.gb xdut.ga dc 0 ac 0
 bkelvin kelvin 0 v = temper + 273.15
 rkelvin kelvin 0 1k
 
-.option reltol=1e-4
+* Tighten reltol and loosen trtol as in the offset bench. trtol at 14 left the
+* figures of the bench at tt within 0.02% of those at 7, in 30% less time.
+.option reltol=1e-4 trtol=14
 
 .control
 * Carry each result to the later analyses in a string variable, since a vector
@@ -203,20 +206,6 @@ set density = "$&density"
 * setup's decision as the previous one.
 let amplitude = $density / sqrt(2 * 0.9999n)
 alter vscale dc = $&amplitude
-
-* Draw the noise samples with sgauss, which follows the run's seed. trnoise
-* seeds itself from the process id whatever rndseed or option seed say, so its
-* trials differed from run to run.
-let samples = 7760
-let draws = sgauss(vector(samples))
-let corners = vector(2 * samples)
-let index = 0
-while index lt samples
-  let corners[2 * index] = index * 0.9999n
-  let corners[2 * index + 1] = draws[index]
-  let index = index + 1
-end
-alter @vunit[pwl] = corners
 alter vmode dc = 0
 alter rholda = 1e20
 alter rholdb = 1e20

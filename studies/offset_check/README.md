@@ -8,11 +8,11 @@ The generator first runs `signoff sim signoff/comparator.toml offset --corner tt
 
 | Period | Phase | Input of a later trial | Input of a first trial |
 |---|---|---|---|
-| 0 and 8 | full scale, `az` falls at 0.2 ns | 1.5 V | 1.5 V |
-| 1 and 9 | auto-zero, `az` high and `clk` low | common mode | common mode |
-| 2 to 7 and 10 | comparisons | common mode | common mode |
-| 11 to 20 | comparisons 2 to 11 after period 9 | trial from 5 ns into period 11, decision of period 20 read | common mode |
-| 21 to 44 | eight cycles of full scale, auto-zero and one comparison | | trial in period 44 only, from 5 ns, decision read |
+| 0 and 4 | full scale, `az` falls at 0.2 ns | 1.5 V | 1.5 V |
+| 1 and 5 | auto-zero, `az` high and `clk` low | common mode | common mode |
+| 2, 3 and 6 | comparisons | common mode | common mode |
+| 7 to 16 | comparisons 2 to 11 after period 5 | trial from 5 ns into period 7, decision of period 16 read | common mode |
+| 17 to 31 | five cycles of full scale, auto-zero and one comparison | | trial in period 31 only, from 5 ns, decision read |
 
 The phases are those of the bench, so that each trial follows as many auto-zero periods as the bench's figure. The gates' common mode settles over several auto-zero periods after the operating point. In the study's first form each trial followed a single full-scale period and a single auto-zero period, and on the layout with the widened regenerative nfets of the latch that form missed the bench by 29 to 41 uV in three of the five samples for `offset_mv` or `offset_first_mv`.
 
@@ -34,7 +34,7 @@ The run of `offset.csv` took 1093 s of wall time on a machine shared with other 
 
 ## Results
 
-From `offset.csv`, in uV. It was generated on the working tree of commit 435059d with the changes that widened the latch's regenerative nfets and gave the bench its present 45 periods, before they were committed, which its first line records as local changes.
+From `offset.csv`, in uV. It was generated on the working tree of commit 435059d with the changes that widened the latch's regenerative nfets and gave the bench 45 periods, before they were committed, which its first line records as local changes. The generator then replayed the phases of that bench: full scale in periods 0 and 8, auto-zero in periods 1 and 9, a later trial from period 11 to period 20, and a first trial in period 44 after eight cycles of full scale, auto-zero and one comparison. The table of phases above is that of the present bench of 32 periods, which the study has not yet been run on.
 
 | Sample | `offset_mv` | Bisection | Difference | `offset_first_mv` | Bisection | Difference |
 |---|---|---|---|---|---|---|
