@@ -24,7 +24,15 @@ geometry: cells
 	done; exit $$status
 
 test: all geometry floorplan
-	PYTHONPATH=src $(PYTHON) -m pytest -q
+	@# the noise bench's tests take about half of the unit tests' time, so they run
+	@# beside the others, each run in a temporary folder of its own
+	@mkdir -p build/pytest
+	@PYTHONPATH=src $(PYTHON) -m pytest -q -p no:cacheprovider --basetemp=build/pytest/noise \
+	  tests/test_noise_bench.py > build/pytest/noise.out 2>&1 & noise=$$!; \
+	PYTHONPATH=src $(PYTHON) -m pytest -q -p no:cacheprovider --basetemp=build/pytest/others \
+	  --ignore=tests/test_noise_bench.py; others=$$?; \
+	wait $$noise; status=$$?; cat build/pytest/noise.out; \
+	[ $$others -eq 0 ] && [ $$status -eq 0 ]
 	@# each study's tests import a module named generate of their own, so each runs alone
 	@status=0; for study in $(sort $(dir $(wildcard studies/*/test_*.py))); do \
 	  PYTHONPATH=src $(PYTHON) -m pytest -q -p no:cacheprovider $$study || status=1; \
