@@ -731,12 +731,11 @@ Figures after extraction
 ``signoff run signoff/comparator.toml`` extracts the routed layout with
 Magic, without wire resistance, and runs every row on the extracted netlist
 at the three corners, the offset rows with 40 mismatch samples. The figures
-come from that run at the commit that widened the latch's regenerative nfets,
-which ended ``SIGNOFF PASS``. The schematic figures come from the same
-command at the commit that drew the latch and the logic cells, when the rows
-still ran on the schematic. The noise and agreement figures of the layout come
-from the same command at the commit that drew the noise source's samples with
-``sgauss``, so that a run repeats them.
+come from that run at commit f24f131, which made the benches faster and ended
+``SIGNOFF PASS``. The schematic figures come from the same command at the
+commit that drew the latch and the logic cells, when the rows still ran on
+the schematic. The noise source's samples are a fixed list, so that a run
+repeats its noise figures.
 
 .. list-table::
    :header-rows: 1
@@ -750,46 +749,46 @@ from the same command at the commit that drew the noise source's samples with
      - ``ff_cold``
      - ``ff_cold`` schematic
    * - offset sigma (mV), at most 1
-     - 0.686
+     - 0.688
      - 0.291
-     - 0.751
+     - 0.749
      - 0.310
-     - 0.730
+     - 0.731
      - 0.322
    * - offset mean and three sigma (mV), within plus and minus 3
-     - -1.90 to 2.21
+     - -1.91 to 2.22
      -
-     - -2.13 to 2.38
+     - -2.13 to 2.37
      -
      - -1.95 to 2.43
      -
    * - first comparison's offset sigma (mV), at most 1
      - 0.702
      -
-     - 0.744
+     - 0.745
      -
-     - 0.749
+     - 0.752
      -
    * - first comparison's mean and three sigma (mV), within plus and minus 3
-     - -1.95 to 2.27
+     - -1.95 to 2.26
      -
-     - -2.10 to 2.36
+     - -2.11 to 2.36
      -
-     - -2.00 to 2.50
+     - -2.01 to 2.50
      -
    * - noise (mV), at most 0.6
-     - 0.372
+     - 0.386
      - 0.349
-     - 0.378
+     - 0.381
      - 0.344
-     - 0.398
+     - 0.390
      - 0.354
    * - noise agreement, 0.8 to 1.25
-     - 1.074
+     - 1.105
      -
-     - 1.072
+     - 1.112
      -
-     - 1.071
+     - 1.093
      -
    * - decision time (ns), at most 25
      - 1.71
@@ -831,13 +830,15 @@ The area row gives 21891.6 um2 against 30000 um2. Every binding row and every
 row of the project's own is met. The stretch row of 0.44 mV on the offset
 sigma is missed at every corner, and the kickback row at every corner.
 
-The mean offset of the 40 samples is 0.155, 0.124 and 0.242 mV at ``tt``,
-``ss_hot`` and ``ff_cold`` for the later comparisons. The first comparison
-after auto-zero trips 0.004 to 0.006 mV above the later ones on average, with
-a sigma of 0.039 to 0.044 mV over the samples and single samples from
--0.090 to 0.130 mV away. That spread lies above the search's resolution of
-about 20 uV, so the first comparison still differs from the later ones in
-some samples. The gates' common mode settles over several auto-zero periods
+The mean offset of the 40 samples is 0.155, 0.119 and 0.242 mV at ``tt``,
+``ss_hot`` and ``ff_cold`` for the later comparisons. In the sign-off run at
+commit cbb1294, whose first search had a bracket of 20 uV, the first
+comparison after auto-zero tripped 0.004 to 0.006 mV above the later ones on
+average, with a sigma of 0.039 to 0.044 mV over the samples and single
+samples from -0.090 to 0.130 mV away. That spread lies above the search's
+resolution of about 20 uV, so the first comparison still differs from the
+later ones in some samples. The present bench's bracket of 80 uV gives
+differences of -0.120 to 0.120 mV in the run at commit f24f131. The gates' common mode settles over several auto-zero periods
 after the operating point, by a factor of about three in each. In runs
 outside sign-off of four samples, with the gates' difference printed at the
 end of each auto-zero period of the bench, it moved by up to 27 uV between
@@ -851,8 +852,8 @@ Memory of the previous decision
 The noise bench fits its trials with a pull toward the previous decision, each
 trial after a setup a SAR step away, and the memory bench measures that pull
 without noise for three sizes of the step. The figures below come from the
-sign-off run that drew the noise samples with ``sgauss``. The memory bench
-gave the same figures in the run before it.
+sign-off run at commit f24f131. The memory bench gave the same figures in the
+runs before it.
 
 .. list-table::
    :header-rows: 1
@@ -863,21 +864,21 @@ gave the same figures in the run before it.
      - ``ss_hot``
      - ``ff_cold``
    * - comparison part and its standard error (mV)
-     - 0.067 and 0.021
-     - 0.135 and 0.050
-     - 0.085 and 0.029
+     - 0.123 and 0.047
+     - 0.146 and 0.061
+     - 0.037 and 0.014
    * - pull and its standard error (mV)
-     - 0.008 and 0.019
-     - -0.036 and 0.036
-     - -0.021 and 0.022
+     - -0.013 and 0.035
+     - 0.020 and 0.047
+     - -0.016 and 0.013
    * - sampled part (mV)
      - 0.366
      - 0.351
      - 0.388
    * - ``noise_mv`` and its standard error (mV)
-     - 0.372 and 0.004
-     - 0.378 and 0.017
-     - 0.398 and 0.006
+     - 0.386 and 0.016
+     - 0.381 and 0.022
+     - 0.390 and 0.001
    * - ``pull_full_uv``, ``pull_step_uv``, ``pull_small_uv``
      - -0.02, 0.11, 0.00
      - -0.02, 0.11, 0.00
@@ -895,6 +896,6 @@ The pulls of the memory bench lie within 0.12 uV of zero but one. At
 ``ff_cold`` the search after a small step and a decision of 0 ended at
 194.6 uV while the five others ended near 69.7 uV, 125 uV apart, which is
 the search's resolution and gives ``pull_small_uv`` its 62.5 uV. The pulls
-of the noise fits lie within one standard error of zero, the greatest at
-``ss_hot``. Neither bench shows a pull near the 0.46 mV toward the previous
+of the noise fits lie within 1.3 standard errors of zero, the greatest at
+``ff_cold``. Neither bench shows a pull near the 0.46 mV toward the previous
 decision that took the noise of commit 9069887 from 0.395 mV to 0.609 mV.

@@ -26,9 +26,15 @@ the ring as a terminal of that device.
 
 The comparator's sizing code and its sized schematic are built, with the
 headroom, recovery, offset, offset without auto-zero, supply current,
-decision, kickback and noise testbenches and the three faults of the
-specification, as the sizing manual describes. The comparator's layout is not
-built yet.
+decision, kickback, noise and memory testbenches and the three faults of the
+specification, as the sizing manual describes. Its layout is built too: the
+latch, SR latch, equalising pulse and phase driver are cells of their own, a
+floorplan mirrored about one axis places them with the primitives, and the
+library's grid router joins them, as the comparator manual describes.
+``signoff run signoff/comparator.toml`` signs the routed layout off in DRC,
+LVS, extraction and LEF and runs every row on the extracted netlist, without
+wire resistance, at three corners with 40 mismatch samples for the offset
+rows. Each of the three faults fails a screening row of the project's own.
 Every part that is not built stands as a row in the project's list of open
 items (``signoff/pending``), and the tables below name that row.
 
@@ -81,11 +87,13 @@ The column "State" says whether the covering test or run exists now.
        0.6 mV and a mean of 0.5 mV at most.
      - ``offset_sigma`` and ``offset_3sigma`` at three corners, and the sizing
        code's budget set beside the first extracted Monte Carlo run.
-     - Built for the schematic. The sizing code refers every budget term to
-       the input and now aims at 0.42 mV, inside the 0.44 mV stretch row. The
-       offset bench measures a sigma of 0.313, 0.339 and 0.343 mV at the
-       three corners (the sizing manual). The layout's items stay open as
-       ``comparator:spec:offset_sigma`` and ``comparator:spec:offset_3sigma``.
+     - Built. The sizing code refers every budget term to the input and aims
+       at 0.42 mV, inside the 0.44 mV stretch row, and the offset bench
+       measured a sigma of 0.313, 0.339 and 0.343 mV on the schematic (the
+       sizing manual). On the extracted layout, in the sign-off run at commit
+       f24f131, it measures 0.688, 0.749 and 0.731 mV and a mean and three
+       sigma within -2.13 and 2.43 mV, so both rows are met and the stretch
+       row is missed (the comparator manual).
    * - 3
      - Both offset faults were aimed at rows that do not catch them.
      - A short auto-zero pulse moves every sample by the same unsettled
@@ -99,13 +107,14 @@ The column "State" says whether the covering test or run exists now.
        search that ends at the edge of its window prints no value.
      - The ``short_autozero`` and ``switch_dummy`` fault entries, and a test
        of the search at its window edge.
-     - Built for the schematic. ``short_autozero`` cuts the pulse to 15 ns,
-       where the auto-zero width study moves the mean at ``ss_hot`` by
-       10.4 mV, and ``switch_dummy`` leaves out the gate-side dummy of the
-       switch on ``ga``. Both turn ``offset_3sigma/schematic`` from met to
-       missed, as the verification manual records, and
-       ``tests/test_comparator_benches.py`` holds the search at its window
-       edge.
+     - Built. ``short_autozero`` cuts the pulse to 15 ns, where the
+       auto-zero width study moves the mean at ``ss_hot`` by 10.4 mV, and
+       ``switch_dummy`` ties the gates of the dummies of the switch on ``ga``
+       to ``vdd``, so that they take back no channel charge. Each turns the
+       project's screening row ``offset_3sigma_screening``, the locked row on
+       4 samples at ``tt``, from met to missed on its extracted layout, as the
+       verification manual records, and ``tests/test_comparator_benches.py``
+       holds the search at its window edge.
    * - 4
      - The preamplifier recovers too slowly from a full-scale decision.
      - The output of the off side goes to 3.3 V and its diode turns off.
@@ -120,9 +129,11 @@ The column "State" says whether the covering test or run exists now.
      - The equaliser is in the sized schematic, as a pfet switch with two
        clamps to the pfet bias node. ``benches/recovery.sp`` finds the outputs
        within 0.18 mV of balance before the next edge at ``ss_hot`` (the
-       sizing manual). The ``decision`` bench decides 1 mV of either sign
-       after a full-scale decision of the other at every corner, and the
-       layout's item stays open as ``comparator:spec:decision_time``.
+       sizing manual). On the extracted layout, in the sign-off run at commit
+       f24f131, the ``decision`` bench decides 1 mV of either sign after a
+       full-scale decision of the other at every corner and at 3.0 V and
+       3.6 V, in 2.60 ns at most, and the residual imbalance of the
+       ``recovery_residual`` row is 18.0 uV at most against 100 uV.
    * - 5
      - ``noise.agreement`` failed by construction.
      - The transient carried the held sampled noise and the input sweep,
@@ -134,10 +145,11 @@ The column "State" says whether the covering test or run exists now.
        least 2 us. The ``trrandom`` amplitude is checked against the
        auto-zero ``.noise`` result on its own.
      - ``noise_agreement`` at three corners.
-     - Built for the schematic. The agreement transient has only the
-       noise source, and the transient of the fit carries no sampled
-       noise at all, which case 4 below adds by root sum of squares. The
-       layout's item stays open as ``comparator:spec:noise_agreement``.
+     - Built. The agreement transient has only the noise source, and the
+       transient of the fit carries no sampled noise at all, which case 4
+       below adds by root sum of squares. On the extracted layout, in the
+       sign-off run at commit f24f131, the agreement is 1.105, 1.112 and
+       1.093 at the three corners.
    * - 6
      - The end dummies of the pair cannot have every terminal on the off
        rail.

@@ -307,18 +307,19 @@ each corner and sample.
    * - ``offset``
      - ``comparator``
      - ``offset_mv``, ``offset_first_mv``, ``overshoot_pct``
-     - six comparisons, one period at a full-scale difference of 1.5 V, one
-       auto-zero period and 11 comparisons, then eight cycles of one
-       full-scale period, one auto-zero period and one comparison, at
-       12 MHz; a successive-approximation search of 13 steps within plus and
-       minus 64 mV over comparisons that follow another, and one of 6 steps
-       within plus and minus 630 uV of its result over the first comparisons
-       after auto-zero, each closed by two checks
+     - one period at a full-scale difference of 1.5 V, one auto-zero period
+       and two comparisons, the same again with 11 comparisons, then five
+       cycles of one full-scale period, one auto-zero period and one
+       comparison, at 12 MHz; a successive-approximation search of 11 steps
+       within plus and minus 16 mV, whose fine steps take comparisons that
+       follow another, and one of 3 steps within plus and minus 240 uV of
+       its result over the first comparisons after auto-zero, each closed by
+       two checks
    * - ``noaz``
      - ``comparator_core``
      - ``offset_mv``
-     - a successive-approximation search of 13 steps within plus and minus
-       64 mV over 13 comparisons, without checks, with both gates held at
+     - a successive-approximation search of 10 steps within plus and minus
+       64 mV over 10 comparisons, without checks, with both gates held at
        the common mode of the drains taken at the operating point
    * - ``power``
      - ``comparator``
@@ -374,12 +375,12 @@ each corner and sample.
        schematic alone, with ``signoff sim signoff/comparator.toml headroom
        --schematic``, and holds no row
 
-The offset bench runs 45 periods of 83.33 ns. Its operating point is taken
+The offset bench runs 32 periods of 83.33 ns. Its operating point is taken
 with ``az`` high. Period 0 holds a full-scale difference of 1.5 V, period 1
-is the auto-zero period that starts from it, and periods 2 to 7 are six
-comparisons. Period 8 holds the full scale again, period 9 is the auto-zero
-period that starts from it, and periods 10 to 20 are a conversion of 11
-comparisons. Periods 21 to 44 are eight cycles of one full-scale period, one
+is the auto-zero period that starts from it, and periods 2 and 3 are two
+comparisons. Period 4 holds the full scale again, period 5 is the auto-zero
+period that starts from it, and periods 6 to 16 are a conversion of 11
+comparisons. Periods 17 to 31 are five cycles of one full-scale period, one
 auto-zero period and one comparison. Every auto-zero thus starts from the
 full scale. The offset check of five samples found that one auto-zero period
 leaves the gates' common mode, and with it the trip point, 78 to 125 uV
@@ -397,35 +398,35 @@ move while ``az`` switches.
    * - Periods
      - ``offset_mv``
      - ``offset_first_mv``
-   * - 2 and 10
-     - not used
-     - not used
-   * - 3 to 7
-     - steps 1 to 5, 32 mV down to 2 mV
+   * - 2, 3 and 6
+     - steps 1 to 3, 8 mV down to 2 mV
      -
-   * - 11 to 18
-     - steps 6 to 13, 1.2 mV down to 9.4 uV
+   * - 7 to 14
+     - steps 4 to 11, 1.2 mV down to 9.4 uV
      -
-   * - 19 and 20
+   * - 15 and 16
      - checks 18.75 uV below and above the bracket of 18.75 uV
      -
-   * - 23, 26, 29, 32, 35, 38
+   * - 19, 22, 25
      -
-     - steps 1 to 6 about the midpoint of ``offset_mv``'s bracket, 320 uV
-       down to 20 uV
-   * - 41 and 44
+     - steps 1 to 3 about the midpoint of ``offset_mv``'s bracket, 160 uV
+       down to 40 uV
+   * - 28 and 31
      -
-     - checks 18.75 uV below and above the bracket of 20 uV
+     - checks 18.75 uV below and above the bracket of 80 uV
 
-The search for ``offset_mv`` therefore uses only comparisons that follow
-another comparison, and its last decisions are the last two comparisons of a
-conversion of 11. The search for ``offset_first_mv`` uses only the first
-comparison after an auto-zero period. Each search prints the middle of the
+The fine steps and the checks of ``offset_mv`` therefore use only
+comparisons that follow another comparison, and its last decisions are the
+last two comparisons of a conversion of 11. Its coarse steps 1 and 3 are
+first comparisons after an auto-zero period, which trip within 0.13 mV of
+the later ones in the sign-off runs of the extracted layout, well inside the
+reach of the fine steps. The search for ``offset_first_mv`` uses only the
+first comparison after an auto-zero period. Each search prints the middle of the
 highest trial decided low and the lowest decided high, and their distance as
 ``resolution_mv`` or ``resolution_first_mv``.
 
-Steps 1 to 5 of ``offset_mv`` only centre steps 6 to 13, and the bracket is
-taken from step 6 on. The gates' common mode, and with it the trip point,
+Steps 1 to 3 of ``offset_mv`` only centre steps 4 to 11, and the bracket is
+taken from step 4 on. The gates' common mode, and with it the trip point,
 settles over several auto-zero periods after the operating point, so the two
 conversions need not agree to the microvolt. Until the mend of the latch the
 bench took steps 1 to 5 straight after the operating point, and in one run
@@ -434,12 +435,14 @@ gates' difference held after the first auto-zero stood 9.7 uV from the one
 held from the operating point. With the mended latch the trip point after
 the first auto-zero lay more than 2.4 mV from the one that steps 1 to 5 found
 after the operating point in 4 of the 120 runs of sign-off, which then gave
-no ``offset_mv``, and the bench now takes steps 1 to 5 after an auto-zero
-period of their own. Steps 6 to 13 reach
-0.39 mV past the bracket of 4 mV that steps 1 to 5 leave, and a difference up
-to that much, or a wrong decision among steps 1 to 5 within that distance of
+no ``offset_mv``, and the bench now takes its coarse steps after an
+auto-zero period of their own. Steps 4 to 11 reach
+0.39 mV past the bracket of 4 mV that steps 1 to 3 leave, and a difference up
+to that much, or a wrong decision among steps 1 to 3 within that distance of
 the trip point, changes nothing. The figure must also lie inside plus and
-minus 64 mV.
+minus 16 mV. The bench of 45 periods before it took five coarse steps from
+32 mV within plus and minus 64 mV, and a search of 6 steps from 320 uV with
+a bracket of 20 uV for ``offset_first_mv``.
 
 One wrong decision in a binary search cannot be seen from its steps alone.
 Every later step moves toward the wrong trial, and the search ends against it
@@ -447,8 +450,8 @@ as if nothing had happened. The two checks after the steps test the trip point
 just outside either edge of the final bracket, so a wrong step shows as two
 decisions that disagree about where the trip point lies, unless the trip point
 lies within the check's margin of the edge. A wrong decision among steps 1
-to 5 further from the trip point leaves the trip point out of reach of steps 6
-to 13, which then never turn. The checks of ``offset_mv`` sit 18.75 uV
+to 3 further from the trip point leaves the trip point out of reach of steps 4
+to 11, which then never turn. The checks of ``offset_mv`` sit 18.75 uV
 outside its bracket, since the first
 sign-off of the mended layout, at commit 8295ac0, voided 5 of 120 runs at ``ss_hot`` and
 ``ff_cold`` where the trip point drifted by more than the former 9.4 uV over
@@ -457,16 +460,18 @@ the conversion, as in ``ss_hot`` sample 25, whose 13th step and first check,
 last two fine steps can then leave ``offset_mv`` up to 25 uV off unseen, and
 the four stand-in cases that show it stay in as listed misses. Any other
 single wrong decision leaves it within 18.75 uV, or prints no value. The
-checks of ``offset_first_mv`` sit 18.75 uV outside its bracket too, since
-each of its trials follows an auto-zero of its own, and with checks 8.75 uV
-outside one of twelve samples at ``tt`` on the extracted layout of the mended
-latch gave no value. A wrong decision at its last step can then leave
-``offset_first_mv`` up to 24 uV off unseen, and the four stand-in cases that
-show it stay in as listed misses. A search
+checks of ``offset_first_mv`` sit 18.75 uV outside its bracket of 80 uV too,
+since each of its trials follows an auto-zero of its own, and with checks
+8.75 uV outside one of twelve samples at ``tt`` on the extracted layout of the
+mended latch gave no value. Its first trial lies at the midpoint of
+``offset_mv``, within about 10 uV of the trip point when the first comparison
+trips as the later ones do, and a wrong decision there can then leave
+``offset_first_mv`` up to 59 uV off unseen. The four stand-in cases that show
+it stay in as listed misses. A search
 also prints no value when a decision is not taken or when its steps never
 turn, that is when its trip point lies past the outermost trial, 2.39 mV from
-the centre that steps 1 to 5 set for ``offset_mv`` and 620 uV from its centre
-for ``offset_first_mv``. A first comparison that trips more than about 620 uV
+the centre that steps 1 to 3 set for ``offset_mv`` and 240 uV from its centre
+for ``offset_first_mv``. A first comparison that trips more than about 240 uV
 away from the later ones thus gives no ``offset_first_mv``. The window reached
 140 uV at first, and at commit 12e9339 it voided 25 of the 120 runs of
 sign-off, mostly samples whose later comparisons tripped more than 1 mV from
@@ -481,27 +486,38 @@ the default ``reltol`` of 1e-3, and at 3e-4, one decision of a search went
 the wrong way in some samples and moved the result by about 60 uV. At 1e-4,
 five mismatch samples of the comparator with its earlier nfet auto-zero
 switches, run outside the sign-off command, agreed at steps of 2 ns with steps
-of 0.1 ns within 2.2 uV.
+of 0.1 ns within 2.2 uV. The offset, ``noaz`` and noise benches also loosen
+``trtol`` from 7 to 14, which takes about a fifth fewer time points. On the
+extracted layout the offset bench gave the same figures at 14 as at 7 for
+``tt`` samples 1 to 4, ``ss_hot`` samples 1 and 2 and ``ff_cold`` samples 1
+and 2, while 17 and 20 moved some of its searches by a step, and so did 14
+with ``reltol`` at 1.5e-4 or 2e-4, which also voided one first search. The
+memory bench keeps
+``trtol`` at 7, since at 14 one of its trip points at ``tt`` moved by its
+resolution of 125 uV.
 
 Stand-in decks in ``tests/benches`` end with each bench's own lines and take
 the place of the comparator with ideal elements. The offset stand-in decides
 at each rising edge of ``clk`` with a planted offset, takes a second planted
 offset in the first comparison after ``az`` has been high and a third in the
 later comparisons before the full-scale period, and can invert the decisions
-of any one period. Offsets of 0.3, -0.3, 0.8, -0.8, 63.9 and
--63.9 mV give both figures within 20 uV, with brackets of at most 40 uV. This
-is the hand comparison of ``offset_mv`` and ``offset_first_mv``. A first
-offset 0.1 mV or 0.55 mV from the later one is found within 20 uV, one
-0.62 mV from it is found within 20 uV or not at all, and one 0.66 mV or 1 mV
-from it gives no ``offset_first_mv`` while ``offset_mv`` stays
-within 20 uV. An offset before the second full-scale period 0.2 mV or 0.35 mV from
-the one after it leaves ``offset_mv`` within 20 uV of the latter. With the decisions of any one of the 45 periods inverted, at
-offsets of 0.3, -0.3, 0.8 and -0.8 mV, each figure lies within 20 uV of its
-offset or is not printed, but for the eight listed misses above, and a wrong
-first comparison leaves ``offset_mv`` within 20 uV. An offset of 64.5 mV of either sign, past the window, prints no
-``offset_mv``, and a stand-in that never decides prints neither figure. The
-``noaz`` stand-in finds 0.70, -0.70, 63.9 and -63.9 mV within half its
-resolution and prints no value at 64.5 mV of either sign. The overshoot of a
+of any one period. Offsets of 0.3, -0.3, 0.8, -0.8, 15.9 and -15.9 mV give
+``offset_mv`` within 20 uV with a bracket of 18.75 uV, and ``offset_first_mv``
+within 41 uV with a bracket of 80 uV. This is the hand comparison of
+``offset_mv`` and ``offset_first_mv``. A first offset 0.1 mV or 0.2 mV from
+the later one is found within 41 uV, one 0.24 mV from it is found within
+41 uV or not at all, and one 0.28 mV or 1 mV from it gives no
+``offset_first_mv`` while ``offset_mv`` stays within 20 uV. An offset before
+the second full-scale period 0.2 mV or 0.35 mV from the one after it leaves
+``offset_mv`` within 20 uV of the latter. With the decisions of any one of
+the 32 periods inverted, at offsets of 0.3, -0.3, 0.8 and -0.8 mV, each
+figure lies within its distance of its offset or is not printed, but for the
+eight listed misses above, and a wrong decision of the first search leaves
+``offset_mv`` within 20 uV. An offset of 16.5 mV of either sign, past the
+window, prints no ``offset_mv``, and a stand-in that never decides prints
+neither figure. The ``noaz`` stand-in finds 0.70, -0.70, 63.8 and -63.8 mV
+within half its resolution of 125 uV and prints no value at 64.5 mV of either
+sign. The overshoot of a
 stand-in's gates is found at 5 % and 10 %, in either sense of the step. A
 stand-in of 20 uA static current with 0.1 pF switched at each rising edge of
 ``clk`` gives the bias, the static current and ``C V f`` over 11 comparisons in
@@ -600,14 +616,18 @@ the noise bandwidth of the two poles behind samples 1 ns apart, worked out in
 the test, the pull within four of the planted pull, and the spread within four
 of the root sum of squares of the two. Four standard errors are taken because
 the figures of a few hundred decisions spread with tails a little wider than
-their standard errors give. The bench draws the noise source's samples with
-``sgauss`` and writes them into a PWL source, so that a run with the same seed
-repeats its decisions. Two runs of the stand-in print the same 34 trials,
-which two runs with a ``trnoise`` source did not. A short deck, run twice with the same ``rndseed``,
-``option seed`` or ``setseed``, gave other ``trnoise`` and ``trrandom``
-samples in each run while ``sgauss`` repeated. With ``trnoise`` the test of
-the bench on the comparator at ``tt`` failed once in CI on a transient cut
-short, while six runs here ran through. A pull of 0.5 mV is found within
+their standard errors give. The bench's noise samples are a fixed list of
+7760 Gaussian values in the table of a B-source's ``pwl`` function,
+``benches/noise_samples.spice``, which ``benches/noise_samples.py`` writes
+with a fixed seed, so that every run repeats its decisions. Two runs of the
+stand-in print the same 34 trials, which two runs with a ``trnoise`` source
+did not, and the committed table must equal the generator's output. A short
+deck, run twice with the same ``rndseed``, ``option seed`` or ``setseed``,
+gave other ``trnoise`` and ``trrandom`` samples in each run while ``sgauss``
+repeated. With ``trnoise`` the test of the bench on the comparator at ``tt``
+failed once in CI on a transient cut short, while six runs here ran through.
+Without the table the bench stops on the missing include and prints no
+figure. A pull of 0.5 mV is found within
 0.2 mV. One of 1.5 mV, beyond the 1.26 mV that each side's level reaches in
 17 trials, and a stand-in that never decides give no figure. A planted trip
 point of 5 mV and -5 mV is found.
@@ -649,7 +669,9 @@ from the tables' on currents.
 
 Each bench is one ngspice run for each sample and corner. One run at
 ``tt`` on the schematic, with ``signoff sim`` and no mismatch, bound to two
-cores, took these times, the command's own start included.
+cores, took these times, the command's own start included, before the offset,
+``noaz`` and noise benches were made faster at commit f24f131. The section on
+faster benches gives their present times.
 
 .. list-table::
    :header-rows: 1
@@ -662,7 +684,7 @@ cores, took these times, the command's own start included.
    * - ``offset``
      - 29.1
      - 3.75
-     - 120, and 8 for each of the two offset faults
+     - 120, and 4 for each of the two offset faults
    * - ``noaz``
      - 4.9
      - 1.17
@@ -684,7 +706,7 @@ cores, took these times, the command's own start included.
      - 8.00 and 4.50
      - 3, and 1 for ``quarter_caps``
 
-The offset row was measured again for the present bench of 45 periods, with
+The offset row was measured again for the bench of 45 periods, with
 the widened regenerative pair of the latch. One run of it on the extracted
 netlist without mismatch took 28.2 s on one core, against the plan's budget of
 about 10 s for an offset run. The bench of 31 periods took 10.5 s on the
@@ -708,7 +730,7 @@ The comparator's faults are the three of the specification. Each is a patch
 under ``tests/faults`` and a ``[[fault]]`` entry of ``signoff/comparator.toml``
 that must turn a screening row of the project's own from met to missed. A
 screening row holds the specification's limit at one corner, ``tt``, with at
-most 8 samples, and a faulted copy runs that row alone.
+most 4 samples, and a faulted copy runs that row alone.
 
 .. list-table::
    :header-rows: 1
@@ -719,7 +741,7 @@ most 8 samples, and a faulted copy runs that row alone.
      - Holds
    * - ``offset_3sigma_screening``
      - ``short_autozero``, ``switch_dummy``
-     - ``offset_mv``, mean and three sigma of samples 1 to 8 within plus
+     - ``offset_mv``, mean and three sigma of samples 1 to 4 within plus
        and minus 3 mV
    * - ``noise_screening``
      - ``quarter_caps``
@@ -732,13 +754,15 @@ finished 93 of their 240 runs in 19 minutes. In that run the first 8
 samples of the design at ``ss_hot`` gave a mean and three sigma of -3.04 to
 2.96 mV, past the limit, while its 40 samples gave -2.13 to 2.38 mV. The
 offset screening row is therefore held at ``tt``, where the first 8 samples
-gave -2.32 to 2.22 mV, and ``ff_cold`` -2.09 to 2.13 mV. Each faulted copy is rebuilt with ``make``, which routes
-its layout again, and its row runs on the copy's extracted layout. The
-results below come from ``signoff run signoff/comparator.toml`` at the commit
-that widened the latch's regenerative nfets, when each fault still ran its
-whole specification row, and from ``signoff run signoff/comparator.toml
---only faults`` at the commit that added the screening rows, whose faulted
-copies gave the screening figures below.
+gave -2.32 to 2.22 mV, and ``ff_cold`` -2.09 to 2.13 mV. To fit the share of
+20 minutes the row now holds the first 4 samples, which gave -2.20 to
+1.37 mV at ``tt``, -3.02 to 1.94 mV at ``ss_hot`` and -1.87 to 1.27 mV at
+``ff_cold`` in the sign-off run at commit f24f131. Each faulted copy is
+rebuilt with ``make``, which routes its layout again, and its row runs on the
+copy's extracted layout. The results below come from ``signoff run
+signoff/comparator.toml`` at commit f24f131, and the whole rows from the
+runs at the commit that widened the latch's regenerative nfets, when each
+fault still ran its whole specification row.
 
 .. list-table::
    :header-rows: 1
@@ -751,21 +775,21 @@ copies gave the screening figures below.
      - the offset bench holds ``az`` high for 15 ns of each auto-zero
        period, the width at which the auto-zero width study moves the mean
        offset at ``ss_hot`` by 10.4 mV
-     - the row fails, but only for want of a figure: none of the 8 runs of
+     - the row fails, but only for want of a figure: none of the 4 runs of
        the screening row printed ``offset_mv``, nor any of the 120 runs of
-       the whole row, since every trip point lies beyond the search's window
-       of 64 mV
+       the whole row with the bench of 45 periods, since every trip point
+       lies beyond the search's window, now 16 mV and then 64 mV
    * - ``switch_dummy``
      - the dummies of the auto-zero switch on ``ga`` take ``vdd`` on their
        gate in place of ``az``, so they never conduct and take back no
        channel charge, while the switch on ``gb`` keeps its dummies
-     - caught: samples 1 to 8 at ``tt`` give -5.90 to -8.64 mV, a mean
-       and three sigma of -10.10 to -4.76 mV, and the whole row gave
+     - caught: samples 1 to 4 at ``tt`` give -6.98 to -8.62 mV, a mean
+       and three sigma of -10.02 to -5.86 mV, and the whole row gave
        -11.13 mV to -4.28 mV at the three corners
    * - ``quarter_caps``
      - the sizing returns its description with sampling units whose side,
        with the model's edge term, is halved, a quarter of the capacitance
-     - caught: ``noise_screening`` missed with 1.364 mV at ``tt``. Before
+     - caught: ``noise_screening`` missed with 1.370 mV at ``tt``. Before
        the screening row, with the ``trnoise`` source, the whole ``noise``
        row gave 1.209 mV to 1.566 mV at the three corners
 
@@ -780,12 +804,67 @@ catch. The trials now search up to 16 mV away first.
 
 The sign-off command counts ``short_autozero`` as caught, since its row
 fails. Its figures are missing, though, which this project does not count as
-a catch. With the present bench the first auto-zero period follows the first
-full-scale period at once, and after the cut auto-zero of 15 ns the gates
-still stood 0.30 V apart at its end in ``tt`` sample 1, whose search ran up
-to its last trial at 65.05 mV. The earlier bench, whose first search followed
+a catch. With the bench of 45 periods the first auto-zero period followed the
+first full-scale period at once, and after the cut auto-zero of 15 ns the
+gates still stood 0.30 V apart at its end in ``tt`` sample 1, whose search ran
+up to its last trial at 65.05 mV. The bench of 32 periods ran up to 16.73 mV
+in the same sample. The earlier bench, whose first search followed
 the operating point, gave a mean and three sigma of 68.72 mV at ``ss_hot``.
 The miss stays listed until the offset search reaches past such a fault.
+
+Faster benches
+--------------
+
+The comparator's share of CI is 20 minutes on two cores. At commit cbb1294
+its sign-off took 1986 s of CI's 2441 s, and the offset bench held about three
+quarters of it, with 120 runs of 45 periods and 16 more for the offset faults.
+The offset, ``noaz`` and noise benches were made faster, each with the same
+corners and samples, and each faster form was compared with its slower one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 22 32
+
+   * - Bench
+     - Change
+     - Compared on
+     - Result
+   * - ``offset``
+     - 32 periods in place of 45: three coarse steps from 8 mV in place of
+       five from 32 mV, the first two before the second auto-zero period and
+       the third on its first comparison, a first search of three steps from
+       160 uV with a bracket of 80 uV in place of six from 320 uV with one of
+       20 uV, and ``trtol`` at 14
+     - the 120 runs of sign-off on the extracted layout, against those of the
+       CI run at commit cbb1294
+     - ``offset_mv`` the same in 90 runs and one step of 18.75 uV apart in
+       30, ``offset_first_mv`` within 50 uV in all 120, no figure lost
+   * - ``noaz``
+     - 10 steps down to 62.5 uV in place of 13 down to 7.8 uV, a bracket of
+       125 uV, and ``trtol`` at 14
+     - the 40 runs of sign-off on the schematic, against those of the same
+       CI run
+     - ``offset_mv`` within 54.7 uV in all 40, inside half the new bracket
+   * - ``noise``
+     - the noise samples in a B-source's table in place of a PWL source, and
+       ``trtol`` at 14
+     - one run at ``tt`` on the extracted layout without mismatch, with the
+       same samples in a PWL source
+     - the same 34 decisions, trial levels within 5.4 uV, ``noise_mv``
+       0.386008, 0.386001 and 0.386002 mV and ``agreement`` 1.1053, 1.1047
+       and 1.1048 for the PWL source, the B-source and the B-source with
+       ``trtol`` at 14
+
+The offset bench's later search and its checks are those of the bench of 45
+periods, so ``offset_mv`` keeps its bracket of 18.75 uV, and the runs that
+moved did so by one step of it. The window of ``offset_first_mv`` shrinks from
+620 uV to 240 uV about ``offset_mv`` and its bracket grows from 20 uV to
+80 uV. The sign-off run at commit cbb1294 put the first comparison within
+0.13 mV of the later ones on the extracted layout, and the run with wire
+resistance below within 0.10 mV. A PWL source and a
+``trnoise`` source set a breakpoint at every sample of the noise, 1 ns apart,
+and the solver cuts its step after each. A B-source's ``pwl`` function sets
+none.
 
 Second method for the offset bench
 ----------------------------------
