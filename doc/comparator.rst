@@ -846,6 +846,54 @@ the second auto-zero period, which ``offset_mv`` follows, and the last. The
 first comparisons follow the later auto-zero periods, so part of that spread
 is the bench's start from the operating point.
 
+Wire resistance
+---------------
+
+The sign-off extracts capacitance only. The wire resistance study ran the
+offset bench with 40 samples at ``ss_hot`` and the noise and decision benches
+at ``tt`` once on the layout extracted with resistance, with ``signoff sim``
+and a configuration of its own. Each run there took about 25 times as long,
+so the 120 offset runs alone would take about 10 hours of one core, and the
+sign-off keeps the extraction without resistance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - with resistance
+     - capacitance only
+     - limit
+   * - offset sigma at ``ss_hot`` (mV)
+     - 0.736
+     - 0.749
+     - at most 1
+   * - offset mean and three sigma at ``ss_hot`` (mV)
+     - -1.98 to 2.44
+     - -2.13 to 2.37
+     - within plus and minus 3
+   * - first comparison's offset sigma at ``ss_hot`` (mV)
+     - 0.732
+     - 0.745
+     - at most 1
+   * - decision time at ``tt`` (ns)
+     - 1.81
+     - 1.71
+     - at most 25
+   * - noise at ``tt`` (mV)
+     - 1.490, missed
+     - 0.386
+     - at most 0.6
+
+Resistance moves every sample's offset up by 57 to 152 uV. The noise row is
+missed through the bench's sampled part alone, the ``.noise`` of the gates'
+difference integrated up to 100 GHz at one resistor piece of each gate net,
+which grows from 0.163 mV to 0.664 mV at the gates, nearly all of it above
+1 GHz. Whether the held charge keeps any of that noise is not known. The
+noise bench is not valid on a netlist with wire resistance until it takes the
+sampled part in a band or at a node that the held charge decides, and the
+study records the open question.
+
 Memory of the previous decision
 -------------------------------
 

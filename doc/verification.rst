@@ -1002,3 +1002,16 @@ minutes. The unit tests took 94 s of it. The primitives' sign-off ended
 ``SIGNOFF PASS`` with 76 s for ``spec`` and 35 s for ``faults``, and the
 comparator's ended ``SIGNOFF PASS`` with 786 s for ``spec`` and 1414 s for
 ``faults``, every row on the extracted layout with its corners and samples.
+
+``.ci/run`` on a clean clone, with an empty ``HOME`` and bound to two cores by
+``taskset -c 0,1``, took 2441 s, 41 minutes, at commit cbb1294, whose
+comparator benches were those of 45 periods. The comparator's sign-off
+reported 1648 s for ``spec`` and 338 s for ``faults``, and other work ran on
+the machine's other cores meanwhile.
+
+The unit tests run ngspice through ``simulate`` of ``tests/test_benches.py``,
+which writes a ``.spiceinit`` with ``set num_threads=1`` into each run's
+folder. ngspice takes its number of threads from that variable, two when it
+is unset, and ignores ``OMP_NUM_THREADS``. When the noise bench's tests first
+ran beside the others on two cores, at commit 834fc8c, two threads a run
+made them take 356 s in CI, where they took about 100 s alone.

@@ -26,7 +26,11 @@ KIT_FILES = (
 
 
 def simulate(deck, folder, search_path=None):
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    # Set num_threads in a .spiceinit of the run's own: ngspice takes its thread count
+    # from it, two when it is unset, and ignores OMP_NUM_THREADS. Two threads a run
+    # made the noise bench's test six times slower on two busy cores.
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     if search_path is not None:
         environment["PATH"] = search_path
     program = shutil.which("ngspice", path=environment.get("PATH"))
@@ -158,3 +162,11 @@ def test_caparray_standin_prints_the_worst_group(tmp_path, values):
     deck.write_text(text)
     error = figure(deck, tmp_path, "ratio_error_pct")
     assert error == pytest.approx(capacitor_error(values), abs=1e-3)
+
+
+def test_simulate_runs_ngspice_with_one_thread(tmp_path):
+    deck = tmp_path / "threads.sp"
+    deck.write_text("threads\nv1 1 0 1\nr1 1 0 1\n.control\nop\necho \"threads = $num_threads\"\n.endc\n.end\n")
+    code, log, figures = simulate(deck, tmp_path)
+    assert code == 0, log
+    assert figures["threads"] == [1.0], log
