@@ -69,11 +69,11 @@ The column "State" says whether the covering test or run exists now.
      - The time of each bench on the extracted netlist, taken when the bench
        lands, and one CI run timed on 2 cores with ``taskset`` and kept in the
        chapter on verification.
-     - Partly built. One run of the offset bench on the schematic takes
-       7.9 s on 2 cores and one of the noise bench 69 s, and the
-       comparator's sign-off with its 415 runs took 30 minutes on 2 cores,
-       as the verification manual records. The times on the extracted
-       netlist wait for the layout.
+     - Built. Every row runs on the extracted netlist. With the faster
+       benches of commit f24f131 an offset run takes about 11 s on one core
+       and a noise run about 52 s, and at commit 3426dbf CI took 23 minutes
+       on 2 cores, of which the comparator's sign-off took 19 minutes against
+       its share of 20, as the verification manual records.
    * - 2
      - The offset budget was taken at the gates with an optimistic gain.
      - Operating points gave a preamplifier gain of 10.6 at ``tt`` and 9.6 at
@@ -111,8 +111,9 @@ The column "State" says whether the covering test or run exists now.
        auto-zero width study moves the mean at ``ss_hot`` by 10.4 mV, and
        ``switch_dummy`` ties the gates of the dummies of the switch on ``ga``
        to ``vdd``, so that they take back no channel charge. Each turns the
-       project's screening row ``offset_3sigma_screening``, the locked row on
-       4 samples at ``tt``, from met to missed on its extracted layout, as the
+       project's screening row ``offset_screening``, the limits of the
+       locked row on 2 samples at ``tt``, from met to missed on its extracted
+       layout, as the
        verification manual records, and ``tests/test_comparator_benches.py``
        holds the search at its window edge.
    * - 4

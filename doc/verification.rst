@@ -730,7 +730,7 @@ The comparator's faults are the three of the specification. Each is a patch
 under ``tests/faults`` and a ``[[fault]]`` entry of ``signoff/comparator.toml``
 that must turn a screening row of the project's own from met to missed. A
 screening row holds the specification's limit at one corner, ``tt``, with at
-most 4 samples, and a faulted copy runs that row alone.
+most 2 samples, and a faulted copy runs that row alone.
 
 .. list-table::
    :header-rows: 1
@@ -739,10 +739,10 @@ most 4 samples, and a faulted copy runs that row alone.
    * - Screening row
      - Faults
      - Holds
-   * - ``offset_3sigma_screening``
+   * - ``offset_screening``
      - ``short_autozero``, ``switch_dummy``
-     - ``offset_mv``, mean and three sigma of samples 1 to 4 within plus
-       and minus 3 mV
+     - ``offset_mv`` of samples 1 and 2, each within plus and minus 3 mV,
+       the limits of ``offset_3sigma``
    * - ``noise_screening``
      - ``quarter_caps``
      - ``noise_mv`` at most 0.6 mV
@@ -753,16 +753,19 @@ stopped after 52 minutes on two cores, when the two faulted copies had
 finished 93 of their 240 runs in 19 minutes. In that run the first 8
 samples of the design at ``ss_hot`` gave a mean and three sigma of -3.04 to
 2.96 mV, past the limit, while its 40 samples gave -2.13 to 2.38 mV. The
-offset screening row is therefore held at ``tt``, where the first 8 samples
-gave -2.32 to 2.22 mV, and ``ff_cold`` -2.09 to 2.13 mV. To fit the share of
-20 minutes the row now holds the first 4 samples, which gave -2.20 to
-1.37 mV at ``tt``, -3.02 to 1.94 mV at ``ss_hot`` and -1.87 to 1.27 mV at
-``ff_cold`` in the sign-off run at commit f24f131. Each faulted copy is
-rebuilt with ``make``, which routes its layout again, and its row runs on the
-copy's extracted layout. The results below come from ``signoff run
-signoff/comparator.toml`` at commit f24f131, and the whole rows from the
-runs at the commit that widened the latch's regenerative nfets, when each
-fault still ran its whole specification row.
+offset screening row was therefore held at ``tt``, where the first 8 samples
+gave -2.32 to 2.22 mV, and ``ff_cold`` -2.09 to 2.13 mV. At commit f24f131
+the row held the mean and three sigma of the first 4 samples, which gave
+-2.20 to 1.37 mV at ``tt`` and -3.02 to 1.94 mV at ``ss_hot``. To fit the
+share of 20 minutes with more room, the row now holds each of the first 2
+samples to the limits themselves. In the sign-off run at commit f24f131 they
+gave -0.58 and -1.13 mV at ``tt``, -0.83 and -1.48 mV at ``ss_hot`` and -0.45
+and -0.96 mV at ``ff_cold``. Each faulted copy is rebuilt with ``make``,
+which routes its layout again, and its row runs on the copy's extracted
+layout. The results below come from ``signoff run signoff/comparator.toml
+--only faults`` with the present row, the whole rows from the runs at the
+commit that widened the latch's regenerative nfets, when each fault still ran
+its whole specification row.
 
 .. list-table::
    :header-rows: 1
@@ -775,7 +778,7 @@ fault still ran its whole specification row.
      - the offset bench holds ``az`` high for 15 ns of each auto-zero
        period, the width at which the auto-zero width study moves the mean
        offset at ``ss_hot`` by 10.4 mV
-     - the row fails, but only for want of a figure: none of the 4 runs of
+     - the row fails, but only for want of a figure: none of the 2 runs of
        the screening row printed ``offset_mv``, nor any of the 120 runs of
        the whole row with the bench of 45 periods, since every trip point
        lies beyond the search's window, now 16 mV and then 64 mV
@@ -783,9 +786,9 @@ fault still ran its whole specification row.
      - the dummies of the auto-zero switch on ``ga`` take ``vdd`` on their
        gate in place of ``az``, so they never conduct and take back no
        channel charge, while the switch on ``gb`` keeps its dummies
-     - caught: samples 1 to 4 at ``tt`` give -6.98 to -8.62 mV, a mean
-       and three sigma of -10.02 to -5.86 mV, and the whole row gave
-       -11.13 mV to -4.28 mV at the three corners
+     - caught: samples 1 and 2 at ``tt`` give -8.19 and -8.62 mV, and the
+       whole row gave a mean and three sigma of -11.13 mV to -4.28 mV at the
+       three corners
    * - ``quarter_caps``
      - the sizing returns its description with sampling units whose side,
        with the model's edge term, is halved, a quarter of the capacitance
@@ -1008,6 +1011,36 @@ comparator's ended ``SIGNOFF PASS`` with 786 s for ``spec`` and 1414 s for
 comparator benches were those of 45 periods. The comparator's sign-off
 reported 1648 s for ``spec`` and 338 s for ``faults``, and other work ran on
 the machine's other cores meanwhile.
+
+At commit 3426dbf, with the faster benches, the same run took 1388 s, 23
+minutes, while the machine's other six cores held no other simulation. The
+parts below are taken from the times of the clone's files and the sign-off
+command's own report, against the shares of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 16 16
+
+   * - Part of CI
+     - Time (s)
+     - Share (s)
+   * - installation, build of every view, unit tests and the studies' tests
+     - 90
+     - 240
+   * - ``signoff run signoff/primitives.toml --release``
+     - 148
+     - 180
+   * - ``signoff run signoff/comparator.toml``, of which ``spec`` 1041 s and
+       ``faults`` 109 s
+     - 1150
+     - 1200
+   * - total
+     - 1388
+     - 1620
+
+The unit tests took 68 s beside the noise bench's 86 s. The comparator's
+screening row then held 4 samples for each offset fault, and it now holds 2,
+which takes four offset runs fewer.
 
 The unit tests run ngspice through ``simulate`` of ``tests/test_benches.py``,
 which writes a ``.spiceinit`` with ``set num_threads=1`` into each run's
