@@ -3,8 +3,12 @@ GRID := tests/cases/primitives.toml
 
 .PHONY: all cells test lef geometry floorplan clean
 
-all: cells
+all: cells build/comparator.osdi
 	PYTHONPATH=src $(PYTHON) -m lovprim.comparator layout --out build
+
+build/comparator.osdi: veriloga/comparator.va
+	mkdir -p build
+	openvaf veriloga/comparator.va -o $@
 
 cells:
 	PYTHONPATH=src $(PYTHON) -m lovprim build $(GRID) --out build
@@ -39,6 +43,8 @@ test: all geometry floorplan
 	done; exit $$status
 	signoff run signoff/primitives.toml --release
 	signoff run signoff/comparator.toml
+	@# the model's tests read the figures of the sign-off run just made
+	PYTHONPATH=src $(PYTHON) -m pytest -q -p no:cacheprovider veriloga
 	@echo "open items in signoff/pending:"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
 

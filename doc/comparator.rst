@@ -947,3 +947,131 @@ the search's resolution and gives ``pull_small_uv`` its 62.5 uV. The pulls
 of the noise fits lie within 1.3 standard errors of zero, the greatest at
 ``ff_cold``. Neither bench shows a pull near the 0.46 mV toward the previous
 decision that took the noise of commit 9069887 from 0.395 mV to 0.609 mV.
+
+Views
+=====
+
+The comparator ships an xschem symbol with a testbench schematic, its LEF
+under ``lef/``, and a Verilog-A model that OpenVAF compiles for ngspice.
+
+Symbol and testbench
+--------------------
+
+``xschem/comparator.sym`` has one pin for each port of the subcircuit, in its
+order, and writes the instance line ``xdut vdd 0 inp inn ibias az clk outp
+outn comparator`` of the project's benches. Its ``spice_sym_def`` includes
+``comparator.spice`` in place of a schematic of its own. ``xschemrc`` adds the
+project's ``xschem`` folder to the symbol search path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Pin
+     - Direction
+     - Use
+   * - ``vdd``
+     - inout
+     - supply, 3.0 to 3.6 V
+   * - ``vss``
+     - inout
+     - ground
+   * - ``inp``, ``inn``
+     - in
+     - differential input about the common mode
+   * - ``ibias``
+     - in
+     - bias input, 5 uA into the pin
+   * - ``az``
+     - in
+     - auto-zero, high for one clock period with ``clk`` low
+   * - ``clk``
+     - in
+     - comparison clock, the decision is taken on its rising edge
+   * - ``outp``, ``outn``
+     - out
+     - decision, ``outp`` high when ``inp`` lies above ``inn``
+
+``xschem/comparator_tb.sch`` places the symbol with a 3.3 V supply, the 5 uA
+bias, an auto-zero period, a clock of 12 MHz and an input of +5 mV and then
+-5 mV. The unit tests netlist it with ``xschem`` in batch mode and run it in
+ngspice on the schematic at ``tt``, where ``outp`` rises for +5 mV and
+``outn`` for -5 mV.
+
+Verilog-A model
+---------------
+
+``veriloga/comparator.va`` holds the module ``comparator``, with the
+comparator's ports, and ``comparator_noise``, a noise source of two pins.
+``veriloga/comparator.spice`` wraps both into a subcircuit ``comparator`` with
+the same ports and loads ``build/comparator.osdi``, which ``make`` compiles
+with ``openvaf``. The noise source sits in series with ``inp``.
+
+While ``clk`` is low the model tracks the input less ``offset``. When ``clk``
+rises past half the supply the held difference grows with time constant
+``tau`` until it reaches ``vref``, the decision is held until the next one,
+and the outputs follow it through a lag that puts their half-supply crossing
+at ``t0 + tau ln(vref / |vin|)`` after the edge. ``az`` draws no current, and
+the bias input is a resistor of 180 kOhm to ``vss``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Parameter
+     - Value
+     - Source
+   * - ``offset``
+     - 0
+     - an instance parameter, set by the user, for example to a sample of the
+       offset rows
+   * - ``noise_density``
+     - 27.25 nV per root Hz
+     - ``noise_density`` of the sign-off run at ``tt``, the white input
+       density that gives the static comparison case's ``.noise`` output
+   * - ``t0``
+     - 1.322 ns
+     - the decision sweep study's fit at ``tt``
+   * - ``tau``
+     - 55.5 ps
+     - the same fit
+   * - ``vref``
+     - 1 V
+     - the reference of the fit
+   * - ``supply_current``
+     - 55.0 uA
+     - ``supply_current`` of the sign-off run at ``tt``, the bias input
+       included
+
+The decision sweep study ran the ``decision`` bench on the extracted layout at
+``tt`` over overdrives from 0.1 mV to 100 mV, on the working tree of commit
+3426dbf. The delay fell from 1.834 ns to 1.454 ns, and the fit lies within
+0.01 ns of every point. The noise density and the supply current come from the
+sign-off run at commit f24f131.
+
+``veriloga/test_model.py`` runs the project's benches on the model at ``tt``
+after the comparator's sign-off in ``make test``, and reads the transistor
+figures from that run's ``values.csv``. It holds the decision time at 1 mV
+within 10 % of ``decision_time``, at 10 mV within 10 % of the decision sweep,
+the supply current within 5 % of ``supply_current``, a planted ``offset`` of
++0.5 mV and -0.5 mV within 20 uV of the offset bench's ``offset_mv``, which
+runs without its overshoot figure since the model has no gates, and the
+density of ``.noise`` within 10 % of ``noise_density``. Runs of the same
+benches outside the tests gave 1.711 ns at 1 mV against 1.706 ns in the
+sign-off run at commit f24f131, 1.580 ns at 10 mV against 1.568 ns in the
+sweep, 55.0 uA against 55.0 uA, and 0.491 mV and -0.509 mV for the planted
+offsets.
+
+Each construct of the model was tried in a small deck first. OpenVAF compiles
+a compact-model subset of Verilog-A in which a real variable holds no state
+between time points, so the model keeps its state on internal nodes with
+``ddt``. With trapezoidal
+steps much longer than ``tau``, the growing state turned its sign at every
+step, so the model bounds the step to a quarter of ``tau`` while the state
+grows. ngspice's ``.noise`` gave no noise from an OSDI device unless an
+operating point was taken first. A ``white_noise`` source inside the module of
+nine pins gave no noise in any form tried, current or voltage, on an internal
+node or to ``vss``, while the same source in a module of two pins gave its
+density, so the noise source is a module of its own. A ``.noise`` whose output
+was an internal node of the model crashed ngspice beside that module, so the
+test takes the output across the noise source's output and ``inn``.

@@ -942,6 +942,30 @@ first comparisons then followed auto-zero periods that started from a small
 input. The figures come from the study on the working tree that widened the
 latch, as the study's notes record.
 
+Views
+=====
+
+``tests/test_views.py`` checks the xschem symbol. Its pins, read in the order
+of their ``sim_pinnumber``, must equal the ports of the comparator's
+subcircuit with their directions. The testbench schematic is netlisted with
+``xschem`` in batch mode and run in ngspice on the schematic at ``tt``, and
+must decide +5 mV with ``outp`` above 90 % and ``outn`` below 10 % of the
+supply, and -5 mV the other way round. A copy of the symbol with the numbers of
+``inp`` and ``inn`` swapped, whose instance line swaps the inputs, and a
+library without the symbol both fail that check. The check itself refuses a
+log without its four figures, a garbled figure, an output just past 90 % and an
+output left high.
+
+``veriloga/test_model.py`` runs after the comparator's sign-off in ``make
+test`` and compares the Verilog-A model with the run's ``values.csv``, as the
+comparator manual describes under views. Its tolerances are held with a case
+just inside and one just past each, and a missing, empty or garbled
+``values.csv``, a missing row and a garbled sweep file are refused. The
+decision time at 10 mV is compared with the decision sweep study's file,
+since no row holds it. The decision sweep study's own tests hold its deck
+change, its log parsing and its fit, the last with the same points in both
+orders.
+
 Run time
 ========
 

@@ -12,6 +12,7 @@ The auto-zeroed comparator for a 10-bit SAR ADC is sized by code from gm/Id tabl
 |---|---|---|
 | primitives | `DiffPair`, `Mirror`, `Switch`, `CapArray`, `TapRing` and `NwellRing` over the grid of `tests/cases/primitives.toml` | `signoff run signoff/primitives.toml --release` |
 | comparator | its latch, SR latch, equalising pulse and phase driver, and the routed comparator with its LEF | `signoff run signoff/comparator.toml` |
+| comparator views | the xschem symbol `xschem/comparator.sym` with its testbench schematic, and the Verilog-A model `veriloga/comparator.va` | the unit tests, and `veriloga/test_model.py` against the comparator's sign-off run |
 
 The comparator's sign-off run at commit f24f131 ended `SIGNOFF PASS` on the extracted layout, without wire resistance, at `tt`, `ss_hot` and `ff_cold`. Its worst figures over the three corners are these.
 
@@ -25,7 +26,7 @@ The comparator's sign-off run at commit f24f131 ended `SIGNOFF PASS` on the extr
 | supply current | 56.4 uA at `ss_hot` | at most 60 uA |
 | area | 21892 um2 | at most 30000 um2 |
 
-The stretch rows of 0.44 mV on the offset sigma and of 2 mV on the kickback are missed, with 0.749 mV and 54.0 mV. The symbol, the Verilog-A model, the datasheet and the crossings study of release 2 are not built yet and stand in `signoff/pending`. `doc/comparator.rst` gives every figure of the run.
+The stretch rows of 0.44 mV on the offset sigma and of 2 mV on the kickback are missed, with 0.749 mV and 54.0 mV. The datasheet and the crossings study of release 2 are not built yet and stand in `signoff/pending`. `doc/comparator.rst` gives every figure of the run.
 
 ## Use
 
@@ -46,10 +47,10 @@ On a fresh machine with the tools below, run from the repository root:
 
 | Command | Result |
 |---|---|
-| `make` | builds the GDS, SPICE, LEF and intent file of every cell in `tests/cases/primitives.toml` and of the comparator's own cells, the comparator's netlists, and the comparator's routed GDS and LEF, into `build/` |
+| `make` | builds the GDS, SPICE, LEF and intent file of every cell in `tests/cases/primitives.toml` and of the comparator's own cells, the comparator's netlists, the comparator's routed GDS and LEF, and the model `build/comparator.osdi`, into `build/` |
 | `make floorplan` | builds and writes the comparator's floorplan, `build/gds/comparator_floorplan.gds` |
 | `make geometry` | builds and runs the geometric check on every cell |
-| `make test` | builds, writes the floorplan, runs the geometric check, the unit tests in two processes side by side, the studies' tests and the benches' stand-in decks, runs `signoff run signoff/primitives.toml --release` and `signoff run signoff/comparator.toml` and prints `signoff/pending` |
+| `make test` | builds, writes the floorplan, runs the geometric check, the unit tests in two processes side by side, the studies' tests and the benches' stand-in decks, runs `signoff run signoff/primitives.toml --release` and `signoff run signoff/comparator.toml`, tests the Verilog-A model against the comparator's run and prints `signoff/pending` |
 
 `.ci/run` makes a virtual environment with the Python packages and calls `make test`.
 
@@ -60,6 +61,8 @@ On a fresh machine with the tools below, run from the repository root:
 | Python 3.11 with `klayout` | drawing and the unit tests |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, the specification rows and the planted faults |
 | ngspice | the stand-in decks of the benches in the unit tests |
+| xschem | netlisting the comparator's testbench schematic in the unit tests |
+| OpenVAF (`openvaf`) | compiling the comparator's Verilog-A model |
 | Magic, Netgen, KLayout and the SKY130 PDK under `PDK_ROOT` | run by `signoff` |
 
 Only the last line `SIGNOFF PASS` of `signoff run` is signed off. The primitives and the comparator are signed off. `make test` runs the primitives' sign-off with `--release`, which fails on any open item of theirs, and the comparator's, which fails on any missed row or uncaught fault. `SIGNOFF OPEN` means that every failure stands on the pending list `signoff/pending`, which holds every item that is not met or not built yet.
