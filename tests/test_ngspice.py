@@ -1,6 +1,6 @@
 import pytest
 
-from lovprim.ngspice import SimulationError, run_batch
+from lovprim.ngspice import SimulationError, printed, run_batch
 
 BODY = "v1 a 0 1\nr1 a 0 1k\n"
 
@@ -32,3 +32,18 @@ def test_an_unknown_subcircuit_fails(tmp_path):
 def test_a_missing_deck_fails(tmp_path):
     with pytest.raises(SimulationError, match="exited with"):
         run_batch(tmp_path, "missing.sp", tmp_path)
+
+
+def test_printed_reads_each_figure_once():
+    log = "Circuit: x\ntrial               =  -1.2e-04\ndelay_ns = 1.7061\n"
+    assert printed(log, ("trial", "delay_ns"), "run.log") == {"trial": -1.2e-04, "delay_ns": 1.7061}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("delay_ns = 1.7\n", "trial printed 0 times"),
+    ("trial = 1\ntrial = 2\ndelay_ns = 1.7\n", "trial printed 2 times"),
+    ("trial = slow\ndelay_ns = 1.7\n", "trial is not a number"),
+], ids=["missing", "printed twice", "garbled"])
+def test_printed_refuses_a_missing_repeated_or_garbled_figure(log, message):
+    with pytest.raises(SimulationError, match=message):
+        printed(log, ("trial", "delay_ns"), "run.log")

@@ -4,6 +4,7 @@ import subprocess
 
 import pytest
 
+from lovprim.ngspice import SimulationError, printed
 from test_benches import ROOT, TROUBLE, simulate
 from test_comparator import folder  # noqa: F401
 
@@ -14,7 +15,6 @@ SUBCIRCUIT = re.compile(r"^\.subckt comparator\s+(.*)$", re.IGNORECASE | re.MULT
 DIRECTIONS = {"vdd": "inout", "vss": "inout", "inp": "in", "inn": "in", "ibias": "in",
               "az": "in", "clk": "in", "outp": "out", "outn": "out"}
 MEASURES = ("plus_outp", "plus_outn", "minus_outp", "minus_outn")
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.MULTILINE)
 
 
 def symbol_pins(path):
@@ -49,10 +49,9 @@ def netlist_and_run(work, library, folder):
 
 def decided(log):
     """True when +5 mV set outp and -5 mV set outn, each past 90 % of the supply."""
-    values = dict(FIGURE.findall(log))
     try:
-        figures = {name: float(values[name]) for name in MEASURES}
-    except (KeyError, ValueError):
+        figures = printed(log, MEASURES, "the testbench's log")
+    except SimulationError:
         return False
     high, low = 0.9 * SUPPLY, 0.1 * SUPPLY
     return (figures["plus_outp"] > high and figures["plus_outn"] < low

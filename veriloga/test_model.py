@@ -116,7 +116,8 @@ def run_bench(folder, name, text=None, offset=None):
     if offset is not None:
         wrapper = (folder / "model.spice").read_text()
         assert wrapper.count(MODEL_LINE) == 1
-        (folder / "model.spice").write_text(wrapper.replace(MODEL_LINE, f"{MODEL_LINE[:-8]}{offset}"))
+        line = MODEL_LINE.replace("{offset}", offset)
+        (folder / "model.spice").write_text(wrapper.replace(MODEL_LINE, line))
     lines = (text if text is not None else (BENCHES / f"{name}.sp").read_text()).splitlines()
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([lines[0], ".param vdd=3.3", ".include model.spice", *lines[1:]]) + "\n")

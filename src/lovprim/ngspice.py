@@ -5,6 +5,7 @@ from pathlib import Path
 
 TROUBLE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small",
                      re.IGNORECASE | re.MULTILINE)
+FIGURE = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*(\S+)", re.MULTILINE)
 
 
 class SimulationError(Exception):
@@ -29,3 +30,20 @@ def run_batch(folder, deck, spice):
     if TROUBLE.search(text):
         raise SimulationError(f"{path}: ngspice reported an error")
     return text
+
+
+def printed(log, names, where):
+    """The named figures of a log as numbers, each printed exactly once."""
+    found = {}
+    for name, value in FIGURE.findall(log):
+        found.setdefault(name, []).append(value)
+    values = {}
+    for name in names:
+        lines = found.get(name, [])
+        if len(lines) != 1:
+            raise SimulationError(f"{where}: {name} printed {len(lines)} times")
+        try:
+            values[name] = float(lines[0])
+        except ValueError:
+            raise SimulationError(f"{where}: {name} is not a number: {lines[0]}") from None
+    return values

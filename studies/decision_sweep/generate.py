@@ -12,7 +12,7 @@ OUTPUT = HERE / "decision.csv"
 
 # Run as a plain script, so reach the package by its path.
 sys.path.insert(0, str(HERE.parent.parent / "src"))
-from lovprim.ngspice import TROUBLE, SimulationError, run_batch
+from lovprim.ngspice import TROUBLE, SimulationError, printed, run_batch
 
 CONFIG = "signoff/comparator.toml"
 CORNER = "tt"
@@ -20,7 +20,6 @@ SUPPLY = "3.3"
 OVERDRIVES_MV = (0.1, 0.3, 1, 3, 10, 30, 100)
 REFERENCE_V = 1.0
 NAMES = ("trip_mv", "positive_ns", "negative_ns", "delay_ns")
-PRINTED = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 # The bench's drive steps to 1 mV past the searched trip point after the negative
 # full scale, and to 1 mV below it after the positive one.
@@ -38,22 +37,6 @@ def with_overdrive(deck, overdrive_mv):
         raise Failure("the deck's drive does not hold two steps to 1m and one to -1m")
     value = f"{overdrive_mv:g}m"
     return NEGATIVE.sub(f"}} -{value})", POSITIVE.sub(f"}} {value}", deck))
-
-
-def figures(log, where):
-    found = {}
-    for name, value in PRINTED.findall(log):
-        found.setdefault(name, []).append(value)
-    values = {}
-    for name in NAMES:
-        printed = found.get(name, [])
-        if len(printed) != 1:
-            raise Failure(f"{where}: {name} printed {len(printed)} times")
-        try:
-            values[name] = float(printed[0])
-        except ValueError:
-            raise Failure(f"{where}: {name} is not a number: {printed[0]}") from None
-    return values
 
 
 def fit(rows):
@@ -92,7 +75,7 @@ def main(argv=None):
         log = (source / "run.log").read_text(errors="replace")
         if TROUBLE.search(log):
             raise Failure(f"{source / 'run.log'}: ngspice reported an error")
-        reference = figures(log, source / "run.log")
+        reference = printed(log, NAMES, source / "run.log")
 
         # one run an overdrive
         rows = []
@@ -102,7 +85,7 @@ def main(argv=None):
             folder.mkdir(parents=True)
             shutil.copy(source / "cells.spice", folder)
             (folder / "run.sp").write_text(with_overdrive((source / "run.sp").read_text(), overdrive))
-            values = figures(run_batch(folder, "run.sp", out / "spice"), folder / "run.log")
+            values = printed(run_batch(folder, "run.sp", out / "spice"), NAMES, folder / "run.log")
             if overdrive == 1 and values != reference:
                 raise Failure(f"{folder}: the run at 1 mV does not repeat the bench's figures")
             print(f"decision_sweep {overdrive:g} mV: " + ", ".join(

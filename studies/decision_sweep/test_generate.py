@@ -30,15 +30,8 @@ def test_deck_without_its_three_steps_is_refused(deck):
         generate.with_overdrive(deck, 10)
 
 
-def test_figures_read_once_each():
-    assert generate.figures(LOG, "run.log")["delay_ns"] == 1.7061
-
-
-@pytest.mark.parametrize("log", ["", LOG + "delay_ns = 1.8\n", LOG.replace("1.6683", "slow")],
-                         ids=["missing", "printed twice", "not a number"])
-def test_figures_refuse_what_is_missing_or_garbled(log):
-    with pytest.raises(generate.Failure):
-        generate.figures(log, "run.log")
+def test_bench_figures_are_read_once_each():
+    assert generate.printed(LOG, generate.NAMES, "run.log")["delay_ns"] == 1.7061
 
 
 def test_fit_returns_the_line_it_was_drawn_from():

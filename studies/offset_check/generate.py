@@ -15,7 +15,7 @@ OUTPUT = HERE / "offset.csv"
 
 # Run as a plain script, so reach the package by its path.
 sys.path.insert(0, str(ROOT / "src"))
-from lovprim.ngspice import TROUBLE, SimulationError, run_batch
+from lovprim.ngspice import TROUBLE, SimulationError, printed, run_batch
 
 CONFIG = "signoff/comparator.toml"
 CORNER = "tt"
@@ -25,7 +25,6 @@ BRACKET = 5e-6
 AGREEMENT = 20e-6
 PROCESSES = 2
 INCLUDE = ".include cells.spice"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 NODE = re.compile(r"^(xdut\.\S+)\s+(\S+)$")
 
 # Hold the trial's operating point to the bench's within a tenth of a millivolt.
@@ -130,21 +129,10 @@ def figures(text, names, source):
     """The named figures of a log, each printed exactly once."""
     if TROUBLE.search(text):
         raise Failure(f"{source}: ngspice reported an error")
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match[1] in names:
-            found.setdefault(match[1], []).append(match[2])
-    values = {}
-    for name in names:
-        printed = found.get(name, [])
-        if len(printed) != 1:
-            raise Failure(f"{source}: {name} printed {len(printed)} times")
-        try:
-            values[name] = float(printed[0])
-        except ValueError:
-            raise Failure(f"{source}: {name} is not a number: {printed[0]}") from None
-    return values
+    try:
+        return printed(text, names, source)
+    except SimulationError as error:
+        raise Failure(str(error)) from None
 
 
 def read(path):
