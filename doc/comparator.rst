@@ -45,7 +45,9 @@ Ports
      -
    * - ``inp``, ``inn``
      - input
-     - differential input, through the sampling capacitors
+     - differential input, through the sampling capacitors. The common mode
+       must stay at its auto-zero level through the comparisons, since a move
+       of a few hundred millivolts shifts the trip point by more than 1 mV.
    * - ``ibias``
      - input
      - 5 uA bias current sunk by the block
@@ -58,7 +60,9 @@ Ports
      - the latch regenerates while ``clk`` is high and resets while it is low
    * - ``outp``, ``outn``
      - output
-     - the decision, held by the SR latch until the next rise of ``clk``
+     - the decision, held by the SR latch until the next rise of ``clk``.
+       Each output drives at most one inverter of the phase driver's size and
+       10 fF, for the supply current row.
 
 Cells
 =====
@@ -830,6 +834,13 @@ The area row gives 21891.6 um2 against 30000 um2. Every binding row and every
 row of the project's own is met. The stretch row of 0.44 mV on the offset
 sigma is missed at every corner, and the kickback row at every corner.
 
+The supply current is averaged over conversions of a 10 mV input of
+alternating sign at 3.3 V, with unloaded outputs. The row holds with each
+output driving at most one inverter of the phase driver's size and 10 fF. The
+current is highest at ff and 125 C, outside the sign-off corners, where
+heavier output loads or inputs mostly under 1 mV of overdrive took it past
+60 uA, and it rises with the supply.
+
 The mean offset of the 40 samples is 0.155, 0.119 and 0.242 mV at ``tt``,
 ``ss_hot`` and ``ff_cold`` for the later comparisons. In the sign-off run at
 commit cbb1294, whose first search had a bracket of 20 uV, the first
@@ -978,7 +989,9 @@ project's ``xschem`` folder to the symbol search path.
      - ground
    * - ``inp``, ``inn``
      - in
-     - differential input about the common mode
+     - differential input about the common mode. The common mode must stay at
+       its auto-zero level through the comparisons, since a move of a few
+       hundred millivolts shifts the trip point by more than 1 mV.
    * - ``ibias``
      - in
      - bias input, 5 uA into the pin
