@@ -834,12 +834,12 @@ The area row gives 21891.6 um2 against 30000 um2. Every binding row and every
 row of the project's own is met. The stretch row of 0.44 mV on the offset
 sigma is missed at every corner, and the kickback row at every corner.
 
-The supply current is averaged over conversions of a 10 mV input of
-alternating sign at 3.3 V, with unloaded outputs. The row holds with each
-output driving at most one inverter of the phase driver's size and 10 fF. The
-current is highest at ff and 125 C, outside the sign-off corners, where
-heavier output loads or inputs mostly under 1 mV of overdrive took it past
-60 uA, and it rises with the supply.
+The supply current is averaged over the second of two conversions of a 10 mV
+input of alternating sign at 3.3 V, with unloaded outputs. The row holds with
+each output driving at most one inverter of the phase driver's size and
+10 fF. The current is highest at ff and 125 C, outside the sign-off corners,
+where heavier output loads or inputs mostly under 1 mV of overdrive took it
+past 60 uA, and it rises with the supply.
 
 The mean offset of the 40 samples is 0.155, 0.119 and 0.242 mV at ``tt``,
 ``ss_hot`` and ``ff_cold`` for the later comparisons. In the sign-off run at

@@ -26,7 +26,7 @@ The comparator's sign-off run at commit f24f131 ended `SIGNOFF PASS` on the extr
 | supply current | 56.4 uA at `ss_hot` | at most 60 uA |
 | area | 21892 um2 | at most 30000 um2 |
 
-The supply current is averaged over conversions of a 10 mV input of alternating sign at 3.3 V, with unloaded outputs. The row holds with each output driving at most one inverter of the phase driver's size and 10 fF. The current is highest at ff and 125 C, outside the sign-off corners, where heavier output loads or inputs mostly under 1 mV of overdrive took it past 60 uA, and it rises with the supply.
+The supply current is averaged over the second of two conversions of a 10 mV input of alternating sign at 3.3 V, with unloaded outputs. The row holds with each output driving at most one inverter of the phase driver's size and 10 fF. The current is highest at ff and 125 C, outside the sign-off corners, where heavier output loads or inputs mostly under 1 mV of overdrive took it past 60 uA, and it rises with the supply.
 
 The stretch rows of 0.44 mV on the offset sigma and of 2 mV on the kickback are missed, with 0.749 mV and 54.0 mV. The datasheet and the crossings study of release 2 are not built yet and stand in `signoff/pending`. `doc/comparator.rst` gives every figure of the run.
 
